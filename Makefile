@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 
-.PHONY: all netlist rtl schematics sim test unit signoff clean
+.PHONY: all netlist rtl sim test unit signoff clean
 
 all: netlist rtl
 
@@ -27,10 +27,6 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 $(CONTROLLER): rtl/carvox_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
-
-# Generated schematics
-schematics:
-	$(PYTHON) xschem/draw_cells.py
 
 # The -6 dBFS tone through the whole modulator at the typical corner
 sim: netlist
