@@ -27,7 +27,7 @@ deck=$SIGNOFF_DIR/modulator_dc.sp
 
 # Transistor run
 cd "$SIGNOFF_DIR"
-rm -f codes.txt
+rm -f codes.txt loop.txt
 if ! ngspice -b modulator_dc.sp > modulator_dc.log 2>&1; then
   echo "modulator_dc.sh: ngspice failed, see $SIGNOFF_DIR/modulator_dc.log" >&2
   exit 1
@@ -40,4 +40,5 @@ fi
 # Weighted mean
 cd "$root"
 python3 measure/dc_error.py --file "$SIGNOFF_DIR/codes.txt"
+python3 measure/decisions.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt"
 python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160

@@ -14,5 +14,12 @@ let vin = v(vinp_src) - v(vinn_src)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(vdda) v(q1) v(valid) v(code1) v(code0) vin
+
+* Quantizer input and the charge on Ch1
+let strobe = v(xcore.cclk)
+let sum = v(xcore.sump) - v(xcore.sumn)
+let threshold = v(xcore.vthp) - v(xcore.vthn)
+let integrator1 = v(xcore.xfirst.holdp_r) - v(xcore.xfirst.holdp_l) - v(xcore.xfirst.holdn_r) + v(xcore.xfirst.holdn_l)
+wrdata loop.txt v(vdda) strobe sum threshold integrator1
 .endc
 .end

@@ -14,9 +14,11 @@ HEADER = "time v(vdda) v(q1) v(valid) v(code1) v(code0) v(vin)"
 CODE_BITS = {1: (0, 1), 0: (0, 0), -1: (1, 1)}
 
 
-def modulate(inputs, y1=0.0, y2=0.0):
-    """Codes of the ideal loop for inputs in FS, from the integrator states of period 0."""
+def trajectory(inputs, y1=0.0, y2=0.0):
+    """Codes, first integrator and quantizer input of the ideal loop, each period, all in FS."""
     codes = np.empty(len(inputs), dtype=int)
+    first = np.empty(len(inputs))
+    sums = np.empty(len(inputs))
     previous_input = previous_code = 0.0
     for period, value in enumerate(inputs):
         if period:
@@ -24,8 +26,14 @@ def modulate(inputs, y1=0.0, y2=0.0):
             y2 += A2 * y1
         x = value + C1 * y1 + C2 * y2
         codes[period] = 1 if x > 0.5 else -1 if x < -0.5 else 0
+        first[period], sums[period] = y1, x
         previous_input, previous_code = value, codes[period]
-    return codes
+    return codes, first, sums
+
+
+def modulate(inputs, y1=0.0, y2=0.0):
+    """Codes of the ideal loop for inputs in FS, from the integrator states of period 0."""
+    return trajectory(inputs, y1, y2)[0]
 
 
 def edge_time(period):
@@ -66,3 +74,27 @@ def write_codes(path, signal, codes, hidden=8, bits=None):
             rows.append((time, VDDA, q1_levels[point], valid, code1, code0, vin))
 
     np.savetxt(path, np.array(rows, dtype=float), fmt="%.12e", header=HEADER, comments="")
+
+
+# Loop node table
+
+GA = 0.076
+STROBE_DELAY = 3 * PERIOD / 4 + 10e-9
+LOOP_HEADER = "time vdda strobe sum threshold integrator1"
+
+
+def write_loop(path, sums, first, kick=0.0):
+    """Write the loop node table that the modulator decks write, for the sums and y1 of periods 0 .. P-1.
+
+    sums and first are in FS and become volts at the summing node (Ga FS) and across Ch1 (FS). Each
+    period holds its values up to its strobe and then jumps by kick (in FS), as a latch kicks the node.
+    """
+    full_scale = FULL_SCALE_PER_VDDA * VDDA
+    threshold = GA * full_scale / 2
+    rows = [(time, VDDA * time / RAMP, 0, 0, threshold, 0) for time in np.linspace(0, RAMP, 9)]
+    for period, (value, state) in enumerate(zip(sums, first)):
+        strobe = edge_time(period) + STROBE_DELAY
+        node, charge = GA * full_scale * value, full_scale * state
+        for offset, level, shift in ((-PERIOD / 2, 0, 0), (-0.1e-9, 0, 0), (0.1e-9, VDDA, kick), (PERIOD / 5, VDDA, kick)):
+            rows.append((strobe + offset, VDDA, level, node + GA * full_scale * shift, threshold, charge))
+    np.savetxt(path, np.array(rows, dtype=float), fmt="%.12e", header=LOOP_HEADER, comments="")
