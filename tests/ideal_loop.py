@@ -95,6 +95,7 @@ def write_loop(path, sums, first, kick=0.0):
     for period, (value, state) in enumerate(zip(sums, first)):
         strobe = edge_time(period) + STROBE_DELAY
         node, charge = GA * full_scale * value, full_scale * state
-        for offset, level, shift in ((-PERIOD / 2, 0, 0), (-0.1e-9, 0, 0), (0.1e-9, VDDA, kick), (PERIOD / 5, VDDA, kick)):
+        points = ((-PERIOD / 2, 0, 0), (-0.1e-9, 0, 0), (0.1e-9, VDDA, kick), (PERIOD / 5, VDDA, kick))
+        for offset, level, shift in points:
             rows.append((strobe + offset, VDDA, level, node + GA * full_scale * shift, threshold, charge))
     np.savetxt(path, np.array(rows, dtype=float), fmt="%.12e", header=LOOP_HEADER, comments="")
