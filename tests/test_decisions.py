@@ -68,7 +68,7 @@ class DecisionTest(ScriptCase, unittest.TestCase):
                 self.assertAlmostEqual(values["decision_worst_mv"], beyond_mv, places=6)
 
     def test_lower_threshold(self):
-        # A +1 code whose sum sits 15 mV below the upper threshold, and a -1 whose sum sits 15 mV above the lower
+        # A +1 code 15 mV below the upper threshold, and a -1 code 15 mV above the lower one
         sums, codes = self.sums.copy(), self.codes.copy()
         positive = int(np.flatnonzero(codes[32:] == 1)[0]) + 32
         negative = int(np.flatnonzero(codes[32:] == 0)[0]) + 32
@@ -124,7 +124,11 @@ class BadInputTest(ScriptCase, unittest.TestCase):
         self.assertFails(run("decisions.py", signoff_dir=self.folder), "integrator1")
 
     def test_garbled_value(self):
-        self.edit_loop(lambda lines: lines[:50] + [lines[50].replace(lines[50].split()[3], "nan?")] + lines[51:])
+        def garble(lines):
+            fields = lines[50].split()
+            fields[3] = "nan?"
+            return lines[:50] + [" ".join(fields)] + lines[51:]
+        self.edit_loop(garble)
         self.assertFails(run("decisions.py", signoff_dir=self.folder), "non-numeric")
 
     def test_missing_strobe(self):
