@@ -90,6 +90,35 @@ rin4n e4n g4n 200 noisy=0
 cl4p o4p 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
 cl4n o4n 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
 
+* open loop at the swing edge, outputs held at VCM + 0.30 and VCM - 0.30 V a side (x7) and the
+* reverse (x8). A servo through 1 GH sets the operating point and the input arrives through 1 F, so
+* the servo's loop gain at 10 Hz is below 1e-8.
+x7 g7p g7n o7p o7n c7 c7 vcm lo hi hi lo vdda 0 stage
+vin7 d7 0 dc 0 ac 1
+ea7p a7p vcmi d7 0 0.5
+ea7n a7n vcmi d7 0 -0.5
+ca7p a7p g7p 1
+ca7n a7n g7n 1
+es7p s7p vcmi value={0.5*(v(o7p) - v(o7n) - 0.6)}
+es7n s7n vcmi value={-0.5*(v(o7p) - v(o7n) - 0.6)}
+ls7p s7p g7p 1e9
+ls7n s7n g7n 1e9
+cl7p o7p 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
+cl7n o7n 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
+
+x8 g8p g8n o8p o8n c8 c8 vcm lo hi hi lo vdda 0 stage
+vin8 d8 0 dc 0 ac 1
+ea8p a8p vcmi d8 0 0.5
+ea8n a8n vcmi d8 0 -0.5
+ca8p a8p g8p 1
+ca8n a8n g8n 1
+es8p s8p vcmi value={0.5*(v(o8p) - v(o8n) + 0.6)}
+es8n s8n vcmi value={-0.5*(v(o8p) - v(o8n) + 0.6)}
+ls8p s8p g8p 1e9
+ls8n s8n g8n 1e9
+cl8p o8p 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
+cl8n o8n 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
+
 * feedback factors, outputs driven
 x5 g5p g5n o5p o5n c5 c5 vcm lo hi hi lo vdda 0 stage
 vo5 d5 0 dc 0 ac 1
@@ -124,6 +153,7 @@ save i(vsupol) v(vcm) v(c1x) v(c2x) v(c3x) v(x1.vbcm) v(x1.xota.tail) v(x1.xota.
 save v(g1p) v(g1n) v(o1p) v(o1n) i(vi1p) i(vi1n) i(vc1)
 save v(g2p) v(g2n) i(vi2p) i(vi2n) i(vc2) i(vc3)
 save v(din) v(o4p) v(o4n) v(g5p) v(g5n) v(o5p) v(o5n) v(g6p) v(g6n) v(o6p) v(o6n)
+save v(d7) v(o7p) v(o7n) v(d8) v(o8p) v(o8n) v(g7p) v(g8p)
 
 * operating point
 op
@@ -136,8 +166,11 @@ let tail_v = v(x1.xota.tail)
 let foldp_v = v(x1.xota.foldp)
 let topp_v = v(x1.xota.topp)
 let cmc_vbcm_mv = (v(c1x) - v(x1.vbcm))*1e3
+let swing_high_v = v(o7p) - v(vcm)
+let swing_low_v = v(o8p) - v(vcm)
 let vocm_error_mv = (0.5*(v(o1p) + v(o1n)) - v(vcm))*1e3
 print ota_current_ua vgp_v vop_v cmc_v vbcm_v tail_v foldp_v topp_v cmc_vbcm_mv vocm_error_mv
+print swing_high_v swing_low_v
 
 * The loops are broken by Tian's double injection at the OTA inputs (DM) and at
 * cmc (CM). The probes are a 0 V and a 0 A source, so the operating point stays.
@@ -187,10 +220,14 @@ let gain = abs((ac1.v(o4p) - ac1.v(o4n))/ac1.v(din))
 let gaindb = db(gain)
 let beta1 = abs((ac1.v(g5p) - ac1.v(g5n))/(ac1.v(o5p) - ac1.v(o5n)))
 let beta2 = abs((ac1.v(g6p) - ac1.v(g6n))/(ac1.v(o6p) - ac1.v(o6n)))
+let gain_high = db(abs((ac1.v(o7p) - ac1.v(o7n))/ac1.v(d7)))
+let gain_low = db(abs((ac1.v(o8p) - ac1.v(o8n))/ac1.v(d8)))
 
 meas ac gain_db find gaindb at=10
 meas ac beta_int1 find beta1 at=100k
 meas ac beta_int2 find beta2 at=100k
+meas ac gain_high_db find gain_high at=10
+meas ac gain_low_db find gain_low at=10
 meas ac ugf1 when mag1=1 fall=last
 meas ac ugf2 when mag2=1 fall=last
 meas ac phase1 find ph1 when mag1=1 fall=last
@@ -212,7 +249,13 @@ let cm_pm_q4_deg = 180 + cmphase3
 * CM margin is the worst of the two holds (Cc alone) and Q4 (Cr shared with Cc)
 let cm_pm_deg = min(cm_pm_hold1_deg, min(cm_pm_hold2_deg, cm_pm_q4_deg))
 let cm_ugf_q4_mhz = cmugf3/1e6
-print gain_db beta_int1 beta_int2 ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg
+let gain_swing_db = min(gain_high_db, gain_low_db)
+* Input capacitance a side from the first hold's feedback factor (Ch1 2.67p, Cs1 and both CD
+* 1.654p, junctions 10f)
+let cin_pf = (2.67p/beta_int1 - 2.67p - 1.654p - 10f)*1e12
+print gain_db gain_swing_db gain_high_db gain_low_db beta_int1 beta_int2 cin_pf
+print ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg
+set cin = "$&cin_pf"
 print cm_pm_deg cm_pm_hold1_deg cm_pm_hold2_deg cm_pm_q4_deg cm_ugf_q4_mhz
 
 * Noise runs with the save list cleared, since it refuses to run under one.
@@ -224,5 +267,17 @@ setplot previous
 let noise_1k_nv = inoise_spectrum[0]*1e9
 let noise_1meg_nv = inoise_spectrum[3]*1e9
 print noise_1k_nv noise_1meg_nv
+set floor_nv = "$&noise_1meg_nv"
+
+* In-band flicker power, a .noise estimate. The whole input noise from 10 Hz to 4 kHz less the
+* white floor read at 1 MHz, referred to the modulator input through the first hold's noise gain
+* (Cs1 + 2 CD + Cin)/Cs1. 10 Hz lies below the first bin of a 65,536-sample record.
+noise v(o4p, o4n) vin dec 20 10 4k
+let band_v2 = inoise_total^2
+let white_v2 = ($floor_nv*1e-9)^2*(4k - 10)
+let noise_gain = (1.654 + $cin)/1.0
+let flicker_ota_v2 = band_v2 - white_v2
+let flicker_v2 = flicker_ota_v2*noise_gain^2
+print noise_gain flicker_ota_v2 flicker_v2
 .endc
 .end

@@ -38,7 +38,9 @@ xcore vinp vinn ibias q1 q2 q3 q4 pol1 pol2 reset cmphi cmplo vccd vdda vssa car
 
 .control
 set num_threads=1
-tran 0.1n 27.26u 0 1n
+* Only the last two periods are kept, so that a gate glitch during the reset cannot set the
+* high level that the measurement takes its edges from.
+tran 0.1n 27.26u 25.3u 1n
 let vgd = v(xcore.vgp) - v(xcore.vgn)
 let vod = v(xcore.vop) - v(xcore.von)
 let p12t = v(xcore.p12t)

@@ -14,38 +14,38 @@ C {iopin.sym} -400 240 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vssa}
 T {input pair} 0 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=100 L=1.2 nf=10 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=148 L=0.8 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=tail}
-T {LVT, since VCMI is 0.49 V at ss. 120 um2 for offset, held to a Cin of 0.3 pF} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2 W=100 L=1.2 nf=10 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT, since VCMI is 0.49 V at ss. Wide and short, which gives the most area for offset within a Cin of 0.3 pF} -20 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M2 W=148 L=0.8 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {matched to M1} 400 50 0 0 0.2 0.2 {}
-T {tail and top sources, 0.125 uA/um at L=8} 0 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M3 W=40 L=8 nf=4 model=pfet_01v8 spiceprefix=X}
+T {tail and top sources, 0.0625 uA/um at L=16} 0 240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M3 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vdda}
 T {tail half, 5 uA} -20 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 300 0 0 {name=M4 W=40 L=8 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 300 0 0 {name=M4 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 330 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 400 300 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 270 0 0 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 440 300 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {tail half, 5 uA} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M5 W=40 L=8 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M5 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 330 0 0 {name=l17 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 820 300 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 270 0 0 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 860 300 0 0 {name=l20 sig_type=std_logic lab=vdda}
-T {5 uA, low gm/I for offset and noise} 820 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 300 0 0 {name=M6 W=40 L=8 nf=4 model=pfet_01v8 spiceprefix=X}
+T {5 uA, low gm/I and 1280 um2 for offset and flicker noise} 820 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 300 0 0 {name=M6 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 330 0 0 {name=l21 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1240 300 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 270 0 0 {name=l23 sig_type=std_logic lab=vdda}
@@ -63,13 +63,13 @@ C {lab_pin.sym} 440 630 0 0 {name=l29 sig_type=std_logic lab=von}
 C {lab_pin.sym} 400 600 0 0 {name=l30 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 440 570 0 0 {name=l31 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 440 600 0 0 {name=l32 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=M9 W=10 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=M9 W=20 L=2 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 570 0 0 {name=l33 sig_type=std_logic lab=vop}
 C {lab_pin.sym} 820 600 0 0 {name=l34 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 860 630 0 0 {name=l35 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 860 600 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {5 uA} 820 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=M10 W=10 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+T {5 uA, L=2 for gain at the low swing edge with the short input pair} 820 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=M10 W=20 L=2 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 0 {name=l37 sig_type=std_logic lab=von}
 C {lab_pin.sym} 1240 600 0 0 {name=l38 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1280 630 0 0 {name=l39 sig_type=std_logic lab=foldn}
@@ -81,7 +81,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l42 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 930 0 0 {name=l43 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 20 900 0 0 {name=l44 sig_type=std_logic lab=vssa}
 T {10 uA, five fingers to match the bias replica} -20 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=R1 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=R1 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l45 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 420 930 0 0 {name=l46 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 400 900 0 0 {name=l47 sig_type=std_logic lab=vssa}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 860 870 0 0 {name=l48 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 820 900 0 0 {name=l49 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 860 930 0 0 {name=l50 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 860 900 0 0 {name=l51 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1260 900 0 0 {name=R2 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1260 900 0 0 {name=R2 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1260 870 0 0 {name=l52 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 1260 930 0 0 {name=l53 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1240 900 0 0 {name=l54 sig_type=std_logic lab=vssa}
@@ -102,24 +102,24 @@ C {lab_pin.sym} -20 1200 0 0 {name=l56 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1230 0 0 {name=l57 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 20 1200 0 0 {name=l58 sig_type=std_logic lab=vssa}
 T {IBIAS 2 uA, gate sits at the nominal sink gate} -20 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=R3 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=R3 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 420 1230 0 0 {name=l60 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 400 1200 0 0 {name=l61 sig_type=std_logic lab=vssa}
 T {five units, 5 x R1} 400 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R4 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R4 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 840 1170 0 0 {name=l62 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 840 1230 0 0 {name=l63 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 820 1200 0 0 {name=l64 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1260 1200 0 0 {name=R5 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1260 1200 0 0 {name=R5 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1170 0 0 {name=l65 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 1260 1230 0 0 {name=l66 sig_type=std_logic lab=bias3}
 C {lab_pin.sym} 1240 1200 0 0 {name=l67 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=R6 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=R6 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1170 0 0 {name=l68 sig_type=std_logic lab=bias3}
 C {lab_pin.sym} 1680 1230 0 0 {name=l69 sig_type=std_logic lab=bias4}
 C {lab_pin.sym} 1660 1200 0 0 {name=l70 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=R7 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=R7 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1170 0 0 {name=l71 sig_type=std_logic lab=bias4}
 C {lab_pin.sym} 2100 1230 0 0 {name=l72 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2080 1200 0 0 {name=l73 sig_type=std_logic lab=vssa}
@@ -140,27 +140,27 @@ C {lab_pin.sym} -20 1800 0 0 {name=l80 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1830 0 0 {name=l81 sig_type=std_logic lab=vbpa0}
 C {lab_pin.sym} 20 1800 0 0 {name=l82 sig_type=std_logic lab=vssa}
 T {copy of M13} -20 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1800 0 0 {name=R9 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 420 1800 0 0 {name=R9 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 0 {name=l83 sig_type=std_logic lab=vbpa0}
 C {lab_pin.sym} 420 1830 0 0 {name=l84 sig_type=std_logic lab=vbpa1}
 C {lab_pin.sym} 400 1800 0 0 {name=l85 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 840 1800 0 0 {name=R10 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 840 1800 0 0 {name=R10 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 840 1770 0 0 {name=l86 sig_type=std_logic lab=vbpa1}
 C {lab_pin.sym} 840 1830 0 0 {name=l87 sig_type=std_logic lab=vbpa2}
 C {lab_pin.sym} 820 1800 0 0 {name=l88 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1260 1800 0 0 {name=R11 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1260 1800 0 0 {name=R11 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1770 0 0 {name=l89 sig_type=std_logic lab=vbpa2}
 C {lab_pin.sym} 1260 1830 0 0 {name=l90 sig_type=std_logic lab=vbpa3}
 C {lab_pin.sym} 1240 1800 0 0 {name=l91 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1680 1800 0 0 {name=R12 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1680 1800 0 0 {name=R12 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1770 0 0 {name=l92 sig_type=std_logic lab=vbpa3}
 C {lab_pin.sym} 1680 1830 0 0 {name=l93 sig_type=std_logic lab=vbpa4}
 C {lab_pin.sym} 1660 1800 0 0 {name=l94 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2100 1800 0 0 {name=R13 model=res_high_po W=1.38 L=67 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2100 1800 0 0 {name=R13 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1770 0 0 {name=l95 sig_type=std_logic lab=vbpa4}
 C {lab_pin.sym} 2100 1830 0 0 {name=l96 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2080 1800 0 0 {name=l97 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 1800 0 0 {name=M15 W=16 L=8 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 1800 0 0 {name=M15 W=31.5 L=16 nf=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 1830 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2500 1800 0 0 {name=l99 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2540 1770 0 0 {name=l100 sig_type=std_logic lab=vdda}
@@ -190,13 +190,13 @@ C {lab_pin.sym} 1280 2070 0 0 {name=l114 sig_type=std_logic lab=vbpcr}
 C {lab_pin.sym} 1280 2100 0 0 {name=l115 sig_type=std_logic lab=vdda}
 T {replica of M7 at 1 uA} 1240 2150 0 0 0.2 0.2 {}
 T {vbnc branch, 1 uA} 0 2340 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M18 W=8 L=8 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M18 W=16 L=16 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l116 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -20 2400 0 0 {name=l117 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 2370 0 0 {name=l118 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 2400 0 0 {name=l119 sig_type=std_logic lab=vdda}
 T {half of M15} -20 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2400 0 0 {name=M19 W=2 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2400 0 0 {name=M19 W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2370 0 0 {name=l120 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 400 2400 0 0 {name=l121 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 440 2430 0 0 {name=l122 sig_type=std_logic lab=vbncr}
@@ -207,36 +207,3 @@ C {lab_pin.sym} 840 2370 0 0 {name=l124 sig_type=std_logic lab=vbncr}
 C {lab_pin.sym} 840 2430 0 0 {name=l125 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 2400 0 0 {name=l126 sig_type=std_logic lab=vssa}
 T {sets the fold nodes near 0.35 V} 820 2450 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 2640 0 0 0.4 0.4 {}
-C {capa.sym} 0 2700 0 0 {name=C2 value=5f m=1}
-C {lab_pin.sym} 0 2670 0 0 {name=l127 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 0 2730 0 0 {name=l128 sig_type=std_logic lab=vssa}
-T {estimated wire} -20 2750 0 0 0.2 0.2 {}
-C {capa.sym} 420 2700 0 0 {name=C3 value=5f m=1}
-C {lab_pin.sym} 420 2670 0 0 {name=l129 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 420 2730 0 0 {name=l130 sig_type=std_logic lab=vssa}
-T {estimated wire} 400 2750 0 0 0.2 0.2 {}
-C {capa.sym} 840 2700 0 0 {name=C4 value=10f m=1}
-C {lab_pin.sym} 840 2670 0 0 {name=l131 sig_type=std_logic lab=vop}
-C {lab_pin.sym} 840 2730 0 0 {name=l132 sig_type=std_logic lab=vssa}
-T {estimated wire} 820 2750 0 0 0.2 0.2 {}
-C {capa.sym} 1260 2700 0 0 {name=C5 value=10f m=1}
-C {lab_pin.sym} 1260 2670 0 0 {name=l133 sig_type=std_logic lab=von}
-C {lab_pin.sym} 1260 2730 0 0 {name=l134 sig_type=std_logic lab=vssa}
-T {estimated wire} 1240 2750 0 0 0.2 0.2 {}
-C {capa.sym} 1680 2700 0 0 {name=C6 value=5f m=1}
-C {lab_pin.sym} 1680 2670 0 0 {name=l135 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 1680 2730 0 0 {name=l136 sig_type=std_logic lab=vssa}
-T {estimated wire} 1660 2750 0 0 0.2 0.2 {}
-C {capa.sym} 2100 2700 0 0 {name=C7 value=5f m=1}
-C {lab_pin.sym} 2100 2670 0 0 {name=l137 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 2100 2730 0 0 {name=l138 sig_type=std_logic lab=vssa}
-T {estimated wire} 2080 2750 0 0 0.2 0.2 {}
-C {capa.sym} 2520 2700 0 0 {name=C8 value=5f m=1}
-C {lab_pin.sym} 2520 2670 0 0 {name=l139 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 2520 2730 0 0 {name=l140 sig_type=std_logic lab=vssa}
-T {estimated wire} 2500 2750 0 0 0.2 0.2 {}
-C {capa.sym} 2940 2700 0 0 {name=C9 value=5f m=1}
-C {lab_pin.sym} 2940 2670 0 0 {name=l141 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2940 2730 0 0 {name=l142 sig_type=std_logic lab=vssa}
-T {estimated wire} 2920 2750 0 0 0.2 0.2 {}
