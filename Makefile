@@ -2,15 +2,18 @@
 
 CELLS := ota cmfb bootstrap int1_bank int2_bank adder comparator references phase_driver
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
+LAYOUT := $(BUILD)/layout/ota.gds
 
-.PHONY: all netlist rtl sim test unit signoff clean
+.PHONY: all netlist rtl layout picture sim test unit signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS) rtl
 
@@ -28,6 +31,20 @@ $(CONTROLLER): rtl/carvox_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# The OTA core with its bias, drawn by Magic's device generators. Magic does not fail on a Tcl
+# error in batch mode, so the script's last line is looked for in the log.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ota.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1
+	@grep -q '^ota: written' $(@D)/ota.log && test -s $@ || { tail -20 $(@D)/ota.log; echo "layout/ota.tcl did not finish (see $(@D)/ota.log)"; rm -f $@; exit 1; }
+
+# Picture of the layout for the design notes
+picture: $(LAYOUT)
+	$(LAYOUT_PYTHON) layout/ota_png.py $(LAYOUT) $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+
 # The -6 dBFS tone through the whole modulator at the typical corner
 sim: netlist
 	signoff sim signoff/carvox.toml modulator_sine --corner tt
@@ -35,14 +52,14 @@ sim: netlist
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 clean:
 	rm -rf $(BUILD)
