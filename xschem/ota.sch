@@ -85,7 +85,7 @@ C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=R1 model=res_high_po W=1.41 L
 C {lab_pin.sym} 420 870 0 0 {name=l45 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 420 930 0 0 {name=l46 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 400 900 0 0 {name=l47 sig_type=std_logic lab=vssa}
-T {16 k, gm R near 2 against flicker noise and offset} 400 950 0 0 0.2 0.2 {}
+T {16 k, gm R near 2 against flicker noise and offset. 1.41 um is a width the kit draws} 400 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=M12 W=25 L=4 nf=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 870 0 0 {name=l48 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 820 900 0 0 {name=l49 sig_type=std_logic lab=cmc}
@@ -106,7 +106,7 @@ C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=R3 model=res_high_po W=1.41 
 C {lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 420 1230 0 0 {name=l60 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 400 1200 0 0 {name=l61 sig_type=std_logic lab=vssa}
-T {five units, 5 x R1} 400 1250 0 0 0.2 0.2 {}
+T {five units of R1, 1.41 x 68.5} 400 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R4 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 840 1170 0 0 {name=l62 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 840 1230 0 0 {name=l63 sig_type=std_logic lab=bias2}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 2540 1830 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2500 1800 0 0 {name=l99 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2540 1770 0 0 {name=l100 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2540 1800 0 0 {name=l101 sig_type=std_logic lab=vdda}
-T {diode at the density of M3 to M6} 2500 1850 0 0 0.2 0.2 {}
+T {diode, 0.5 um narrower than the density of M3 to M6 to centre the output common mode} 2500 1850 0 0 0.2 0.2 {}
 T {vbpc branch, 1 uA} 0 2040 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M16 W=2.5 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l102 sig_type=std_logic lab=vbpc}
