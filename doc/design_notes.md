@@ -34,25 +34,124 @@ instead of eight bring it to 1.6 s (`modulator_cpu` at tt). The DC run at -0.5 F
 source-gate voltage, so with the inputs at 0.49 V its source would sit above the 1.62 V supply. The
 pair is on pfet_01v8_lvt (0.66 V at ss), which leaves 0.48 V across the tail.
 
-**The LVT pair misses the offset budget.** Its matching constant is nearly twice that of the standard
-device, and the 0.3 pF input capacitance allowance holds its area to 120 um2. The first cut gave
-1.78 mV of offset sigma. Wider degeneration and 320 um2 top sources bring it to 1.58 mV over 24 seeds
-at tt (a scratch run, no CI bench), still above 1.5 mV, so it is listed.
-
 **The NMOS cascode left saturation at the low end of the swing at ss.** With the folding nodes at
 0.50 V, gain fell to 51 dB at VCM - 0.26 V. A smaller vbnc resistor and wider sinks put the folding
 nodes at 0.33 to 0.37 V, and gain at the swing edge is now 71.6 dB at ss. The cost is the gain at ff,
 71.2 dB against the 72 dB aim.
 
-**Flicker noise is four times the allowance.** The 1 kHz density (78.5 nV/rtHz at tt in `ota_ac`)
-comes about equally from the input pair, the top sources and the sinks, found by enlarging each group
-in turn. A variant with larger sources and sinks reached 64 nV/rtHz but cost 11 degrees of phase
-margin in the second hold and 2 dB of gain at ff. This is a .noise estimate and is listed.
+**Offset and flicker noise were both over budget in the first cut, and flicker noise still is.** The
+first cut read 1.57 mV of offset sigma over 30 seeds (`ota_offset`, schematic) and 1.05e-10 V2 of
+in-band flicker noise at tt against 3e-11 V2 (`ota_ac`, schematic). `ota_ac` integrates the .noise
+input density from 10 Hz to 4 kHz, takes off the white floor read at 1 MHz and refers the rest to
+the modulator input through (Cs1 + 2 CD + Cin)/Cs1, about 1.95. The 10 Hz edge lies below the first
+bin of a 65,536-sample record. Three attempts were made, each checked with `ota_ac` at tt, ss and ff
+and with `ota_offset` over 30 seeds at tt:
+
+| attempt | change | offset sigma | flicker tt / ss / ff | gain at swing edge tt / ss / ff | Cin tt / ff |
+|---|---|---|---|---|---|
+| first cut | pair 100/1.2, sources 40/8 | 1.57 mV | 1.05e-10 / 8.2e-11 / 1.25e-10 | 71.7 / 68.7 / 69.9 dB | 0.289 / 0.312 pF |
+| 1 | sources, tail and their diodes at four times the area (L=16) | 1.54 mV | 9.5e-11 / 7.5e-11 / 1.15e-10 | 71.3 / 69.3 / 68.9 dB | 0.289 / 0.312 pF |
+| 2 | pair 220/0.6 with NMOS cascodes at L=2 | 1.48 mV | 7.7e-11 / 6.5e-11 / 9.4e-11 | 68.2 / 66.2 / 66.6 dB | 0.295 / 0.312 pF |
+| 3, kept | pair 148/0.8, as drawn and extracted | 1.46 mV | 9.6e-11 / 8.1e-11 / 1.11e-10 | 70.0 / 67.2 / 68.8 dB | 0.295 / 0.314 pF |
+
+Attempts 1 and 2 are schematic figures; attempt 3 is the extracted layout. Shaping the pair at a
+given input capacitance hardly moves the offset: from 60/2 to 400/0.4 the product of offset sigma and
+the square root of Cin stayed at 0.82 mV pF^0.5 in the schematic. Short pairs cut flicker noise, but
+their drain conductance pulls the gain at the swing edge down (240/0.6 read 64.8 dB at ss), and
+cascodes of L=3 to win it back took the common-mode margin to 59.9 degrees at ss. The kept pair at
+L=0.8 is a compromise between the two. Attempt 2 had the lowest flicker noise but left 0.2 dB of gain
+margin at ss before any wiring was extracted.
+
+The offset row reads 1.46 mV on the extracted OTA, whose pair is 32 separately drawn fingers, while
+the schematic's single device reads 1.56 mV over the same 30 seeds. The two are different draws of the
+same statistics, and 30 seeds only fix a sigma to about 13 %. The area scaling of the table puts the
+true sigma near 1.5 mV, so this row has no margin, and a smaller pair would lose it.
+
+**Flicker noise stays at three times its allowance.** The per-device .noise contributions at tt
+(schematic, 10 Hz to 4 kHz) put 43 % in the sinks, 41 % in the input pair, 10 % in the top sources
+and 6 % in the NMOS cascodes. The pair alone therefore gives about 3.9e-11 V2, over the whole
+3e-11 V2 allowance, and it cannot grow because of the 0.3 pF input capacitance of DR7. The sinks
+cannot change either. The refresh of the SC CMFB sets cmc to vbcm plus the output common-mode error,
+so the sinks must stay exact copies of the master diode M13 with its degeneration (five units of
+M13 and one resistor unit), and M13 stays as it is since the quantizer's preamplifiers may mirror
+from `ibias`. The allowance needs a larger input capacitance budget, a different split of the noise
+budget or chopping, which are all changes of the architecture. The row `ota_flicker` is pending with
+the kept design's figure, 1.11e-10 V2 at ff (9.6e-11 V2 at tt, extracted).
+
+**The extracted OTA's common mode sat 5 to 10 mV low.** With the top sources in 20 um fingers and
+their diode M15 in 16 um fingers at exactly 0.0625 uA/um, `ota_ac` read -5.1, -10.2 and -1.3 mV of
+output common-mode error at tt, ss and ff, and `ota_startup` 6.2, 11.8 and 15.6 mV. M15 is 0.5 um
+narrower now, which reads -1.2, -6.3 and +2.4 mV in `ota_ac` and 2.3, 8.0 and 11.9 mV in
+`ota_startup` (extracted OTA). The first cut read 0.5, 3.6 and 7.6 mV there, so the row has less
+margin than before. Most of the error at ff is the VCM drift listed as `vcm_leakage`.
 
 **The SC CMFB has no DC path for the AC bench.** A 1 Tohm helper on cmc let switch leakage move the
 output common mode by 65 mV, so the AC bench holds cmc through 1 Gohm at the level the refresh settles
 to. The summing-node series capacitors also floated and made the matrix singular, so each has 1 Tohm
 to VCM in that bench. `.noise` aborts while a save list is set, so the bench clears it first.
+
+## OTA layout
+
+The OTA core with its mirror bias is drawn by `layout/ota.tcl`, which Magic runs with the kit's
+magicrc (`make layout`, into `build/layout/ota.gds`). Every device comes from the kit's own Magic
+generators, and the script places them in rows and wires them itself:
+
+| row, from the bottom | devices | well and ring |
+|---|---|---|
+| 0 | R1 to R7 and R9 to R13 as 1.41 x 68.5 um units, interleaved with a dummy at each end, then R8, R14, R15 and R16 as snakes; C1 to the left | p tap ring on vssa |
+| 1 | M11 and M12 as five W=5 L=4 units each in a common-centroid order, M13 between M16 and M14 in the middle, a dummy at each end | p tap ring on vssa |
+| 2 | M9 and M10 with their replica M19 between them | p tap ring on vssa |
+| 3 | M7 and M8 with their replica M17 between them | n well and ring on vdda |
+| 4 | input pair, ABBA ABBA ABBA ABBA of two-finger units with a dummy at each end | own n well and ring on tail |
+| 5 | M5 and M6 on either side of their diode M15, then M18 | n well and ring on vdda |
+| 6 | the tail halves M3 and M4 | n well and ring on vdda |
+
+Each source and drain strip leaves its row downwards on metal2 and each gate strap upwards, to a
+metal3 track in the channel between rows. A net that reaches more than one channel climbs a metal4
+riser on the right, and the few local nets with pins on both sides of a channel meet on a metal2 jog
+on the left. The ports are labelled on those tracks and risers. `doc/ota_layout.png` shows the whole
+cell and `doc/ota_pair.png` the pair row with its unit order (`make picture`).
+
+The kit's generator draws res_high_po only at fixed widths, so the 1.38 um resistor units became
+1.41 x 68.5 um, which keeps 16 kohm. The snake lengths were chosen so that the extracted lengths
+match the schematic within 0.2 %. The common-mode error above comes from these drawn proportions.
+
+**A 40 um finger put P diffusion 16 um from the nearest tap** (LU.3 in Magic's rules). The sources
+are now drawn in 20 um fingers and split over two rows.
+
+**The extracted input capacitance was 37 fF higher than the schematic's**, mostly gate to tail and
+gate to drain wiring inside the pair row, with 4 fF between the vgp and vgn tracks. The input tracks
+are spread to a 2.4 um pitch and the pair shrank from 164 to 148 um, which gives 0.295 pF at tt. At
+ff it reads 0.314 pF, over the 0.3 pF of DR7, and is listed.
+
+The extracted OTA meets every locked OTA row (`signoff sim signoff/carvox.toml BENCH --corner C`,
+extracted netlist, after the last change of M15):
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| ota_gain | at least 66 dB | 72.2 | 73.1 | 69.9 |
+| ota_gain_swing | at least 66 dB | 70.0 | 67.2 | 68.8 |
+| ota_pm_int1 | at least 60 deg | 84.4 | 85.0 | 83.5 |
+| ota_pm_int2 | at least 60 deg | 76.2 | 77.5 | 74.4 |
+| ota_cm_pm | at least 60 deg | 66.7 | 66.0 | 68.5 |
+| ota_step_int1 | at most 0.2 % | 0.061 | 0.122 | 0.046 |
+| ota_step_int2 | at most 0.2 % | 0.015 | 0.007 | 0.021 |
+| ota_startup | at most 20 mV | 2.3 | 8.0 | 11.9 |
+| ota_offset (30 seeds) | at most 1.5 mV | 1.46 | | |
+| ota_flicker | at most 3e-11 V2 | 9.6e-11 | 8.1e-11 | 1.11e-10 |
+| input capacitance (DR7) | at most 0.3 pF | 0.295 | 0.277 | 0.314 |
+
+The extracted OTA raises the CPU cost of a sample period to 2.03 s at tt and 1.70 s at ss
+(`modulator_cpu`, 20 periods, one run at a time beside other work), against 1.76 s and 1.41 s with
+the schematic OTA in the first CI run. The tt figure is over the 2 s budget; the long benches keep
+their `minutes`.
+
+A 60-period run of `modulator_cpu` at tt with the extracted OTA, with the summing nodes, the hold
+capacitors, the outputs and the decisions saved, shows the quantizer fault of DR14 unchanged: 18 of
+46 decisions disagree with the sampled sum by more than 10 mV beyond a threshold, and the first
+integrator reaches 0.63 FS. The same run with the first-cut OTA gives 16 of 46 and 0.94 FS. The
+output common mode falls by 0.5 V when the reset is released and is back within 10 mV 17 periods
+later, before the DC rows start to count.
 
 ## Sampler and comparator
 
@@ -97,6 +196,10 @@ OTA's static common-mode offset and a 0.75 uA current out of `int1_bank` into VC
 hold, which lifts VCM between refreshes.
 
 ## Measurements
+
+**The step error read 10 % at tt after the OTA was resized.** A gate glitch on p3 during the reset
+reached 2.02 V, so 90 % of the record's highest level lay above the settled gate, and the hold was
+taken to end right after its first edge. `ota_step` now records only the last two periods.
 
 **The step error reads zero when the OTA inputs are shorted.** It is the virtual-ground residual over
 the feedback factor, so a slip that wired the Q4 input short to p3 still read 0 % in `ota_step` at
