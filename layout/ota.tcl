@@ -1,14 +1,9 @@
-# OTA core with its mirror bias, drawn with the kit's Magic device generators
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
-#
-# Rows from the bottom: poly resistors and the vbcm capacitor, NMOS sinks with the bias diodes,
-# NMOS cascodes, PMOS cascodes, the input pair in its own well, top sources, tail sources. Every device
-# terminal leaves its row on a metal2 drop to a metal3 track in the channel next to it. Nets that
-# reach more than one channel climb a metal4 riser on the right. A net with pins on both sides of
-# one channel gets a track on each side, joined by its riser or by a metal2 jog on the left.
+# OTA core with its mirror bias, drawn with the kit's Magic device generators (make layout)
 
-set out [expr {[info exists env(OTA_OUT)] ? $env(OTA_OUT) : "build/layout"}]
+# Every terminal leaves its row on a metal2 drop to a metal3 track in the channel beside the row.
+# Nets that reach several channels climb a metal4 riser on the right, so no general router is needed.
+
+set out build/layout
 file mkdir $out
 
 drc off
@@ -105,7 +100,7 @@ proc mos_pins {name l nf source drain gate below above} {
     pin $above low $gate $xc $yg
 }
 
-# Tap rings: a 0.41 um tap with a contact strip and local interconnect. Returns the inner box.
+# Tap rings: a 0.41 um tap with a contact strip and local interconnect
 proc ring {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
     set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -508,7 +503,6 @@ proc port_label {net layer x y} {
     label $net c $layer
     port make
 }
-set index 0
 foreach net {vgp vgn vop von cmc vbcm ibias vdda vssa} {
     switch $net {
         vgp { port_label vgp metal3 [lindex $reach(5,low,vgp) 0] [track_y 5 low vgp] }
@@ -521,6 +515,5 @@ foreach net {vgp vgn vop von cmc vbcm ibias vdda vssa} {
 
 select top cell
 gds write $out/ota.gds
-save $out/ota.mag
 puts "ota: written to $out"
 quit -noprompt
