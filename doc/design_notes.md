@@ -143,8 +143,11 @@ extracted netlist, after the last change of M15):
 
 The extracted OTA raises the CPU cost of a sample period to 2.03 s at tt and 1.70 s at ss
 (`modulator_cpu`, 20 periods, one run at a time beside other work), against 1.76 s and 1.41 s with
-the schematic OTA in the first CI run. The tt figure is over the 2 s budget; the long benches keep
-their `minutes`.
+the schematic OTA in the first CI run. The tt figure is over the 2 s budget. A 160-period DC run
+now costs 339 s of CPU (`modulator_dc`, mismatch sample 8 at tt, which read 0.072 % FS). On a machine
+loaded with other runs, `modulator_dc` at tt with its eight mismatch samples and
+`modulator_dc_negative` at tt did not finish within their 8 minutes, so these figures were not
+measured. The long benches keep their `minutes`; twice the measured time would be 11 minutes.
 
 A 60-period run of `modulator_cpu` at tt with the extracted OTA, with the summing nodes, the hold
 capacitors, the outputs and the decisions saved, shows the quantizer fault of DR14 unchanged: 18 of
