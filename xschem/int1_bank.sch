@@ -127,12 +127,7 @@ C {devices/lab_pin.sym} 780 950 0 1 {name=l61 lab=dac1p}
 C {devices/lab_pin.sym} 740 980 0 0 {name=l62 lab=p34}
 C {devices/lab_pin.sym} 780 1010 0 1 {name=l63 lab=vcm}
 C {devices/lab_pin.sym} 780 980 0 1 {name=l64 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge} 820 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 980 0 0 {name=M14 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 950 0 1 {name=l65 lab=vcm}
-C {devices/lab_pin.sym} 1300 980 0 0 {name=l66 lab=p34_b}
-C {devices/lab_pin.sym} 1340 1010 0 1 {name=l67 lab=dac1p}
-C {devices/lab_pin.sym} 1340 980 0 1 {name=l68 lab=vdda}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 980 0 0 {name=C4 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l69 lab=topp}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l70 lab=dac2p}
@@ -157,12 +152,7 @@ C {devices/lab_pin.sym} 780 1210 0 1 {name=l81 lab=dac2p}
 C {devices/lab_pin.sym} 740 1240 0 0 {name=l82 lab=p34}
 C {devices/lab_pin.sym} 780 1270 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 780 1240 0 1 {name=l84 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge} 820 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1240 0 0 {name=M18 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 1210 0 1 {name=l85 lab=vcm}
-C {devices/lab_pin.sym} 1300 1240 0 0 {name=l86 lab=p34_b}
-C {devices/lab_pin.sym} 1340 1270 0 1 {name=l87 lab=dac2p}
-C {devices/lab_pin.sym} 1340 1240 0 1 {name=l88 lab=vdda}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 1220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1880 1240 0 0 {name=CP5 m=1 value=10f}
 C {devices/lab_pin.sym} 1880 1210 0 0 {name=l89 lab=topp}
 C {devices/lab_pin.sym} 1880 1270 0 0 {name=l90 lab=vssa}
@@ -272,12 +262,7 @@ C {devices/lab_pin.sym} 780 2250 0 1 {name=l155 lab=dac1n}
 C {devices/lab_pin.sym} 740 2280 0 0 {name=l156 lab=p34}
 C {devices/lab_pin.sym} 780 2310 0 1 {name=l157 lab=vcm}
 C {devices/lab_pin.sym} 780 2280 0 1 {name=l158 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge} 820 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 2280 0 0 {name=M32 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 2250 0 1 {name=l159 lab=vcm}
-C {devices/lab_pin.sym} 1300 2280 0 0 {name=l160 lab=p34_b}
-C {devices/lab_pin.sym} 1340 2310 0 1 {name=l161 lab=dac1n}
-C {devices/lab_pin.sym} 1340 2280 0 1 {name=l162 lab=vdda}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2280 0 0 {name=C8 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 2250 0 0 {name=l163 lab=topn}
 C {devices/lab_pin.sym} 1880 2310 0 0 {name=l164 lab=dac2n}
@@ -302,12 +287,7 @@ C {devices/lab_pin.sym} 780 2510 0 1 {name=l175 lab=dac2n}
 C {devices/lab_pin.sym} 740 2540 0 0 {name=l176 lab=p34}
 C {devices/lab_pin.sym} 780 2570 0 1 {name=l177 lab=vcm}
 C {devices/lab_pin.sym} 780 2540 0 1 {name=l178 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge} 820 2520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 2540 0 0 {name=M36 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 2510 0 1 {name=l179 lab=vcm}
-C {devices/lab_pin.sym} 1300 2540 0 0 {name=l180 lab=p34_b}
-C {devices/lab_pin.sym} 1340 2570 0 1 {name=l181 lab=dac2n}
-C {devices/lab_pin.sym} 1340 2540 0 1 {name=l182 lab=vdda}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 2520 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1880 2540 0 0 {name=CP12 m=1 value=10f}
 C {devices/lab_pin.sym} 1880 2510 0 0 {name=l183 lab=topn}
 C {devices/lab_pin.sym} 1880 2570 0 0 {name=l184 lab=vssa}
