@@ -15,35 +15,35 @@ C {ipin.sym} -400 280 0 0 {name=p7 lab=p123}
 C {ipin.sym} -400 320 0 0 {name=p8 lab=p123_b}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=vssa}
-T {continuous sensing caps, 100 fF} 0 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {continuous sensing caps, 50 fF} 0 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.93 L=4.93 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vop}
-T {bottom plate on the driven output} -20 50 0 0 0.2 0.2 {}
+T {bottom plate on the driven output. Small, so Cr dominates the Q4 share} -20 50 0 0 0.2 0.2 {}
 C {capa.sym} 420 0 0 0 {name=C2 value=5f m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=vop}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C3 model=cap_mim_m3_1 W=4.93 L=4.93 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=von}
 C {capa.sym} 1260 0 0 0 {name=C4 value=5f m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=von}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 1240 50 0 0 0.2 0.2 {}
-T {refresh caps, 50 fF, charged to vcm - vbcm in Q1 to Q3} 0 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C5 model=cap_mim_m3_1 W=4.93 L=4.93 MF=1 spiceprefix=X}
+T {refresh caps, 200 fF, charged to vcm - vbcm in Q1 to Q3} 0 240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C5 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l9 sig_type=std_logic lab=crtp}
 C {lab_pin.sym} 0 330 0 0 {name=l10 sig_type=std_logic lab=crbp}
-T {refresh ratio 1/3 per period} -20 350 0 0 0.2 0.2 {}
-C {capa.sym} 420 300 0 0 {name=C6 value=2.5f m=1}
+T {refresh ratio 0.8 per period. Against the 1.7 pF of sink gates on cmc it moves cmc off a rail by 10 % a period; larger costs Q4 CM phase margin at ff} -20 350 0 0 0.2 0.2 {}
+C {capa.sym} 420 300 0 0 {name=C6 value=10f m=1}
 C {lab_pin.sym} 420 270 0 0 {name=l11 sig_type=std_logic lab=crbp}
 C {lab_pin.sym} 420 330 0 0 {name=l12 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 300 0 0 {name=C7 model=cap_mim_m3_1 W=4.93 L=4.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 300 0 0 {name=C7 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 270 0 0 {name=l13 sig_type=std_logic lab=crtn}
 C {lab_pin.sym} 840 330 0 0 {name=l14 sig_type=std_logic lab=crbn}
-C {capa.sym} 1260 300 0 0 {name=C8 value=2.5f m=1}
+C {capa.sym} 1260 300 0 0 {name=C8 value=10f m=1}
 C {lab_pin.sym} 1260 270 0 0 {name=l15 sig_type=std_logic lab=crbn}
 C {lab_pin.sym} 1260 330 0 0 {name=l16 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 1240 350 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l17 sig_type=std_logic lab=crbp}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=p123}
 C {lab_pin.sym} 20 630 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {LVT because both sides sit near mid-rail. Minimum size, 50 fF settles in a few ns} -20 650 0 0 0.2 0.2 {}
+T {LVT because both sides sit near mid-rail. Minimum size, 200 fF settles in 20 ns at ss} -20 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 600 0 0 {name=M2 W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l21 sig_type=std_logic lab=crbp}
 C {lab_pin.sym} 400 600 0 0 {name=l22 sig_type=std_logic lab=p123_b}
