@@ -56,12 +56,70 @@ xvgn topn p12 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(topp) v(topn)
+save v(outp) v(outn) v(topp) v(topn) v(inp) v(inn) v(vdda) v(p34) v(p34_b)
+save v(xsamplep.gate) v(xsamplep.bottom) v(xsamplep.top) v(xsamplep.gtop) v(xsamplep.gatelow)
+save v(xsamplen.gate) v(xsamplen.bottom) v(xsamplen.top) v(xsamplen.gtop) v(xsamplen.gatelow)
 
 * One sample per period from the eighth sampling phase on, read 4.5 ns before each period ends.
 * By then p34e has opened the top plate and the bottom plate still follows the input, so the
 * charge on the top-plate node is held and no switch injection has yet shifted the plates.
 tran 976.5625n 1009.8314375u 10.808u 2n
+
+* Device stress
+* Largest |Vgs|, |Vgd| and |Vds| of each bootstrap device over the record, either switch
+let stress_worst_v = 0
+let switch_vgs_v = vecmax(max(abs(v(xsamplep.gate) - v(outp)), abs(v(xsamplen.gate) - v(outn))))
+let switch_vgd_v = vecmax(max(abs(v(xsamplep.gate) - v(inp)), abs(v(xsamplen.gate) - v(inn))))
+let switch_vds_v = vecmax(max(abs(v(inp) - v(outp)), abs(v(inn) - v(outn))))
+let stress_worst_v = max(stress_worst_v, max(switch_vgs_v, max(switch_vgd_v, switch_vds_v)))
+let bottom_vgs_v = vecmax(max(abs(v(xsamplep.gate) - v(inp)), abs(v(xsamplen.gate) - v(inn))))
+let bottom_vgd_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.bottom)), abs(v(xsamplen.gate) - v(xsamplen.bottom))))
+let bottom_vds_v = vecmax(max(abs(v(xsamplep.bottom) - v(inp)), abs(v(xsamplen.bottom) - v(inn))))
+let stress_worst_v = max(stress_worst_v, max(bottom_vgs_v, max(bottom_vgd_v, bottom_vds_v)))
+let discharge_vgs_v = vecmax(max(abs(v(p34_b)), abs(v(p34_b))))
+let discharge_vgd_v = vecmax(max(abs(v(p34_b) - v(xsamplep.bottom)), abs(v(p34_b) - v(xsamplen.bottom))))
+let discharge_vds_v = vecmax(max(abs(v(xsamplep.bottom)), abs(v(xsamplen.bottom))))
+let stress_worst_v = max(stress_worst_v, max(discharge_vgs_v, max(discharge_vgd_v, discharge_vds_v)))
+let charge_vgs_v = vecmax(max(abs(v(xsamplep.gate) - v(vdda)), abs(v(xsamplen.gate) - v(vdda))))
+let charge_vgd_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.top)), abs(v(xsamplen.gate) - v(xsamplen.top))))
+let charge_vds_v = vecmax(max(abs(v(xsamplep.top) - v(vdda)), abs(v(xsamplen.top) - v(vdda))))
+let stress_worst_v = max(stress_worst_v, max(charge_vgs_v, max(charge_vgd_v, charge_vds_v)))
+let top_vgs_v = vecmax(max(abs(v(xsamplep.gtop) - v(xsamplep.top)), abs(v(xsamplen.gtop) - v(xsamplen.top))))
+let top_vgd_v = vecmax(max(abs(v(xsamplep.gtop) - v(xsamplep.gate)), abs(v(xsamplen.gtop) - v(xsamplen.gate))))
+let top_vds_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.top)), abs(v(xsamplen.gate) - v(xsamplen.top))))
+let stress_worst_v = max(stress_worst_v, max(top_vgs_v, max(top_vgd_v, top_vds_v)))
+let topoff_vgs_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.top)), abs(v(xsamplen.gate) - v(xsamplen.top))))
+let topoff_vgd_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.gtop)), abs(v(xsamplen.gate) - v(xsamplen.gtop))))
+let topoff_vds_v = vecmax(max(abs(v(xsamplep.gtop) - v(xsamplep.top)), abs(v(xsamplen.gtop) - v(xsamplen.top))))
+let stress_worst_v = max(stress_worst_v, max(topoff_vgs_v, max(topoff_vgd_v, topoff_vds_v)))
+let topon_vgs_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.bottom)), abs(v(xsamplen.gate) - v(xsamplen.bottom))))
+let topon_vgd_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.gtop)), abs(v(xsamplen.gate) - v(xsamplen.gtop))))
+let topon_vds_v = vecmax(max(abs(v(xsamplep.gtop) - v(xsamplep.bottom)), abs(v(xsamplen.gtop) - v(xsamplen.bottom))))
+let stress_worst_v = max(stress_worst_v, max(topon_vgs_v, max(topon_vgd_v, topon_vds_v)))
+let kick_vgs_v = vecmax(max(abs(v(p34) - v(xsamplep.bottom)), abs(v(p34) - v(xsamplen.bottom))))
+let kick_vgd_v = vecmax(max(abs(v(p34) - v(xsamplep.gtop)), abs(v(p34) - v(xsamplen.gtop))))
+let kick_vds_v = vecmax(max(abs(v(xsamplep.gtop) - v(xsamplep.bottom)), abs(v(xsamplen.gtop) - v(xsamplen.bottom))))
+let stress_worst_v = max(stress_worst_v, max(kick_vgs_v, max(kick_vgd_v, kick_vds_v)))
+let cascode_vgs_v = vecmax(max(abs(v(vdda) - v(xsamplep.gatelow)), abs(v(vdda) - v(xsamplen.gatelow))))
+let cascode_vgd_v = vecmax(max(abs(v(vdda) - v(xsamplep.gate)), abs(v(vdda) - v(xsamplen.gate))))
+let cascode_vds_v = vecmax(max(abs(v(xsamplep.gate) - v(xsamplep.gatelow)), abs(v(xsamplen.gate) - v(xsamplen.gatelow))))
+let stress_worst_v = max(stress_worst_v, max(cascode_vgs_v, max(cascode_vgd_v, cascode_vds_v)))
+let keep_vgs_v = vecmax(max(abs(v(p34_b) - v(vdda)), abs(v(p34_b) - v(vdda))))
+let keep_vgd_v = vecmax(max(abs(v(p34_b) - v(xsamplep.gatelow)), abs(v(p34_b) - v(xsamplen.gatelow))))
+let keep_vds_v = vecmax(max(abs(v(xsamplep.gatelow) - v(vdda)), abs(v(xsamplen.gatelow) - v(vdda))))
+let stress_worst_v = max(stress_worst_v, max(keep_vgs_v, max(keep_vgd_v, keep_vds_v)))
+let gateoff_vgs_v = vecmax(max(abs(v(p34_b) - v(xsamplep.bottom)), abs(v(p34_b) - v(xsamplen.bottom))))
+let gateoff_vgd_v = vecmax(max(abs(v(p34_b) - v(xsamplep.gatelow)), abs(v(p34_b) - v(xsamplen.gatelow))))
+let gateoff_vds_v = vecmax(max(abs(v(xsamplep.gatelow) - v(xsamplep.bottom)), abs(v(xsamplen.gatelow) - v(xsamplen.bottom))))
+let stress_worst_v = max(stress_worst_v, max(gateoff_vgs_v, max(gateoff_vgd_v, gateoff_vds_v)))
+let stress_excess_mv = (stress_worst_v - vecmax(v(vdda)))*1000
+print switch_vgs_v switch_vgd_v switch_vds_v bottom_vgs_v bottom_vgd_v bottom_vds_v discharge_vgs_v discharge_vgd_v discharge_vds_v charge_vgs_v
+print charge_vgd_v charge_vds_v top_vgs_v top_vgd_v top_vds_v topoff_vgs_v topoff_vgd_v topoff_vds_v topon_vgs_v topon_vgd_v
+print topon_vds_v kick_vgs_v kick_vgd_v kick_vds_v cascode_vgs_v cascode_vgd_v cascode_vds_v
+print keep_vgs_v keep_vgd_v keep_vds_v
+print gateoff_vgs_v gateoff_vgd_v gateoff_vds_v
+print stress_worst_v stress_excess_mv
+
 let sample = (v(outp) - v(topp)) - (v(outn) - v(topn))
 linearize sample
 set wr_vecnames

@@ -22,12 +22,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vssa}
 T {puts the boost capacitor on the input} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mdischarge W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mdischarge W=8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=p34_b}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vssa}
-T {grounds the bottom plate while off} 840 40 0 0 0.2 0.2 {}
+T {grounds the bottom plate while off. Twice the width of Mbottom, so it wins while the gate is still high and Mgateoff, which ends on this plate, can finish the turn-off} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mcharge W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=gate}
@@ -63,13 +63,19 @@ C {lab_pin.sym} 1220 270 0 0 {name=l33 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1180 300 0 0 {name=l34 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 330 0 0 {name=l35 sig_type=std_logic lab=gatelow}
 C {lab_pin.sym} 1220 300 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {keeps Vds of Mgateoff below VDDA while the gate is boosted} 1240 340 0 0 0.2 0.2 {}
+T {sees the boosted gate minus VDDA while on, and at most the boost while turning off} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=Mkeep W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l51 sig_type=std_logic lab=gatelow}
+C {lab_pin.sym} 1980 300 0 0 {name=l52 sig_type=std_logic lab=p34_b}
+C {lab_pin.sym} 2020 330 0 0 {name=l53 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 300 0 0 {name=l54 sig_type=std_logic lab=vdda}
+T {holds gatelow at VDDA while on. Left floating it sat near VDDA - Vt, so Mcascode saw 2.13 V at ff, 85 C, 1.98 V, and leakage then drove it above VDDA} 2040 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=Mgateoff W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l37 sig_type=std_logic lab=gatelow}
 C {lab_pin.sym} 1580 300 0 0 {name=l38 sig_type=std_logic lab=p34_b}
-C {lab_pin.sym} 1620 330 0 0 {name=l39 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1620 330 0 0 {name=l39 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1620 300 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {pulls the gate low while off} 1640 340 0 0 0.2 0.2 {}
+T {pulls the gate low while off, to the bottom plate so the gate never leads it by more than the boost} 1640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Cboost W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l41 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 630 0 0 {name=l42 sig_type=std_logic lab=bottom}
@@ -90,5 +96,9 @@ C {capa.sym} 1600 600 0 0 {name=Cout_wire value=5f m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l49 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1600 630 0 0 {name=l50 sig_type=std_logic lab=vssa}
 T {estimated wire load} 1640 640 0 0 0.2 0.2 {}
+C {capa.sym} 2000 600 0 0 {name=Cgatelow_wire value=2f m=1}
+C {lab_pin.sym} 2000 570 0 0 {name=l55 sig_type=std_logic lab=gatelow}
+C {lab_pin.sym} 2000 630 0 0 {name=l56 sig_type=std_logic lab=vssa}
+T {estimated wire load} 2040 640 0 0 0.2 0.2 {}
 T {Bootstrapped sampling switch, conducting while p34 is high} -400 -120 0 0 0.3 0.3 {}
 T {Gate oxides see at most VDDA while the gate is boosted} -400 -160 0 0 0.3 0.3 {}
