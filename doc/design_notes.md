@@ -107,3 +107,87 @@ output switch on the wrong phase), and the modulator benches are what catches a 
 start after Ch2 had already shared its charge with the output, and the end after the switch had begun
 to inject its turn-off charge, so the second hold read 14 %. The hold now starts where its gate
 reaches 10 % and ends where it falls below 90 %.
+
+## Corners, start-up and mid-rail switches
+
+All figures in this section come from the schematics, through `signoff sim signoff/carvox.toml BENCH
+--corner C` unless a scratch run is named.
+
+**VCM sat 53 mV high at ff.** `ota_startup` at ff read VCM at 1.043 V against 0.99 V. A scratch copy of
+that run with a 0 V probe on every VCM connection of `int1_bank` showed 250 to 265 nA flowing into VCM
+through each of the four PMOS halves of the DAC parking switches during the first hold. They were
+pfet_01v8_lvt 2/0.35 with source and well on VDDA while the plate sat at VDDA, and a scratch DC run
+gives 0.42 uA of leakage for that device at ff and 85 C (4.6 nA at L = 1 um, 0.13 nA for the NMOS
+half). The parking switches are now the LVT NMOS alone. Its worst on-resistance is 30 kohm at ss in
+`switches`, and VCM reads 0.995 V at ff 32 periods after the ramp.
+
+**From a rail, the CMFB needed most of the start-up window.** With cmc held at one rail until rst_n
+rises (`ota_startup` and `ota_startup_upper`), the first cut (Cc 100 fF, Cr 50 fF) still left the output
+common mode 50 mV off after 32 periods from the upper rail at ff, and VCM 130 to 250 mV off at
+period 16. Each Q4 share moves cmc by Cr/(Cr + Cc + Cg), about 3 %, because the sinks put 1.7 pF of
+gate on cmc, and while the outputs sit at a rail Cs2, Ca1, Ca2 and Cr pump VCM toward them. Cc is now
+50 fF and Cr 200 fF, which moves cmc by about 10 % a period and refreshes 80 % of the error once the
+loop is linear. The price is Q4 common-mode phase margin, 60.3 degrees at ss and 61.8 at ff
+(`ota_ac`), so the margin is thin. Attempts, all scratch runs at ss unless named:
+
+| attempt | VCM error at period 16, upper start | Q4 CM margin at ss | kept |
+|---|---|---|---|
+| Cc 100, Cr 50 fF (first cut) | 165 mV | 67.6 deg | no |
+| Cc 100, Cr 100 to 200 fF | 101 to 16 mV | 62.4 deg at 200 fF, 58.8 at ff with 300 fF | no |
+| Cc 50, Cr 150 fF | 16 mV | 62.2 deg | no |
+| Cc 50, Cr 200 fF | 9.2 mV (`ota_startup_upper`) | 60.3 deg (`ota_ac`) | yes |
+| 20 to 100 kohm in series with the share switches (Cc 50, Cr 250 fF) | | 58.3 deg and less | no |
+| Cs1, Cs2 and DAC plates shorted to each other instead of switched to VCM | 19.5 mV (`ota_startup_upper`) | | no |
+| Cr shared in Q2 as well as Q4 while reset is asserted, ideal phases | 5.4 mV (6.1 mV with Cr 150 fF) | unchanged | not built |
+
+The plate shorts were tried because they take no charge from VCM, but the switches to VCM also pull
+VCM toward VDDA/2 through the input common mode and the DAC rails, and without them VCM drifted
+further with the outputs. The double refresh under reset is the better route to margin on both
+figures. It needs a CMFB phase of its own from the phase driver, which drives the Q4 shorts and the
+strobe from the same p4, so it was left for a change of the phase driver's ports.
+
+**The bootstrap's gate cascode saw 2.13 V.** At ff, 85 C and 1.98 V, gatelow floated at VDDA - Vt while
+the switch tracked, so Mcascode carried the boosted gate less that (`sampler` stress figures). Over the
+1000-period record, leakage then walked gatelow itself up to 2.27 V, above VDDA across Mgateoff.
+Attempts:
+
+1. A second cascode with its gate on the top plate. At turn-off the top plate follows the gate down
+   through Mtop, the second cascode lost its drive, and at ff the switch stayed on (THD -109 dBc,
+   switch Vgs 1.37 V). Rejected.
+2. A diode plus a VDDA-gated device in parallel above Mcascode. The tracking stress fell to 1.4 V, but
+   gatelow still crept to 2.22 V. Rejected.
+3. Mkeep, a PMOS that holds gatelow at VDDA while p34_b is low. The tracking stress went away, but at
+   the edges gatelow moved faster than the gate and Mcascode still saw 2.16 V at ff and 2.06 V at ss.
+4. Mgateoff now ends on the bottom plate instead of VSSA, so the gate can lead gatelow by no more than
+   the boost. At ss this latched on: Mbottom, gated by the still-high gate, held the bottom plate at the
+   input against Mdischarge, so the gate never came down and VCM was pulled 31 mV low in
+   `ota_startup`. Mdischarge is now 8 um, twice Mbottom, which breaks the latch. gatelow also got 2 fF
+   of estimated wire, since the 2 ns steps of the sampler record put a numerical 84 mV overshoot on the
+   bare node at ss.
+
+With 3 and 4 the worst device sees VDDA + 18 mV at ff, + 21 mV at ss and + 23 mV at tt, against
+VDDA + 50 mV. Sampler THD is -124.0, -140.4 and -123.6 dBc.
+
+**Switch residuals were first read inside the edge.** `switches` first read each switch where its
+gate had fallen to 90 % of VDDA. By then the NMOS half was already injecting, and the Cs1 plates read
+4.5 mV apart at tt. It now reads 1 ns before the gate falls through 95 %. It also first read period 13,
+where VCM was still 170 mV high from start-up, and now reads period 25 after 24 periods of reset, as
+`ota_step` does.
+
+**The summing-node reset misses its residual at ss.** The adder's reset switch (LVT, 0.5 and 1 um) is
+36 kohm at ss, and at the end of p12e the summing nodes are still 1.92 mV apart against 0.4 mV,
+while y1 settles through Ca1 and the node recovers from the 0.6 V common mode that the strobe left on
+it. The adder is being rebuilt with the quantizer, so this stays in `signoff/pending`.
+
+**Whole loop after these changes.** A 60-period copy of `modulator_cpu` at tt with the summing nodes,
+both integrators, the common modes and the decisions saved shows the output common mode within 2 mV of
+VCM and the input common mode at 0.544 V. Decisions still disagree with the sampled sum by more than
+10 mV in 24 of the 50 periods after reset, and y1 reaches 0.85 FS. The same run on the first cut gives
+24 and 0.75 FS, so this is the quantizer fault of the first cut (second review round, DR14), not these
+changes.
+
+**Overload recovery.** `overload` at ss runs 32 start-up periods, 64 periods of a 1.8 Vpp 4 kHz tone
+ending on its negative peak (0.85 FS, codes averaging -0.81 over the last 16 periods of the tone), and
+then +0.25 FS. The weighted mean of the 128 codes after 32 recovery periods is 0.0717 % FS from the
+input, at 1.37 s of CPU a period (352 s in all). With the quantizer being rebuilt, the figure is
+provisional.
