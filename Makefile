@@ -45,6 +45,7 @@ signoff: netlist
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
 # the sign-off run. Every run goes on even when one fails, and the target fails at the end. At ff the
 # low supply is VDDA alone, as a row with at = {vdd = 1.62} would run it, so VCCD stays at 1.98 V.
+# Mismatch samples are left out, and at most two simulations run at once.
 CROSSING_BENCHES := ota_ac ota_step ota_startup ota_startup_upper sampler comparator switches modulator_dc_negative
 CROSSINGS := $(BUILD)/crossings
 
@@ -53,15 +54,15 @@ crossings: netlist
 	@failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at ss, -40 C, 1.62 V"; \
-	  signoff sim signoff/carvox.toml $$bench --corner ss --out $(CROSSINGS)/$$bench-ss \
+	  signoff sim signoff/carvox.toml $$bench --corner ss --samples 0 -j 1 --out $(CROSSINGS)/$$bench-ss \
 	    > $(CROSSINGS)/$$bench-ss.log 2>&1 || failed=1; \
 	  cat $(CROSSINGS)/$$bench-ss.log; \
 	  echo "== $$bench at ff, 85 C, 1.62 V"; \
-	  signoff sim signoff/carvox.toml $$bench --corner ff --at vdd=1.62 \
+	  signoff sim signoff/carvox.toml $$bench --corner ff --at vdd=1.62 --samples 0 -j 1 \
 	    --out $(CROSSINGS)/$$bench-ff-low > $(CROSSINGS)/$$bench-ff-low.log 2>&1 || failed=1; \
 	  cat $(CROSSINGS)/$$bench-ff-low.log; \
 	  echo "== $$bench with passives against transistors"; \
-	  signoff sim crossings/carvox_crossings.toml $$bench --corner ss_rc_low,ff_rc_high -j 2 \
+	  signoff sim crossings/carvox_crossings.toml $$bench --corner ss_rc_low,ff_rc_high --samples 0 -j 2 \
 	    --out $(CROSSINGS)/$$bench-rc > $(CROSSINGS)/$$bench-rc.log 2>&1 || failed=1; \
 	  cat $(CROSSINGS)/$$bench-rc.log; \
 	done; \

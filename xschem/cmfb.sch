@@ -31,19 +31,19 @@ C {capa.sym} 1260 0 0 0 {name=C4 value=5f m=1}
 C {lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=von}
 C {lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 1240 50 0 0 0.2 0.2 {}
-T {refresh caps, 200 fF, charged to vcm - vbcm in Q1 to Q3} 0 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C5 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+T {refresh caps, 100 fF, charged to vcm - vbcm in Q1 to Q3 (Q1 and Q3 under reset)} 0 240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C5 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l9 sig_type=std_logic lab=crtp}
 C {lab_pin.sym} 0 330 0 0 {name=l10 sig_type=std_logic lab=crbp}
-T {refresh ratio 0.8 per period. Against the 1.7 pF of sink gates on cmc it moves cmc off a rail by 10 % a period; larger costs Q4 CM phase margin at ff} -20 350 0 0 0.2 0.2 {}
-C {capa.sym} 420 300 0 0 {name=C6 value=10f m=1}
+T {refresh ratio 2/3 per share. Against the 1.7 pF of sink gates on cmc one share moves cmc off a rail by 5 %, and under reset Cr is shared twice a period. Larger Cr costs Q4 CM phase margin with ss devices and low capacitors} -20 350 0 0 0.2 0.2 {}
+C {capa.sym} 420 300 0 0 {name=C6 value=5f m=1}
 C {lab_pin.sym} 420 270 0 0 {name=l11 sig_type=std_logic lab=crbp}
 C {lab_pin.sym} 420 330 0 0 {name=l12 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 300 0 0 {name=C7 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 300 0 0 {name=C7 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 270 0 0 {name=l13 sig_type=std_logic lab=crtn}
 C {lab_pin.sym} 840 330 0 0 {name=l14 sig_type=std_logic lab=crbn}
-C {capa.sym} 1260 300 0 0 {name=C8 value=10f m=1}
+C {capa.sym} 1260 300 0 0 {name=C8 value=5f m=1}
 C {lab_pin.sym} 1260 270 0 0 {name=l15 sig_type=std_logic lab=crbn}
 C {lab_pin.sym} 1260 330 0 0 {name=l16 sig_type=std_logic lab=vssa}
 T {estimated plate and wire load} 1240 350 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l17 sig_type=std_logic lab=crbp}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=p123}
 C {lab_pin.sym} 20 630 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {LVT because both sides sit near mid-rail. Minimum size, 200 fF settles in 20 ns at ss} -20 650 0 0 0.2 0.2 {}
+T {LVT because both sides sit near mid-rail. Minimum size, 100 fF settles in a few ns even at ss (36 kohm)} -20 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 600 0 0 {name=M2 W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l21 sig_type=std_logic lab=crbp}
 C {lab_pin.sym} 400 600 0 0 {name=l22 sig_type=std_logic lab=p123_b}
