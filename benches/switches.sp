@@ -115,9 +115,8 @@ set num_threads=1
 tran 1n 27.6u 0 10n
 
 * Each switch is read 1 ns before its gate falls through 95 % of VDDA, before the edge injects any
-* charge. The on-resistance
-* is that of the weakest side, from the devices' conductance at that instant, and the residual is
-* the largest difference left across the switch or between its two plates.
+* charge. The on-resistance is that of the weakest side, from the devices' conductance at that
+* instant, and the residual is the largest difference left across the switch or between its plates.
 
 * cs1 short
 let gate_level = v(xcore.p12)/v(vdda)

@@ -118,33 +118,35 @@ that run with a 0 V probe on every VCM connection of `int1_bank` showed 250 to 2
 through each of the four PMOS halves of the DAC parking switches during the first hold. They were
 pfet_01v8_lvt 2/0.35 with source and well on VDDA while the plate sat at VDDA, and a scratch DC run
 gives 0.42 uA of leakage for that device at ff and 85 C (4.6 nA at L = 1 um, 0.13 nA for the NMOS
-half). The parking switches are now the LVT NMOS alone. Its worst on-resistance is 30 kohm at ss in
-`switches`, and VCM reads 0.995 V at ff 32 periods after the ramp.
+half). The parking switches are now the LVT NMOS alone. Its worst on-resistance is 31 kohm at ss in
+`switches`, and VCM reads 0.993 V at ff 32 periods after the ramp.
 
 **From a rail, the CMFB needed most of the start-up window.** With cmc held at one rail until rst_n
 rises (`ota_startup` and `ota_startup_upper`), the first cut (Cc 100 fF, Cr 50 fF) still left the output
 common mode 50 mV off after 32 periods from the upper rail at ff, and VCM 130 to 250 mV off at
 period 16. Each Q4 share moves cmc by Cr/(Cr + Cc + Cg), about 3 %, because the sinks put 1.7 pF of
-gate on cmc, and while the outputs sit at a rail Cs2, Ca1, Ca2 and Cr pump VCM toward them. Cc is now
-50 fF and Cr 200 fF, which moves cmc by about 10 % a period and refreshes 80 % of the error once the
-loop is linear. The price is Q4 common-mode phase margin, 60.3 degrees at ss and 61.8 at ff
-(`ota_ac`), so the margin is thin. Attempts, all scratch runs at ss unless named:
+gate on cmc, and while the outputs sit at a rail Cs2, Ca1, Ca2 and Cr pump VCM toward them. A larger
+Cr is limited by the Q4 common-mode phase margin, which is lowest with ss devices and low
+capacitors. Attempts, scratch runs at ss unless named:
 
-| attempt | VCM error at period 16, upper start | Q4 CM margin at ss | kept |
+| attempt | VCM error at period 16, upper start | Q4 CM margin | kept |
 |---|---|---|---|
-| Cc 100, Cr 50 fF (first cut) | 165 mV | 67.6 deg | no |
-| Cc 100, Cr 100 to 200 fF | 101 to 16 mV | 62.4 deg at 200 fF, 58.8 at ff with 300 fF | no |
-| Cc 50, Cr 150 fF | 16 mV | 62.2 deg | no |
-| Cc 50, Cr 200 fF | 9.2 mV (`ota_startup_upper`) | 60.3 deg (`ota_ac`) | yes |
-| 20 to 100 kohm in series with the share switches (Cc 50, Cr 250 fF) | | 58.3 deg and less | no |
-| Cs1, Cs2 and DAC plates shorted to each other instead of switched to VCM | 19.5 mV (`ota_startup_upper`) | | no |
-| Cr shared in Q2 as well as Q4 while reset is asserted, ideal phases | 5.4 mV (6.1 mV with Cr 150 fF) | unchanged | not built |
+| Cc 100, Cr 50 fF (first cut) | 165 mV | 67.6 deg at ss, 64.2 at ss with low R and C | no |
+| Cc 100, Cr 100 to 200 fF | 101 to 16 mV | 62.4 deg at ss with 200 fF, 58.8 at ff with 300 fF | no |
+| Cc 50, Cr 200 fF | 9.2 mV (`ota_startup_upper`) | 60.3 deg at ss, 55.4 at ss with low R and C (`make crossings`) | no |
+| 20 to 100 kohm in series with the share switches (Cc 50, Cr 250 fF) | | 58.3 deg at ss and less | no |
+| Cs1, Cs2 and DAC plates shorted to each other instead of switched to VCM (Cc 50, Cr 200 fF) | 19.5 mV (`ota_startup_upper`) | | no |
+| Cc 50, Cr 100 fF, Cr shared in Q2 as well as Q4 while reset is asserted | 8.6 mV (`ota_startup_upper`) | 64.3 deg at ss (`ota_ac`), 61.4 at ss with low R and C (`make crossings`) | yes |
 
 The plate shorts were tried because they take no charge from VCM, but the switches to VCM also pull
 VCM toward VDDA/2 through the input common mode and the DAC rails, and without them VCM drifted
-further with the outputs. The double refresh under reset is the better route to margin on both
-figures. It needs a CMFB phase of its own from the phase driver, which drives the Q4 shorts and the
-strobe from the same p4, so it was left for a change of the phase driver's ports.
+further with the outputs. The kept design changes the phase driver: under reset, p123 now covers Q1
+and Q3 only, and p4 closes a second time in Q2, one tap (Td) after Q2 starts, from a new q2 delay
+tap. p4 also closes the Q4 shorts and strobes the comparators, which under reset only zeroes Ch1
+once more and gives a decision the controller ignores. The gaps between p123 and p4 are at least
+16 ns at ss and 8.4 ns at ff (a scratch copy of `switches`). Outside reset both phases are as before.
+Back to back on one machine, 20 periods of `modulator_cpu` cost 33.6 s with the new phase driver and
+35.4 s with the old one.
 
 **The bootstrap's gate cascode saw 2.13 V.** At ff, 85 C and 1.98 V, gatelow floated at VDDA - Vt while
 the switch tracked, so Mcascode carried the boosted gate less that (`sampler` stress figures). Over the
@@ -175,19 +177,23 @@ where VCM was still 170 mV high from start-up, and now reads period 25 after 24 
 `ota_step` does.
 
 **The summing-node reset misses its residual at ss.** The adder's reset switch (LVT, 0.5 and 1 um) is
-36 kohm at ss, and at the end of p12e the summing nodes are still 1.92 mV apart against 0.4 mV,
+36 kohm at ss, and at the end of p12e the summing nodes are still 2.29 mV apart against 0.4 mV,
 while y1 settles through Ca1 and the node recovers from the 0.6 V common mode that the strobe left on
 it. The adder is being rebuilt with the quantizer, so this stays in `signoff/pending`.
 
 **Whole loop after these changes.** A 60-period copy of `modulator_cpu` at tt with the summing nodes,
 both integrators, the common modes and the decisions saved shows the output common mode within 2 mV of
-VCM and the input common mode at 0.544 V. Decisions still disagree with the sampled sum by more than
-10 mV in 24 of the 50 periods after reset, and y1 reaches 0.85 FS. The same run on the first cut gives
-24 and 0.75 FS, so this is the quantizer fault of the first cut (second review round, DR14), not these
-changes.
+VCM and the input common mode at 0.544 V. The quantizer fault of the first cut (second review round,
+DR14) is still there: after reset the high comparator often stays low with the sum several hundred
+millivolts above its threshold, and 19 to 33 of the 50 decisions disagree with the sampled sum by more
+than 10 mV. The integrator peaks follow that fault rather than these changes. The first cut gives
+0.75 FS for y1 and 0.55 FS for y2, and with the changes of this section y1 reaches 0.66 to 1.12 FS and
+y2 0.51 to 1.17 FS, depending on small shifts of the summing node's common mode (the old and the new
+phase driver and the three CMFB sizes above were each run). The same loop still meets the DC rows,
+for example 0.023 % FS at -0.5 FS (`modulator_dc_negative` at tt).
 
 **Overload recovery.** `overload` at ss runs 32 start-up periods, 64 periods of a 1.8 Vpp 4 kHz tone
-ending on its negative peak (0.85 FS, codes averaging -0.81 over the last 16 periods of the tone), and
-then +0.25 FS. The weighted mean of the 128 codes after 32 recovery periods is 0.0717 % FS from the
-input, at 1.37 s of CPU a period (352 s in all). With the quantizer being rebuilt, the figure is
+ending on its negative peak (0.85 FS, codes averaging -0.88 over the last 16 periods of the tone), and
+then +0.25 FS. The weighted mean of the 128 codes after 32 recovery periods is 0.24 % FS from the
+input, at 1.53 s of CPU a period (392 s in all). With the quantizer being rebuilt, the figure is
 provisional.
