@@ -8,7 +8,7 @@ xphase q1 q2 q3 q4 dacpol1 dacpol2 reset p12 p12_b p12e p12e_b p12t p12t_b p34 p
 + cclk vccd vdda vssa phase_driver
 
 * References
-xref vcm vcmi vthp vthn vdda vssa references
+xref vcm vcmi vsum vthp vthn vcasc vdda vssa references
 
 * Input switches
 xswitchp vinp csp p34 p34_b vdda vssa bootstrap
@@ -24,9 +24,9 @@ xfirst csp csn vgp vgn vop von p12 p12_b p34e p34e_b p34 p34_b d1p d1p_b d1n d1n
 xsecond vgp vgn vop von p12e p12e_b p12t p12t_b p3 p3_b p4 p4_b rst2 rst2_b vcm vcmi vdda vssa int2_bank
 
 * Feedforward adder and quantizer
-xadder vinp vinn vop von sump sumn p12e p12e_b p12t p12t_b p3 p3_b vcm vdda vssa adder
+xadder vinp vinn vop von sump sumn p12e p12e_b p12t p12t_b p3 p3_b vcm vsum vdda vssa adder
 * The low comparator sees the references swapped, so it trips at minus the threshold
-xhigh sump sumn vthp vthn cclk cmphi cmphi_b vdda vssa comparator
-xlow sump sumn vthn vthp cclk cmplo cmplo_b vdda vssa comparator
+xhigh sump sumn vthp vthn cclk cmphi cmphi_b ibias vcasc vdda vssa comparator
+xlow sump sumn vthn vthp cclk cmplo cmplo_b ibias vcasc vdda vssa comparator
 
 .ends carvox_analog

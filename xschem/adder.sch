@@ -17,13 +17,14 @@ C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=p12t_b}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=p3}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=p3_b}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vcm}
-C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vdda}
-C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=vssa}
+C {devices/iopin.sym} -400 520 0 0 {name=p16 lab=vsum}
+C {devices/iopin.sym} -400 560 0 0 {name=p14 lab=vdda}
+C {devices/iopin.sym} -400 600 0 0 {name=p15 lab=vssa}
 T {Side p} 100 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=6.88 L=6.88 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=3.932 L=3.932 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=sump}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=inputp}
-T {Ca 100 fF sets Ga, thresholds at Ga FS/2} 820 180 0 0 0.2 0.2 {}
+T {Ca 100 fF, three 33.3 fF units; equal units keep c1 and c2 exact at every corner} 820 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=5f}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=inputp}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
@@ -49,10 +50,10 @@ C {devices/lab_pin.sym} 220 430 0 1 {name=l17 lab=vcm}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l18 lab=p3_b}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l19 lab=inputp}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 460 0 0 {name=C2 W=11.37 L=11.37 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 460 0 0 {name=C2 W=3.932 L=3.932 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 430 0 0 {name=l21 lab=sump}
 C {devices/lab_pin.sym} 760 490 0 0 {name=l22 lab=firstp}
-T {Ca1 267 fF, c1 = 8/3} 820 440 0 0 0.2 0.2 {}
+T {Ca1 267 fF, eight units, c1 = 8/3} 820 440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 460 0 0 {name=CP2 m=1 value=13.35f}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l23 lab=firstp}
 C {devices/lab_pin.sym} 1320 490 0 0 {name=l24 lab=vssa}
@@ -78,10 +79,10 @@ C {devices/lab_pin.sym} 220 690 0 1 {name=l37 lab=vcm}
 C {devices/lab_pin.sym} 180 720 0 0 {name=l38 lab=p3_b}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l39 lab=firstp}
 C {devices/lab_pin.sym} 220 720 0 1 {name=l40 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 720 0 0 {name=C3 W=19.81 L=19.81 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 720 0 0 {name=C3 W=3.932 L=3.932 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 690 0 0 {name=l41 lab=sump}
 C {devices/lab_pin.sym} 760 750 0 0 {name=l42 lab=secondp}
-T {Ca2 800 fF, c2 = 8} 820 700 0 0 0.2 0.2 {}
+T {Ca2 800 fF, 24 units, c2 = 8} 820 700 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 720 0 0 {name=CP3 m=1 value=40f}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l43 lab=secondp}
 C {devices/lab_pin.sym} 1320 750 0 0 {name=l44 lab=vssa}
@@ -110,11 +111,11 @@ C {devices/lab_pin.sym} 220 980 0 1 {name=l60 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 980 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 950 0 1 {name=l61 lab=sump}
 C {devices/lab_pin.sym} 740 980 0 0 {name=l62 lab=p12e}
-C {devices/lab_pin.sym} 780 1010 0 1 {name=l63 lab=vcm}
+C {devices/lab_pin.sym} 780 1010 0 1 {name=l63 lab=vsum}
 C {devices/lab_pin.sym} 780 980 0 1 {name=l64 lab=vssa}
-T {reset opens before the plates switch} 820 960 0 0 0.2 0.2 {}
+T {reset to VSUM, which leaves the preamplifier tails their headroom at ss; opens before the plates switch} 820 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 980 0 0 {name=M14 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 950 0 1 {name=l65 lab=vcm}
+C {devices/lab_pin.sym} 1340 950 0 1 {name=l65 lab=vsum}
 C {devices/lab_pin.sym} 1300 980 0 0 {name=l66 lab=p12e_b}
 C {devices/lab_pin.sym} 1340 1010 0 1 {name=l67 lab=sump}
 C {devices/lab_pin.sym} 1340 980 0 1 {name=l68 lab=vdda}
@@ -123,10 +124,10 @@ C {devices/lab_pin.sym} 1880 950 0 0 {name=l69 lab=sump}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l70 lab=vssa}
 T {summing-node wiring, estimate} 1940 960 0 0 0.2 0.2 {}
 T {Side n} 2340 940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 980 0 0 {name=C4 W=6.88 L=6.88 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 980 0 0 {name=C4 W=3.932 L=3.932 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 950 0 0 {name=l71 lab=sumn}
 C {devices/lab_pin.sym} 3000 1010 0 0 {name=l72 lab=inputn}
-T {Ca 100 fF sets Ga, thresholds at Ga FS/2} 3060 960 0 0 0.2 0.2 {}
+T {Ca 100 fF, three units} 3060 960 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1240 0 0 {name=CP5 m=1 value=5f}
 C {devices/lab_pin.sym} 200 1210 0 0 {name=l73 lab=inputn}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l74 lab=vssa}
@@ -152,10 +153,10 @@ C {devices/lab_pin.sym} 2460 1210 0 1 {name=l87 lab=vcm}
 C {devices/lab_pin.sym} 2420 1240 0 0 {name=l88 lab=p3_b}
 C {devices/lab_pin.sym} 2460 1270 0 1 {name=l89 lab=inputn}
 C {devices/lab_pin.sym} 2460 1240 0 1 {name=l90 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1240 0 0 {name=C5 W=11.37 L=11.37 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1240 0 0 {name=C5 W=3.932 L=3.932 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1210 0 0 {name=l91 lab=sumn}
 C {devices/lab_pin.sym} 3000 1270 0 0 {name=l92 lab=firstn}
-T {Ca1 267 fF, c1 = 8/3} 3060 1220 0 0 0.2 0.2 {}
+T {Ca1 267 fF, eight units} 3060 1220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1500 0 0 {name=CP6 m=1 value=13.35f}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l93 lab=firstn}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l94 lab=vssa}
@@ -181,10 +182,10 @@ C {devices/lab_pin.sym} 2460 1470 0 1 {name=l107 lab=vcm}
 C {devices/lab_pin.sym} 2420 1500 0 0 {name=l108 lab=p3_b}
 C {devices/lab_pin.sym} 2460 1530 0 1 {name=l109 lab=firstn}
 C {devices/lab_pin.sym} 2460 1500 0 1 {name=l110 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1500 0 0 {name=C6 W=19.81 L=19.81 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1500 0 0 {name=C6 W=3.932 L=3.932 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1470 0 0 {name=l111 lab=sumn}
 C {devices/lab_pin.sym} 3000 1530 0 0 {name=l112 lab=secondn}
-T {Ca2 800 fF, c2 = 8} 3060 1480 0 0 0.2 0.2 {}
+T {Ca2 800 fF, 24 units} 3060 1480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1760 0 0 {name=CP7 m=1 value=40f}
 C {devices/lab_pin.sym} 200 1730 0 0 {name=l113 lab=secondn}
 C {devices/lab_pin.sym} 200 1790 0 0 {name=l114 lab=vssa}
@@ -213,11 +214,11 @@ C {devices/lab_pin.sym} 2460 1760 0 1 {name=l130 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1760 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1730 0 1 {name=l131 lab=sumn}
 C {devices/lab_pin.sym} 2980 1760 0 0 {name=l132 lab=p12e}
-C {devices/lab_pin.sym} 3020 1790 0 1 {name=l133 lab=vcm}
+C {devices/lab_pin.sym} 3020 1790 0 1 {name=l133 lab=vsum}
 C {devices/lab_pin.sym} 3020 1760 0 1 {name=l134 lab=vssa}
-T {reset opens before the plates switch} 3060 1740 0 0 0.2 0.2 {}
+T {reset to VSUM; opens before the plates switch} 3060 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2020 0 0 {name=M28 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 1990 0 1 {name=l135 lab=vcm}
+C {devices/lab_pin.sym} 220 1990 0 1 {name=l135 lab=vsum}
 C {devices/lab_pin.sym} 180 2020 0 0 {name=l136 lab=p12e_b}
 C {devices/lab_pin.sym} 220 2050 0 1 {name=l137 lab=sumn}
 C {devices/lab_pin.sym} 220 2020 0 1 {name=l138 lab=vdda}
