@@ -1,36 +1,43 @@
-* StrongARM comparator trip point, decision time and charge per strobe
+* Comparator trip point at the summing node, decision time and supply current
 
 .param tperiod=976.5625n
-.param threshold={0.025*vdd}
+.param threshold={0.0229*vdd}
 .param start={threshold-12m}
 .param stop={threshold+13m}
 
 * Supplies, with the comparator on its own source
 vdda vdda 0 pwl(0 0 2u {vdd})
 vcomp vcomp 0 pwl(0 0 2u {vdd})
+vground vssa 0 0
 
-* Threshold taps at VCM +- 0.0125 VDDA, decoupled as in the reference ladder
-rtop vdda refp 48.75k
-rmid refp refn 2.5k
-rbottom refn 0 48.75k
-crefp refp 0 2p
-crefn refn 0 2p
+* Threshold taps from the reference ladder
+xref vcm vcmi vsum vthp vthn vcasc vdda vssa references
 
-* Input ramp, 0.1 mV per strobe, from 12 mV below the threshold
-vinp inp_s 0 pwl(0 {vdd/2+start/2} 20u {vdd/2+start/2} {20u+250*tperiod} {vdd/2+stop/2})
-vinn inn_s 0 pwl(0 {vdd/2-start/2} 20u {vdd/2-start/2} {20u+250*tperiod} {vdd/2-stop/2})
+* Bias master as in the OTA, fed by the bench current
+ireference vdda ibias 2u
+xmaster ibias ibias master0 vssa sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmaster1 master0 master1 vssa sky130_fd_pr__res_high_po W=1.38 L=67
+xmaster2 master1 master2 vssa sky130_fd_pr__res_high_po W=1.38 L=67
+xmaster3 master2 master3 vssa sky130_fd_pr__res_high_po W=1.38 L=67
+xmaster4 master3 master4 vssa sky130_fd_pr__res_high_po W=1.38 L=67
+xmaster5 master4 vssa vssa sky130_fd_pr__res_high_po W=1.38 L=67
+
+* Input ramp about VSUM, 0.1 mV per strobe, from 12 mV below the threshold
+vramp ramp 0 pwl(0 {start} 20u {start} {20u+250*tperiod} {stop})
+binp inp_s 0 v = v(vsum) + v(ramp)/2
+binn inn_s 0 v = v(vsum) - v(ramp)/2
 rinp inp_s inp 200
 rinn inn_s inn 200
 
-* Summing node capacitance of the adder
-csump inp 0 1.17p
-csumn inn 0 1.17p
+* Summing-node capacitance of the adder
+xsump inp vssa sky130_fd_pr__cap_mim_m3_1 W=24.2 L=24.2 MF=1
+xsumn inn vssa sky130_fd_pr__cap_mim_m3_1 W=24.2 L=24.2 MF=1
 
 * Strobe in the fourth quarter, rising at 3 us + k*tperiod
 vclk clk_s 0 pulse(0 {vdd} 3u 2n 2n 242n {tperiod})
 rclk clk_s clk 100
 
-xdut inp inn refp refn clk q qb vcomp 0 comparator
+xdut inp inn vthp vthn clk q qb ibias vcasc vcomp vssa comparator
 
 * Controller input load
 cq q 0 5f
@@ -38,7 +45,7 @@ cqb qb 0 5f
 
 .control
 set num_threads=1
-save v(q) v(inp) v(inn) v(refp) v(refn) v(vdda) i(vcomp)
+save v(q) v(inp) v(inn) v(vthp) v(vthn) v(vdda) i(vcomp) v(xdut.pp) v(xdut.pn)
 
 * Output starts where q is read for the first strobe, at the end of its period, so that
 * linearize puts one point on each read.
@@ -48,8 +55,16 @@ meas tran supply find v(vdda) at=19u
 let half = supply / 2
 let settled = 0.9 * supply
 let vin = v(inp) - v(inn)
-let vref = v(refp) - v(refn)
+let vref = v(vthp) - v(vthn)
+let vpre = v(xdut.pp) - v(xdut.pn)
 meas tran current avg i(vcomp) from=30u to=130u
+
+* Preamplifier gain over 10 mV of the ramp, just before two strobes
+meas tran vin_low find vin at=41.98u
+meas tran vin_high find vin at=139.64u
+meas tran vpre_low find vpre at=41.98u
+meas tran vpre_high find vpre at=139.64u
+let preamp_gain = (vpre_high - vpre_low) / (vin_high - vin_low)
 
 * Trip strobe: the first after the ramp starts whose decision reads high
 set main = $curplot
@@ -85,8 +100,7 @@ if trip > 0
 end
 
 let comparator_current_ua = abs(current) * 1e6
-let comparator_energy_fj = abs(current) * supply * 976.5625n * 1e15
-print offset_mv offset_signed_mv resolve_ns comparator_current_ua comparator_energy_fj
+print offset_mv offset_signed_mv resolve_ns comparator_current_ua preamp_gain
 .endc
 
 .end
