@@ -1,0 +1,147 @@
+"""Effective quantizer thresholds from level sweeps, and the kick at the summing node at the strobe."""
+
+import numpy as np
+
+import codes
+
+COLUMNS = ("time", "vdda", "q1", "cclk", "level", "sweep", "path", "cmphi", "cmplo", "node", "node_cm", "ga")
+PATHS = {0: "input", 1: "ca2"}
+KICK_ONLY = 2
+BEFORE_STROBE = 2e-9
+BEFORE_PERIOD_END = 5e-9
+
+
+def periods(table, kick_window):
+    """Per period: level, sweep, path, both decisions and the kick in the window after the strobe."""
+    time, vdda = table["time"], table["vdda"]
+    supply = vdda[-1]
+    if supply <= 0:
+        raise codes.MeasureError(f"vdda ends at {supply:g} V")
+    ramp_end = time[np.argmax(vdda >= 0.99 * supply)]
+    edges = codes.crossings(time, table["q1"], 0.5 * supply, rising=True)
+    edges = edges[edges >= ramp_end]
+    strobes = codes.crossings(time, table["cclk"], 0.5 * supply, rising=True)
+    if edges.size < 2:
+        raise codes.MeasureError(f"{edges.size} q1 rising edges after the supply ramp, a period needs two")
+
+    rows = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = strobes[(strobes > start) & (strobes < end)]
+        if inside.size != 1:
+            raise codes.MeasureError(f"period at {start:.6e} s has {inside.size} strobes, expected one")
+        strobe = inside[0]
+        middle_q1 = start + (end - start) / 8
+        read = end - BEFORE_PERIOD_END
+
+        # Kick: the largest move of the node while the latch decides, against its value just before
+        # the strobe. Later in Q4 the floating node droops through the switch leakage, which is no
+        # kick and is reset in the next Q1.
+        end = min(strobe + kick_window, read)
+        window = (time >= strobe - BEFORE_STROBE) & (time <= end)
+        kicks = []
+        for name in ("node", "node_cm"):
+            before = np.interp(strobe - BEFORE_STROBE, time, table[name])
+            after = np.append(table[name][window], np.interp(end, time, table[name]))
+            kicks.append(np.max(np.abs(after - before)))
+
+        rows.append({
+            "level": np.interp(middle_q1, time, table["level"]),
+            "sweep": int(round(np.interp(middle_q1, time, table["sweep"]))),
+            "path": int(round(np.interp(middle_q1, time, table["path"]))),
+            "high": np.interp(read, time, table["cmphi"]) >= 0.5 * supply,
+            "low": np.interp(read, time, table["cmplo"]) >= 0.5 * supply,
+            "kick": kicks[0],
+            "kick_cm": kicks[1],
+        })
+    return rows, supply
+
+
+def trip(sweep, rows):
+    """Level at which the decision changes in one sweep, halfway between the two levels around it."""
+    levels = np.array([row["level"] for row in rows])
+    sign = np.sign(levels.mean())
+    if sign == 0:
+        raise codes.MeasureError(f"sweep {sweep}: levels average to zero, cannot tell the threshold")
+    # Beyond the threshold: the high comparator says 1, the low one 0
+    beyond = np.array([row["high"] if sign > 0 else not row["low"] for row in rows])
+    changes = np.flatnonzero(beyond[1:] != beyond[:-1])
+    if changes.size == 0:
+        raise codes.MeasureError(f"sweep {sweep}: no decision change between levels "
+                                 f"{levels[0]:.4f} and {levels[-1]:.4f} FS")
+    if changes.size > 1:
+        raise codes.MeasureError(f"sweep {sweep}: decisions change {changes.size} times")
+    index = changes[0]
+    direction = "out" if abs(levels[-1]) > abs(levels[0]) else "in"
+    return sign, direction, 0.5 * (levels[index] + levels[index + 1])
+
+
+def main(arguments):
+    parser = codes.Parser(description=__doc__)
+    parser.add_argument("--file", default="quantizer.txt", help="sweep table, relative to $SIGNOFF_DIR")
+    parser.add_argument("--settle", type=int, default=2, help="periods left out at the start of each sweep")
+    parser.add_argument("--nominal", type=float, default=0.5, help="design threshold in FS")
+    parser.add_argument("--kick-window", type=float, default=50e-9,
+                        help="time after the strobe in which the kick is taken, in s")
+    options = parser.parse_args(arguments)
+    if options.settle < 0 or options.nominal <= 0 or options.kick_window <= 0:
+        raise codes.MeasureError("--settle must be at least 0, --nominal and --kick-window above 0")
+
+    table = codes.read_table(options.file, COLUMNS)
+    rows, supply = periods(table, options.kick_window)
+    gain = table["ga"][-1]
+    if not 0 < gain < 1:
+        raise codes.MeasureError(f"adder gain ga = {gain:g}, expected between 0 and 1")
+    full_scale = codes.FULL_SCALE_PER_VDDA * supply
+
+    # Trips per threshold, path and direction
+    # Periods outside the sweeps hold level zero, and the kick-only periods trip nothing.
+    active = [row for row in rows if row["level"] != 0]
+    swept = [row for row in active if row["path"] != KICK_ONLY]
+    trips = {}
+    for sweep in sorted({row["sweep"] for row in swept}):
+        members = [row for row in swept if row["sweep"] == sweep][options.settle:]
+        if len(members) < 2:
+            raise codes.MeasureError(f"sweep {sweep}: {len(members)} periods after settling")
+        paths = {row["path"] for row in members}
+        if len(paths) != 1 or paths.pop() not in PATHS:
+            raise codes.MeasureError(f"sweep {sweep}: path flag is not one of {sorted(PATHS)} throughout")
+        sign, direction, level = trip(sweep, members)
+        key = ("high" if sign > 0 else "low", PATHS[members[0]["path"]], direction)
+        if key in trips:
+            raise codes.MeasureError(f"sweep {sweep}: a second {' '.join(key)} sweep")
+        trips[key] = level
+
+    expected = [(threshold, path, direction) for threshold in ("high", "low")
+                for path in PATHS.values() for direction in ("out", "in")]
+    missing = [" ".join(key) for key in expected if key not in trips]
+    if missing:
+        raise codes.MeasureError(f"no sweep for {', '.join(missing)}")
+
+    figures = {}
+    for threshold, sign in (("high", 1), ("low", -1)):
+        values = [trips[(threshold, path, direction)] for path in PATHS.values() for direction in ("out", "in")]
+        figures[f"threshold_{threshold}_fs"] = float(np.mean(values))
+        figures[f"threshold_{threshold}_error_pct"] = 100 * max(abs(value / (sign * options.nominal) - 1)
+                                                                for value in values)
+
+    # Path gap and hysteresis at the summing node
+    to_node_mv = gain * full_scale * 1000
+    gaps, hysteresis = [], []
+    for threshold in ("high", "low"):
+        for direction in ("out", "in"):
+            gaps.append(abs(trips[(threshold, "input", direction)] - trips[(threshold, "ca2", direction)]))
+        for path in PATHS.values():
+            hysteresis.append(abs(trips[(threshold, path, "out")] - trips[(threshold, path, "in")]))
+    figures["path_gap_mv"] = max(gaps) * to_node_mv
+    figures["hysteresis_mv"] = max(hysteresis) * to_node_mv
+
+    figures["kick_mv"] = 1000 * max(row["kick"] for row in active)
+    figures["kick_cm_mv"] = 1000 * max(row["kick_cm"] for row in active)
+
+    for (threshold, path, direction), level in sorted(trips.items()):
+        figures[f"trip_{threshold}_{path}_{direction}_fs"] = level
+    return figures
+
+
+if __name__ == "__main__":
+    codes.run(main)

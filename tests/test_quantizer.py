@@ -1,0 +1,196 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from scripts import ScriptCase, run
+
+PERIOD = 976.5625e-9
+SUPPLY = 1.8
+GAIN = 0.07
+FULL_SCALE = 0.654 * SUPPLY
+TO_NODE_MV = GAIN * FULL_SCALE * 1000
+STEP = 2e-9
+SETTLE = 2
+GRID = np.arange(0.46, 0.545, 0.01)
+
+# Sweep order of the bench: high then low threshold, input then Ca2 path, outward then inward
+ORDER = [(sign, path, direction) for sign in (1, -1) for path in (0, 1) for direction in ("out", "in")]
+
+
+def sweep_levels(sign, direction):
+    levels = GRID if direction == "out" else GRID[::-1]
+    return sign * np.concatenate([np.full(SETTLE, levels[0]), levels])
+
+
+def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0):
+    """A sweep record whose comparators trip at the given levels, one row every 2 ns.
+
+    trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
+    differential kick in volts, which appears at the strobe. droop is a node drift in V/s that
+    starts 100 ns after each strobe. chatter flips the decision of one period. Two kick-only periods
+    at +-1.5 FS follow the sweeps.
+    """
+    periods = [(0.0, -1, 0, None)] * startup
+    for sweep, (sign, path, direction) in enumerate(ORDER):
+        for level in sweep_levels(sign, direction):
+            periods.append((level, sweep, path, (sign, path, direction)))
+    periods += [(1.5, len(ORDER), 2, None), (-1.5, len(ORDER), 2, None)]
+    periods += [(0.0, len(ORDER), 0, None)] * 2
+
+    kicks = kicks or {}
+    rows = []
+    previous = (False, True)
+    for index, (level, sweep, flag, key) in enumerate(periods):
+        decision = (False, True)
+        if key is not None:
+            beyond = abs(level) > abs(trips[key])
+            if chatter == index:
+                beyond = not beyond
+            decision = (beyond, True) if key[0] > 0 else (False, not beyond)
+        for offset in np.arange(0, PERIOD, STEP):
+            strobed = offset > 0.76 * PERIOD
+            high, low = decision if strobed else previous
+            kick = kicks.get(index, 0.0) if strobed else 0.0
+            kick += droop * max(offset - 0.76 * PERIOD - 100e-9, 0.0)
+            rows.append({
+                "time": (index + 1) * PERIOD + offset,
+                "vdda": SUPPLY,
+                "q1": SUPPLY if offset < PERIOD / 4 else 0.0,
+                "cclk": SUPPLY if strobed and offset < 0.99 * PERIOD else 0.0,
+                "level": level,
+                "sweep": sweep,
+                "path": flag,
+                "cmphi": SUPPLY if high else 0.0,
+                "cmplo": SUPPLY if low else 0.0,
+                "node": GAIN * FULL_SCALE * level + kick,
+                "node_cm": 1.125 + 0.5 * kick,
+                "ga": GAIN,
+            })
+        previous = decision
+
+    # Supply ramp over the first period
+    ramp = [dict(rows[0], time=0.0, vdda=0.0, q1=0.0), dict(rows[0], time=0.9 * PERIOD, q1=0.0)]
+    names = columns or list(rows[0])
+    lines = [" ".join(names)]
+    for row in ramp + rows:
+        lines.append(" ".join(f"{row[name]:.9g}" for name in names))
+    file.write_text("\n".join(lines) + "\n")
+
+
+def nominal_trips(**changes):
+    """Trips between grid levels: 0.505 outward and 0.495 inward, both thresholds and paths."""
+    trips = {}
+    for sign, path, direction in ORDER:
+        trips[(sign, path, direction)] = sign * (0.503 if direction == "out" else 0.497)
+    trips.update(changes)
+    return trips
+
+
+class KnownAnswerTest(ScriptCase, unittest.TestCase):
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.folder = Path(self.directory.name)
+        self.file = self.folder / "quantizer.txt"
+
+    def tearDown(self):
+        self.directory.cleanup()
+
+    def measure(self, *arguments):
+        return self.assertFigures(run("quantizer.py", *arguments, signoff_dir=self.folder))
+
+    def test_nominal(self):
+        write_table(self.file, nominal_trips())
+        values = self.measure()
+        self.assertAlmostEqual(values["trip_high_input_out_fs"], 0.505, places=6)
+        self.assertAlmostEqual(values["trip_high_input_in_fs"], 0.495, places=6)
+        self.assertAlmostEqual(values["trip_low_ca2_out_fs"], -0.505, places=6)
+        self.assertAlmostEqual(values["threshold_high_fs"], 0.5, places=6)
+        self.assertAlmostEqual(values["threshold_low_fs"], -0.5, places=6)
+        self.assertAlmostEqual(values["threshold_high_error_pct"], 1.0, places=4)
+        self.assertAlmostEqual(values["threshold_low_error_pct"], 1.0, places=4)
+        self.assertAlmostEqual(values["path_gap_mv"], 0.0, places=6)
+        self.assertAlmostEqual(values["hysteresis_mv"], 0.01 * TO_NODE_MV, places=5)
+        self.assertAlmostEqual(values["kick_mv"], 0.0, places=6)
+
+    def test_low_threshold_error(self):
+        # Low threshold pulled in to -0.475 on both directions of the input path
+        write_table(self.file, nominal_trips() | {(-1, 0, "out"): -0.473, (-1, 0, "in"): -0.473})
+        values = self.measure()
+        self.assertAlmostEqual(values["trip_low_input_out_fs"], -0.475, places=6)
+        self.assertAlmostEqual(values["threshold_low_error_pct"], 5.0, places=4)
+        self.assertAlmostEqual(values["threshold_high_error_pct"], 1.0, places=4)
+        self.assertAlmostEqual(values["path_gap_mv"], 0.03 * TO_NODE_MV, places=5)
+
+    def test_gap_either_path_higher(self):
+        for trips, gap in (({(1, 1, "out"): 0.513}, 0.01), ({(1, 0, "out"): 0.513}, 0.01),
+                           ({(-1, 1, "in"): -0.487, (1, 0, "in"): 0.487}, 0.01)):
+            with self.subTest(trips=trips):
+                write_table(self.file, nominal_trips() | trips)
+                self.assertAlmostEqual(self.measure()["path_gap_mv"], gap * TO_NODE_MV, places=5)
+
+    def test_largest_kick(self):
+        # Period 91 is the kick-only period at +1.5 FS.
+        for kicks in ({10: 0.3e-3, 91: -0.7e-3}, {10: -0.7e-3, 91: 0.3e-3}):
+            with self.subTest(kicks=kicks):
+                write_table(self.file, nominal_trips(), kicks=kicks)
+                values = self.measure()
+                self.assertAlmostEqual(values["kick_mv"], 0.7, places=6)
+                self.assertAlmostEqual(values["kick_cm_mv"], 0.35, places=6)
+
+    def test_droop_is_no_kick(self):
+        # 0.1 mV every 10 ns from 100 ns after the strobe, beyond the 50 ns window
+        write_table(self.file, nominal_trips(), kicks={10: 0.4e-3}, droop=1e4)
+        self.assertAlmostEqual(self.measure()["kick_mv"], 0.4, places=6)
+        self.assertGreater(self.measure("--kick-window", 200e-9)["kick_mv"], 1.0)
+
+    def test_no_settling_periods(self):
+        # The repeated first level of each sweep changes no decision, so it may be counted.
+        write_table(self.file, nominal_trips())
+        self.assertAlmostEqual(self.measure("--settle", 0)["threshold_high_fs"], 0.5, places=6)
+
+
+class BadInputTest(ScriptCase, unittest.TestCase):
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.folder = Path(self.directory.name)
+        self.file = self.folder / "quantizer.txt"
+
+    def tearDown(self):
+        self.directory.cleanup()
+
+    def fails(self, *words, arguments=()):
+        self.assertFails(run("quantizer.py", *arguments, signoff_dir=self.folder), *words)
+
+    def test_missing_file(self):
+        self.fails("no such file")
+
+    def test_missing_column(self):
+        write_table(self.file, nominal_trips(), columns=["time", "vdda", "q1", "cclk", "level"])
+        self.fails("no column")
+
+    def test_garbled_number(self):
+        write_table(self.file, nominal_trips())
+        lines = self.file.read_text().splitlines()
+        lines[5] = lines[5].replace(" ", " x", 1)
+        self.file.write_text("\n".join(lines) + "\n")
+        self.fails("non-numeric")
+
+    def test_no_trip(self):
+        write_table(self.file, nominal_trips() | {(1, 1, "in"): 0.6})
+        self.fails("no decision change", "sweep 3")
+
+    def test_chatter(self):
+        # The second level of the first sweep reads beyond the threshold
+        write_table(self.file, nominal_trips(), chatter=3 + SETTLE + 1)
+        self.fails("decisions change 3 times", "sweep 0")
+
+    def test_bad_gain(self):
+        write_table(self.file, nominal_trips())
+        self.file.write_text(self.file.read_text().replace(f" {GAIN:.9g}\n", " 0\n"))
+        self.fails("adder gain")
+
+
+if __name__ == "__main__":
+    unittest.main()
