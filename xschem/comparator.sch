@@ -100,188 +100,199 @@ C {devices/lab_pin.sym} 2920 690 0 1 {name=l59 lab=pn}
 C {devices/lab_pin.sym} 2880 720 0 0 {name=l60 lab=vcasc}
 C {devices/lab_pin.sym} 2920 750 0 1 {name=l61 lab=cn}
 C {devices/lab_pin.sym} 2920 720 0 1 {name=l62 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 100 980 0 0 {name=Rloadp W=0.35 L=380 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 950 0 0 {name=l63 lab=vdda}
-C {devices/lab_pin.sym} 100 1010 0 0 {name=l64 lab=pp}
-C {devices/lab_pin.sym} 80 980 0 0 {name=l65 lab=vssa}
-T {380 k: gain 5.9 at ff to 9.1 at ss, output common mode 0.8 V at ss} 160 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 980 0 0 {name=Rloadn W=0.35 L=380 model=res_high_po mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 950 0 0 {name=l66 lab=vdda}
-C {devices/lab_pin.sym} 660 1010 0 0 {name=l67 lab=pn}
-C {devices/lab_pin.sym} 640 980 0 0 {name=l68 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 980 0 0 {name=Cpp W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 950 0 0 {name=l69 lab=pp}
-C {devices/lab_pin.sym} 1220 1010 0 0 {name=l70 lab=vssa}
-T {40 fF: without it the latch inputs' own drain swing reverses pp - pn during the decision} 1280 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 980 0 0 {name=Cpn W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 950 0 0 {name=l71 lab=pn}
-C {devices/lab_pin.sym} 1780 1010 0 0 {name=l72 lab=vssa}
-C {devices/capa.sym} 2340 980 0 0 {name=Cpp_wire value=3f m=1}
-C {devices/lab_pin.sym} 2340 950 0 0 {name=l73 lab=pp}
-C {devices/lab_pin.sym} 2340 1010 0 0 {name=l74 lab=vssa}
-T {estimated wire load} 2400 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 980 0 0 {name=Cpn_wire value=3f m=1}
-C {devices/lab_pin.sym} 2900 950 0 0 {name=l75 lab=pn}
-C {devices/lab_pin.sym} 2900 1010 0 0 {name=l76 lab=vssa}
-T {estimated wire load} 2960 960 0 0 0.2 0.2 {}
-T {StrongARM latch} 100 1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1280 0 0 {name=Mtail W=0.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1250 0 1 {name=l77 lab=ltail}
-C {devices/lab_pin.sym} 80 1280 0 0 {name=l78 lab=clk}
-C {devices/lab_pin.sym} 120 1310 0 1 {name=l79 lab=vssa}
-C {devices/lab_pin.sym} 120 1280 0 1 {name=l80 lab=vssa}
-T {weak tail: the decision takes 5 to 20 ns, slow enough for the loop benches' time step} 160 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1280 0 0 {name=Mlatchinp W=3 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 1250 0 1 {name=l81 lab=dp}
-C {devices/lab_pin.sym} 640 1280 0 0 {name=l82 lab=pp}
-C {devices/lab_pin.sym} 680 1310 0 1 {name=l83 lab=ltail}
-C {devices/lab_pin.sym} 680 1280 0 1 {name=l84 lab=vssa}
-T {1.5 um2: its offset is divided by the preamplifier gain} 720 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1280 0 0 {name=Mlatchinn W=3 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1250 0 1 {name=l85 lab=dn}
-C {devices/lab_pin.sym} 1200 1280 0 0 {name=l86 lab=pn}
-C {devices/lab_pin.sym} 1240 1310 0 1 {name=l87 lab=ltail}
-C {devices/lab_pin.sym} 1240 1280 0 1 {name=l88 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1280 0 0 {name=Mlatchnp W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1250 0 1 {name=l89 lab=op}
-C {devices/lab_pin.sym} 1760 1280 0 0 {name=l90 lab=on}
-C {devices/lab_pin.sym} 1800 1310 0 1 {name=l91 lab=dp}
-C {devices/lab_pin.sym} 1800 1280 0 1 {name=l92 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1280 0 0 {name=Mlatchnn W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1250 0 1 {name=l93 lab=on}
-C {devices/lab_pin.sym} 2320 1280 0 0 {name=l94 lab=op}
-C {devices/lab_pin.sym} 2360 1310 0 1 {name=l95 lab=dn}
-C {devices/lab_pin.sym} 2360 1280 0 1 {name=l96 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 1280 0 0 {name=Mlatchpp W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 1250 0 1 {name=l97 lab=op}
-C {devices/lab_pin.sym} 2880 1280 0 0 {name=l98 lab=on}
-C {devices/lab_pin.sym} 2920 1310 0 1 {name=l99 lab=vdda}
-C {devices/lab_pin.sym} 2920 1280 0 1 {name=l100 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1540 0 0 {name=Mlatchpn W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1510 0 1 {name=l101 lab=on}
-C {devices/lab_pin.sym} 80 1540 0 0 {name=l102 lab=op}
-C {devices/lab_pin.sym} 120 1570 0 1 {name=l103 lab=vdda}
-C {devices/lab_pin.sym} 120 1540 0 1 {name=l104 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 660 1540 0 0 {name=Mresetop W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 1510 0 1 {name=l105 lab=op}
-C {devices/lab_pin.sym} 640 1540 0 0 {name=l106 lab=clk}
-C {devices/lab_pin.sym} 680 1570 0 1 {name=l107 lab=vdda}
-C {devices/lab_pin.sym} 680 1540 0 1 {name=l108 lab=vdda}
-T {precharge while clk is low} 720 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 1540 0 0 {name=Mreseton W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1510 0 1 {name=l109 lab=on}
-C {devices/lab_pin.sym} 1200 1540 0 0 {name=l110 lab=clk}
-C {devices/lab_pin.sym} 1240 1570 0 1 {name=l111 lab=vdda}
-C {devices/lab_pin.sym} 1240 1540 0 1 {name=l112 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1540 0 0 {name=Mresetdp W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1510 0 1 {name=l113 lab=dp}
-C {devices/lab_pin.sym} 1760 1540 0 0 {name=l114 lab=clk}
-C {devices/lab_pin.sym} 1800 1570 0 1 {name=l115 lab=vdda}
-C {devices/lab_pin.sym} 1800 1540 0 1 {name=l116 lab=vdda}
-T {precharge of the input drains removes memory} 1840 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 1540 0 0 {name=Mresetdn W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1510 0 1 {name=l117 lab=dn}
-C {devices/lab_pin.sym} 2320 1540 0 0 {name=l118 lab=clk}
-C {devices/lab_pin.sym} 2360 1570 0 1 {name=l119 lab=vdda}
-C {devices/lab_pin.sym} 2360 1540 0 1 {name=l120 lab=vdda}
-T {SR latch} 100 1840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1880 0 0 {name=Mbuf1np W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1850 0 1 {name=l121 lab=opi}
-C {devices/lab_pin.sym} 80 1880 0 0 {name=l122 lab=op}
-C {devices/lab_pin.sym} 120 1910 0 1 {name=l123 lab=vssa}
-C {devices/lab_pin.sym} 120 1880 0 1 {name=l124 lab=vssa}
-T {low threshold, so a slow common-mode fall of op and on sets nothing} 160 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 1880 0 0 {name=Mbuf1pp W=0.42 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 1850 0 1 {name=l125 lab=opi}
-C {devices/lab_pin.sym} 640 1880 0 0 {name=l126 lab=op}
-C {devices/lab_pin.sym} 680 1910 0 1 {name=l127 lab=vdda}
-C {devices/lab_pin.sym} 680 1880 0 1 {name=l128 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1880 0 0 {name=Mbuf1nn W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1850 0 1 {name=l129 lab=oni}
-C {devices/lab_pin.sym} 1200 1880 0 0 {name=l130 lab=on}
-C {devices/lab_pin.sym} 1240 1910 0 1 {name=l131 lab=vssa}
-C {devices/lab_pin.sym} 1240 1880 0 1 {name=l132 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1880 0 0 {name=Mbuf1pn W=0.42 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1850 0 1 {name=l133 lab=oni}
-C {devices/lab_pin.sym} 1760 1880 0 0 {name=l134 lab=on}
-C {devices/lab_pin.sym} 1800 1910 0 1 {name=l135 lab=vdda}
-C {devices/lab_pin.sym} 1800 1880 0 1 {name=l136 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1880 0 0 {name=Mbuf2np W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1850 0 1 {name=l137 lab=setb}
-C {devices/lab_pin.sym} 2320 1880 0 0 {name=l138 lab=opi}
-C {devices/lab_pin.sym} 2360 1910 0 1 {name=l139 lab=vssa}
-C {devices/lab_pin.sym} 2360 1880 0 1 {name=l140 lab=vssa}
-T {setb and resetb are low only for a decision} 2400 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 1880 0 0 {name=Mbuf2pp W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 1850 0 1 {name=l141 lab=setb}
-C {devices/lab_pin.sym} 2880 1880 0 0 {name=l142 lab=opi}
-C {devices/lab_pin.sym} 2920 1910 0 1 {name=l143 lab=vdda}
-C {devices/lab_pin.sym} 2920 1880 0 1 {name=l144 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2140 0 0 {name=Mbuf2nn W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2110 0 1 {name=l145 lab=resetb}
-C {devices/lab_pin.sym} 80 2140 0 0 {name=l146 lab=oni}
-C {devices/lab_pin.sym} 120 2170 0 1 {name=l147 lab=vssa}
-C {devices/lab_pin.sym} 120 2140 0 1 {name=l148 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 660 2140 0 0 {name=Mbuf2pn W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 2110 0 1 {name=l149 lab=resetb}
-C {devices/lab_pin.sym} 640 2140 0 0 {name=l150 lab=oni}
-C {devices/lab_pin.sym} 680 2170 0 1 {name=l151 lab=vdda}
-C {devices/lab_pin.sym} 680 2140 0 1 {name=l152 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 2140 0 0 {name=Mnandqa W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 2110 0 1 {name=l153 lab=q}
-C {devices/lab_pin.sym} 1200 2140 0 0 {name=l154 lab=setb}
-C {devices/lab_pin.sym} 1240 2170 0 1 {name=l155 lab=qstack}
-C {devices/lab_pin.sym} 1240 2140 0 1 {name=l156 lab=vssa}
-T {NAND pair holds q while clk is low} 1280 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 2140 0 0 {name=Mnandqb W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2110 0 1 {name=l157 lab=qstack}
-C {devices/lab_pin.sym} 1760 2140 0 0 {name=l158 lab=qb}
-C {devices/lab_pin.sym} 1800 2170 0 1 {name=l159 lab=vssa}
-C {devices/lab_pin.sym} 1800 2140 0 1 {name=l160 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 2140 0 0 {name=Mnandqpa W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 2110 0 1 {name=l161 lab=q}
-C {devices/lab_pin.sym} 2320 2140 0 0 {name=l162 lab=setb}
-C {devices/lab_pin.sym} 2360 2170 0 1 {name=l163 lab=vdda}
-C {devices/lab_pin.sym} 2360 2140 0 1 {name=l164 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 2140 0 0 {name=Mnandqpb W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 2110 0 1 {name=l165 lab=q}
-C {devices/lab_pin.sym} 2880 2140 0 0 {name=l166 lab=qb}
-C {devices/lab_pin.sym} 2920 2170 0 1 {name=l167 lab=vdda}
-C {devices/lab_pin.sym} 2920 2140 0 1 {name=l168 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2400 0 0 {name=Mnandqba W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2370 0 1 {name=l169 lab=qb}
-C {devices/lab_pin.sym} 80 2400 0 0 {name=l170 lab=resetb}
-C {devices/lab_pin.sym} 120 2430 0 1 {name=l171 lab=qbstack}
-C {devices/lab_pin.sym} 120 2400 0 1 {name=l172 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2400 0 0 {name=Mnandqbb W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 2370 0 1 {name=l173 lab=qbstack}
-C {devices/lab_pin.sym} 640 2400 0 0 {name=l174 lab=q}
-C {devices/lab_pin.sym} 680 2430 0 1 {name=l175 lab=vssa}
-C {devices/lab_pin.sym} 680 2400 0 1 {name=l176 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 2400 0 0 {name=Mnandqbpa W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 2370 0 1 {name=l177 lab=qb}
-C {devices/lab_pin.sym} 1200 2400 0 0 {name=l178 lab=resetb}
-C {devices/lab_pin.sym} 1240 2430 0 1 {name=l179 lab=vdda}
-C {devices/lab_pin.sym} 1240 2400 0 1 {name=l180 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 2400 0 0 {name=Mnandqbpb W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2370 0 1 {name=l181 lab=qb}
-C {devices/lab_pin.sym} 1760 2400 0 0 {name=l182 lab=q}
-C {devices/lab_pin.sym} 1800 2430 0 1 {name=l183 lab=vdda}
-C {devices/lab_pin.sym} 1800 2400 0 1 {name=l184 lab=vdda}
-C {devices/capa.sym} 2340 2400 0 0 {name=Cop_wire value=20f m=1}
-C {devices/lab_pin.sym} 2340 2370 0 0 {name=l185 lab=op}
-C {devices/lab_pin.sym} 2340 2430 0 0 {name=l186 lab=vssa}
-T {estimated wire load and 18 fF that slows the regeneration with the tail} 2400 2380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 2400 0 0 {name=Con_wire value=20f m=1}
-C {devices/lab_pin.sym} 2900 2370 0 0 {name=l187 lab=on}
-C {devices/lab_pin.sym} 2900 2430 0 0 {name=l188 lab=vssa}
-T {estimated wire load} 2960 2380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2660 0 0 {name=Cq_wire value=5f m=1}
-C {devices/lab_pin.sym} 100 2630 0 0 {name=l189 lab=q}
-C {devices/lab_pin.sym} 100 2690 0 0 {name=l190 lab=vssa}
-T {estimated wire load to the controller} 160 2640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 660 2660 0 0 {name=Cqb_wire value=5f m=1}
-C {devices/lab_pin.sym} 660 2630 0 0 {name=l191 lab=qb}
-C {devices/lab_pin.sym} 660 2690 0 0 {name=l192 lab=vssa}
-T {estimated wire load} 720 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=Mclampp W=1 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 950 0 1 {name=l63 lab=pp}
+C {devices/lab_pin.sym} 80 980 0 0 {name=l64 lab=pp}
+C {devices/lab_pin.sym} 120 1010 0 1 {name=l65 lab=pn}
+C {devices/lab_pin.sym} 120 980 0 1 {name=l66 lab=vssa}
+T {clamp pp - pn near 0.55 V, so far from the trip the cascodes and inputs stay saturated and the kick stays small} 160 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 980 0 0 {name=Mclampn W=1 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 950 0 1 {name=l67 lab=pn}
+C {devices/lab_pin.sym} 640 980 0 0 {name=l68 lab=pn}
+C {devices/lab_pin.sym} 680 1010 0 1 {name=l69 lab=pp}
+C {devices/lab_pin.sym} 680 980 0 1 {name=l70 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 1220 980 0 0 {name=Rloadp W=0.35 L=380 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 950 0 0 {name=l71 lab=vdda}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=l72 lab=pp}
+C {devices/lab_pin.sym} 1200 980 0 0 {name=l73 lab=vssa}
+T {380 k: gain 5.9 at ff to 9.1 at ss, output common mode 0.8 V at ss} 1280 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 980 0 0 {name=Rloadn W=0.35 L=380 model=res_high_po mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 950 0 0 {name=l74 lab=vdda}
+C {devices/lab_pin.sym} 1780 1010 0 0 {name=l75 lab=pn}
+C {devices/lab_pin.sym} 1760 980 0 0 {name=l76 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 980 0 0 {name=Cpp W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 950 0 0 {name=l77 lab=pp}
+C {devices/lab_pin.sym} 2340 1010 0 0 {name=l78 lab=vssa}
+T {40 fF: without it the latch inputs' own drain swing reverses pp - pn during the decision} 2400 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 980 0 0 {name=Cpn W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 950 0 0 {name=l79 lab=pn}
+C {devices/lab_pin.sym} 2900 1010 0 0 {name=l80 lab=vssa}
+C {devices/capa.sym} 100 1240 0 0 {name=Cpp_wire value=3f m=1}
+C {devices/lab_pin.sym} 100 1210 0 0 {name=l81 lab=pp}
+C {devices/lab_pin.sym} 100 1270 0 0 {name=l82 lab=vssa}
+T {estimated wire load} 160 1220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 1240 0 0 {name=Cpn_wire value=3f m=1}
+C {devices/lab_pin.sym} 660 1210 0 0 {name=l83 lab=pn}
+C {devices/lab_pin.sym} 660 1270 0 0 {name=l84 lab=vssa}
+T {estimated wire load} 720 1220 0 0 0.2 0.2 {}
+T {StrongARM latch} 100 1540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1580 0 0 {name=Mtail W=0.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1550 0 1 {name=l85 lab=ltail}
+C {devices/lab_pin.sym} 80 1580 0 0 {name=l86 lab=clk}
+C {devices/lab_pin.sym} 120 1610 0 1 {name=l87 lab=vssa}
+C {devices/lab_pin.sym} 120 1580 0 1 {name=l88 lab=vssa}
+T {weak tail: the decision takes 5 to 25 ns, slow enough for the loop benches' time step} 160 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1580 0 0 {name=Mlatchinp W=3 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 1550 0 1 {name=l89 lab=dp}
+C {devices/lab_pin.sym} 640 1580 0 0 {name=l90 lab=pp}
+C {devices/lab_pin.sym} 680 1610 0 1 {name=l91 lab=ltail}
+C {devices/lab_pin.sym} 680 1580 0 1 {name=l92 lab=vssa}
+T {1.5 um2: its offset is divided by the preamplifier gain} 720 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1580 0 0 {name=Mlatchinn W=3 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1550 0 1 {name=l93 lab=dn}
+C {devices/lab_pin.sym} 1200 1580 0 0 {name=l94 lab=pn}
+C {devices/lab_pin.sym} 1240 1610 0 1 {name=l95 lab=ltail}
+C {devices/lab_pin.sym} 1240 1580 0 1 {name=l96 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1580 0 0 {name=Mlatchnp W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1550 0 1 {name=l97 lab=op}
+C {devices/lab_pin.sym} 1760 1580 0 0 {name=l98 lab=on}
+C {devices/lab_pin.sym} 1800 1610 0 1 {name=l99 lab=dp}
+C {devices/lab_pin.sym} 1800 1580 0 1 {name=l100 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1580 0 0 {name=Mlatchnn W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1550 0 1 {name=l101 lab=on}
+C {devices/lab_pin.sym} 2320 1580 0 0 {name=l102 lab=op}
+C {devices/lab_pin.sym} 2360 1610 0 1 {name=l103 lab=dn}
+C {devices/lab_pin.sym} 2360 1580 0 1 {name=l104 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 1580 0 0 {name=Mlatchpp W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 1550 0 1 {name=l105 lab=op}
+C {devices/lab_pin.sym} 2880 1580 0 0 {name=l106 lab=on}
+C {devices/lab_pin.sym} 2920 1610 0 1 {name=l107 lab=vdda}
+C {devices/lab_pin.sym} 2920 1580 0 1 {name=l108 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1840 0 0 {name=Mlatchpn W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1810 0 1 {name=l109 lab=on}
+C {devices/lab_pin.sym} 80 1840 0 0 {name=l110 lab=op}
+C {devices/lab_pin.sym} 120 1870 0 1 {name=l111 lab=vdda}
+C {devices/lab_pin.sym} 120 1840 0 1 {name=l112 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 660 1840 0 0 {name=Mresetop W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 1810 0 1 {name=l113 lab=op}
+C {devices/lab_pin.sym} 640 1840 0 0 {name=l114 lab=clk}
+C {devices/lab_pin.sym} 680 1870 0 1 {name=l115 lab=vdda}
+C {devices/lab_pin.sym} 680 1840 0 1 {name=l116 lab=vdda}
+T {precharge while clk is low} 720 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 1840 0 0 {name=Mreseton W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1810 0 1 {name=l117 lab=on}
+C {devices/lab_pin.sym} 1200 1840 0 0 {name=l118 lab=clk}
+C {devices/lab_pin.sym} 1240 1870 0 1 {name=l119 lab=vdda}
+C {devices/lab_pin.sym} 1240 1840 0 1 {name=l120 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1840 0 0 {name=Mresetdp W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1810 0 1 {name=l121 lab=dp}
+C {devices/lab_pin.sym} 1760 1840 0 0 {name=l122 lab=clk}
+C {devices/lab_pin.sym} 1800 1870 0 1 {name=l123 lab=vdda}
+C {devices/lab_pin.sym} 1800 1840 0 1 {name=l124 lab=vdda}
+T {precharge of the input drains removes memory} 1840 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1840 0 0 {name=Mresetdn W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1810 0 1 {name=l125 lab=dn}
+C {devices/lab_pin.sym} 2320 1840 0 0 {name=l126 lab=clk}
+C {devices/lab_pin.sym} 2360 1870 0 1 {name=l127 lab=vdda}
+C {devices/lab_pin.sym} 2360 1840 0 1 {name=l128 lab=vdda}
+T {SR latch} 100 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2180 0 0 {name=Mbuf1np W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2150 0 1 {name=l129 lab=opi}
+C {devices/lab_pin.sym} 80 2180 0 0 {name=l130 lab=op}
+C {devices/lab_pin.sym} 120 2210 0 1 {name=l131 lab=vssa}
+C {devices/lab_pin.sym} 120 2180 0 1 {name=l132 lab=vssa}
+T {low threshold, so a slow common-mode fall of op and on sets nothing} 160 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 2180 0 0 {name=Mbuf1pp W=0.42 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 2150 0 1 {name=l133 lab=opi}
+C {devices/lab_pin.sym} 640 2180 0 0 {name=l134 lab=op}
+C {devices/lab_pin.sym} 680 2210 0 1 {name=l135 lab=vdda}
+C {devices/lab_pin.sym} 680 2180 0 1 {name=l136 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2180 0 0 {name=Mbuf1nn W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 2150 0 1 {name=l137 lab=oni}
+C {devices/lab_pin.sym} 1200 2180 0 0 {name=l138 lab=on}
+C {devices/lab_pin.sym} 1240 2210 0 1 {name=l139 lab=vssa}
+C {devices/lab_pin.sym} 1240 2180 0 1 {name=l140 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 2180 0 0 {name=Mbuf1pn W=0.42 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 2150 0 1 {name=l141 lab=oni}
+C {devices/lab_pin.sym} 1760 2180 0 0 {name=l142 lab=on}
+C {devices/lab_pin.sym} 1800 2210 0 1 {name=l143 lab=vdda}
+C {devices/lab_pin.sym} 1800 2180 0 1 {name=l144 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2180 0 0 {name=Mbuf2np W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 2150 0 1 {name=l145 lab=setb}
+C {devices/lab_pin.sym} 2320 2180 0 0 {name=l146 lab=opi}
+C {devices/lab_pin.sym} 2360 2210 0 1 {name=l147 lab=vssa}
+C {devices/lab_pin.sym} 2360 2180 0 1 {name=l148 lab=vssa}
+T {setb and resetb are low only for a decision} 2400 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 2180 0 0 {name=Mbuf2pp W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 2150 0 1 {name=l149 lab=setb}
+C {devices/lab_pin.sym} 2880 2180 0 0 {name=l150 lab=opi}
+C {devices/lab_pin.sym} 2920 2210 0 1 {name=l151 lab=vdda}
+C {devices/lab_pin.sym} 2920 2180 0 1 {name=l152 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2440 0 0 {name=Mbuf2nn W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2410 0 1 {name=l153 lab=resetb}
+C {devices/lab_pin.sym} 80 2440 0 0 {name=l154 lab=oni}
+C {devices/lab_pin.sym} 120 2470 0 1 {name=l155 lab=vssa}
+C {devices/lab_pin.sym} 120 2440 0 1 {name=l156 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 660 2440 0 0 {name=Mbuf2pn W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 2410 0 1 {name=l157 lab=resetb}
+C {devices/lab_pin.sym} 640 2440 0 0 {name=l158 lab=oni}
+C {devices/lab_pin.sym} 680 2470 0 1 {name=l159 lab=vdda}
+C {devices/lab_pin.sym} 680 2440 0 1 {name=l160 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2440 0 0 {name=Mnandqa W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 2410 0 1 {name=l161 lab=q}
+C {devices/lab_pin.sym} 1200 2440 0 0 {name=l162 lab=setb}
+C {devices/lab_pin.sym} 1240 2470 0 1 {name=l163 lab=qstack}
+C {devices/lab_pin.sym} 1240 2440 0 1 {name=l164 lab=vssa}
+T {NAND pair holds q while clk is low} 1280 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2440 0 0 {name=Mnandqb W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 2410 0 1 {name=l165 lab=qstack}
+C {devices/lab_pin.sym} 1760 2440 0 0 {name=l166 lab=qb}
+C {devices/lab_pin.sym} 1800 2470 0 1 {name=l167 lab=vssa}
+C {devices/lab_pin.sym} 1800 2440 0 1 {name=l168 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 2440 0 0 {name=Mnandqpa W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 2410 0 1 {name=l169 lab=q}
+C {devices/lab_pin.sym} 2320 2440 0 0 {name=l170 lab=setb}
+C {devices/lab_pin.sym} 2360 2470 0 1 {name=l171 lab=vdda}
+C {devices/lab_pin.sym} 2360 2440 0 1 {name=l172 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 2440 0 0 {name=Mnandqpb W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 2410 0 1 {name=l173 lab=q}
+C {devices/lab_pin.sym} 2880 2440 0 0 {name=l174 lab=qb}
+C {devices/lab_pin.sym} 2920 2470 0 1 {name=l175 lab=vdda}
+C {devices/lab_pin.sym} 2920 2440 0 1 {name=l176 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2700 0 0 {name=Mnandqba W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2670 0 1 {name=l177 lab=qb}
+C {devices/lab_pin.sym} 80 2700 0 0 {name=l178 lab=resetb}
+C {devices/lab_pin.sym} 120 2730 0 1 {name=l179 lab=qbstack}
+C {devices/lab_pin.sym} 120 2700 0 1 {name=l180 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2700 0 0 {name=Mnandqbb W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 2670 0 1 {name=l181 lab=qbstack}
+C {devices/lab_pin.sym} 640 2700 0 0 {name=l182 lab=q}
+C {devices/lab_pin.sym} 680 2730 0 1 {name=l183 lab=vssa}
+C {devices/lab_pin.sym} 680 2700 0 1 {name=l184 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 2700 0 0 {name=Mnandqbpa W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 2670 0 1 {name=l185 lab=qb}
+C {devices/lab_pin.sym} 1200 2700 0 0 {name=l186 lab=resetb}
+C {devices/lab_pin.sym} 1240 2730 0 1 {name=l187 lab=vdda}
+C {devices/lab_pin.sym} 1240 2700 0 1 {name=l188 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 2700 0 0 {name=Mnandqbpb W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 2670 0 1 {name=l189 lab=qb}
+C {devices/lab_pin.sym} 1760 2700 0 0 {name=l190 lab=q}
+C {devices/lab_pin.sym} 1800 2730 0 1 {name=l191 lab=vdda}
+C {devices/lab_pin.sym} 1800 2700 0 1 {name=l192 lab=vdda}
+C {devices/capa.sym} 2340 2700 0 0 {name=Cop_wire value=20f m=1}
+C {devices/lab_pin.sym} 2340 2670 0 0 {name=l193 lab=op}
+C {devices/lab_pin.sym} 2340 2730 0 0 {name=l194 lab=vssa}
+T {estimated wire load and 18 fF that slows the regeneration with the tail} 2400 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 2700 0 0 {name=Con_wire value=20f m=1}
+C {devices/lab_pin.sym} 2900 2670 0 0 {name=l195 lab=on}
+C {devices/lab_pin.sym} 2900 2730 0 0 {name=l196 lab=vssa}
+T {estimated wire load} 2960 2680 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 2960 0 0 {name=Cq_wire value=5f m=1}
+C {devices/lab_pin.sym} 100 2930 0 0 {name=l197 lab=q}
+C {devices/lab_pin.sym} 100 2990 0 0 {name=l198 lab=vssa}
+T {estimated wire load to the controller} 160 2940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 2960 0 0 {name=Cqb_wire value=5f m=1}
+C {devices/lab_pin.sym} 660 2930 0 0 {name=l199 lab=qb}
+C {devices/lab_pin.sym} 660 2990 0 0 {name=l200 lab=vssa}
+T {estimated wire load} 720 2940 0 0 0.2 0.2 {}
 T {Preamplifier in front of a StrongARM latch, q high when inp - inn exceeds refp - refn at the rising clk edge} -400 -120 0 0 0.3 0.3 {}
