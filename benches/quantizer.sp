@@ -130,12 +130,9 @@ set adder_gain = "$&ga"
 alter rsump = 1e15
 alter rsumn = 1e15
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-+ v(vinp_src) v(vinn_src) v(vop) v(von)
 tran 1n 359u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
-let vin = v(vinp_src) - v(vinn_src)
-let vout = v(vop) - v(von)
 let ga = $adder_gain + 0*time
 set wr_singlescale
 set wr_vecnames

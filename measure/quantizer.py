@@ -36,12 +36,12 @@ def periods(table, kick_window):
         # Kick: the largest move of the node while the latch decides, against its value just before
         # the strobe. Later in Q4 the floating node droops through the switch leakage, which is no
         # kick and is reset in the next Q1.
-        end = min(strobe + kick_window, read)
-        window = (time >= strobe - BEFORE_STROBE) & (time <= end)
+        window_end = min(strobe + kick_window, read)
+        window = (time >= strobe - BEFORE_STROBE) & (time <= window_end)
         kicks = []
         for name in ("node", "node_cm"):
             before = np.interp(strobe - BEFORE_STROBE, time, table[name])
-            after = np.append(table[name][window], np.interp(end, time, table[name]))
+            after = np.append(table[name][window], np.interp(window_end, time, table[name]))
             kicks.append(np.max(np.abs(after - before)))
 
         rows.append({
