@@ -199,3 +199,14 @@ sum low in periods 8 and 10, just after reset is released. There the OTA output 
 preamplifier tails. From period 11 on the decisions follow the sum. The first integrator peaks at
 0.30 FS at ss and 0.34 FS at ff over periods 30 to 54. `modulator_dc_negative` reads 0.193 % FS at
 ss and 0.456 % FS at ff.
+
+With this quantizer `modulator_dc` reads 0.024 % FS at tt and `modulator_sine` 0.128 % FS at tt,
+with 72.2 uW of analog power against 58.7 uW for the first cut, most of the difference being the
+two preamplifiers. No 4096-period tone run has been made with the new quantizer.
+
+**ota_step_int2 now misreads at tt.** After this change `ota_step` at tt reads 11.4 % for the second
+hold, while ss and ff read 0.0063 % and 0.021 %. The waveforms match the first cut's, but p3
+overshoots to 2.02 V on one early edge (trapezoidal ringing in a single step), and `step_error.py`
+takes its 10 % and 90 % levels from the column's maximum, so the 90 % level (1.81 V) lies above
+p3's 1.80 V plateau and the hold is cut to a few nanoseconds. Taken at 10 % and 90 % of VDDA the
+same record gives 0.013 %. The measurement, not the circuit, needs the fix.
