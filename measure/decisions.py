@@ -54,16 +54,18 @@ def measure(codes_path, loop_path, start=codes.STARTUP_PERIODS, band=BAND):
         np.maximum(total - threshold, -threshold - total))
     wrong_side = np.maximum(wrong_side, 0.0)
 
-    # First integrator over the weighted window
+    # Weighted window, and the coded periods of start-up before it
     window = (periods >= start) & (periods < start + WINDOW)
+    early = periods < start
     supply = np.interp(instants[window], time, table["vdda"])
     integrator1 = np.interp(instants[window], time, table["integrator1"])
     peak = np.max(np.abs(integrator1) / (codes.FULL_SCALE_PER_VDDA * supply))
 
     return {
-        "decision_errors": int(np.count_nonzero(wrong_side > band)),
-        "decisions_checked": int(periods.size),
-        "decision_worst_mv": float(np.max(wrong_side)) * 1e3,
+        "decision_errors": int(np.count_nonzero(wrong_side[window] > band)),
+        "decisions_checked": int(np.count_nonzero(window)),
+        "decision_worst_mv": float(np.max(wrong_side[window])) * 1e3,
+        "startup_decision_errors": int(np.count_nonzero(wrong_side[early] > band)),
         "integrator1_peak_fs": float(peak),
     }
 

@@ -34,8 +34,9 @@ class DecisionTest(ScriptCase, unittest.TestCase):
         self.write()
         values = self.measure()
         self.assertEqual(values["decision_errors"], 0)
-        self.assertEqual(values["decisions_checked"], PERIODS - 8)
+        self.assertEqual(values["decisions_checked"], 128)
         self.assertEqual(values["decision_worst_mv"], 0)
+        self.assertEqual(values["startup_decision_errors"], 0)
         self.assertAlmostEqual(values["integrator1_peak_fs"], np.max(np.abs(self.first[32:160])), places=6)
 
     def test_sums_against_codes(self):
@@ -48,10 +49,23 @@ class DecisionTest(ScriptCase, unittest.TestCase):
         self.write(sums=sums)
         self.assertEqual(self.measure()["decision_errors"], 3)
 
+    def test_startup_apart_from_window(self):
+        # Two wrong decisions before period 32 and one after the window
+        sums = self.sums.copy()
+        for period in (12, 20, 165):
+            sums[period] = 1.5 if self.codes[period] <= 0 else -1.5
+        self.write(sums=sums)
+        values = self.measure()
+        self.assertEqual(values["decision_errors"], 0)
+        self.assertEqual(values["startup_decision_errors"], 2)
+        values = self.measure("--start", 8)
+        self.assertEqual(values["decision_errors"], 2)
+        self.assertEqual(values["startup_decision_errors"], 0)
+
     def test_swapped_sign_fails_most(self):
         # Every +1 decision then sees a sum below the lower threshold
         self.write(sums=-self.sums)
-        positive = np.count_nonzero(self.codes[8:] == 1)
+        positive = np.count_nonzero(self.codes[32:160] == 1)
         self.assertGreater(positive, 20)
         self.assertEqual(self.measure()["decision_errors"], positive)
 
