@@ -26,15 +26,20 @@ def hold_error(table, name, column, inverse_beta):
     time, level = table["time"], table[column]
     if level.max() <= 0:
         raise codes.MeasureError(f"hold {name}: column {column} never goes high")
+
+    # High level of the gate
+    # The median of the upper half of the swing, so that one overshooting edge does not lift it.
+    high = float(np.median(level[level >= 0.5 * level.max()]))
+
     # Last hold in the record
     # The hold ends where its gate starts to fall (90 % of the high level), so the switch's own
     # turn-off charge is not read as a settling error.
-    falls = codes.crossings(time, level, 0.9 * level.max(), rising=False)
+    falls = codes.crossings(time, level, 0.9 * high, rising=False)
     if not falls.size:
         raise codes.MeasureError(f"hold {name}: column {column} has no falling edge")
     end = falls[-1]
     # The step starts where the gate begins to rise (10 %), before any charge sharing moves vod.
-    rises = codes.crossings(time, level, 0.1 * level.max(), rising=True)
+    rises = codes.crossings(time, level, 0.1 * high, rising=True)
     rises = rises[rises < end]
     if not rises.size:
         raise codes.MeasureError(f"hold {name}: column {column} has no rising edge before "

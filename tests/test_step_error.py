@@ -50,6 +50,17 @@ class StepErrorTest(ScriptCase, unittest.TestCase):
         self.assertAlmostEqual(values["error_int1_pct"], 0.17, places=6)
         self.assertAlmostEqual(values["error_int2_pct"], 0.175, places=6)
 
+    def test_overshoot_on_an_earlier_edge(self):
+        # One sample at 2.02 V on the first hold's rising edge, as trapezoidal ringing gives
+        hold_table(self.path, [(100, 400, -0.1, -1e-3), (1100, 1400, 0.4, 1e-3)])
+        table = np.loadtxt(self.path, skiprows=1)
+        glitch = np.array([[101.5 * NANO, 8e-3, 0.0, 2.02]])
+        table = np.vstack([table[:3], glitch, table[3:]])
+        np.savetxt(self.path, table, header="time vgd vod hold", comments="")
+        values = self.assertFigures(run("step_error.py", "step.txt", "--hold", "one:hold:2",
+                                        signoff_dir=self.folder))
+        self.assertAlmostEqual(values["error_one_pct"], 0.5, places=6)
+
     def test_last_hold_counts_in_either_order(self):
         # 100 * 1e-3 * 2 / 0.4 = 0.5 % and 100 * 1e-3 * 2 / -0.1 = 2 %
         small = (0.4, 1e-3)
