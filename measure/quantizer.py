@@ -26,11 +26,16 @@ def periods(table, kick_window):
 
     rows = []
     for start, end in zip(edges[:-1], edges[1:]):
+        middle_q1 = start + (end - start) / 8
+        level = np.interp(middle_q1, time, table["level"])
+        # Periods outside the sweeps hold level zero and are not read. Under reset the phase driver
+        # strobes twice a period, so the one-strobe rule applies to the swept periods alone.
+        if level == 0:
+            continue
         inside = strobes[(strobes > start) & (strobes < end)]
         if inside.size != 1:
             raise codes.MeasureError(f"period at {start:.6e} s has {inside.size} strobes, expected one")
         strobe = inside[0]
-        middle_q1 = start + (end - start) / 8
         read = end - BEFORE_PERIOD_END
 
         # Kick: the largest move of the node while the latch decides, against its value just before
@@ -45,7 +50,7 @@ def periods(table, kick_window):
             kicks.append(np.max(np.abs(after - before)))
 
         rows.append({
-            "level": np.interp(middle_q1, time, table["level"]),
+            "level": level,
             "sweep": int(round(np.interp(middle_q1, time, table["sweep"]))),
             "path": int(round(np.interp(middle_q1, time, table["path"]))),
             "high": np.interp(read, time, table["cmphi"]) >= 0.5 * supply,
@@ -94,8 +99,8 @@ def main(arguments):
     full_scale = codes.FULL_SCALE_PER_VDDA * supply
 
     # Trips per threshold, path and direction
-    # Periods outside the sweeps hold level zero, and the kick-only periods trip nothing.
-    active = [row for row in rows if row["level"] != 0]
+    # Only swept and kick periods are in rows; the kick-only periods trip nothing.
+    active = rows
     swept = [row for row in active if row["path"] != KICK_ONLY]
     trips = {}
     for sweep in sorted({row["sweep"] for row in swept}):

@@ -24,13 +24,15 @@ def sweep_levels(sign, direction):
     return sign * np.concatenate([np.full(SETTLE, levels[0]), levels])
 
 
-def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0):
+def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0,
+                double_strobes=()):
     """A sweep record whose comparators trip at the given levels, one row every 2 ns.
 
     trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
     differential kick in volts, which appears at the strobe. droop is a node drift in V/s that
     starts 100 ns after each strobe. chatter flips the decision of one period. Two kick-only periods
-    at +-1.5 FS follow the sweeps.
+    at +-1.5 FS follow the sweeps. The periods in double_strobes get a second strobe early in the
+    period, as the phase driver gives under reset.
     """
     periods = [(0.0, -1, 0, None)] * startup
     for sweep, (sign, path, direction) in enumerate(ORDER):
@@ -51,6 +53,7 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
             decision = (beyond, True) if key[0] > 0 else (False, not beyond)
         for offset in np.arange(0, PERIOD, STEP):
             strobed = offset > 0.76 * PERIOD
+            early = index in double_strobes and 0.3 * PERIOD < offset < 0.4 * PERIOD
             high, low = decision if strobed else previous
             kick = kicks.get(index, 0.0) if strobed else 0.0
             kick += droop * max(offset - 0.76 * PERIOD - 100e-9, 0.0)
@@ -58,7 +61,7 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
                 "time": (index + 1) * PERIOD + offset,
                 "vdda": SUPPLY,
                 "q1": SUPPLY if offset < PERIOD / 4 else 0.0,
-                "cclk": SUPPLY if strobed and offset < 0.99 * PERIOD else 0.0,
+                "cclk": SUPPLY if (strobed and offset < 0.99 * PERIOD) or early else 0.0,
                 "level": level,
                 "sweep": sweep,
                 "path": flag,
@@ -113,6 +116,17 @@ class KnownAnswerTest(ScriptCase, unittest.TestCase):
         self.assertAlmostEqual(values["path_gap_mv"], 0.0, places=6)
         self.assertAlmostEqual(values["hysteresis_mv"], 0.01 * TO_NODE_MV, places=5)
         self.assertAlmostEqual(values["kick_mv"], 0.0, places=6)
+
+    def test_reset_periods_strobe_twice(self):
+        # Under reset the phase driver strobes in Q2 as well; those periods lie before the sweeps.
+        write_table(self.file, nominal_trips(), double_strobes=(0, 1, 2))
+        values = self.measure()
+        self.assertAlmostEqual(values["threshold_high_fs"], 0.5, places=6)
+        self.assertAlmostEqual(values["kick_mv"], 0.0, places=6)
+
+    def test_swept_period_strobed_twice(self):
+        write_table(self.file, nominal_trips(), double_strobes=(10,))
+        self.assertFails(run("quantizer.py", signoff_dir=self.folder), "2 strobes")
 
     def test_low_threshold_error(self):
         # Low threshold pulled in to -0.475 on both directions of the input path
