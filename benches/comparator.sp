@@ -2,8 +2,10 @@
 
 .param tperiod=976.5625n
 .param threshold={0.0229*vdd}
-.param start={threshold-12m}
-.param stop={threshold+13m}
+* The ramp runs from 8 mV below to 9 mV above the threshold, about twice the widest offsets of the
+* 30 seeds (-2.8 and +4.3 mV, at tt).
+.param start={threshold-8m}
+.param stop={threshold+9m}
 
 * Supplies, with the comparator on its own source
 vdda vdda 0 pwl(0 0 2u {vdd})
@@ -22,8 +24,8 @@ xmaster3 master2 master3 vssa sky130_fd_pr__res_high_po W=1.38 L=67
 xmaster4 master3 master4 vssa sky130_fd_pr__res_high_po W=1.38 L=67
 xmaster5 master4 vssa vssa sky130_fd_pr__res_high_po W=1.38 L=67
 
-* Input ramp about VSUM, 0.1 mV per strobe, from 12 mV below the threshold
-vramp ramp 0 pwl(0 {start} 20u {start} {20u+250*tperiod} {stop})
+* Input ramp about VSUM, 0.1 mV per strobe, from 8 mV below the threshold
+vramp ramp 0 pwl(0 {start} 20u {start} {20u+170*tperiod} {stop})
 binp inp_s 0 v = v(vsum) + v(ramp)/2
 binn inn_s 0 v = v(vsum) - v(ramp)/2
 rinp inp_s inp 200
@@ -49,7 +51,7 @@ save v(q) v(inp) v(inn) v(vthp) v(vthn) v(vdda) i(vcomp) v(xdut.pp) v(xdut.pn)
 
 * Output starts where q is read for the first strobe, at the end of its period, so that
 * linearize puts one point on each read.
-tran 976.5625n 270u 3.971u 1n
+tran 976.5625n 190u 3.971u 1n
 
 meas tran supply find v(vdda) at=19u
 let half = supply / 2

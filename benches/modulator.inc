@@ -9,6 +9,17 @@ rclock clock_source clock 100
 vreset reset_source 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vccd})
 rreset reset_source reset_n 100
 
+* Time points through each decision
+* The strobe comes 26 to 52 ns into Q4 over the corners, and the latch regenerates within 30 ns of
+* it. With the loop's 25 ns maximum step and reltol 2e-3, ngspice once stepped across a regeneration
+* at ff and took the wrong state against 45 mV of preamplifier output. This source has a corner every
+* 4 ns from 752 to 824 ns after the start of each period, so a time point falls there; it drives
+* nothing but its own resistor.
+vdecision decision_points 0 pwl(0 0 752n 0 756n 1 760n 0 764n 1 768n 0 772n 1 776n 0 780n 1 784n 0
++ 788n 1 792n 0 796n 1 800n 0 804n 1 808n 0 812n 1 816n 0 820n 1 824n 0 {tperiod} 0) r=0
++ td={tfirst}
+rdecision decision_points 0 1meg
+
 * Controller
 aincoming [clock reset_n cmphi cmplo] [d_clock d_reset_n d_high d_low] to_logic
 actrl [d_clock d_reset_n d_high d_low] [d_q4 d_q3 d_q2 d_q1 d_pol2 d_pol1 d_reset d_code1 d_code0 d_valid] ctrl

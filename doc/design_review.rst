@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the requirements 
 difference-equation runs of the loop. Every finding below was worked as a concrete failing case, and
 the plan was changed where it held. No limit of the specification was eased. The right-hand column
 names the test or run that covers each case, or says plainly that it is not built yet. Rows marked
-R1 to R4 come from a second reading of the plan, made after the first cut was drawn.
+R1 to R4 come from a second reading of the plan, made after the first cut was drawn, and DR14 to DR19
+from a third, made after the first cut had been simulated as a whole loop. Figures quoted in the last
+column name their run; the README's results table holds the current figure of every row.
 
 .. list-table::
    :header-rows: 1
@@ -29,22 +31,25 @@ R1 to R4 come from a second reading of the plan, made after the first cut was dr
      - high
      - Full scale is the DAC level, 0.654·VDDA (CD = 0.327 pF a side), with a1 = 3/8, a2 = 1/3,
        c1 = 8/3, c2 = 8.
-     - Built into ``int1_bank`` and the adder. The model run at 1.62 V and the transistor overload run
-       are not built yet (pending).
+     - Built into ``int1_bank`` and the adder. The ``overload`` bench drives 1.8 Vpp at ss, -40 C and
+       1.62 V for 64 periods, then +0.25 FS, and the row ``overload_recovery`` holds the weighted mean
+       after 32 recovery periods within 1 % FS. The model run at 1.62 V waits for the model (pending).
    * - DR3
      - 5 mV of inward comparator offset at ss and 0.8 FS pushes y2 beyond the OTA swing.
      - high
      - Comparator sigma at most 2 mV at the summing node (input devices of at least 10 µm²), a2 = 1/3,
        OTA swing of ±0.26 V a side at ss.
      - The project row ``comparator_offset`` takes the sigma of the ``comparator`` bench's trip offset
-       over 30 fixed-seed samples at tt. It reads 2.15 mV and is listed as missed. The model at ss with
-       pulled-in thresholds is not built yet (pending).
+       at the summing node, through the preamplifier, over 30 fixed-seed samples at tt; with the
+       rebuilt quantizer of DR14 it is met. The model at ss with pulled-in thresholds is not built yet
+       (pending).
    * - DR4
      - OTA offset enters unshaped as about 1.8·Vos, so 8 mismatch seeds need sigma(Vos) below 2 mV.
      - medium
      - Budget sigma(Vos) ≤ 1.5 mV, large degenerated devices.
-     - ``modulator_dc`` prints the error of each of the 8 mismatch seeds. A separate OTA offset run is
-       not built yet (pending).
+     - ``modulator_dc`` prints the error of each of the 8 mismatch seeds, and ``ota_offset`` prints the
+       input-referred offset of the extracted OTA with its bias over 30 fixed seeds, with the row
+       ``ota_offset`` at sigma 1.5 mV.
    * - DR5
      - A one-sample misalignment of codes and input reads 1 % FS in the sine bench.
      - high
@@ -71,15 +76,17 @@ R1 to R4 come from a second reading of the plan, made after the first cut was dr
      - medium
      - The quarters keep running under reset, a reset line charges Ch1 and Ch2, and the Q4 shorts are
        differential.
-     - ``ota_startup`` at every corner, rst_n released 3 µs after the ramp, printing VCM and the output
-       common mode after 32 periods. cmc starts from the lower rail only; the upper-rail start is not
-       run (pending).
+     - ``ota_startup`` and ``ota_startup_upper`` at every corner, rst_n released 3 µs after the ramp
+       with cmc held at the lower or the upper rail until then. Each prints the output common-mode error
+       after 32 periods and VCM's error against VDDA/2 in periods 16 and 32, with a row on each.
    * - DR9
      - At ss, -40 C and 1.62 V standard switches at VCM are near cut-off.
      - medium
      - Every mid-rail switch is a low-threshold transmission gate.
-     - Built into the banks, the adder and the CMFB. A bench printing each mid-rail switch's
-       on-resistance at the corner crossings is not built yet (pending).
+     - Built into the banks, the adder and the CMFB. The ``switches`` bench runs the whole circuit and
+       prints the on-resistance of the Cs1 short and the residual of each mid-rail switch at the end of
+       its phase, with a row on each; ``make crossings`` runs it at ss and ff with 1.62 V and with the
+       passives against the transistors.
    * - DR10
      - The CI time rested on an unmeasured 2 s of CPU per period.
      - medium
@@ -109,8 +116,9 @@ R1 to R4 come from a second reading of the plan, made after the first cut was dr
      - high
      - Both banks take VCM and VCMI. Cs2 samples against VCMI and dumps against VCM, the DAC plates sit
        at VCM while Cs1 samples, and reset charges Ch1 and Ch2 to VCM - VCMI.
-     - Built. ``ota_startup`` prints the input common mode after 32 periods at every corner (0.496 V at
-       ss against a nominal 0.486 V, 0.641 V at ff against 0.594 V, where VCM is lifted too; listed).
+     - Built. ``ota_startup`` prints the input common mode after 32 periods at every corner. The lifted
+       VCM at ff of the first cut came from the leakage of the DAC parking switches, which are now
+       NMOS alone.
    * - R2
      - A signed DC error passes any negative error against a lone maximum.
      - high
@@ -123,10 +131,66 @@ R1 to R4 come from a second reading of the plan, made after the first cut was dr
      - high
      - Extract the OTA in the build and use that netlist in ``ota_ac``, ``ota_step``, both DC benches
        and the model.
-     - Not built yet: the OTA is not drawn. Every such row stays in ``signoff/pending`` until it is.
+     - ``layout/ota.tcl`` draws the OTA core with its bias, and the sign-off configuration simulates its
+       capacitance extraction in every bench that holds the OTA, at every corner and seed.
+       ``signoff/ota.toml`` checks DRC and LVS of the drawn OTA and holds one row on it alone.
    * - R4
      - The model leaves out flicker noise and the current sources' noise.
      - medium
      - ``ota_ac`` runs .noise on the whole OTA, and the model takes its flicker spectrum and thermal
        excess factor.
-     - ``ota_ac`` prints the input-referred density at 1 kHz and 1 MHz. The model is pending.
+     - ``ota_ac`` prints the input-referred density at 1 kHz and 1 MHz and the in-band flicker power
+       (a .noise estimate), with the row ``ota_flicker``, which is missed and listed. The model is
+       pending.
+   * - DR14
+     - The four-input StrongARMs sat directly on the floating summing node. Their tails switched at the
+       strobe, pulled the node's common mode from 0.91 V to 0.60 V and cut its differential by about
+       45 %, so the decisions stopped following the sum. The first integrator reached 0.94 FS at
+       +0.25 FS, and a 4096-period tone run gave 61.4 dB in band against 86.4 dB for the ideal loop.
+       The DC and tone rows still passed.
+     - high
+     - A continuously biased four-input preamplifier in front of each latch, so that no device on the
+       summing node or the threshold taps switches at the strobe.
+     - The ``quantizer_high`` and ``quantizer_low`` benches find each threshold through the input
+       path and through the Ca2 path, approached from both sides, and the kick at the summing node,
+       with rows on each at every corner. ``modulator_dc`` and ``modulator_dc_negative`` count decisions against the sampled sum
+       (DR15).
+   * - DR15
+     - An integrator peak limit of 0.3 FS fails a working quantizer, because a noiseless loop at
+       -0.5 FS locks onto a -1, -1, +1 pattern with \|y1\| = 0.375 FS.
+     - high
+     - The DC runs hold \|y1\| to 0.45 FS, and the quantizer is checked by counting decisions that
+       disagree with the sampled sum beyond a 10 mV band.
+     - ``measure/decisions.py`` in ``modulator_dc`` and ``modulator_dc_negative``, with the rows
+       ``decision_errors`` and ``integrator1_peak`` at every corner and over the 8 mismatch seeds.
+       ``tests/test_decisions.py`` checks the count and the peak on ideal-loop records with planted
+       errors, a 5 mV and a 15 mV excursion past a threshold, a kick after the strobe and a swapped
+       sign.
+   * - DR16
+     - ±10 % of a 0.5 FS threshold is only two sigma of the comparator offset budget at 1.62 V, so a
+       mismatch seed would miss it one time in ten.
+     - medium
+     - The ±10 % window holds on the corners without mismatch. Under mismatch the offset row holds.
+     - ``quantizer_threshold_high`` and ``quantizer_threshold_low`` at every corner, and
+       ``comparator_offset`` over 30 seeds.
+   * - DR17
+     - A threshold bench without the Q4 shorts and the Ca2 path cannot see Ca2 still joined when the
+       shorts close, or its charge injection.
+     - medium
+     - The quantizer bench has int2_bank's shorts, an OTA-like output impedance on vop and von, and
+       finds each trip through both paths.
+     - ``quantizer_high`` and ``quantizer_low`` benches, rows ``quantizer_path_gap_high`` and
+       ``quantizer_path_gap_low``.
+   * - DR18
+     - With 0.85 FS at 1.62 V and three-sigma comparator offsets, \|y2\| reaches 0.29 V a side, above
+       the ±0.26 V swing of the first plan.
+     - medium
+     - OTA swing of ±0.30 V a side at ss, -40 C and 1.62 V.
+     - ``ota_ac`` prints the gain with the outputs at VCM ± 0.30 V, row ``ota_gain_swing``. The
+       model's integrator peaks at 1.62 V wait for the model.
+   * - DR19
+     - If the preamplifier inputs take the whole 2 mV, the latch's own offset through a gain of 5
+       brings the total to 2.8 mV.
+     - low
+     - 1.6 mV for the preamplifier inputs and 1.2 mV for the latch referred through the preamplifier.
+     - ``comparator_offset``, taken at the summing node through the preamplifier over 30 seeds.

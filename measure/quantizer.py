@@ -85,12 +85,15 @@ def main(arguments):
     parser.add_argument("--file", default="quantizer.txt", help="sweep table, relative to $SIGNOFF_DIR")
     parser.add_argument("--settle", type=int, default=2, help="periods left out at the start of each sweep")
     parser.add_argument("--nominal", type=float, default=0.5, help="design threshold in FS")
+    parser.add_argument("--thresholds", choices=("high", "low", "both"), default="both",
+                        help="the thresholds that the record sweeps")
     parser.add_argument("--kick-window", type=float, default=50e-9,
                         help="time after the strobe in which the kick is taken, in s")
     options = parser.parse_args(arguments)
     if options.settle < 0 or options.nominal <= 0 or options.kick_window <= 0:
         raise codes.MeasureError("--settle must be at least 0, --nominal and --kick-window above 0")
 
+    thresholds = ("high", "low") if options.thresholds == "both" else (options.thresholds,)
     table = codes.read_table(options.file, COLUMNS)
     rows, supply = periods(table, options.kick_window)
     gain = table["ga"][-1]
@@ -112,11 +115,14 @@ def main(arguments):
             raise codes.MeasureError(f"sweep {sweep}: path flag is not one of {sorted(PATHS)} throughout")
         sign, direction, level = trip(sweep, members)
         key = ("high" if sign > 0 else "low", PATHS[members[0]["path"]], direction)
+        if key[0] not in thresholds:
+            raise codes.MeasureError(f"sweep {sweep}: a sweep of the {key[0]} threshold, "
+                                     f"which --thresholds {options.thresholds} leaves out")
         if key in trips:
             raise codes.MeasureError(f"sweep {sweep}: a second {' '.join(key)} sweep")
         trips[key] = level
 
-    expected = [(threshold, path, direction) for threshold in ("high", "low")
+    expected = [(threshold, path, direction) for threshold in thresholds
                 for path in PATHS.values() for direction in ("out", "in")]
     missing = [" ".join(key) for key in expected if key not in trips]
     if missing:
@@ -124,6 +130,8 @@ def main(arguments):
 
     figures = {}
     for threshold, sign in (("high", 1), ("low", -1)):
+        if threshold not in thresholds:
+            continue
         values = [trips[(threshold, path, direction)] for path in PATHS.values() for direction in ("out", "in")]
         figures[f"threshold_{threshold}_fs"] = float(np.mean(values))
         figures[f"threshold_{threshold}_error_pct"] = 100 * max(abs(value / (sign * options.nominal) - 1)
@@ -132,7 +140,7 @@ def main(arguments):
     # Path gap and hysteresis at the summing node
     to_node_mv = gain * full_scale * 1000
     gaps, hysteresis = [], []
-    for threshold in ("high", "low"):
+    for threshold in thresholds:
         for direction in ("out", "in"):
             gaps.append(abs(trips[(threshold, "input", direction)] - trips[(threshold, "ca2", direction)]))
         for path in PATHS.values():

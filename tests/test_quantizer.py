@@ -25,7 +25,7 @@ def sweep_levels(sign, direction):
 
 
 def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0,
-                double_strobes=()):
+                double_strobes=(), signs=(1, -1)):
     """A sweep record whose comparators trip at the given levels, one row every 2 ns.
 
     trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
@@ -35,11 +35,12 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
     period, as the phase driver gives under reset.
     """
     periods = [(0.0, -1, 0, None)] * startup
-    for sweep, (sign, path, direction) in enumerate(ORDER):
+    order = [key for key in ORDER if key[0] in signs]
+    for sweep, (sign, path, direction) in enumerate(order):
         for level in sweep_levels(sign, direction):
             periods.append((level, sweep, path, (sign, path, direction)))
-    periods += [(1.5, len(ORDER), 2, None), (-1.5, len(ORDER), 2, None)]
-    periods += [(0.0, len(ORDER), 0, None)] * 2
+    periods += [(1.5, len(order), 2, None), (-1.5, len(order), 2, None)]
+    periods += [(0.0, len(order), 0, None)] * 2
 
     kicks = kicks or {}
     rows = []
@@ -127,6 +128,26 @@ class KnownAnswerTest(ScriptCase, unittest.TestCase):
     def test_swept_period_strobed_twice(self):
         write_table(self.file, nominal_trips(), double_strobes=(10,))
         self.assertFails(run("quantizer.py", signoff_dir=self.folder), "2 strobes")
+
+    def test_one_threshold_a_record(self):
+        # The high and the low threshold are swept in records of their own.
+        trips = nominal_trips() | {(1, 1, "out"): 0.523, (-1, 0, "in"): -0.477}
+        write_table(self.file, trips, signs=(1,))
+        values = self.measure("--thresholds", "high")
+        self.assertAlmostEqual(values["threshold_high_error_pct"], 5.0, places=4)
+        self.assertAlmostEqual(values["path_gap_mv"], 0.02 * TO_NODE_MV, places=5)
+        self.assertNotIn("threshold_low_fs", values)
+        write_table(self.file, trips, signs=(-1,))
+        values = self.measure("--thresholds", "low")
+        self.assertAlmostEqual(values["threshold_low_error_pct"], 5.0, places=4)
+        self.assertAlmostEqual(values["path_gap_mv"], 0.02 * TO_NODE_MV, places=5)
+        self.assertNotIn("threshold_high_fs", values)
+
+    def test_threshold_record_mismatch(self):
+        write_table(self.file, nominal_trips(), signs=(-1,))
+        self.assertFails(run("quantizer.py", "--thresholds", "high", signoff_dir=self.folder), "low threshold")
+        write_table(self.file, nominal_trips(), signs=(1,))
+        self.assertFails(run("quantizer.py", signoff_dir=self.folder), "no sweep for")
 
     def test_low_threshold_error(self):
         # Low threshold pulled in to -0.475 on both directions of the input path

@@ -1,20 +1,24 @@
-Carvox quantizer, effective thresholds through the input and Ca2 paths, kick at the summing node
+* Quantizer bench body, shared by quantizer_high and quantizer_low: effective thresholds through the
+* input and Ca2 paths, and the kick at the summing node. The deck sets first_threshold (0 for the
+* high threshold, 1 for the low one).
 
 .param tperiod = 976.5625n
 .param tramp = 2u
 .param tfirst = 2.05u
 
 * Sweep schedule
-* Eight sweeps of 41 levels, two settling periods each, from period 8 on. A level holds from 0.9 of
+* Four sweeps of 41 levels about one threshold, two settling periods each, from period 8 on: the
+* input path outward and inward, then the Ca2 path outward and inward. A level holds from 0.9 of
 * the period before, after that period's decision and kick, so Ca samples it whole in Q1 and Q2.
 * Twelve periods at +-1.5 FS through the Ca2 path then take the kick where both preamplifiers are
-* far from balance.
+* far from balance. Each threshold is a deck of its own, so that the two halve the longest run.
 .param first_sweep = 8
 .param sweep_periods = 43
 .param levels = 41
 .param level_start = 0.45
 .param level_step = 0.0025
-.param kick_start = {first_sweep + 8*sweep_periods}
+.param sweeps = 4
+.param kick_start = {first_sweep + sweeps*sweep_periods}
 .param kick_periods = 6
 .param kick_level = 1.5
 .param c2 = 8
@@ -22,7 +26,10 @@ Carvox quantizer, effective thresholds through the input and Ca2 paths, kick at 
 
 * The trip must be resolved to a tenth of a millivolt at the summing node, about a millivolt at
 * the preamplifier outputs, which the shared tolerance does not give.
-.options reltol=1e-4
+* At ff and 85 C Newton needed 23 iterations a time point while the comparators sat in reset, where
+* some of their nodes are held only by leakage (9 s of CPU for the first 8 us without the comparators,
+* 117 s with them). A 1 Tohm shunt on every node, 1 pA at 1 V, brings it back to 5 iterations and 12 s.
+.options reltol=1e-4 rshunt=1e12
 
 * Supplies, with DC values for the capacitance run before the transient
 vdda_source vdda_ideal 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -59,11 +66,12 @@ rreset reset_drive reset 200
 * Level of each period in FS, the sweep it belongs to, and which path carries it (0 input, 1 Ca2,
 * 2 Ca2 for the kick alone)
 bperiod period 0 v = floor((time - tfirst + 0.1*tperiod) / tperiod)
-bsweep sweep 0 v = floor((v(period) - first_sweep) / sweep_periods)
-bstep step 0 v = max(v(period) - first_sweep - sweep_periods*v(sweep) - 2, 0)
+* The sweep index counts 0 to 3 for the high threshold and 4 to 7 for the low one.
+bsweep sweep 0 v = floor((v(period) - first_sweep) / sweep_periods) + sweeps*first_threshold
+bstep step 0 v = max(v(period) - first_sweep - sweep_periods*(v(sweep) - sweeps*first_threshold) - 2, 0)
 bkick kick 0 v = (v(period) >= kick_start && v(period) < kick_start + 2*kick_periods) ? 1 : 0
 blevel level 0 v = v(kick) > 0.5 ? kick_level*(v(period) < kick_start + kick_periods ? 1 : -1) :
-+ ((v(sweep) < 0 || v(sweep) > 7) ? 0 :
++ ((v(sweep) < sweeps*first_threshold || v(sweep) > sweeps*first_threshold + 3) ? 0 :
 + (1 - 2*(v(sweep) > 3.5)) * (level_start + level_step*(floor(v(sweep)/2) == v(sweep)/2 ? v(step) : levels - 1 - v(step))))
 bpath path 0 v = v(kick) > 0.5 ? 2 : ((v(sweep) - 4*floor(v(sweep)/4)) > 1.5 ? 1 : 0)
 bca2 ca2 0 v = v(path) > 0.5 ? 1 : 0
@@ -130,7 +138,7 @@ set adder_gain = "$&ga"
 alter rsump = 1e15
 alter rsumn = 1e15
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 359u 0 5n
+tran 1n 191u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time
@@ -138,4 +146,3 @@ set wr_singlescale
 set wr_vecnames
 wrdata quantizer.txt v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) node node_cm ga
 .endc
-.end

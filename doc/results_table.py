@@ -1,0 +1,226 @@
+"""Results tables of the README and of the crossings notes, from the figures that runs leave.
+
+Reads the [[spec]] rows of a configuration (and the files it includes), the run's spec/values.csv
+(one line a figure: row, where, value, unit, netlist) and its spec/table.md (the judged statistic and
+status of each row), and prints a Markdown table: each row's limit, its figure at tt, ss and ff or
+over its mismatch samples, the netlist that gave it, and its status as the run judged it. The netlist
+is read from the cells that each bench's runs simulated: where the OTA came with parasitic
+capacitors, the figure is on the extracted OTA with the other cells as schematics.
+
+    python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec
+
+With --crossings, the folder is that of `make crossings`, and the table has one column a crossing.
+"""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff")
+CROSSINGS = (("ss", "ss, -40 C, 1.62 V"), ("ff vdd=1.62", "ff, 85 C, 1.62 V"),
+             ("ss_rc_low", "ss, low R and C"), ("ff_rc_high", "ff, high R and C"))
+EXTRACTED = "OTA extracted, rest schematic"
+
+
+class TableError(Exception):
+    pass
+
+
+def spec_rows(config):
+    """The [[spec]] rows in file order, included files first."""
+    path = Path(config)
+    if not path.is_file():
+        raise TableError(f"{config}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{config}: {error}") from None
+    rows = []
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows += spec_rows(include)
+    return rows + data.get("spec", [])
+
+
+def number(text):
+    value = float(text)
+    return f"{value:.3g}" if abs(value) < 1e4 else f"{value:.3e}"
+
+
+def read_values(folder):
+    path = Path(folder) / "values.csv"
+    if not path.is_file():
+        raise TableError(f"{path}: missing; run signoff first")
+    values = {}
+    with path.open(newline="") as file:
+        reader = csv.DictReader(file)
+        needed = {"row", "where", "value", "netlist"}
+        if not reader.fieldnames or not needed <= set(reader.fieldnames):
+            raise TableError(f"{path}: expected the columns {', '.join(sorted(needed))}")
+        for line in reader:
+            try:
+                float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {line['row']} at {line['where']}: "
+                                 f"unreadable value {line['value']!r}") from None
+            values.setdefault(line["row"], []).append(line)
+    return values
+
+
+def cells_of(line):
+    """The cells of a Markdown table line; a pipe escaped with a backslash stays in its cell."""
+    inner = line.strip()
+    inner = inner[1:] if inner.startswith("|") else inner
+    inner = inner[:-1] if inner.endswith("|") and not inner.endswith("\\|") else inner
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
+
+
+def read_status(folder):
+    """Worst figure and status of each row of table.md, keyed by its description."""
+    path = Path(folder) / "table.md"
+    if not path.is_file():
+        raise TableError(f"{path}: missing; run signoff first")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("| Row |"):
+        raise TableError(f"{path}: no table header")
+    header = cells_of(lines[0])
+    status = {}
+    for line in lines[2:]:
+        cells = cells_of(line)
+        if len(cells) != len(header):
+            raise TableError(f"{path}: unparsed line {line!r}")
+        entry = dict(zip(header, cells))
+        status[entry["Row"]] = entry
+    return status
+
+
+def netlist(folders, bench):
+    """What a bench simulated, from the cells of its runs in the given spec folders."""
+    kinds = set()
+    for folder in folders:
+        for cells in sorted(Path(folder).glob(f"{bench}/*/cells.spice")):
+            text = cells.read_text()
+            start = text.find(".subckt ota ")
+            if start < 0:
+                kinds.add("schematic")
+                continue
+            block = text[start:text.find(".ends", start)]
+            extracted = any(line.startswith("C") for line in block.splitlines())
+            kinds.add(EXTRACTED if extracted else "schematic")
+    if not kinds:
+        return "no run"
+    if len(kinds) > 1:
+        raise TableError(f"bench {bench}: its runs simulated different netlists")
+    return kinds.pop()
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    if row.get("samples"):
+        statistic = row.get("statistic", "every sample")
+        text += f" ({statistic}, {row['samples']} seeds)"
+    if row.get("stretch"):
+        text += ", stretch"
+    return text
+
+
+def table(config, folder):
+    rows = spec_rows(config)
+    values = read_values(folder)
+    status = read_status(folder)
+    descriptions = [row.get("about", row["name"]) for row in rows]
+    out = ["| row | limit | tt | ss | ff | netlist | status |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        lines = values.get(name, [])
+        description = row.get("about", name)
+        entry = status.get(description, {})
+        state = entry.get("Status", "not run")
+        if descriptions.count(description) > 1:
+            # table.md names rows by their description, so a shared one cannot be told apart
+            entry, state = {}, "see table.md: description shared with another row"
+        bench = row["figure"].split(".")[0]
+        kind = netlist([folder], bench) if lines else "no run"
+        cells = []
+        if row.get("samples"):
+            figures = [float(line["value"]) for line in lines]
+            if figures:
+                text = f"{len(figures)} seeds at tt, {number(min(figures))} to {number(max(figures))}"
+                if row.get("statistic"):
+                    text = f"{row['statistic']} {entry.get('Worst', '?')}; " + text
+            else:
+                text = "not run"
+            cells = [text, "", ""]
+        else:
+            for corner in CORNERS:
+                figures = [number(line["value"]) for line in lines
+                           if line["where"] == corner or line["where"].startswith(corner + " ")]
+                cells.append(", ".join(figures) if figures else "")
+            others = [f"{number(line['value'])} at {line['where']}" for line in lines
+                      if line["where"].split(" ")[0] not in CORNERS]
+            if others:
+                cells[0] = "; ".join(filter(None, [cells[0]] + others))
+            if not lines:
+                cells[0] = "not run"
+        out.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {kind} | {state} |")
+    return "\n".join(out)
+
+
+def crossings(config, folder):
+    """One column a crossing, from every run folder of make crossings; misses in bold."""
+    rows = spec_rows(config)
+    folders = sorted(path.parent for path in Path(folder).glob("*/spec/values.csv"))
+    if not folders:
+        raise TableError(f"{folder}: no run folders with spec/values.csv; run make crossings first")
+    values = {}
+    for spec in folders:
+        for name, lines in read_values(spec).items():
+            values.setdefault(name, []).extend((line, spec) for line in lines)
+    head = "| row | limit | " + " | ".join(title for _, title in CROSSINGS) + " | netlist |"
+    out = [head, "|---" * (len(CROSSINGS) + 3) + "|"]
+    for row in rows:
+        lines = values.get(row["name"], [])
+        if not lines:
+            continue
+        cells = []
+        for where, _ in CROSSINGS:
+            figures = [float(line["value"]) for line, _ in lines if line["where"] == where]
+            text = []
+            for value in figures:
+                missed = ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+                text.append(f"**{number(value)}**" if missed else number(value))
+            cells.append(", ".join(text))
+        bench = row["figure"].split(".")[0]
+        kind = netlist(sorted({spec for _, spec in lines}), bench)
+        out.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {kind} |")
+    return "\n".join(out)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("config", help="sign-off configuration, for example signoff/carvox.toml")
+    parser.add_argument("folder", help="the run's spec folder, for example build/signoff/carvox/spec")
+    parser.add_argument("--crossings", action="store_true",
+                        help="the folder is that of make crossings, for example build/crossings")
+    options = parser.parse_args(arguments)
+    try:
+        if options.crossings:
+            print(crossings(options.config, options.folder))
+        else:
+            print(table(options.config, options.folder))
+    except TableError as error:
+        print(f"results_table.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -5,8 +5,9 @@ SKY130 microcontroller. It converts a 4 kHz band at an oversampling ratio of 128
 1.024 MHz from a 1.8 V supply, and gives a three-level code (+1, 0, -1) with one valid pulse a sample.
 One folded-cascode OTA serves both integrators: the first integrator holds it for half of each sample
 period, the second for a quarter, and in the last quarter its inputs and outputs are shorted and its
-common-mode feedback is refreshed. The input reaches a 1.5-bit quantizer of two StrongARM comparators
-through a passive feedforward adder, and the two-element DAC rotates its zero level by data weighted
+common-mode feedback is refreshed. The input reaches a 1.5-bit quantizer through a passive feedforward
+adder; each of its two comparators is a continuously biased four-input preamplifier in front of a
+StrongARM latch, so nothing on the summing node or the threshold taps switches at the strobe, and the two-element DAC rotates its zero level by data weighted
 averaging. The technique follows "A High Dynamic Range and Low Power Consumption Audio Delta-Sigma
 Modulator with Opamp Sharing Technique among Three Integrators" (Sections 2 and 3), cut to two
 integrators.
@@ -27,7 +28,7 @@ integrators.
               +-----------+   vop/von    +------------+          |  d_cosim)  |   |
                     ^                                            +------------+   |
                     +------------------------------------------------ vop/von ----+
-   references: vcm vcmi vthp vthn        phase_driver: q[4] dacpol[2] reset -> every switch gate
+   references: vcm vcmi vsum vthp vthn vcasc    phase_driver: q[4] dacpol[2] reset -> every switch gate
 ```
 
 ## Results
@@ -93,7 +94,10 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim | every transistor bench |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the controller, compiled for d_cosim |
-| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models and xschem symbols |
+| Magic 8.3 | draws the OTA core from `layout/ota.tcl` with the kit's device generators; `signoff` extracts it |
+| Netgen | LVS of the drawn OTA, run by `signoff` |
+| KLayout, and `$PYTHON_EXE` with its klayout module | DRC of the drawn OTA, run by `signoff`; the layout pictures (`make picture`) |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic technology and device generators |
 | Python 3 with NumPy | the measurement scripts |
 
 ## Building and testing
@@ -107,27 +111,33 @@ uses on a fresh machine and calls `make test`.
 | target | what it does |
 |---|---|
 | `make netlist` | xschem netlists of the nine leaf cells into `build/netlist`, and the controller |
+| `make layout` | the OTA core with its bias, drawn by Magic into `build/layout/ota.gds` |
+| `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from that layout |
 | `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator) and `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault) |
+| `make crossings` | each block's shortest bench at the four corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design
 
 | cell | file | contents |
 |---|---|---|
-| ota | `xschem/ota.sch` | PMOS-input folded cascode on low-threshold devices, res_high_po degeneration of the NMOS sinks, mirror bias from a 2 uA bench current |
-| cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode feedback, refreshed in Q4 |
+| ota | `xschem/ota.sch`, drawn in `layout/ota.tcl` | PMOS-input folded cascode on low-threshold devices, res_high_po degeneration of the NMOS sinks, mirror bias from a 2 uA bench current; the layout puts the input pair in a common-centroid ABBA order with dummies, the degenerated sinks in one matched row and guard rings round each row |
+| cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode feedback (Cc 50 fF, Cr 100 fF), refreshed in Q4, and in Q2 as well while reset is asserted |
 | bootstrap | `xschem/bootstrap.sch` | one bootstrapped NMOS sampling switch |
 | int1_bank | `xschem/int1_bank.sch` | Cs1 (1 pF), Ch1 (2.67 pF), two DAC elements of 0.327 pF, their switches and the Ch1 reset |
 | int2_bank | `xschem/int2_bank.sch` | Cs2 (0.33 pF), Ch2 (1 pF), the Ch2 reset and the Q4 shorts |
-| adder | `xschem/adder.sch` | Ca (100 fF), Ca1 (267 fF), Ca2 (800 fF) and the summing-node reset |
-| comparator | `xschem/comparator.sch` | four-input StrongARM latch with an SR latch |
-| references | `xschem/references.sch` | res_high_po ladder for VCM, VCMI and the two thresholds, with MIM decoupling |
+| adder | `xschem/adder.sch` | Ca (100 fF), Ca1 (267 fF) and Ca2 (800 fF) from equal 33.3 fF units, and the summing-node reset to VSUM |
+| comparator | `xschem/comparator.sch` | four-input preamplifier (ports inp, inn, refp, refn; bias from `ibias`, cascodes at `vcasc`) in front of a StrongARM latch and an SR latch |
+| references | `xschem/references.sch` | res_high_po ladder of about 300 kohm for VCM, VCMI, VSUM (the summing-node level), the two thresholds and VCASC, with MIM decoupling |
 | phase_driver | `xschem/phase_driver.sch` | delay taps, non-overlap and early phases, buffers for every switch gate |
 | carvox_analog | `spice/carvox_analog.spice` | the upper level joining the leaves |
 | carvox_ctrl | `rtl/carvox_ctrl.sv` | quarters, reset stretch, DWA pointer, DAC polarities, code and valid |
 
 Every leaf cell is a hand-maintained xschem schematic, with the reason for each size written beside
-its device. The design
-review of the plan is kept in `doc/design_review.rst`, and the failures met while building it in
-`doc/design_notes.md`.
+its device. The OTA core is also drawn: `layout/ota.tcl` places the kit's Magic device generators in
+rows and wires them itself, and `signoff/carvox.toml` simulates its capacitance extraction in every
+bench that holds the OTA. `crossings/carvox_crossings.toml` adds the passive crossings to the sign-off
+corners for `make crossings`. The design review of the plan is kept in `doc/design_review.rst`, the
+failures met while building it in `doc/design_notes.md`, and the crossing figures in
+`doc/crossings.md`.

@@ -28,6 +28,41 @@ slow edges of the delay taps. Trapezoidal integration with `abstol=1e-10`, `chgt
 instead of eight bring it to 1.6 s (`modulator_cpu` at tt). The DC run at -0.5 FS reads 0.12 % FS at
 1.47 s a period with these settings (`modulator_dc_negative` at tt).
 
+**KLU takes a third off the CPU.** With `klu` added to the sign-off's ngspice options, a 20-period
+`modulator_cpu` run at tt cost 1.82 s a period against 2.70 s without it (scratch copies of the deck
+run side by side), and 1.56 s with the option in `signoff/carvox.toml`. `modulator_dc_negative` at ff
+read 0.454 % FS with and without it.
+
+**At ff the simulator, not the latch, missed a decision.** `modulator_dc_negative` at ff read one
+decision error, 11.95 mV beyond the upper threshold, at reltol 2e-3. At that strobe the preamplifier
+output was 45 mV the right way, and the latch still fell the other way. Scratch copies of the bench at
+ff: a 5 ns maximum step gave no error and a worst disagreement of 8.0 mV; reltol 5e-4 gave none and
+0 mV at 3.98 s a period against 2.7 s; with KLU, reltol 2e-3 gave none and 8.2 mV at 1.75 s a period,
+and reltol 1e-3 none and 0 mV at 2.49 s. After the reference ladder was stiffened the same bench with
+KLU read one error again (11.04 mV), and `trtol` of 1 or 2 changed nothing. A tighter tolerance
+everywhere costs more than CI's 30 minutes hold, so the loop benches instead get time points where
+the decision happens: a source in `benches/modulator.inc` with a corner every 2 ns from 750 to 830 ns
+after the start of each period gave no error and 0 mV at ff at 2.29 s a period against 1.86 s, and
+every 4 ns from 752 to 824 ns gave no error and 0 mV at ff, and 0.05 mV at tt against 4.8 mV
+without it, at 2.33 s a period against 2.26 s at tt (scratch copies of `modulator_dc_negative` run
+side by side). The 4 ns source is kept. The DC error is the same with and without it (0.454 % FS at
+ff, 0.119 % at tt), but the first integrator's peak moved from 0.39 to 0.24 FS at tt, because the
+limit cycle follows each decision. The quantizer benches, which resolve the trip themselves, run at
+reltol 1e-4.
+
+**The quantizer bench ran past its 20 minutes at ff.** In the first sign-off run after the merge, the
+quantizer bench (both thresholds, 364 periods at reltol 1e-4 and a 5 ns maximum step) took 695 s at tt
+and 614 s at ss and had not finished after 20 minutes at ff. ngspice's counts over the first 8 us of
+a scratch copy: 23.5 Newton iterations a time point at ff against 5 at tt, and 117 s of CPU against
+18 s; without the two comparators, 9 s. A looser reltol (3e-4 and 2e-3), gear integration, itl4 of 40,
+1 pF on ibias and 10 fF on each latch tail did not help. A 1 ns maximum step brought the 8 us to 33 s
+at ff, but made the whole run slower at every corner. `rshunt=1e12`, a 1 Tohm resistor from every
+node to ground (1 pA at 1 V), brought it to 12 s and 5 iterations a point at ff, so some comparator
+nodes held only by leakage in reset were what Newton could not settle (the SR latch's stack node
+read 1.66 V with both its devices off). The quantizer deck sets it. The bench is also split into
+`quantizer_high` and `quantizer_low`, one threshold each (192 periods), with its rows split the same
+way, so that neither run holds the sign-off's longest path.
+
 ## OTA and common-mode feedback
 
 **A standard PMOS input pair does not fit under VCMI at ss.** At -40 C it needs about 1.2 V of
@@ -149,11 +184,12 @@ loaded with other runs, `modulator_dc` at tt with its eight mismatch samples and
 `modulator_dc_negative` at tt did not finish within their 8 minutes, so these figures were not
 measured. The long benches keep their `minutes`; twice the measured time would be 11 minutes.
 
-A 60-period run of `modulator_cpu` at tt with the extracted OTA, with the summing nodes, the hold
-capacitors, the outputs and the decisions saved, shows the quantizer fault of DR14 unchanged: 18 of
+A 60-period run of `modulator_cpu` at tt with the extracted OTA and the first-cut quantizer, before
+its rebuild, with the summing nodes, the hold capacitors, the outputs and the decisions saved, showed
+the quantizer fault of DR14 unchanged: 18 of
 46 decisions disagree with the sampled sum by more than 10 mV beyond a threshold, and the first
-integrator reaches 0.63 FS. The same run with the first-cut OTA gives 16 of 46 and 0.94 FS. The
-output common mode falls by 0.5 V when the reset is released and is back within 10 mV 17 periods
+integrator reached 0.63 FS. The same run with the first-cut OTA gave 16 of 46 and 0.94 FS. The
+output common mode fell by 0.5 V when the reset was released and was back within 10 mV 17 periods
 later, before the DC rows start to count.
 
 ## Sampler and comparator
@@ -174,10 +210,11 @@ reference pair (on 2 pF of decoupling) see different common-mode kicks, so their
 the decision. Matching the reference capacitance to the summing node made it worse (2.2 mV), so the
 threshold taps keep stiff decoupling.
 
-**Comparator mismatch is over its budget.** With 12 um2 inputs and 2/0.5 latch devices, sigma over 30
-seeds was 2.84 mV. Inputs of 14/1 and latch devices of 4/1 bring it to 2.15 mV (`comparator_offset`
-in CI), still over 2 mV. About 20 um2 per input device would be needed, which adds to Cp and lowers
-Ga, so it is listed for the next change of the adder.
+**Comparator mismatch was over its budget in the first cut.** With 12 um2 inputs and 2/0.5 latch
+devices on the summing node, sigma over 30 seeds was 2.84 mV, and inputs of 14/1 with latch devices
+of 4/1 brought it to 2.15 mV (`comparator_offset` in CI), still over 2 mV. The rebuilt quantizer (see
+"Quantizer input") puts a preamplifier in front of each latch and splits the budget as DR19 says;
+`comparator_offset` now reads 1.68 mV over the same 30 seeds.
 
 ## Benches
 
@@ -194,11 +231,19 @@ opened, and the figures are 0.002 % and 0.5 mV.
 
 **Larger CMFB capacitors were tried against the common-mode error at ff and rejected.** Cc and Cr of
 200 and 100 fF moved the error from 7.6 to 6.5 mV, and 300 and 150 fF cost the Q4 common-mode phase
-margin (59.6 degrees at ff), so they stay at 100 and 50 fF. Most of the remaining error at ff is the
-OTA's static common-mode offset and a 0.75 uA current out of `int1_bank` into VCM during the first
-hold, which lifts VCM between refreshes.
+margin (59.6 degrees at ff), so they stayed at 100 and 50 fF then. Most of the remaining error at
+ff was the OTA's static common-mode offset and a 0.75 uA current out of `int1_bank` into VCM during
+the first hold, which lifted VCM between refreshes. That current was the leakage of the DAC parking
+switches, now fixed, and the start-up work below changed Cc and Cr to 50 and 100 fF.
 
 ## Measurements
+
+**The quantizer bench gave no value in CI after the merge.** Under reset the phase driver now
+strobes in Q2 as well (the CMFB start-up change below), so in the CI run of commit 14cfbe1 the first
+period after the supply ramp held two strobes and `measure/quantizer.py` stopped with an error (a
+local run of the same commit at tt did not show the second strobe in that period). It now reads only the swept and
+kick periods; a test with doubled strobes in the reset periods reads the nominal thresholds, and a
+doubled strobe in a swept period is still an error.
 
 **The step error read 10 % at tt after the OTA was resized.** A gate glitch on p3 during the reset
 reached 2.02 V, so 90 % of the record's highest level lay above the settled gate, and the hold was
@@ -253,6 +298,31 @@ once more and gives a decision the controller ignores. The gaps between p123 and
 16 ns at ss and 8.4 ns at ff (a scratch copy of `switches`). Outside reset both phases are as before.
 Back to back on one machine, 20 periods of `modulator_cpu` cost 33.6 s with the new phase driver and
 35.4 s with the old one.
+
+**From the upper rail, VCM was dragged down after the quantizer rebuild.** With the rebuilt quantizer
+and the extracted OTA, `ota_startup_upper` read VCM 35.2 mV below VDDA/2 in period 16 at ss, and all
+three corners missed the 13 mV row (14.5 to 35.2 mV, CI run of commit 14cfbe1). A 33 us record at ss
+(a scratch copy of `ota_startup_upper` with VCM, VCMI, the OTA inputs and outputs, cmc and the reset
+lines saved) shows the cause. Under reset Ch1 sits in the OTA's feedback in Q12 and is reset between
+VCMI and VCM in Q34. About five periods after rst_n rose the output common mode fell from 1.0 V to
+0.4 V within a Q12, and at the next Q34 edge VCM stepped down by 0.13 V as the reset joined Ch1's
+output plate to it; VCM and VCMI then sat 250 mV low for four periods, and the CMFB, which aims at
+VCM, held the outputs there. The ladder's 150 kohm at the VCM tap could not pull it back in time.
+Attempts, period-16 VCM error from the upper rail (scratch runs unless named):
+
+| attempt | ss | tt | ff | kept |
+|---|---|---|---|---|
+| none: ladder of 600 kohm, 3 uA (`ota_startup_upper`) | 35.2 mV | | | |
+| a switch from cmc to vbcm while rst2 is high | 24.0 mV | 14.9 mV | 1.4 mV | no |
+| that switch and 4 pF more on VCM and VCMI | 37.4 mV | 26.5 mV | | no |
+| that switch and an ideal second ladder in parallel | 1.9 mV | 0.28 mV | 2.2 mV | no |
+| the second ladder alone | 4.1 mV | 1.3 mV | 3.0 mV | as below |
+
+More capacitance only slows VCM's return; a stiffer ladder is what holds it. The ladder's resistors
+are now drawn 0.69 um wide instead of 0.35 um at the same lengths, which halves each resistance,
+keeps every tap ratio and doubles the ladder current to about 6 uA (about 5 uW more at 1.8 V).
+`ota_startup_upper` then reads 6.2, 2.8 and 1.1 mV in period 16 at ss, tt and ff, and `ota_startup`
+1.3, 1.5 and 0.75 mV (`signoff sim` of each bench at each corner, extracted OTA, commit 547f99c).
 
 **The bootstrap's gate cascode saw 2.13 V.** At ff, 85 C and 1.98 V, gatelow floated at VDDA - Vt while
 the switch tracked, so Mcascode carried the boosted gate less that (`sampler` stress figures). Over the
