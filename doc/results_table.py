@@ -151,13 +151,14 @@ def table(config, folder):
         kind = netlist([folder], bench) if lines else "no run"
         cells = []
         if row.get("samples"):
+            # Every sample's figure, or the statistic alone where the run printed only that
             figures = [float(line["value"]) for line in lines]
-            if figures:
-                text = f"{len(figures)} seeds at tt, {number(min(figures))} to {number(max(figures))}"
-                if row.get("statistic"):
-                    text = f"{row['statistic']} {entry.get('Worst', '?')}; " + text
-            else:
+            if not figures:
                 text = "not run"
+            elif row.get("statistic"):
+                text = "; ".join(f"{number(line['value'])} ({line['where']})" for line in lines)
+            else:
+                text = f"{len(figures)} seeds at tt, {number(min(figures))} to {number(max(figures))}"
             cells = [text, "", ""]
         else:
             for corner in CORNERS:

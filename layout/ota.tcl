@@ -279,49 +279,50 @@ set channel_bottom(2) $row1_top
 set channel_top(2) [expr {$row1_top + [channel_height 2]}]
 
 # ---------------------------------------------------------------------------------------------
+# Rows 2 and 3: a cascode pair with its bias replica between them. Each device is name, finger
+# width, length, fingers, vertical offset, source, drain and gate. The row sits on the channel below
+# it, takes its pins from that channel and the one above, and returns its right edge; an n row gets
+# its own well on vdda.
+
+proc cascode_row {row type kind net devices} {
+    set bottom $::channel_top($row)
+    set y [expr {$bottom + 0.41 + $::margin}]
+    set x [expr {$::margin + 0.41}]
+    set names {}
+    set count [expr {[llength $devices] / 8}]
+    foreach {name w l nf dy source drain gate} $devices {
+        lassign [mos $name $type $x [expr {$y + $dy}] $w $l $nf] x1 y1 x2 y2
+        lappend names $name
+        set x [expr {$x2 + ([llength $names] < $count ? 2 : 1) * $::gap}]
+    }
+    foreach {name w l nf dy source drain gate} $devices {
+        mos_pins $name $l $nf $source $drain $gate $row [expr {$row + 1}]
+    }
+    set top [expr {[top_of {*}$names] + $::margin + 0.41}]
+    set right [expr {$x - $::gap + $::margin + 0.41}]
+    if {$kind eq "n"} {
+        rect nwell -0.4 [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
+    }
+    row_ring $kind 0.0 $bottom $right $top $net $row
+    set above [expr {$row + 1}]
+    set ::channel_bottom($above) $top
+    set ::channel_top($above) [expr {$top + [channel_height $above]}]
+    return $right
+}
+
 # Row 2: NMOS cascodes with the vbnc replica between them
+set row2_right [cascode_row 2 nfet_01v8 p vssa {
+    m9  5 2 4 0   foldp vop   vbnc
+    m19 4 2 1 0   vbncr vbnc  vbnc
+    m10 5 2 4 0   foldn von   vbnc
+}]
 
-set row2_bottom $channel_top(2)
-set y [expr {$row2_bottom + 0.41 + $margin}]
-set x [expr {$margin + 0.41}]
-lassign [mos m9 nfet_01v8 $x $y 5 2 4] x1 y1 x2 y2
-set x [expr {$x2 + 2 * $gap}]
-lassign [mos m19 nfet_01v8 $x $y 4 2 1] x1 y1 x2 y2
-set x [expr {$x2 + 2 * $gap}]
-lassign [mos m10 nfet_01v8 $x $y 5 2 4] x1 y1 x2 y2
-set x [expr {$x2 + $gap}]
-mos_pins m9 2 4 foldp vop vbnc 2 3
-mos_pins m19 2 1 vbncr vbnc vbnc 2 3
-mos_pins m10 2 4 foldn von vbnc 2 3
-set row2_top [expr {[top_of m9 m19 m10] + $margin + 0.41}]
-set row2_right [expr {$x - $gap + $margin + 0.41}]
-row_ring p 0.0 $row2_bottom $row2_right $row2_top vssa 2
-
-set channel_bottom(3) $row2_top
-set channel_top(3) [expr {$row2_top + [channel_height 3]}]
-
-# ---------------------------------------------------------------------------------------------
 # Row 3: PMOS cascodes with the vbpc replica between them, in a well on vdda
-
-set row3_bottom $channel_top(3)
-set y [expr {$row3_bottom + 0.41 + $margin}]
-set x [expr {$margin + 0.41}]
-lassign [mos m7 pfet_01v8_lvt $x $y 5 1 2] x1 y1 x2 y2
-set x [expr {$x2 + 2 * $gap}]
-lassign [mos m17 pfet_01v8_lvt $x [expr {$y + 1.5}] 2 1 1] x1 y1 x2 y2
-set x [expr {$x2 + 2 * $gap}]
-lassign [mos m8 pfet_01v8_lvt $x $y 5 1 2] x1 y1 x2 y2
-set x [expr {$x2 + $gap}]
-mos_pins m7 1 2 topp vop vbpc 3 4
-mos_pins m17 1 1 vbpcr vbpc vbpc 3 4
-mos_pins m8 1 2 topn von vbpc 3 4
-set row3_top [expr {[top_of m7 m17 m8] + $margin + 0.41}]
-set row3_right [expr {$x - $gap + $margin + 0.41}]
-rect nwell -0.4 [expr {$row3_bottom - 0.4}] [expr {$row3_right + 0.4}] [expr {$row3_top + 0.4}]
-row_ring n 0.0 $row3_bottom $row3_right $row3_top vdda 3
-
-set channel_bottom(4) $row3_top
-set channel_top(4) [expr {$row3_top + [channel_height 4]}]
+set row3_right [cascode_row 3 pfet_01v8_lvt n vdda {
+    m7  5 1 2 0   topp  vop   vbpc
+    m17 2 1 1 1.5 vbpcr vbpc  vbpc
+    m8  5 1 2 0   topn  von   vbpc
+}]
 
 # ---------------------------------------------------------------------------------------------
 # Row 4: input pair, common centroid ABBA ABBA ABBA ABBA with a dummy at each end, in its own well

@@ -92,7 +92,9 @@ def nominal_trips(**changes):
     return trips
 
 
-class KnownAnswerTest(ScriptCase, unittest.TestCase):
+class RecordCase(ScriptCase):
+    """A temporary run folder with the sweep record's name in it."""
+
     def setUp(self):
         self.directory = tempfile.TemporaryDirectory()
         self.folder = Path(self.directory.name)
@@ -101,6 +103,8 @@ class KnownAnswerTest(ScriptCase, unittest.TestCase):
     def tearDown(self):
         self.directory.cleanup()
 
+
+class KnownAnswerTest(RecordCase, unittest.TestCase):
     def measure(self, *arguments):
         return self.assertFigures(run("quantizer.py", *arguments, signoff_dir=self.folder))
 
@@ -186,15 +190,7 @@ class KnownAnswerTest(ScriptCase, unittest.TestCase):
         self.assertAlmostEqual(self.measure("--settle", 0)["threshold_high_fs"], 0.5, places=6)
 
 
-class BadInputTest(ScriptCase, unittest.TestCase):
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-        self.file = self.folder / "quantizer.txt"
-
-    def tearDown(self):
-        self.directory.cleanup()
-
+class BadInputTest(RecordCase, unittest.TestCase):
     def fails(self, *words, arguments=()):
         self.assertFails(run("quantizer.py", *arguments, signoff_dir=self.folder), *words)
 
