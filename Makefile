@@ -85,7 +85,10 @@ crossings: netlist layout
 	done; \
 	exit $$failed
 
+# The open items, figures not met yet and parts not built yet, with the reason for each
 test: netlist layout unit signoff
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

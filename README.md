@@ -33,56 +33,106 @@ integrators.
 
 ## Results
 
-The figures below come from `signoff run signoff/carvox.toml` as `.ci/run` runs it on a clean clone of the first commit (SIGNOFF OPEN, 17 minutes of wall time on 8 cores). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance). Rows marked pending are not built yet and are listed in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 52f3269, with an empty
+HOME, on a machine with 8 processors (the commits after it change no circuit, bench or sign-off
+setting; the one layout-script change leaves the GDS the same shape for shape): `signoff run signoff/carvox.toml` ended SIGNOFF OPEN, with
+everything that failed listed in `signoff/pending`, and `signoff run signoff/ota.toml` ended SIGNOFF
+PASS. `make test` took 1621 s (27 minutes) of wall time. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
+resistance and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance). The table was
+written by `doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its netlist column says
+what each bench simulated: "OTA extracted, rest schematic" where the bench holds the OTA, which is then
+the capacitance extraction of `layout/ota.tcl`, and "schematic" where it does not. The status column is
+signoff's own wording; it reads "on the schematic" even where the OTA is extracted, and the netlist
+column says what was simulated. Rows that read "not run" wait for the model, the controller bench or the flow, and are
+listed in `signoff/pending` with the misses.
 
-| row | limit | tt | ss | ff | source |
-|---|---|---|---|---|---|
-| sndr | at least 78 dB | not built | | | pending |
-| sndr_stretch | at least 84 dB | not built | | | pending |
-| dc_accuracy | at most 1 % FS | 0.168 | 0.0236 | 0.24 | schematic |
-| dc_accuracy_mismatch | at most 1 % FS | 8 seeds: 0.385, 0.193, 0.145, 0.12, 0.192, 0.409, 0.625, 0.0719 | | | schematic |
-| model_agreement | at most 0.5 % FS | not built | | | pending |
-| main_function | at most 1 % FS | 0.12 | 0.289 | 0.528 | schematic |
-| main_function_typical | at most 1 % FS | 0.414 |  |  | schematic |
-| analog_power | at most 220 uW | 58.7 |  |  | schematic |
-| analog_power_stretch | at most 150 uW | 58.7 |  |  | schematic |
-| ota_gain | at least 66 dB | 74.4 | 75.6 | 71.2 | schematic |
-| ota_pm_int1 | at least 60 deg | 87.6 | 88.1 | 86.9 | schematic |
-| ota_pm_int2 | at least 60 deg | 83.1 | 84.2 | 81.4 | schematic |
-| ota_cm_pm | at least 60 deg | 66.4 | 66.9 | 65.7 | schematic |
-| ota_step_int1 | at most 0.2 % | 0.0588 | 0.0951 | 0.0424 | schematic |
-| ota_step_int2 | at most 0.2 % | 0.0023 | 0.000999 | 0.00885 | schematic |
-| ota_startup | at most 20 mV | 0.539 | 3.63 | 7.58 | schematic |
-| sampler_thd | at most -80 dBc | -132.1 | -138.1 | -124.6 | schematic |
-| logic_bench | at most 0  | not built | | | pending |
-| logic_reset | at most 0  | not built | | | pending |
-| flow_setup_slack | at least 0 ns | not built | | | pending |
-| flow_hold_slack | at least 0 ns | not built | | | pending |
-| flow_drc | at most 0  | not built | | | pending |
-| flow_antenna | at most 0  | not built | | | pending |
-| comparator_offset (sigma, 30 seeds) | at most 2 mV | 2.15 | | | schematic, missed |
-| cpu_per_period (printed only) | at most 2 s | 1.76 | 1.41 | 1.65 | ngspice CPU |
+| row | limit | tt | ss | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| sndr | at least 78 dB | not run |  |  | no run | not measured |
+| sndr_stretch | at least 84 dB, stretch | not run |  |  | no run | not measured (stretch) |
+| dc_accuracy | at most 1 % FS | 0.0475 | 0.121 | 0.215 | OTA extracted, rest schematic | met on the schematic |
+| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.000652 to 0.409 |  |  | OTA extracted, rest schematic | met on the schematic |
+| model_agreement | at most 0.5 % FS | not run |  |  | no run | not measured |
+| main_function | at most 1 % FS | 0.119 | 0.218 | 0.454 | OTA extracted, rest schematic | met on the schematic |
+| main_function_typical | at most 1 % FS | 0.13 |  |  | OTA extracted, rest schematic | met on the schematic |
+| analog_power | at most 220 uW | 78.1 |  |  | OTA extracted, rest schematic | met on the schematic |
+| analog_power_stretch | at most 150 uW, stretch | 78.1 |  |  | OTA extracted, rest schematic | met on the schematic (stretch) |
+| ota_gain | at least 66 dB | 72.2 | 73.1 | 69.9 | OTA extracted, rest schematic | met on the schematic |
+| ota_pm_int1 | at least 60 deg | 84.2 | 84.9 | 83.4 | OTA extracted, rest schematic | met on the schematic |
+| ota_pm_int2 | at least 60 deg | 75.4 | 76.7 | 73.7 | OTA extracted, rest schematic | met on the schematic |
+| ota_cm_pm | at least 60 deg | 66.4 | 63.4 | 68.6 | OTA extracted, rest schematic | met on the schematic |
+| ota_step_int1 | at most 0.2 % | 0.0353 | 0.0925 | 0.0182 | OTA extracted, rest schematic | met on the schematic |
+| ota_step_int2 | at most 0.2 % | 0.0178 | 0.00328 | 0.0228 | OTA extracted, rest schematic | met on the schematic |
+| ota_startup | at most 20 mV | 3.06 | 1.99 | 1.37 | OTA extracted, rest schematic | met on the schematic |
+| sampler_thd | at most -80 dBc | -129 | -138 | -121 | schematic | met on the schematic |
+| logic_bench | at most 0 | not run |  |  | no run | not measured |
+| logic_reset | at most 0 | not run |  |  | no run | not measured |
+| flow_setup_slack | at least 0 ns | not run |  |  | no run | not measured |
+| flow_hold_slack | at least 0 ns | not run |  |  | no run | not measured |
+| flow_drc | at most 0 | not run |  |  | no run | not measured |
+| flow_antenna | at most 0 | not run |  |  | no run | not measured |
+| overload_recovery | at most 1 % FS |  | 0.121 |  | OTA extracted, rest schematic | met on the schematic |
+| quantizer_threshold_high | at most 10 % | 1.75 | 0.25 | 4.75 | schematic | met on the schematic |
+| quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.75 | schematic | met on the schematic |
+| quantizer_path_gap_high | at most 1 mV | 0.207 | 0.189 | 0.668 | schematic | met on the schematic |
+| quantizer_path_gap_low | at most 1 mV | 0.207 | 0.189 | 0.668 | schematic | met on the schematic |
+| quantizer_kick_high | at most 1 mV | 0.568 | 0.676 | 0.452 | schematic | met on the schematic |
+| quantizer_kick_low | at most 1 mV | 0.583 | 0.673 | 0.452 | schematic | met on the schematic |
+| comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
+| cpu_per_period | at most 2 s, stretch | 2.26 | 2.31 | 2.23 | OTA extracted, rest schematic | missed on the schematic (stretch) |
+| decision_errors | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
+| decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
+| decision_errors_negative | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak | at most 0.45 FS | 0.3 | 0.317 | 0.313 | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.283 to 0.367 |  |  | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak_negative | at most 0.45 FS | 0.244 | 0.307 | 0.302 | OTA extracted, rest schematic | met on the schematic |
+| ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.46 (tt, sigma of 30 samples) |  |  | OTA extracted, rest schematic | met on the schematic |
+| ota_gain_swing | at least 66 dB | 70 | 67.2 | 68.8 | OTA extracted, rest schematic | met on the schematic |
+| ota_flicker | at most 3e-11 V2 | 9.55e-11 | 8.14e-11 | 1.11e-10 | OTA extracted, rest schematic | missed on the schematic |
+| ota_startup_upper | at most 20 mV | 3.09 | 1.77 | 1.46 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_16 | at most 13 mV | 1.43 | 1.36 | 0.747 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_32 | at most 13 mV | 2.18 | 2.17 | 0.117 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_16 | at most 13 mV | 2.8 | 6.37 | 1.1 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_32 | at most 13 mV | 1.98 | 1.93 | 0.0529 | OTA extracted, rest schematic | met on the schematic |
+| bootstrap_stress | at most 50 mV | 23.2 | 20.9 | 15.5 | schematic | met on the schematic |
+| switch_cs1_short_ron | at most 65 kohm | 1.16 | 6.68 | 0.689 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs1_short_residual | at most 0.26 mV | 0.135 | 0.0711 | 0.17 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs1_top_residual | at most 0.26 mV | 7.74e-05 | 0.000884 | 0.0124 | OTA extracted, rest schematic | met on the schematic |
+| switch_dac_park_residual | at most 0.81 mV | 7.63e-05 | 0.000842 | 0.0121 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs2_bottom_residual | at most 0.26 mV | 2.35e-05 | 0.00472 | 0.00158 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs2_top_residual | at most 0.26 mV | 0.00318 | 0.0108 | 0.00198 | OTA extracted, rest schematic | met on the schematic |
+| switch_q4_input_residual | at most 0.75 mV | 0.00376 | 0.000644 | 0.00413 | OTA extracted, rest schematic | met on the schematic |
+| switch_q4_output_residual | at most 40 mV | 0.618 | 0.0116 | 0.821 | OTA extracted, rest schematic | met on the schematic |
+| switch_sum_reset_residual | at most 0.4 mV | 0.0289 | 0.369 | 0.00572 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_input_residual | at most 5.2 mV | 0.000158 | 0.00376 | 0.000558 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_first_residual | at most 1.9 mV | 0.000425 | 0.00917 | 0.000439 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_second_residual | at most 0.66 mV | 0.00781 | 0.127 | 0.00617 | OTA extracted, rest schematic | met on the schematic |
+| switch_cmfb_charge_residual | at most 1 mV | 0.000668 | 0.0873 | 0.000494 | OTA extracted, rest schematic | met on the schematic |
+| switch_cmfb_share_residual | at most 1 mV | 0.324 | 0.0413 | 0.431 | OTA extracted, rest schematic | met on the schematic |
+| switch_ch1_reset_residual | at most 3 mV | 0.00333 | 0.0944 | 0.00958 | OTA extracted, rest schematic | met on the schematic |
+| switch_ch2_reset_residual | at most 3 mV | 0.00908 | 0.0244 | 0.0221 | OTA extracted, rest schematic | met on the schematic |
 
-Every figure above comes from a schematic (xschem netlists of the leaf cells with estimated wire loads
-and MIM bottom-plate parasitics); no block is drawn or extracted yet, and the model does not exist yet.
-The rows that the specification wants on the extracted OTA or on the model stay open in
-`signoff/pending`, with the reason for each.
+The drawn OTA alone (`signoff/ota.toml`, same run): DRC clean in the kit's KLayout deck and in Magic's
+rules, LVS matched, and the gain of the extracted OTA with its outputs at VCM +- 0.30 V reads
+70.0 dB at tt, 67.2 dB at ss, 68.8 dB at ff (row `ota_gain_swing_drawn`, at least 66 dB). The layout fault (an input-pair unit on the
+other gate) fails LVS as it should. The corner crossings are in `doc/crossings.md`.
 
-The whole circuit costs this much CPU per sample period in ngspice 45, measured by `modulator_cpu`
-(20 periods after the supply ramp, +0.25 FS input, trapezoidal integration with the tolerances in
-`signoff/carvox.toml`):
+The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
+eight simulations sharing the machine:
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| `modulator_cpu`, 20 periods | 1.76 s | 1.41 s | 1.65 s |
-| `modulator_dc`, 160 periods | 1.69 s | 1.53 s | 1.70 s |
-| `modulator_dc`, 8 mismatch seeds at tt | 1.41 to 1.98 s | | |
-| `modulator_dc_negative`, 160 periods | 1.55 s | 1.38 s | 1.65 s |
-| `modulator_sine`, 415 periods | 1.56 s | | |
+| `modulator_cpu`, 20 periods | 2.26 s | 2.31 s | 2.23 s |
+| `modulator_dc`, 160 periods | 2.41 s | 2.31 s | 2.69 s |
+| `modulator_dc`, 8 mismatch seeds at tt | 2.04 to 2.92 s | | |
+| `modulator_dc_negative`, 160 periods | 2.29 s | 2.00 s | 2.10 s |
+| `modulator_sine`, 415 periods | 2.24 s | | |
+| `overload`, 256 periods | | 2.00 s | |
 
-These come from the same CI run, eight simulations sharing the machine, so they vary by about 20 % with the load. Before the long benches were written, the first 20-period run at tt cost 5.6 s a period (gear integration, 4 ns maximum step). The decks were changed as `doc/design_notes.md` describes, and the 20-period runs then read 1.72 s at tt, 1.44 s at ss and 1.52 s at ff (`signoff sim` of `modulator_cpu` at each corner, one run at a time beside other work).
-
-The long benches set `minutes` at about twice their measured time.
+The `cpu_per_period` row (at most 2 s) is a stretch row and gates nothing, because the figure depends on
+the machine's load: run alone, `modulator_cpu` at tt read 1.56 s a period with KLU (`signoff sim`,
+commit 547f99c). The long benches set `minutes` at about twice their time in the first sign-off run
+with KLU, and the sine run at signoff's ceiling of 30 minutes.
 
 ## Tools
 
@@ -104,8 +154,9 @@ The project needs these tools on the machine:
 
 `make test` is the test command. It netlists every leaf cell, compiles the controller, runs the
 measurement tests (`python3 -m unittest discover -s tests -p 'test_*.py'`) and then `signoff run` on
-each configuration in `signoff/`. While the specification is not fully built, that run ends in
-SIGNOFF OPEN: everything that fails is listed in `signoff/pending`. `.ci/run` installs what the build
+each configuration in `signoff/`, and last prints `signoff/pending`. While the specification is not
+fully built, the modulator's run ends in SIGNOFF OPEN: everything that fails is listed in
+`signoff/pending`, with the parts not built yet and the misses found outside the sign-off run. `.ci/run` installs what the build
 uses on a fresh machine and calls `make test`.
 
 | target | what it does |

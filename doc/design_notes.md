@@ -413,6 +413,15 @@ is approached from. The ladder puts the thresholds at VSUM +- 0.01149 VDDA, whic
 tt value of Ga. The comparator offset at the summing node is 1.68 mV sigma over 30 seeds at tt
 (`comparator`), against 2 mV.
 
+Since the reference ladder's resistors were widened to 0.69 um (see "From the upper rail, VCM was
+dragged down"), the trips have moved: the high threshold reads 0.506 to 0.509 FS at tt, 0.499 to
+0.501 FS at ss and 0.516 to 0.524 FS at ff (1.75, 0.25 and 4.75 % from 0.5 FS), the two paths
+differ by 0.21, 0.19 and 0.67 mV at the node, and the kick is 0.57, 0.68 and 0.45 mV (`quantizer_high`
+and `quantizer_low`, CI run of commit 92230c1; the low threshold mirrors the high one within 0.02
+mV). The likely cause is the resistors' end resistance, a larger share of the two short threshold
+resistors than of the long ones, which changes with the width; the tap voltages themselves were not
+read apart. The thresholds stay within the rows' 10 %.
+
 **The NMOS pair had no room for its tail at ss.** At -40 C an 11/2 nfet_01v8 carrying 1 uA needs
 0.62 V of gate-source voltage, so with its gate at VCM (0.81 V) its source sat at 0.19 V, while the
 copy of M13 needs 0.3 V to deliver its 2 uA (1.75 uA at 0.2 V). A PMOS pair is worse (its source
