@@ -10,6 +10,7 @@ capacitors, the figure is on the extracted OTA with the other cells as schematic
     python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec
 
 With --crossings, the folder is that of `make crossings`, and the table has one column a crossing.
+With --cpu, the table is the CPU time a sample period that the long benches of the run printed.
 """
 
 import argparse
@@ -205,15 +206,47 @@ def crossings(config, folder):
     return "\n".join(out)
 
 
+# Long benches and the periods each simulates, in the order of the table
+CPU_BENCHES = (("modulator_cpu", 20), ("modulator_dc", 160), ("modulator_dc_negative", 160),
+               ("modulator_sine", 415), ("overload", 256))
+
+
+def cpu(folder):
+    """CPU seconds a sample period, as each run's cpu_time.py printed it, one line a bench."""
+    pattern = re.compile(r"^cpu_per_period_s = (\S+)$", re.M)
+    out = ["| run | tt | ss | ff |", "|---|---|---|---|"]
+    for bench, periods in CPU_BENCHES:
+        runs = {}
+        for run in sorted(Path(folder).glob(f"{bench}/*/")):
+            logs = [run / name for name in ("post.log", "command.log") if (run / name).is_file()]
+            found = [match for log in logs for match in pattern.findall(log.read_text())]
+            if len(found) != 1:
+                raise TableError(f"{run}: expected one cpu_per_period_s line, found {len(found)}")
+            runs[run.name] = float(found[0])
+        if not runs:
+            raise TableError(f"{folder}: no runs of {bench}")
+        cells = [f"{runs[corner]:.2f} s" if corner in runs else "" for corner in CORNERS]
+        out.append(f"| `{bench}`, {periods} periods | " + " | ".join(cells) + " |")
+        samples = [value for name, value in runs.items() if "_sample_" in name]
+        if samples:
+            out.append(f"| `{bench}`, {len(samples)} mismatch seeds at tt | "
+                       f"{min(samples):.2f} to {max(samples):.2f} s | | |")
+    return "\n".join(out)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("config", help="sign-off configuration, for example signoff/carvox.toml")
     parser.add_argument("folder", help="the run's spec folder, for example build/signoff/carvox/spec")
     parser.add_argument("--crossings", action="store_true",
                         help="the folder is that of make crossings, for example build/crossings")
+    parser.add_argument("--cpu", action="store_true",
+                        help="print the CPU time a sample period of the long benches instead")
     options = parser.parse_args(arguments)
     try:
-        if options.crossings:
+        if options.cpu:
+            print(cpu(options.folder))
+        elif options.crossings:
             print(crossings(options.config, options.folder))
         else:
             print(table(options.config, options.folder))

@@ -103,8 +103,7 @@ def main(arguments):
 
     # Trips per threshold, path and direction
     # Only swept and kick periods are in rows; the kick-only periods trip nothing.
-    active = rows
-    swept = [row for row in active if row["path"] != KICK_ONLY]
+    swept = [row for row in rows if row["path"] != KICK_ONLY]
     trips = {}
     for sweep in sorted({row["sweep"] for row in swept}):
         members = [row for row in swept if row["sweep"] == sweep][options.settle:]
@@ -148,8 +147,8 @@ def main(arguments):
     figures["path_gap_mv"] = max(gaps) * to_node_mv
     figures["hysteresis_mv"] = max(hysteresis) * to_node_mv
 
-    figures["kick_mv"] = 1000 * max(row["kick"] for row in active)
-    figures["kick_cm_mv"] = 1000 * max(row["kick_cm"] for row in active)
+    figures["kick_mv"] = 1000 * max(row["kick"] for row in rows)
+    figures["kick_cm_mv"] = 1000 * max(row["kick_cm"] for row in rows)
 
     for (threshold, path, direction), level in sorted(trips.items()):
         figures[f"trip_{threshold}_{path}_{direction}_fs"] = level

@@ -118,7 +118,8 @@ rules, LVS matched, and the gain of the extracted OTA with its outputs at VCM +-
 other gate) fails LVS as it should. The corner crossings are in `doc/crossings.md`.
 
 The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
-eight simulations sharing the machine:
+eight simulations sharing the machine, as `cpu_time.py` printed it for each run (table by
+`doc/results_table.py --cpu` from the same folder):
 
 | run | tt | ss | ff |
 |---|---|---|---|
@@ -126,8 +127,8 @@ eight simulations sharing the machine:
 | `modulator_dc`, 160 periods | 2.41 s | 2.31 s | 2.69 s |
 | `modulator_dc`, 8 mismatch seeds at tt | 2.04 to 2.92 s | | |
 | `modulator_dc_negative`, 160 periods | 2.29 s | 2.00 s | 2.10 s |
-| `modulator_sine`, 415 periods | 2.24 s | | |
-| `overload`, 256 periods | | 2.00 s | |
+| `modulator_sine`, 415 periods | 2.24 s |  |  |
+| `overload`, 256 periods |  | 2.00 s |  |
 
 The `cpu_per_period` row (at most 2 s) is a stretch row and gates nothing, because the figure depends on
 the machine's load: run alone, `modulator_cpu` at tt read 1.56 s a period with KLU (`signoff sim`,
