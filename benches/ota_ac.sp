@@ -258,6 +258,12 @@ print ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg
 set cin = "$&cin_pf"
 print cm_pm_deg cm_pm_hold1_deg cm_pm_hold2_deg cm_pm_q4_deg cm_ugf_q4_mhz
 
+* Loop gain of each hold, for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop_int1.txt mag1 ph1
+wrdata loop_int2.txt mag2 ph2
+
 * Noise runs with the save list cleared, since it refuses to run under one.
 * The spectrum is the plot before the integrated one.
 delete all
