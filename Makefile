@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 LAYOUT := $(BUILD)/layout/ota.gds
 
-.PHONY: all netlist rtl layout picture sim test unit signoff crossings clean
+.PHONY: all netlist rtl layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
 all: netlist rtl layout
 
@@ -44,6 +44,38 @@ $(LAYOUT): layout/ota.tcl
 # Picture of the layout for the design notes
 picture: $(LAYOUT)
 	$(LAYOUT_PYTHON) layout/ota_png.py $(LAYOUT) $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+
+# Plots for the datasheet
+# The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from
+# the model's runs, make model-sweep and make model-spectrum, which must have been made first.
+PLOTS := $(BUILD)/plots
+MODEL := $(BUILD)/model
+LOOP_RUN := $(PLOTS)/ota_ac/spec/ota_ac/tt
+SWEEPS = $(sort $(wildcard $(MODEL)/sweep_*.csv))
+SPECTRUM_CORNER ?= tt
+
+plots: plot-loop-gain plot-sweep plot-spectrum
+
+plot-loop-gain: doc/ota_loop_gain.png
+
+# signoff sim fails whenever a row misses, and ota_flicker does, so the run is judged by the two files
+# it must leave.
+$(LOOP_RUN)/loop_int1.txt: benches/ota_ac.sp signoff/carvox.toml $(NETLISTS) $(LAYOUT)
+	@mkdir -p $(PLOTS)
+	rm -f $(LOOP_RUN)/loop_int1.txt $(LOOP_RUN)/loop_int2.txt
+	-signoff sim signoff/carvox.toml ota_ac --corner tt -j 1 --out $(PLOTS)/ota_ac > $(PLOTS)/ota_ac.log 2>&1
+	@test -s $(LOOP_RUN)/loop_int1.txt && test -s $(LOOP_RUN)/loop_int2.txt || { tail -20 $(PLOTS)/ota_ac.log; echo "ota_ac left no loop-gain files (see $(PLOTS)/ota_ac.log)"; exit 1; }
+
+doc/ota_loop_gain.png: $(LOOP_RUN)/loop_int1.txt doc/plot_loop_gain.py doc/plotting.py
+	$(PYTHON) doc/plot_loop_gain.py $(LOOP_RUN) --out $@
+
+plot-sweep:
+	@test -n "$(SWEEPS)" || { echo "no $(MODEL)/sweep_*.csv; make model-sweep writes them"; exit 1; }
+	$(PYTHON) doc/plot_sweep.py $(SWEEPS) --out doc/model_sndr_sweep.png
+
+plot-spectrum:
+	@test -s $(MODEL)/codes_tone_$(SPECTRUM_CORNER).txt || { echo "no $(MODEL)/codes_tone_$(SPECTRUM_CORNER).txt; make model-spectrum writes it"; exit 1; }
+	$(PYTHON) doc/plot_spectrum.py $(MODEL)/codes_tone_$(SPECTRUM_CORNER).txt --out doc/model_spectrum.png
 
 # The -6 dBFS tone through the whole modulator at the typical corner
 sim: netlist

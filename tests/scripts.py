@@ -7,18 +7,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "measure"
+DOC = ROOT / "doc"
 CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(MEASURE))
 
 
-def run(script, *arguments, signoff_dir=None, cwd=ROOT):
+def run(script, *arguments, signoff_dir=None, cwd=ROOT, folder=MEASURE):
     """Run a script as signoff does, from the project root with SIGNOFF_DIR set where given."""
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, str(MEASURE / script), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(folder / script), *map(str, arguments)],
                           cwd=cwd, env=environment, capture_output=True, text=True, timeout=60)
 
 
