@@ -5,7 +5,8 @@ Reads the [[spec]] rows of a configuration (and the files it includes), the run'
 status of each row), and prints a Markdown table: each row's limit, its figure at tt, ss and ff or
 over its mismatch samples, the netlist that gave it, and its status as the run judged it. The netlist
 is read from the cells that each bench's runs simulated: where the OTA came with parasitic
-capacitors, the figure is on the extracted OTA with the other cells as schematics.
+capacitors, the figure is on the extracted OTA with the other cells as schematics. Figures of the
+model bench read "model", whatever cells its block simulations used.
 
     python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec
 
@@ -24,6 +25,7 @@ CORNERS = ("tt", "ss", "ff")
 CROSSINGS = (("ss", "ss, -40 C, 1.62 V"), ("ff vdd=1.62", "ff, 85 C, 1.62 V"),
              ("ss_rc_low", "ss, low R and C"), ("ff_rc_high", "ff, high R and C"))
 EXTRACTED = "OTA extracted, rest schematic"
+MODEL_BENCH = "model"
 
 
 class TableError(Exception):
@@ -100,6 +102,8 @@ def read_status(folder):
 
 def netlist(folders, bench):
     """What a bench simulated, from the cells of its runs in the given spec folders."""
+    if bench == MODEL_BENCH:
+        return "model"
     kinds = set()
     for folder in folders:
         for cells in sorted(Path(folder).glob(f"{bench}/*/cells.spice")):
