@@ -150,6 +150,7 @@ The project needs these tools on the machine:
 | KLayout, and `$PYTHON_EXE` with its klayout module | DRC of the drawn OTA, run by `signoff`; the layout pictures (`make picture`) |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic technology and device generators |
 | Python 3 with NumPy | the measurement scripts |
+| matplotlib | only the datasheet's plots (`make plots`), which CI does not make |
 
 ## Building and testing
 
@@ -165,6 +166,7 @@ uses on a fresh machine and calls `make test`.
 | `make netlist` | xschem netlists of the nine leaf cells into `build/netlist`, and the controller |
 | `make layout` | the OTA core with its bias, drawn by Magic into `build/layout/ota.gds` |
 | `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from that layout |
+| `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
 | `make unit` | the measurement tests |
 | `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator) and `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault) |
@@ -191,5 +193,5 @@ its device. The OTA core is also drawn: `layout/ota.tcl` places the kit's Magic 
 rows and wires them itself, and `signoff/carvox.toml` simulates its capacitance extraction in every
 bench that holds the OTA. `crossings/carvox_crossings.toml` adds the passive crossings to the sign-off
 corners for `make crossings`. The design review of the plan is kept in `doc/design_review.rst`, the
-failures met while building it in `doc/design_notes.md`, and the crossing figures in
-`doc/crossings.md`.
+failures met while building it in `doc/design_notes.md`, the crossing figures in
+`doc/crossings.md`, and the datasheet for integrating Carvox beside an MCU in `doc/datasheet.md`.

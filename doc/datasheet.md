@@ -1,0 +1,371 @@
+# Carvox datasheet
+
+Carvox is a second-order switched-capacitor delta-sigma modulator for the voice and sensor input of a
+SKY130 microcontroller. It converts a differential input in a 4 kHz band, sampling at 1.024 MHz
+(an oversampling ratio of 128) from a 1.8 V supply, and gives the MCU a three-level code (+1, 0, -1)
+with one valid pulse a sample. A sinc-cubed decimator is later work, so for now the MCU filters the
+codes itself.
+
+The IP is two parts. `carvox_analog` (spice/carvox_analog.spice) holds the loop filter, the
+quantizer, the references and the phase driver, and `carvox_ctrl` (rtl/carvox_ctrl.sv) is a small
+synchronous controller in SystemVerilog. One folded-cascode OTA serves both integrators. The first
+integrator holds it for half of each sample period and the second for a quarter, and in the last
+quarter its inputs and outputs are shorted while its common-mode feedback is refreshed. The loop is
+a feedforward structure, so the integrators carry only shaped quantization error, and the input
+reaches the quantizer through a passive capacitive adder. Each of the two comparators is a
+continuously biased preamplifier in front of a StrongARM latch, and the two-element DAC rotates its
+zero level by data weighted averaging.
+
+The loop follows the difference equations x = u + c1·y1 + c2·y2, y1[n] = y1[n-1] + a1·(u[n-1] -
+v[n-1]) and y2[n] = y2[n-1] + a2·y1[n], with a1 = 3/8, a2 = 1/3, c1 = 8/3 and c2 = 8. The noise
+transfer is (1 - z^-1)^2 and the signal transfer is one. Full scale (0 dBFS) is the DAC level,
+0.654·VDDA differential peak, which is 1.18 V at 1.8 V. The quantizer thresholds sit at ±0.5 FS.
+
+## Block diagram
+
+```
+                                 carvox_analog
+  +----------------------------------------------------------------------+
+  |  vinp  +-----------+ csp   +-------------+ vgp  +--------+ vop       |
+  |  ----->| bootstrap |------>| int1_bank   |<---->|  ota   |---+       |
+  |  vinn  |   pair    | csn   | Cs1 Ch1 2CD |  vgn |  and   |   | von   |
+  |  ----->|           |------>| (Q1, Q2)    |<---->|  cmfb  |---+       |
+  |    |   +-----------+       +-------------+  |   +--------+   |       |
+  |    |                       | int2_bank   |<-+                |       |
+  |    |                       | Cs2 Ch2 (Q3)|<------------------+       |
+  |    |                       +-------------+                   |       |
+  |    |   +-------------+ sump  +------------------+            |       |
+  |    +-->| adder       |------>| comparator x 2   |            |       |
+  |        | Ca Ca1 Ca2  | sumn  | preamplifier and |            |       |
+  |        |             |------>| StrongARM latch  |            |       |
+  |        +-------------+       +------------------+            |       |
+  |              ^                   |          |                |       |
+  |              +-------------------|----------|----------------+       |
+  |                                  |          |                        |
+  |  references    phase_driver      |          |                        |
+  +------------------^---------------|----------|------------------------+
+                     |               | cmphi    | cmplo
+   q1..q4, dacpol1,  |               v          v
+   dacpol2, reset    |          +-----------------------+
+                     +----------|      carvox_ctrl      |<-- clk (2.048 MHz)
+                                | quarters, reset,      |<-- rst_n
+                                | decision, DWA pointer |--> code[1:0]
+                                |                       |--> valid
+                                +-----------------------+
+```
+
+The OTA nodes are shared. Whichever bank holds connects its capacitors to them, so the first
+integrator's state exists as the OTA output in Q1 and Q2 and as the charge on Ch1 afterwards. The
+references are a res_high_po ladder on VDDA with MIM decoupling, and the phase driver makes the
+non-overlapping and early phases for every switch from the controller's quarters.
+
+| capacitor (per side) | value | role |
+|---|---|---|
+| Cs1 | 1.0 pF | first integrator's input sample, on its bottom plate |
+| Ch1 | 2.67 pF | first integrator, a1 = 3/8 |
+| CD | 2 × 0.327 pF | the two DAC elements, ±FS = ±0.654·VDDA |
+| Cs2, Ch2 | 0.33 pF, 1.0 pF | second integrator, a2 = 1/3 |
+| Ca, Ca1, Ca2 | 100, 267, 800 fF | adder, c1 = 8/3 and c2 = 8, from equal 33.3 fF units |
+
+## Pins
+
+`carvox_analog` is placed beside `carvox_ctrl`, and the controller's quarter, polarity and reset
+outputs drive the analog inputs of the same names directly. The MCU sees the analog input, the bias
+current, the supplies, the clock, the reset and the code.
+
+| carvox_analog pin | direction | domain | meaning |
+|---|---|---|---|
+| vinp, vinn | input | analog, VDDA | differential input at common mode VDDA/2, full scale ±0.654·VDDA differential peak, loaded by Cs1 and Ca (about 1.1 pF a side), which are recharged every sample |
+| ibias | input | analog, VDDA | 2 uA bias current delivered into the pin, mirrored to the OTA and the two preamplifiers |
+| q1, q2, q3, q4 | input | logic, VCCD | one-hot quarters, from `q[0]` to `q[3]` |
+| dacpol1, dacpol2 | input | logic, VCCD | DAC element polarities, from `dacpol[0]` and `dacpol[1]`, high sending the element to +FS |
+| reset | input | logic, VCCD | while high, Ch1 and Ch2 are held at their reset charge, the DAC gives its zero level and the CMFB capacitors are shared twice a period |
+| cmphi | output | logic, VDDA | high comparator, high when the sum is above +0.5 FS |
+| cmplo | output | logic, VDDA | low comparator, high when the sum is above -0.5 FS |
+| vdda | supply | | analog supply, also the DAC and ladder reference |
+| vccd | supply | | supply of the phase driver's input stage |
+| vssa | supply | | ground |
+
+| carvox_ctrl pin | direction | domain | meaning |
+|---|---|---|---|
+| clk | input | VCCD | 2.048 MHz conversion clock, both edges used |
+| rst_n | input | VCCD | asynchronous reset, active low |
+| cmphi, cmplo | input | VCCD | comparator outputs from `carvox_analog` |
+| q[3:0] | output | VCCD | quarters Q4 to Q1, one-hot, to q4 .. q1 |
+| dacpol[1:0] | output | VCCD | DAC polarities, to dacpol2 and dacpol1 |
+| reset | output | VCCD | integrator reset, high for `RESET_PERIODS` (8) sample periods after rst_n rises |
+| code[1:0] | output | VCCD | the sample's code in two's complement: 01 is +1, 00 is 0, 11 is -1 |
+| valid | output | VCCD | one pulse a sample, high while `code` is new |
+
+Note that cmphi and cmplo swing to VDDA and are read by logic on VCCD. Both supplies have the same
+range, but in the benches the controller is cosimulated and reads the comparators at half the supply,
+so no transistor run checks the logic levels between the two domains. The phase driver's input stage
+is on VCCD and is simulated with the rest of the circuit.
+
+## Operating conditions
+
+| parameter | condition |
+|---|---|
+| VDDA, VCCD | 1.62 to 1.98 V, 1.8 V nominal |
+| temperature | -40 to 85 C |
+| IBIAS | 2 uA into `ibias` |
+| clk | 2.048 MHz at 50 % duty cycle, driven in the benches with 2 ns edges through 100 Ω |
+| input | at most 1.8 Vpp differential (0.76 FS at 1.8 V and 0.85 FS at 1.62 V), common mode VDDA/2 |
+| input source | 200 Ω a side in the benches, and no higher source impedance has been simulated |
+| output rate | 1.024 MS/s, three-level |
+
+The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and capacitance) and
+ff (1.98 V, 85 C, low resistance and capacitance). Each block's shortest bench has also been run at
+the crossings of these ranges, and the project's "Corner crossings" notes list the results. Carvox
+has no power-down input. The clock must run whenever the modulator is powered, under reset too, because
+the common-mode feedback is refreshed by it.
+
+## Timing
+
+The controller splits every sample period into four quarters of half a clock period each, from a
+two-bit Gray state with one flop on each clock edge. Q1 and Q3 begin on rising edges and Q2 and Q4
+on falling edges.
+
+| quarter | OTA | first integrator | second integrator | adder and quantizer |
+|---|---|---|---|---|
+| Q1, Q2 | on integrator 1 | Cs1 and the DAC dump into Ch1 | Cs2 tracks the OTA output | Ca tracks the input, Ca1 the OTA output |
+| Q3 | on integrator 2 | Cs1 and the DAC sample | Cs2 dumps into Ch2 | Ca2 follows the OTA output while the node sums |
+| Q4 | inputs shorted, outputs shorted | Cs1 samples and opens at the end | idle | comparators strobe early in Q4 |
+
+| signal | timing |
+|---|---|
+| clk | period 488.3 ns, so a quarter is 244.1 ns and a sample period (two clock periods) 976.6 ns |
+| Q1 to Q4 | Q1 and Q3 last the clock's high time and Q2 and Q4 its low time, so a duty cycle below 50 % shortens the second integrator's hold (Q3) |
+| rst_n | asynchronous and active low. While it is low every quarter output is low, so no switch closes, and the first rising clk edge after it rises starts Q1 of period 0. It should be released synchronously to clk, away from both edges, because it resets flops on both edges |
+| reset | high from rst_n low until the eighth Q4/Q1 edge after release, so the integrators are cleared for periods 0 to 7 while the common-mode feedback keeps running |
+| cmphi, cmplo | registered by the controller at the Q4/Q1 rising edge, after the strobe early in Q4 |
+| code[1:0] | changes at the Q4/Q1 rising edge and holds for a sample period |
+| valid | high for one clock period (Q1 and Q2) from each Q4/Q1 rising edge, and never while reset is high. The MCU captures `code` on the next rising edge, where `valid` is still high |
+| first code | with the ninth Q4/Q1 edge after release, the decision of period 8 |
+
+Period n runs from the Q1 rising edge that starts it to the next one. Its decision is registered at
+that next edge, which is also the edge at which Cs1 opens and takes the sample of period n (a few
+nanoseconds after the edge, through the phase driver's delays). With a signal transfer of one, code n
+follows that sample directly. So the code that a valid pulse carries follows the input sampled at
+the clock edge where the pulse begins. The measurement benches pair codes and input this way. For
+example, with a -6 dBFS 4 kHz tone, pairing each code with the sample one period earlier or later
+reads about 1 % FS of error in the sine measurement's tests on ideal-loop codes.
+
+The specification's DC accuracy is defined after 32 start-up periods, counted from the end of the
+supply ramp, because the common modes settle after reset. The benches ramp VDDA and VCCD from zero
+in 2 us and release rst_n at the end of the ramp, so the first 24 valid codes should be discarded.
+
+## Noise
+
+The SNDR of Carvox is limited by thermal noise, not by quantization noise. ngspice has no periodic
+noise analysis and its devices are silent in a transient run, so every circuit noise figure here is
+an estimate from `.noise` (the OTA) and from kT/C (the switched capacitors). The budget below is
+in-band power at -6 dBFS, 85 C and 1.8 V, where the signal is 0.173 V².
+
+| source | in-band power | where it comes from |
+|---|---|---|
+| kT/C of Cs1 and the DAC | 2.6e-10 V² | 4kT/Cs1·(1 + 2CD/Cs1)/OSR with Cs1 = 1 pF and CD = 0.327 pF |
+| OTA thermal noise | 1.3e-10 V² | budget, from gm, feedback factor and load |
+| OTA flicker noise | 3e-11 V² | budget, which the `.noise` estimate of the `ota_flicker` row exceeds about three times (results below) |
+| quantization noise | 1.1e-10 V² | second-order loop with the 1.5-bit quantizer |
+| total | 5.2e-10 V² | 85 dB SNDR |
+
+Taking the `ota_flicker` estimate at ff in the CI run of commit 52f3269 (1.11e-10 V², extracted
+OTA) in place of its budget, the hand sum becomes 6.1e-10 V², or 84.5 dB, still above the 78 dB of
+the specification. The `sndr` row will come from the model, which adds kT/C and OTA noise as seeded
+samples.
+
+kT/C noise alone is 2.4 times the quantization noise. The specification expects a first sampling
+capacitor of 1 pF per side to keep kT/C noise well below quantization noise at 85 C, and in Carvox it
+does not. Cs1 stays at the specification's minimum of 1 pF. Doubling it, with the DAC and hold
+capacitors scaled alike, is the route to the 84 dB stretch goal, at a planning estimate of 3 dB for
+about 30 uW.
+
+## Supply
+
+The DAC takes VDDA itself as its reference, and the quantizer thresholds are taps of a ladder on
+VDDA. The loop's gains therefore do not move with the supply, but the code reads the input as a
+fraction of 0.654·VDDA. Noise on VDDA inside the 4 kHz band moves the output like a change of gain.
+For example, with a -6 dBFS input, 31 uV rms of in-band noise on a 1.8 V VDDA adds about 5e-11 V²,
+a tenth of the noise budget (a hand estimate). VDDA noise at higher frequencies can also mix with
+the DAC's code pattern into the band. VDDA should come from a quiet supply, or the MCU should measure
+VDDA and scale its result.
+
+## Results
+
+Every row of the specification, and each of the project's own rows, is held by `signoff run
+signoff/carvox.toml` at the three corners. The netlist column says where each figure comes from:
+"model" for the real-number model, "schematic", or "OTA extracted, rest schematic" where the bench
+holds the OTA, whose capacitance extraction from its drawn layout is then simulated with the other
+cells as schematics. The status column is signoff's own wording, which reads "on the schematic" even
+where the OTA is extracted.
+
+<!-- results table: start. Replaced from the final CI run by
+     python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec -->
+
+The table below is the one from the CI run of commit 52f3269 (`.ci/run` on a clean clone), and the
+final run's table will replace it. In that run the model, the controller bench and the OpenROAD flow
+were not built yet, so their rows read "not run", and they are listed in `signoff/pending` with every
+miss.
+
+| row | limit | tt | ss | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| sndr | at least 78 dB | not run |  |  | no run | not measured |
+| sndr_stretch | at least 84 dB, stretch | not run |  |  | no run | not measured (stretch) |
+| dc_accuracy | at most 1 % FS | 0.0475 | 0.121 | 0.215 | OTA extracted, rest schematic | met on the schematic |
+| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.000652 to 0.409 |  |  | OTA extracted, rest schematic | met on the schematic |
+| model_agreement | at most 0.5 % FS | not run |  |  | no run | not measured |
+| main_function | at most 1 % FS | 0.119 | 0.218 | 0.454 | OTA extracted, rest schematic | met on the schematic |
+| main_function_typical | at most 1 % FS | 0.13 |  |  | OTA extracted, rest schematic | met on the schematic |
+| analog_power | at most 220 uW | 78.1 |  |  | OTA extracted, rest schematic | met on the schematic |
+| analog_power_stretch | at most 150 uW, stretch | 78.1 |  |  | OTA extracted, rest schematic | met on the schematic (stretch) |
+| ota_gain | at least 66 dB | 72.2 | 73.1 | 69.9 | OTA extracted, rest schematic | met on the schematic |
+| ota_pm_int1 | at least 60 deg | 84.2 | 84.9 | 83.4 | OTA extracted, rest schematic | met on the schematic |
+| ota_pm_int2 | at least 60 deg | 75.4 | 76.7 | 73.7 | OTA extracted, rest schematic | met on the schematic |
+| ota_cm_pm | at least 60 deg | 66.4 | 63.4 | 68.6 | OTA extracted, rest schematic | met on the schematic |
+| ota_step_int1 | at most 0.2 % | 0.0353 | 0.0925 | 0.0182 | OTA extracted, rest schematic | met on the schematic |
+| ota_step_int2 | at most 0.2 % | 0.0178 | 0.00328 | 0.0228 | OTA extracted, rest schematic | met on the schematic |
+| ota_startup | at most 20 mV | 3.06 | 1.99 | 1.37 | OTA extracted, rest schematic | met on the schematic |
+| sampler_thd | at most -80 dBc | -129 | -138 | -121 | schematic | met on the schematic |
+| logic_bench | at most 0 | not run |  |  | no run | not measured |
+| logic_reset | at most 0 | not run |  |  | no run | not measured |
+| flow_setup_slack | at least 0 ns | not run |  |  | no run | not measured |
+| flow_hold_slack | at least 0 ns | not run |  |  | no run | not measured |
+| flow_drc | at most 0 | not run |  |  | no run | not measured |
+| flow_antenna | at most 0 | not run |  |  | no run | not measured |
+| overload_recovery | at most 1 % FS |  | 0.121 |  | OTA extracted, rest schematic | met on the schematic |
+| quantizer_threshold_high | at most 10 % | 1.75 | 0.25 | 4.75 | schematic | met on the schematic |
+| quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.75 | schematic | met on the schematic |
+| quantizer_path_gap_high | at most 1 mV | 0.207 | 0.189 | 0.668 | schematic | met on the schematic |
+| quantizer_path_gap_low | at most 1 mV | 0.207 | 0.189 | 0.668 | schematic | met on the schematic |
+| quantizer_kick_high | at most 1 mV | 0.568 | 0.676 | 0.452 | schematic | met on the schematic |
+| quantizer_kick_low | at most 1 mV | 0.583 | 0.673 | 0.452 | schematic | met on the schematic |
+| comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
+| cpu_per_period | at most 2 s, stretch | 2.26 | 2.31 | 2.23 | OTA extracted, rest schematic | missed on the schematic (stretch) |
+| decision_errors | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
+| decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
+| decision_errors_negative | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak | at most 0.45 FS | 0.3 | 0.317 | 0.313 | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.283 to 0.367 |  |  | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak_negative | at most 0.45 FS | 0.244 | 0.307 | 0.302 | OTA extracted, rest schematic | met on the schematic |
+| ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.46 (tt, sigma of 30 samples) |  |  | OTA extracted, rest schematic | met on the schematic |
+| ota_gain_swing | at least 66 dB | 70 | 67.2 | 68.8 | OTA extracted, rest schematic | met on the schematic |
+| ota_flicker | at most 3e-11 V2 | 9.55e-11 | 8.14e-11 | 1.11e-10 | OTA extracted, rest schematic | missed on the schematic |
+| ota_startup_upper | at most 20 mV | 3.09 | 1.77 | 1.46 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_16 | at most 13 mV | 1.43 | 1.36 | 0.747 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_32 | at most 13 mV | 2.18 | 2.17 | 0.117 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_16 | at most 13 mV | 2.8 | 6.37 | 1.1 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_32 | at most 13 mV | 1.98 | 1.93 | 0.0529 | OTA extracted, rest schematic | met on the schematic |
+| bootstrap_stress | at most 50 mV | 23.2 | 20.9 | 15.5 | schematic | met on the schematic |
+| switch_cs1_short_ron | at most 65 kohm | 1.16 | 6.68 | 0.689 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs1_short_residual | at most 0.26 mV | 0.135 | 0.0711 | 0.17 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs1_top_residual | at most 0.26 mV | 7.74e-05 | 0.000884 | 0.0124 | OTA extracted, rest schematic | met on the schematic |
+| switch_dac_park_residual | at most 0.81 mV | 7.63e-05 | 0.000842 | 0.0121 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs2_bottom_residual | at most 0.26 mV | 2.35e-05 | 0.00472 | 0.00158 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs2_top_residual | at most 0.26 mV | 0.00318 | 0.0108 | 0.00198 | OTA extracted, rest schematic | met on the schematic |
+| switch_q4_input_residual | at most 0.75 mV | 0.00376 | 0.000644 | 0.00413 | OTA extracted, rest schematic | met on the schematic |
+| switch_q4_output_residual | at most 40 mV | 0.618 | 0.0116 | 0.821 | OTA extracted, rest schematic | met on the schematic |
+| switch_sum_reset_residual | at most 0.4 mV | 0.0289 | 0.369 | 0.00572 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_input_residual | at most 5.2 mV | 0.000158 | 0.00376 | 0.000558 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_first_residual | at most 1.9 mV | 0.000425 | 0.00917 | 0.000439 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_second_residual | at most 0.66 mV | 0.00781 | 0.127 | 0.00617 | OTA extracted, rest schematic | met on the schematic |
+| switch_cmfb_charge_residual | at most 1 mV | 0.000668 | 0.0873 | 0.000494 | OTA extracted, rest schematic | met on the schematic |
+| switch_cmfb_share_residual | at most 1 mV | 0.324 | 0.0413 | 0.431 | OTA extracted, rest schematic | met on the schematic |
+| switch_ch1_reset_residual | at most 3 mV | 0.00333 | 0.0944 | 0.00958 | OTA extracted, rest schematic | met on the schematic |
+| switch_ch2_reset_residual | at most 3 mV | 0.00908 | 0.0244 | 0.0221 | OTA extracted, rest schematic | met on the schematic |
+
+<!-- results table: end -->
+
+### Loop gain of the OTA
+
+![Loop gain of the shared OTA in each hold](ota_loop_gain.png)
+
+Loop gain of the shared OTA with each integrator's load, magnitude and phase, with the unity-gain
+points and phase margins marked. Extracted OTA, corner tt, `signoff sim signoff/carvox.toml ota_ac
+--corner tt --out build/plots/ota_ac` with the deck of commit fe44703 (`make plots`). The margins
+(84.2 and 75.4 degrees) are those that the same run printed for rows `ota_pm_int1` and
+`ota_pm_int2`. Note the step in the loop gain between about 30 Hz and 3 kHz. In the first hold it is
+67 dB at 10 Hz, the frequency at which the `ota_gain` row reads the OTA's gain, and about 40 dB from
+3 to 30 kHz. Its cause has not been traced yet.
+
+### SNDR against input amplitude
+
+![SNDR against input amplitude](model_sndr_sweep.png)
+
+SNDR in the 4 kHz band against the amplitude of the input tone, from -80 to 0 dBFS, one line a
+corner, with the specification's row at -6 dBFS marked. Model, corners tt, ss and ff, `make
+model-sweep` (plotted by `make plots`).
+
+### Spectrum of a -6 dBFS tone
+
+![Spectrum of a -6 dBFS tone](model_spectrum.png)
+
+Spectrum of 65,536 codes at 1.024 MHz for a -6 dBFS tone, with a four-term Blackman-Harris window
+and the 4 kHz band marked. A sine at full scale reads 0 dBFS on its bin. Model, corner tt, `make
+model-spectrum` (plotted by `make plots`).
+
+### Layout
+
+![OTA layout](ota_layout.png)
+
+Only the OTA core with its mirror bias is drawn (`layout/ota.tcl`, `make layout`, picture by `make
+picture`). Its GDS from commit 157e238 measures 243 × 280 um. It has no DRC errors in the kit's
+KLayout deck and in Magic's rules, and it matches its schematic in LVS (`signoff/ota.toml`, CI run of
+commit 52f3269). The input pair is placed in a common-centroid ABBA order with dummies, and each row
+has its own guard ring. Every other cell is a schematic with estimated wire loads, so no area is
+given for the whole modulator.
+
+## Changes from the published design
+
+Carvox follows the opamp-sharing modulator of D. Kanemoto, T. Ido and K. Taniguchi, "A High Dynamic
+Range and Low Power Consumption Audio Delta-Sigma Modulator with Opamp Sharing Technique among Three
+Integrators", IEICE Transactions on Electronics, vol. E95-C, no. 8, 2012 (Sections 2 and 3). That
+design is a third-order audio modulator on 3.3 V devices, sampling at 6.144 MHz for a 20 kHz band.
+We kept its single shared one-stage OTA, its passive adder, its 1.5-bit quantizer with thresholds
+set against the adder's attenuation, its resistor degeneration of the NMOS current sources against
+flicker noise and its data weighted averaging. Three things changed.
+
+### Order two instead of three
+
+The published loop shares one OTA among three integrators, with the second and third holding for a
+quarter period each, and it needs a local feedback path from the third integrator to the second. At
+OSR 128 in a 4 kHz band a second-order loop with a 1.5-bit quantizer leaves 1.1e-10 V² of
+quantization noise at -6 dBFS, under half of the kT/C noise of a 1 pF Cs1, so a third integrator
+would buy almost nothing against the 78 dB row. Dropping it removes the third integrator, its
+capacitors and the local feedback, and frees the last quarter of every period. We use that quarter
+to short the OTA's inputs and outputs and to refresh its switched-capacitor common-mode feedback, so
+that each hold starts from a known state.
+
+### 1.8 Vpp differential through bootstrapped switches
+
+The published input is rail to rail, 6.6 Vpp differential on 3.3 V I/O devices. Carvox sits beside
+the MCU's core logic on 1.8 V and uses only the kit's 1.8 V devices, so its input is 1.8 Vpp
+differential around VDDA/2. Full scale is the DAC level, 0.654·VDDA, so that this input is at most
+0.85 FS even at 1.62 V and the loop keeps room before it overloads. At 1.8 V a plain transmission
+gate near mid-rail is close to cut-off at ss, -40 C and 1.62 V, and its resistance follows the
+input, which distorts the sample. Each input switch is therefore bootstrapped, which holds its gate
+a fixed voltage above the input it carries. The `sampler_thd` row holds the sampler to -80 dBc at
+-1 dBFS at every corner.
+
+### 1.024 MHz at OSR 128 for a 4 kHz band
+
+The published modulator serves a 20 kHz audio band. Carvox serves voice and sensor signals in a
+4 kHz band, and 1.024 MHz is 128 times its Nyquist rate. The lower rate gives the first integrator
+450 ns and the second 225 ns to settle, so the one OTA works from a 10 uA tail, and the power row
+(220 uW) is met with room. A power-of-two OSR also suits the sinc-cubed decimator that is to follow,
+and a 2.048 MHz clock gives the four quarters from its two edges.
+
+## Open items
+
+These stand in `signoff/pending` and are not met yet:
+
+- The SNDR rows, the model's agreement with the transistors, the controller's bench and reset test,
+  and its OpenROAD flow wait for the model, the bench and the flow script.
+- OTA flicker noise is about three times its budget after three recorded attempts (`ota_flicker`,
+  a `.noise` estimate), and the extracted OTA's input capacitance reads 0.314 pF a side at ff
+  against 0.3 pF (`ota_ac`).
+- At the corner crossings, the first hold's step error at ff devices with high resistance and
+  capacitance (0.265 % against 0.2 %) and the OTA gain at the swing edge at ff, 85 C and 1.62 V
+  (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic).
+- One decision in the start-up periods, before the 32 that the rows leave out, disagrees with the
+  sampled sum at ss. No row holds start-up decisions, and its code is among those discarded.
