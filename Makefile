@@ -9,15 +9,30 @@ BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
+MODEL := $(BUILD)/model/carvox_run
+MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
 LAYOUT := $(BUILD)/layout/ota.gds
 
-.PHONY: all netlist rtl layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
+.PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
-all: netlist rtl layout
+all: netlist rtl layout model
 
 netlist: $(NETLISTS) rtl
 
 rtl: $(CONTROLLER)
+
+# The loop model with the controller, in Verilator, which runs it a hundred times faster than Icarus
+# with the same codes. Every delay of the run is a multiple of a femtosecond, so the precision is set
+# to match.
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	rm -rf $(BUILD)/model/verilated
+	verilator --binary -O2 --top-module carvox_run --timescale-override 1ns/1fs -Wno-fatal -Wno-lint \
+	  -Wno-style --Mdir $(BUILD)/model/verilated -o carvox_run $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
+	cp $(BUILD)/model/verilated/carvox_run $@
 
 # xschem writes nothing useful without a user folder, and several copies at once need the undo
 # buffer in memory.
@@ -49,9 +64,9 @@ picture: $(LAYOUT)
 # The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from
 # the model's runs, make model-sweep and make model-spectrum, which must have been made first.
 PLOTS := $(BUILD)/plots
-MODEL := $(BUILD)/model
+MODEL_RUNS := $(BUILD)/model
 LOOP_RUN := $(PLOTS)/ota_ac/spec/ota_ac/tt
-SWEEPS = $(sort $(wildcard $(MODEL)/sweep_*.csv))
+SWEEPS = $(sort $(wildcard $(MODEL_RUNS)/sweep_*.csv))
 SPECTRUM_CORNER ?= tt
 
 plots: plot-loop-gain plot-sweep plot-spectrum
@@ -70,12 +85,33 @@ doc/ota_loop_gain.png: $(LOOP_RUN)/loop_int1.txt doc/plot_loop_gain.py doc/plott
 	$(PYTHON) doc/plot_loop_gain.py $(LOOP_RUN) --out $@
 
 plot-sweep:
-	@test -n "$(SWEEPS)" || { echo "no $(MODEL)/sweep_*.csv; make model-sweep writes them"; exit 1; }
+	@test -n "$(SWEEPS)" || { echo "no $(MODEL_RUNS)/sweep_*.csv; make model-sweep writes them"; exit 1; }
 	$(PYTHON) doc/plot_sweep.py $(SWEEPS) --out doc/model_sndr_sweep.png
 
 plot-spectrum:
-	@test -s $(MODEL)/codes_tone_$(SPECTRUM_CORNER).txt || { echo "no $(MODEL)/codes_tone_$(SPECTRUM_CORNER).txt; make model-spectrum writes it"; exit 1; }
-	$(PYTHON) doc/plot_spectrum.py $(MODEL)/codes_tone_$(SPECTRUM_CORNER).txt --out doc/model_spectrum.png
+	@test -s $(MODEL_RUNS)/codes_tone_$(SPECTRUM_CORNER).txt || { echo "no $(MODEL_RUNS)/codes_tone_$(SPECTRUM_CORNER).txt; make model-spectrum writes it"; exit 1; }
+	$(PYTHON) doc/plot_spectrum.py $(MODEL_RUNS)/codes_tone_$(SPECTRUM_CORNER).txt --out doc/model_spectrum.png
+
+# Model records for the datasheet
+# Each corner's parameters come from one run of the model bench, which simulates the blocks there.
+# SNDR is then swept over the input amplitude with those parameters, and the spectrum is the bench's
+# own -6 dBFS record at tt.
+MODEL_CORNERS := tt ss ff
+
+$(MODEL_RUNS)/%.params: $(NETLISTS) $(LAYOUT) $(MODEL) benches/model.sh benches/model_parts.sh
+	@mkdir -p $(MODEL_RUNS)
+	rm -f $@
+	-signoff sim signoff/carvox.toml model --corner $* -j 1 --out $(MODEL_RUNS)/sim_$* > $(MODEL_RUNS)/sim_$*.log 2>&1
+	@test -s $(MODEL_RUNS)/sim_$*/spec/model/$*/model.params || { tail -20 $(MODEL_RUNS)/sim_$*.log; echo "the model bench at $* left no parameter file"; exit 1; }
+	cp $(MODEL_RUNS)/sim_$*/spec/model/$*/codes_all.txt $(MODEL_RUNS)/codes_tone_$*.txt
+	cp $(MODEL_RUNS)/sim_$*/spec/model/$*/model.params $@
+
+$(MODEL_RUNS)/sweep_%.csv: $(MODEL_RUNS)/%.params model/sweep.py $(MODEL)
+	$(PYTHON) model/sweep.py --parameters $< --binary $(MODEL) --folder $(MODEL_RUNS)/sweep_$* --out $@
+
+model-sweep: $(MODEL_CORNERS:%=$(MODEL_RUNS)/sweep_%.csv)
+
+model-spectrum: $(MODEL_RUNS)/tt.params
 
 # The -6 dBFS tone through the whole modulator at the typical corner
 sim: netlist
@@ -84,7 +120,7 @@ sim: netlist
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -118,7 +154,7 @@ crossings: netlist layout
 	exit $$failed
 
 # The open items, figures not met yet and parts not built yet, with the reason for each
-test: netlist layout unit signoff
+test: netlist layout model unit signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

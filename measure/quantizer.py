@@ -87,6 +87,10 @@ def main(arguments):
     parser.add_argument("--nominal", type=float, default=0.5, help="design threshold in FS")
     parser.add_argument("--thresholds", choices=("high", "low", "both"), default="both",
                         help="the thresholds that the record sweeps")
+    parser.add_argument("--paths", choices=("input", "ca2", "both"), default="both",
+                        help="the paths that the record sweeps")
+    parser.add_argument("--directions", choices=("out", "in", "both"), default="both",
+                        help="the directions in which the record sweeps")
     parser.add_argument("--kick-window", type=float, default=50e-9,
                         help="time after the strobe in which the kick is taken, in s")
     options = parser.parse_args(arguments)
@@ -94,6 +98,8 @@ def main(arguments):
         raise codes.MeasureError("--settle must be at least 0, --nominal and --kick-window above 0")
 
     thresholds = ("high", "low") if options.thresholds == "both" else (options.thresholds,)
+    swept_paths = tuple(PATHS.values()) if options.paths == "both" else (options.paths,)
+    directions = ("out", "in") if options.directions == "both" else (options.directions,)
     table = codes.read_table(options.file, COLUMNS)
     rows, supply = periods(table, options.kick_window)
     gain = table["ga"][-1]
@@ -114,15 +120,15 @@ def main(arguments):
             raise codes.MeasureError(f"sweep {sweep}: path flag is not one of {sorted(PATHS)} throughout")
         sign, direction, level = trip(sweep, members)
         key = ("high" if sign > 0 else "low", PATHS[members[0]["path"]], direction)
-        if key[0] not in thresholds:
-            raise codes.MeasureError(f"sweep {sweep}: a sweep of the {key[0]} threshold, "
-                                     f"which --thresholds {options.thresholds} leaves out")
+        if key[0] not in thresholds or key[1] not in swept_paths or key[2] not in directions:
+            raise codes.MeasureError(f"sweep {sweep}: a sweep of the {key[0]} threshold through the "
+                                     f"{key[1]} path {key[2]}ward, which the options leave out")
         if key in trips:
             raise codes.MeasureError(f"sweep {sweep}: a second {' '.join(key)} sweep")
         trips[key] = level
 
     expected = [(threshold, path, direction) for threshold in thresholds
-                for path in PATHS.values() for direction in ("out", "in")]
+                for path in swept_paths for direction in directions]
     missing = [" ".join(key) for key in expected if key not in trips]
     if missing:
         raise codes.MeasureError(f"no sweep for {', '.join(missing)}")
@@ -131,21 +137,25 @@ def main(arguments):
     for threshold, sign in (("high", 1), ("low", -1)):
         if threshold not in thresholds:
             continue
-        values = [trips[(threshold, path, direction)] for path in PATHS.values() for direction in ("out", "in")]
+        values = [trips[(threshold, path, direction)] for path in swept_paths for direction in directions]
         figures[f"threshold_{threshold}_fs"] = float(np.mean(values))
         figures[f"threshold_{threshold}_error_pct"] = 100 * max(abs(value / (sign * options.nominal) - 1)
                                                                 for value in values)
 
-    # Path gap and hysteresis at the summing node
+    # Path gap and hysteresis at the summing node, where the record has both paths or directions
     to_node_mv = gain * full_scale * 1000
     gaps, hysteresis = [], []
     for threshold in thresholds:
-        for direction in ("out", "in"):
-            gaps.append(abs(trips[(threshold, "input", direction)] - trips[(threshold, "ca2", direction)]))
-        for path in PATHS.values():
-            hysteresis.append(abs(trips[(threshold, path, "out")] - trips[(threshold, path, "in")]))
-    figures["path_gap_mv"] = max(gaps) * to_node_mv
-    figures["hysteresis_mv"] = max(hysteresis) * to_node_mv
+        if len(swept_paths) == 2:
+            for direction in directions:
+                gaps.append(abs(trips[(threshold, "input", direction)] - trips[(threshold, "ca2", direction)]))
+        if len(directions) == 2:
+            for path in swept_paths:
+                hysteresis.append(abs(trips[(threshold, path, "out")] - trips[(threshold, path, "in")]))
+    if gaps:
+        figures["path_gap_mv"] = max(gaps) * to_node_mv
+    if hysteresis:
+        figures["hysteresis_mv"] = max(hysteresis) * to_node_mv
 
     figures["kick_mv"] = 1000 * max(row["kick"] for row in rows)
     figures["kick_cm_mv"] = 1000 * max(row["kick_cm"] for row in rows)

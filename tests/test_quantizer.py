@@ -25,7 +25,7 @@ def sweep_levels(sign, direction):
 
 
 def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0,
-                double_strobes=(), signs=(1, -1)):
+                double_strobes=(), signs=(1, -1), order=ORDER):
     """A sweep record whose comparators trip at the given levels, one row every 2 ns.
 
     trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
@@ -35,7 +35,7 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
     period, as the phase driver gives under reset.
     """
     periods = [(0.0, -1, 0, None)] * startup
-    order = [key for key in ORDER if key[0] in signs]
+    order = [key for key in order if key[0] in signs]
     for sweep, (sign, path, direction) in enumerate(order):
         for level in sweep_levels(sign, direction):
             periods.append((level, sweep, path, (sign, path, direction)))
@@ -188,6 +188,27 @@ class KnownAnswerTest(RecordCase, unittest.TestCase):
         # The repeated first level of each sweep changes no decision, so it may be counted.
         write_table(self.file, nominal_trips())
         self.assertAlmostEqual(self.measure("--settle", 0)["threshold_high_fs"], 0.5, places=6)
+
+
+class InputPathTest(RecordCase, unittest.TestCase):
+    """The model's record: both thresholds through the input path, outward only, no settling periods."""
+
+    ORDER = [(1, 0, "out"), (-1, 0, "out")]
+    OPTIONS = ("--settle", "0", "--paths", "input", "--directions", "out")
+
+    def test_trips(self):
+        trips = {(1, 0, "out"): 0.513, (-1, 0, "out"): -0.487}
+        write_table(self.file, trips, order=self.ORDER)
+        values = self.assertFigures(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder))
+        self.assertAlmostEqual(values["threshold_high_fs"], 0.515, places=9)
+        self.assertAlmostEqual(values["threshold_low_fs"], -0.485, places=9)
+        self.assertNotIn("path_gap_mv", values)
+        self.assertNotIn("hysteresis_mv", values)
+
+    def test_record_with_other_sweeps(self):
+        # A whole bench record holds sweeps that the model's options leave out
+        write_table(self.file, nominal_trips())
+        self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "leave out")
 
 
 class BadInputTest(RecordCase, unittest.TestCase):

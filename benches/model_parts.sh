@@ -1,0 +1,96 @@
+# Block simulations that give the loop model its parameters, at the run's corner and sample.
+# Sourced by the command benches; they run from the project root with SIGNOFF_* set.
+
+for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP; do
+  if [ -z "${!variable:-}" ]; then
+    echo "model_parts.sh: $variable is not set; run this bench through signoff" >&2
+    exit 2
+  fi
+done
+
+# A bench file with the project's own includes written out, its title line and .end left off
+inline() {
+  local file=$1 folder line name
+  folder=$(dirname "$file")
+  while IFS= read -r line || [ -n "$line" ]; do
+    case $line in
+      .include\ /*) echo "$line" ;;
+      .include\ *)
+        name=${line#.include }
+        inline "$folder/$name" ;;
+      .end) ;;
+      *) echo "$line" ;;
+    esac
+  done < "$file"
+}
+
+# deck NAME TITLE FILE [LINES]: the kit header, the cells, LINES and FILE's body
+deck() {
+  local name=$1 title=$2 file=$3 lines=${4:-}
+  {
+    echo "$title"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    [ -n "$lines" ] && printf '%s\n' "$lines"
+    case $file in
+      *.sp) inline "$file" | tail -n +2 ;;
+      *) inline "$file" ;;
+    esac
+    echo ".end"
+  } > "$SIGNOFF_DIR/$name.sp"
+}
+
+simulate() {
+  local name=$1
+  if ! (cd "$SIGNOFF_DIR" && ngspice -b "$name.sp" > "$name.log" 2>&1); then
+    echo "model_parts.sh: ngspice failed on $name, see $SIGNOFF_DIR/$name.log" >&2
+    exit 1
+  fi
+  if grep -q -i "^error\|simulation interrupted\|doAnalyses: TRAN\|timestep too small" "$SIGNOFF_DIR/$name.log"; then
+    echo "model_parts.sh: ngspice reported an error on $name, see $SIGNOFF_DIR/$name.log" >&2
+    exit 1
+  fi
+}
+
+# The blocks ahead of the OTA in carvox_analog, grounded, so that its mismatch draw is the modulator's
+ota_prefix="xphase $(printf '0 %.0s' $(seq 39))phase_driver
+xref 0 0 0 0 0 0 0 0 references
+xswitchp 0 0 0 0 0 0 bootstrap
+xswitchn 0 0 0 0 0 0 bootstrap"
+
+model_parameters() {
+  local parameters=$1
+  deck model_thresholds "Carvox model parameters, quantizer thresholds and capacitors" benches/model_thresholds.inc
+  deck model_ac "Carvox model parameters, OTA loop gain and noise" benches/ota_ac.sp
+  deck model_offset "Carvox model parameters, OTA offset" benches/ota_offset.sp "$ota_prefix"
+  deck model_step "Carvox model parameters, OTA step error" benches/ota_step.sp
+  for name in model_thresholds model_ac model_offset model_step; do
+    simulate "$name"
+  done
+
+  python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
+    --directions out > "$SIGNOFF_DIR/thresholds.txt"
+  python3 measure/step_error.py "$SIGNOFF_DIR/step.txt" --hold int1:p12t:1.73 --hold int2:p3:1.61 \
+    > "$SIGNOFF_DIR/step_error.txt"
+  python3 measure/model_parameters.py --vdda "$SIGNOFF_VDD" --temperature "$SIGNOFF_TEMP" \
+    --thresholds "$SIGNOFF_DIR/model_thresholds.log" "$SIGNOFF_DIR/thresholds.txt" \
+    --ota "$SIGNOFF_DIR/model_ac.log" "$SIGNOFF_DIR/model_offset.log" --step "$SIGNOFF_DIR/step_error.txt" \
+    --output "$parameters"
+}
+
+# The controller and the model, built by make model
+model_binary=$PWD/build/model/carvox_run
+model_build() {
+  if [ ! -x "$model_binary" ]; then
+    echo "model_parts.sh: $model_binary is missing; run make model" >&2
+    exit 1
+  fi
+}
+
+model_run() {
+  if ! "$model_binary" "$@" > "$SIGNOFF_DIR/model_run.log" 2>&1; then
+    cat "$SIGNOFF_DIR/model_run.log" >&2
+    echo "model_parts.sh: the model run $* failed" >&2
+    exit 1
+  fi
+}

@@ -1,0 +1,76 @@
+* Model parameters: both quantizer thresholds through the input path, and every capacitor of the loop.
+* The blocks between the references and int2_bank in carvox_analog are placed with their pins grounded,
+* so that a mismatch sample draws exactly the devices of the modulator decks (ngspice draws in
+* instance order); they carry no signal.
+
+.param tperiod = 976.5625n
+.param tramp = 2u
+.param tfirst = 2.05u
+
+* Sweep schedule
+* One period a level, 0.42 to 0.58 FS outward, first about the high threshold and then the low one.
+* Adjacent levels are 0.01 FS apart, so the previous period leaves nothing that moves the trip.
+.param first_sweep = 8
+.param levels = 17
+.param level_start = 0.42
+.param level_step = 0.01
+
+bperiod period 0 v = floor((time - tfirst + 0.1*tperiod) / tperiod)
+bsweep sweep 0 v = floor((v(period) - first_sweep) / levels)
+bstep step 0 v = v(period) - first_sweep - levels*v(sweep)
+blevel level 0 v = (v(sweep) < 0 || v(sweep) > 1) ? 0 : (1 - 2*v(sweep)) * (level_start + level_step*v(step))
+bpath path 0 v = 0
+bca2 ca2 0 v = 0
+
+* Blocks in the order of carvox_analog
+xphase q1 q2 q3 q4 pol1 pol2 reset p12 p12_b p12e p12e_b p12t p12t_b p34 p34_b p34e p34e_b
++ p3 p3_b p4 p4_b p123 p123_b d1p d1p_b d1n d1n_b d2p d2p_b d2n d2n_b rst1 rst1_b rst2 rst2_b
++ cclk vccd vdda vssa phase_driver
+xref vcm vcmi vsum vthp vthn vcasc vdda vssa references
+xswitchp 0 0 0 0 0 0 bootstrap
+xswitchn 0 0 0 0 0 0 bootstrap
+xota 0 0 0 0 0 0 0 0 0 ota
+xcmfb 0 0 0 0 0 0 0 0 0 0 0 cmfb
+xfirst 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 int1_bank
+xsecond vgp vgn vop von p12e p12e_b p12t p12t_b p3 p3_b p4 p4_b rst2 rst2_b vcm vcmi vdda vssa int2_bank
+xadder vinp vinn vop von sump sumn p12e p12e_b p12t p12t_b p3 p3_b vcm vsum vdda vssa adder
+xhigh sump sumn vthp vthn cclk cmphi cmphi_b ibias vcasc vdda vssa comparator
+xlow sump sumn vthn vthp cclk cmplo cmplo_b ibias vcasc vdda vssa comparator
+
+.include quantizer_drive.inc
+
+.control
+set num_threads=1
+
+* Capacitors, a side each, and the summing node in Q3 at 100 kHz
+op
+let cs1 = (@c.xfirst.xc1.c1[capacitance] + @c.xfirst.xc5.c1[capacitance]) / 2
+let ch1 = (@c.xfirst.xc2.c1[capacitance] + @c.xfirst.xc6.c1[capacitance]) / 2
+let cd1 = (@c.xfirst.xc3.c1[capacitance] + @c.xfirst.xc7.c1[capacitance]) / 2
+let cd2 = (@c.xfirst.xc4.c1[capacitance] + @c.xfirst.xc8.c1[capacitance]) / 2
+let cs2 = (@c.xsecond.xc1.c1[capacitance] + @c.xsecond.xc3.c1[capacitance]) / 2
+let ch2 = (@c.xsecond.xc2.c1[capacitance] + @c.xsecond.xc4.c1[capacitance]) / 2
+let ca = @c.xadder.xc1.c1[capacitance]
+let ca1 = @c.xadder.xc2.c1[capacitance]
+let ca2 = @c.xadder.xc3.c1[capacitance]
+print cs1 ch1 cd1 cd2 cs2 ch2 ca ca1 ca2
+ac lin 1 100k 100k
+let csum = 2 / (2*pi*100k*imag(v(sump) - v(sumn)))
+let ca = @c.xadder.xc1.c1[capacitance]
+let cp = csum - ca - @c.xadder.xc2.c1[capacitance] - @c.xadder.xc3.c1[capacitance]
+let ga = ca / csum
+print cp ga
+set adder_gain = "$&ga"
+
+* Sweeps
+alter rsump = 1e15
+alter rsumn = 1e15
+save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
+tran 1n 44u 0 5n
+let node = v(sump) - v(sumn)
+let node_cm = (v(sump) + v(sumn)) / 2
+let ga = $adder_gain + 0*time
+set wr_singlescale
+set wr_vecnames
+wrdata quantizer.txt v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) node node_cm ga
+.endc
