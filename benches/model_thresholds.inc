@@ -8,17 +8,18 @@
 .param tfirst = 2.05u
 
 * Sweep schedule
-* One period a level, 0.42 to 0.58 FS outward, first about the high threshold and then the low one.
-* Adjacent levels are 0.01 FS apart, so the previous period leaves nothing that moves the trip.
+* One period a level, outward, first about the high threshold and then the low one: 0.20 to 0.40 FS
+* in steps of 0.05, 0.42 to 0.58 FS in steps of 0.01, and 0.60 to 0.80 FS in steps of 0.05, so
+* that a threshold far from its design value is still found.
 .param first_sweep = 8
-.param levels = 17
-.param level_start = 0.42
-.param level_step = 0.01
+.param levels = 27
 
 bperiod period 0 v = floor((time - tfirst + 0.1*tperiod) / tperiod)
 bsweep sweep 0 v = floor((v(period) - first_sweep) / levels)
 bstep step 0 v = v(period) - first_sweep - levels*v(sweep)
-blevel level 0 v = (v(sweep) < 0 || v(sweep) > 1) ? 0 : (1 - 2*v(sweep)) * (level_start + level_step*v(step))
+bmagnitude magnitude 0 v = v(step) < 5 ? 0.2 + 0.05*v(step) :
++ (v(step) < 22 ? 0.42 + 0.01*(v(step) - 5) : 0.6 + 0.05*(v(step) - 22))
+blevel level 0 v = (v(sweep) < 0 || v(sweep) > 1) ? 0 : (1 - 2*v(sweep)) * v(magnitude)
 bpath path 0 v = 0
 bca2 ca2 0 v = 0
 
@@ -66,7 +67,7 @@ set adder_gain = "$&ga"
 alter rsump = 1e15
 alter rsumn = 1e15
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 44u 0 5n
+tran 1n 64u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time
