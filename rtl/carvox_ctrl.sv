@@ -1,7 +1,8 @@
 // Carvox conversion controller.
 // A two-bit Gray state, one flop on each clock edge, splits every sample period into four one-hot
 // quarters of half a clock period each, and the decision of the two comparators is registered at the
-// Q4/Q1 edge into the output code, the DWA pointer and the DAC polarities. After rst_n is released the
+// Q4/Q1 edge into the output code, the DWA pointer and the DAC polarities. valid is high through the
+// Q1 and Q2 that follow that edge, while code holds the decision. After rst_n is released the
 // quarters run at once while the reset line stays high for RESET_PERIODS sample periods, so the
 // common-mode feedback keeps refreshing while the integrators are cleared.
 `timescale 1ns / 1ps
