@@ -15,6 +15,8 @@ export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.3
 
 # Corners
+# Of the kit's Liberty files, ss at 1.60 V and -40 C is the slowest one at or below the 1.62 V
+# minimum supply, and ff at 1.95 V and -40 C left less hold slack on this block than ff at 100 C.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

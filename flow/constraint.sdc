@@ -1,13 +1,14 @@
 # Carvox controller, 2.048 MHz
 current_design carvox_ctrl
 
+# Clock
+# Flops on both edges make most register paths half a period long.
 set period [expr {1000.0 / 2.048}]
 set half [expr {$period / 2.0}]
-
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
-# Both clock edges launch and capture, so most paths have half a period.
+# Derates
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -15,11 +16,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The comparators strobe at the start of Q4, on the falling edge, and settle within about 80 ns.
+# The comparators strobe on the falling edge that starts Q4 and settle within about 80 ns, so their
+# budget counts from that edge.
 set_input_delay -clock clk -clock_fall -max 120 [get_ports {cmphi cmplo}]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports {cmphi cmplo}]
 
-# rst_n comes from the core's reset synchronizer on the rising edge.
+# rst_n is released from a register on the rising edge.
 set_input_delay -clock clk -max [expr {0.2 * $half}] [get_ports rst_n]
 set_input_delay -clock clk -min 0 [get_ports rst_n]
 
