@@ -144,7 +144,8 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and d_cosim | every transistor bench |
 | xschem | netlists of the leaf cells |
-| Icarus Verilog 13 | the controller, compiled for d_cosim |
+| Icarus Verilog 13 | the controller, compiled for d_cosim, and its testbench and reset test |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys (`read_slang` built in) | the controller's synthesis, placement and routing on sky130_fd_sc_hd (`flow/run.sh`) |
 | Magic 8.3 | draws the OTA core from `layout/ota.tcl` with the kit's device generators; `signoff` extracts it |
 | Netgen | LVS of the drawn OTA, run by `signoff` |
 | KLayout, and `$PYTHON_EXE` with its klayout module | DRC of the drawn OTA, run by `signoff`; the layout pictures (`make picture`) |
@@ -195,3 +196,5 @@ bench that holds the OTA. `crossings/carvox_crossings.toml` adds the passive cro
 corners for `make crossings`. The design review of the plan is kept in `doc/design_review.rst`, the
 failures met while building it in `doc/design_notes.md`, the crossing figures in
 `doc/crossings.md`, and the datasheet for integrating Carvox beside an MCU in `doc/datasheet.md`.
+The controller's testbench and reset test are in `tb/`, its flow script in `flow/`, and
+`doc/controller.md` describes both with their figures.
