@@ -1,6 +1,4 @@
-// Reset test of the controller: every output bit must be 0 or 1 once rst_n is asserted.
-// The controller starts from an unknown state with rst_n and the comparator inputs unknown, and
-// reset is asserted twice, once from power-up and once while the quarters run.
+// Carvox controller reset test: no output bit may be x or z once rst_n is asserted
 `timescale 1ns / 1fs
 
 module carvox_ctrl_reset_tb;
@@ -87,8 +85,11 @@ module carvox_ctrl_reset_tb;
     cmphi = 1'bx;
     cmplo = 1'bx;
     #(2.3 * PERIOD);
+
+    // From power-up, then again while the quarters run
     assert_and_release();
     assert_and_release();
+
     if (checks != 2 * (2 + RESET_HALF_PERIODS + 4 * RUN_PERIODS))
       $fatal(1, "reset test made %0d checks", checks);
     $display("reset_unknown_outputs = %0d", unknown);

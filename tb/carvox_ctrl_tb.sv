@@ -1,9 +1,4 @@
-// Self-checking testbench of the controller in closed loop with the real-number model.
-// The bench drives the clock itself and keeps a reference of every output, which it compares with
-// the controller in the middle of each half period, so that a quarter, a polarity or a valid pulse
-// that is late, early or wrong counts as a failure. Monitors add a failure for every output that
-// moves away from the clock edge where it may move. The run holds a DC input and then a tone, each
-// after its own reset, and ends by printing the number of failed checks.
+// Carvox controller in closed loop with the real-number model, self-checking
 `timescale 1ns / 1fs
 
 module carvox_ctrl_tb;
@@ -50,6 +45,7 @@ module carvox_ctrl_tb;
   endtask
 
   // Reference
+  // Every output is compared with it in the middle of each half period.
   bit running;
   int quarter;
   int period;
