@@ -109,6 +109,8 @@ $(MODEL_RUNS)/%.params: $(NETLISTS) $(LAYOUT) $(MODEL) benches/model.sh benches/
 $(MODEL_RUNS)/sweep_%.csv: $(MODEL_RUNS)/%.params model/sweep.py $(MODEL)
 	$(PYTHON) model/sweep.py --parameters $< --binary $(MODEL) --folder $(MODEL_RUNS)/sweep_$* --out $@
 
+.SECONDARY: $(MODEL_CORNERS:%=$(MODEL_RUNS)/%.params)
+
 model-sweep: $(MODEL_CORNERS:%=$(MODEL_RUNS)/sweep_%.csv)
 
 model-spectrum: $(MODEL_RUNS)/tt.params

@@ -43,12 +43,14 @@ python3 measure/dc_error.py --file "$SIGNOFF_DIR/codes.txt"
 python3 measure/decisions.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt"
 python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160
 
-# The model on the same input and start, with the block figures of this corner and sample. Its
-# noise is off, as the transistors' is in a transient run.
+# The model on the same input, with the block figures of this corner and sample, from the
+# transistors' integrator states at the strobe before the window. Its noise is off, as the
+# transistors' is in a transient run.
 source benches/model_parts.sh
 model_parameters "$SIGNOFF_DIR/model.params"
 model_build
-model_run +parameters="$SIGNOFF_DIR/model.params" +samples=160 +dc=0.25 \
+start=$(python3 measure/model_gap.py --start-state --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt")
+model_run +parameters="$SIGNOFF_DIR/model.params" +samples=160 +dc=0.25 $start \
   +table="$SIGNOFF_DIR/model_codes.txt" +loop="$SIGNOFF_DIR/model_loop.txt"
 python3 measure/model_gap.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt" \
   --model-codes "$SIGNOFF_DIR/model_codes.txt" --model-loop "$SIGNOFF_DIR/model_loop.txt"

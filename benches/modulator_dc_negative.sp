@@ -15,11 +15,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(vdda) v(q1) v(valid) v(code1) v(code0) vin
 
-* Quantizer input and the charge on Ch1
+* Quantizer input and the charges on Ch1 and Ch2
 let strobe = v(xcore.cclk)
 let sum = v(xcore.sump) - v(xcore.sumn)
 let threshold = v(xcore.vthp) - v(xcore.vthn)
 let integrator1 = v(xcore.xfirst.holdp_r) - v(xcore.xfirst.holdp_l) - v(xcore.xfirst.holdn_r) + v(xcore.xfirst.holdn_l)
-wrdata loop.txt v(vdda) strobe sum threshold integrator1
+let integrator2 = v(xcore.xsecond.holdp_r) - v(xcore.xsecond.holdp_l) - v(xcore.xsecond.holdn_r) + v(xcore.xsecond.holdn_l)
+wrdata loop.txt v(vdda) strobe sum threshold integrator1 integrator2
 .endc
 .end

@@ -55,6 +55,19 @@ def column_name(name):
     return match.group(1).strip() if match else name
 
 
+# File reading
+
+def read_text(path):
+    """The text of a file, or one clear error for a missing or unreadable one."""
+    path = resolve(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})")
+
+
 # Table reading
 
 def read_table(path, columns, optional=()):
@@ -63,12 +76,7 @@ def read_table(path, columns, optional=()):
     Optional columns are returned only where the header has them.
     """
     path = resolve(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file")
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})")
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]

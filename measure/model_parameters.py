@@ -14,14 +14,7 @@ def figures(paths):
     """Every "name = number" line of the given outputs; a later line of a name replaces an earlier one."""
     found = {}
     for path in paths:
-        path = codes.resolve(path)
-        try:
-            text = path.read_text()
-        except FileNotFoundError:
-            raise codes.MeasureError(f"{path}: no such file")
-        except (OSError, UnicodeDecodeError) as error:
-            raise codes.MeasureError(f"{path}: cannot read ({error})")
-        for line in text.splitlines():
+        for line in codes.read_text(path).splitlines():
             match = FIGURE.match(line)
             if match:
                 found[match.group(1)] = float(match.group(2))

@@ -14,12 +14,7 @@ MINIMUM_SAMPLES = 4096
 def read_code_list(path):
     """Codes one a line, each +1, 0 or -1."""
     path = codes.resolve(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise codes.MeasureError(f"{path}: no such file")
-    except (OSError, UnicodeDecodeError) as error:
-        raise codes.MeasureError(f"{path}: cannot read ({error})")
+    text = codes.read_text(path)
     values = []
     for number, line in enumerate(text.splitlines(), 1):
         field = line.strip()

@@ -52,6 +52,11 @@ module carvox_model (
 
   // Loop state, in FS
   real y1 = 0.0, y2 = 0.0, x = 0.0;
+
+  // Optional start state: both integrators are set at the strobe of period start_period, counted
+  // from the first Q1 as the benches count them
+  int start_period = -1, period = -1;
+  real y1_start = 0.0, y2_start = 0.0;
   real sample_cs1 = 0.0, sample_ca = 0.0;
   real full_scale;
 
@@ -139,6 +144,10 @@ module carvox_model (
     if ($value$plusargs("parameters=%s", path)) read_parameters(path);
     if (!$value$plusargs("noise=%s", noise)) noise = "none";
     void'($value$plusargs("seed=%d", seed));
+    if ($value$plusargs("start_period=%d", start_period)) begin
+      if (!$value$plusargs("y1_start=%f", y1_start) || !$value$plusargs("y2_start=%f", y2_start))
+        $fatal(1, "carvox_model: +start_period needs +y1_start and +y2_start");
+    end
     if (noise == "all") {ktc_on, thermal_on, flicker_on} = 3'b111;
     else if (noise == "ktc") ktc_on = 1'b1;
     else if (noise == "thermal") thermal_on = 1'b1;
@@ -185,6 +194,8 @@ module carvox_model (
     end
     return total;
   endfunction
+
+  always @(posedge q[0]) if (q[0] === 1'b1) period++;
 
   // Cs1 samples the input at the end of Q4
   // Noise is drawn only out of reset. Icarus also sees the quarters leave X as a falling edge, and
@@ -236,6 +247,11 @@ module carvox_model (
       settled_y2 = (hold * y2 * full_scale + cs2 * y1 * full_scale * (1.0 + cin / (cs2 * gain)) - cs2 * error)
                  / (hold + node / gain);
       y2 = settled_y2 / full_scale - (1.0 - settled2) * (settled_y2 / full_scale - y1);
+    end
+
+    if (period == start_period) begin
+      y1 = y1_start;
+      y2 = y2_start;
     end
 
     x = sample_ca + (ca1 / ca) * y1 + (ca2 / ca) * y2;

@@ -83,7 +83,7 @@ STROBE_DELAY = 3 * PERIOD / 4 + 10e-9
 LOOP_HEADER = "time vdda strobe sum threshold integrator1"
 
 
-def write_loop(path, sums, first, kick=0.0):
+def write_loop(path, sums, first, kick=0.0, second=None):
     """Write the loop node table that the modulator decks write, for the sums and y1 of periods 0 .. P-1.
 
     sums and first are in FS and become volts at the summing node (Ga FS) and across Ch1 (FS). Each
@@ -91,11 +91,14 @@ def write_loop(path, sums, first, kick=0.0):
     """
     full_scale = FULL_SCALE_PER_VDDA * VDDA
     threshold = GA * full_scale / 2
-    rows = [(time, VDDA * time / RAMP, 0, 0, threshold, 0) for time in np.linspace(0, RAMP, 9)]
+    extra = () if second is None else (0,)
+    rows = [(time, VDDA * time / RAMP, 0, 0, threshold, 0) + extra for time in np.linspace(0, RAMP, 9)]
     for period, (value, state) in enumerate(zip(sums, first)):
         strobe = edge_time(period) + STROBE_DELAY
         node, charge = GA * full_scale * value, full_scale * state
+        extra = () if second is None else (full_scale * second[period],)
         points = ((-PERIOD / 2, 0, 0), (-0.1e-9, 0, 0), (0.1e-9, VDDA, kick), (PERIOD / 5, VDDA, kick))
         for offset, level, shift in points:
-            rows.append((strobe + offset, VDDA, level, node + GA * full_scale * shift, threshold, charge))
-    np.savetxt(path, np.array(rows, dtype=float), fmt="%.12e", header=LOOP_HEADER, comments="")
+            rows.append((strobe + offset, VDDA, level, node + GA * full_scale * shift, threshold, charge) + extra)
+    header = LOOP_HEADER + ("" if second is None else " integrator2")
+    np.savetxt(path, np.array(rows, dtype=float), fmt="%.12e", header=header, comments="")

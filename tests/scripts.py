@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,3 +48,19 @@ class ScriptCase:
         self.assertIn("error", lines[0])
         for word in words:
             self.assertIn(word, lines[0])
+
+
+class FolderCase(ScriptCase):
+    """A temporary run folder for each test, with files written into it by name."""
+
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.folder = Path(self.directory.name)
+
+    def tearDown(self):
+        self.directory.cleanup()
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path

@@ -1,12 +1,10 @@
 import math
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
 import ideal_loop
-from scripts import ScriptCase, run
+from scripts import FolderCase, run
 
 import model_parameters
 import model_report
@@ -20,20 +18,6 @@ FULL_SCALE = 0.654 * 1.8
 def ideal_codes(amplitude, samples=SAMPLES):
     time = np.arange(samples) / sndr.SAMPLE_RATE
     return ideal_loop.modulate(amplitude * np.sin(2 * np.pi * TONE * time))
-
-
-class FolderCase(ScriptCase):
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-
-    def tearDown(self):
-        self.directory.cleanup()
-
-    def write(self, name, text):
-        path = self.folder / name
-        path.write_text(text)
-        return path
 
 
 class SpectrumTest(FolderCase, unittest.TestCase):
@@ -295,6 +279,24 @@ class GapTest(FolderCase, unittest.TestCase):
             self.assertAlmostEqual(values["zero_share_gap_pct"], 100 * turned.size / 128, places=6)
             self.assertAlmostEqual(values["integrator1_peak_gap_fs"],
                                    0.6 - np.max(np.abs(first[32:160])), places=6)
+
+    def test_start_state(self):
+        # The states of period 31, the strobe before the window, for the model's arguments
+        codes, first, _ = ideal_loop.trajectory(np.full(170, self.LEVEL))
+        second = np.linspace(-0.2, 0.3, 170)
+        ideal_loop.write_codes(self.folder / "codes.txt", lambda time: self.LEVEL, codes)
+        ideal_loop.write_loop(self.folder / "loop.txt", np.zeros(170), first, second=second)
+        result = run("model_gap.py", "--start-state", signoff_dir=self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        fields = dict(field.lstrip("+").split("=") for field in result.stdout.split())
+        self.assertEqual(fields["start_period"], "31")
+        self.assertAlmostEqual(float(fields["y1_start"]), first[31], places=6)
+        self.assertAlmostEqual(float(fields["y2_start"]), second[31], places=6)
+
+    def test_start_state_needs_second_integrator(self):
+        codes, first, _ = ideal_loop.trajectory(np.full(170, self.LEVEL))
+        self.write_run("", codes, first)
+        self.assertFails(run("model_gap.py", "--start-state", signoff_dir=self.folder), "integrator2")
 
     def test_missing_model_record(self):
         codes, first, _ = ideal_loop.trajectory(np.full(170, self.LEVEL))

@@ -75,6 +75,19 @@ class ModelRunTest(unittest.TestCase):
         ratio = sndr.band_power(records[627])["power"] / sndr.band_power(records[27])["power"]
         self.assertAlmostEqual(ratio, 900.15 / 300.15, delta=0.01)
 
+    def test_start_state(self):
+        # States set at the strobe of period 31 decide that period's code: +1 above, -1 below
+        for value, expected in ((0.4, 1), (-0.4, -1)):
+            self.run_model("+samples=40", "+dc=0.25", "+table=codes.txt", "+start_period=31",
+                           f"+y1_start={value}", "+y2_start=0")
+            self.assertEqual(codes.read_codes(self.folder / "codes.txt").codes[31], expected)
+
+    def test_start_state_incomplete(self):
+        result = subprocess.run([str(BINARY), "+samples=10", "+codes=x.txt", "+start_period=31", "+y1_start=0.1"],
+                                capture_output=True, text=True, cwd=self.folder)
+        self.assertIn("+y2_start", result.stdout + result.stderr)
+        self.assertNotEqual(result.returncode, 0)
+
     def test_unknown_parameter(self):
         (self.folder / "bad.params").write_text("cs3 = 1e-12\n")
         result = subprocess.run([str(BINARY), "+samples=10", "+codes=x.txt", "+parameters=bad.params"],

@@ -1,12 +1,10 @@
 import sys
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
 import ideal_loop
-from scripts import DOC, ScriptCase, run
+from scripts import DOC, FolderCase, run
 
 sys.path.insert(0, str(DOC))
 
@@ -65,17 +63,13 @@ class UnityPointTest(unittest.TestCase):
             plot_loop_gain.unity_point(frequency, np.full(frequency.size, 10.0), -np.ones(181))
 
 
-class LoopFilesTest(ScriptCase, unittest.TestCase):
+class LoopFilesTest(FolderCase, unittest.TestCase):
     def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
+        super().setUp()
         self.first = two_pole_loop(2000, 2e3, 30e6)
         self.second = two_pole_loop(2000, 5e3, 8e6)
         write_loop(self.folder / "loop_int1.txt", *self.first[:3], names=("mag1", "ph1"))
         write_loop(self.folder / "loop_int2.txt", *self.second[:3], names=("mag2", "ph2"))
-
-    def tearDown(self):
-        self.directory.cleanup()
 
     def test_holds_keep_their_files(self):
         for file, magnitude, phase, loop in (("loop_int1.txt", "mag1", "ph1", self.first),
@@ -147,18 +141,14 @@ class SpectrumTest(unittest.TestCase):
         self.assertGreater(10 * np.log10(high / band), 60)
 
 
-class CodeFilesTest(ScriptCase, unittest.TestCase):
+class CodeFilesTest(FolderCase, unittest.TestCase):
     def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
+        super().setUp()
         self.path = self.folder / "codes_tone_tt.txt"
         generator = np.random.default_rng(3)
         self.codes = generator.integers(-1, 2, size=plot_spectrum.SAMPLES)
         self.lines = [f"{code:+d}" if code else "0" for code in self.codes]
         self.rewrite(self.lines)
-
-    def tearDown(self):
-        self.directory.cleanup()
 
     def rewrite(self, lines):
         self.path.write_text("\n".join(lines) + "\n")
@@ -193,18 +183,7 @@ class CodeFilesTest(ScriptCase, unittest.TestCase):
             self.broken(":1001:")
 
 
-class SweepTest(ScriptCase, unittest.TestCase):
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-
-    def tearDown(self):
-        self.directory.cleanup()
-
-    def write(self, name, text):
-        path = self.folder / name
-        path.write_text(text)
-        return path
+class SweepTest(FolderCase, unittest.TestCase):
 
     def broken(self, *arguments_and_words, words=()):
         self.assertFails(run("plot_sweep.py", *arguments_and_words, "--out",

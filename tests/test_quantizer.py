@@ -1,10 +1,8 @@
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
-from scripts import ScriptCase, run
+from scripts import FolderCase, run
 
 PERIOD = 976.5625e-9
 SUPPLY = 1.8
@@ -92,16 +90,12 @@ def nominal_trips(**changes):
     return trips
 
 
-class RecordCase(ScriptCase):
+class RecordCase(FolderCase):
     """A temporary run folder with the sweep record's name in it."""
 
     def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
+        super().setUp()
         self.file = self.folder / "quantizer.txt"
-
-    def tearDown(self):
-        self.directory.cleanup()
 
 
 class KnownAnswerTest(RecordCase, unittest.TestCase):

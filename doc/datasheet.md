@@ -93,7 +93,7 @@ current, the supplies, the clock, the reset and the code.
 | cmphi, cmplo | input | VCCD | comparator outputs from `carvox_analog` |
 | q[3:0] | output | VCCD | quarters Q4 to Q1, one-hot, to q4 .. q1 |
 | dacpol[1:0] | output | VCCD | DAC polarities, to dacpol2 and dacpol1 |
-| reset | output | VCCD | integrator reset, high for `RESET_PERIODS` (8) sample periods after rst_n rises |
+| reset | output | VCCD | integrator reset, high for `RESET_PERIODS` (16) sample periods after rst_n rises |
 | code[1:0] | output | VCCD | the sample's code in two's complement: 01 is +1, 00 is 0, 11 is -1 |
 | valid | output | VCCD | one pulse a sample, high while `code` is new |
 
@@ -137,7 +137,7 @@ on falling edges.
 | clk | period 488.3 ns, so a quarter is 244.1 ns and a sample period (two clock periods) 976.6 ns |
 | Q1 to Q4 | Q1 and Q3 last the clock's high time and Q2 and Q4 its low time, so a duty cycle below 50 % shortens the second integrator's hold (Q3) |
 | rst_n | asynchronous and active low. While it is low every quarter output is low, so no switch closes, and the first rising clk edge after it rises starts Q1 of period 0. It should be released synchronously to clk, away from both edges, because it resets flops on both edges |
-| reset | high from rst_n low until the eighth Q4/Q1 edge after release, so the integrators are cleared for periods 0 to 7 while the common-mode feedback keeps running |
+| reset | high from rst_n low until the sixteenth Q4/Q1 edge after release, so the integrators are cleared for periods 0 to 15 while the common-mode feedback keeps running and the common modes settle |
 | cmphi, cmplo | registered by the controller at the Q4/Q1 rising edge, after the strobe early in Q4 |
 | code[1:0] | changes at the Q4/Q1 rising edge and holds for a sample period |
 | valid | high for one clock period (Q1 and Q2) from each Q4/Q1 rising edge, and never while reset is high. The MCU captures `code` on the next rising edge, where `valid` is still high |
@@ -153,7 +153,7 @@ reads about 1 % FS of error in the sine measurement's tests on ideal-loop codes.
 
 The specification's DC accuracy is defined after 32 start-up periods, counted from the end of the
 supply ramp, because the common modes settle after reset. The benches ramp VDDA and VCCD from zero
-in 2 us and release rst_n at the end of the ramp, so the first 24 valid codes should be discarded.
+in 2 us and release rst_n at the end of the ramp, so the first 16 valid codes should be discarded.
 
 ## Noise
 

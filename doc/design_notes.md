@@ -485,3 +485,63 @@ overshoots to 2.02 V on one early edge (trapezoidal ringing in a single step), a
 takes its 10 % and 90 % levels from the column's maximum, so the 90 % level (1.81 V) lies above
 p3's 1.80 V plateau and the hold is cut to a few nanoseconds. Taken at 10 % and 90 % of VDDA the
 same record gives 0.013 %. The measurement, not the circuit, needs the fix.
+
+## Model
+
+**Icarus and Verilator gave different codes.** The first cut of the model ended the second hold on
+the falling edge of q[3]'s neighbour, q[2], and strobed on the rising edge of q[3] in another block.
+Both edges come from one clock edge, so the order of the two blocks was left to the simulator:
+Icarus ran the hold first and Verilator the strobe, which then decided on last period's y2. A +0.25
+FS run gave -1 codes in Verilator and none in Icarus. The hold and the strobe are now one block in
+that order, and the input is refreshed 1 ps ahead of each clock edge, so no sampling edge races
+it. With noise on, the two still differed from the 39th code: Icarus also treats the quarters' step
+from X to 0 at power-up as a falling edge, and drew one kT/C and one flicker sample there. Noise is
+now drawn only out of reset. The two simulators give the same 65,536 codes with every source on
+(`tests/test_model_run.py` checks 4,096), and Verilator takes 0.3 to 0.6 s for a 65,536-sample run
+where Icarus takes 20 s.
+
+**The noise parts read 1 dB off their formulas.** Each part was first taken as the in-band noise
+of a run with that source alone less that of the noiseless run. At tt the kT/C part read 1.73e-10
+V² with seed 1 and 2.53e-10 V² with seed 2 against 2.12e-10 V² from the formula, so a single
+65,536-sample record subtracted from another spreads by about 20 %. The model bench now writes the
+noise that it injects, referred to the input, and takes each part from that record through the same
+window and band. kT/C then reads within 0.2 dB, OTA thermal within 0.02 dB and flicker within
+0.9 dB of its formula at every corner (the flicker record's lowest bins hold few cycles).
+
+**The planted Ca2 fault stopped the model bench instead of failing its row.** With Ca2 drawn with
+Ca's three units the summing node's capacitance halves, the adder's gain doubles and both
+thresholds fall to about 0.27 FS, outside the first sweep's 0.42 to 0.58 FS, so `quantizer.py`
+found no trip and the bench gave no value. The sweep now runs from 0.20 to 0.80 FS, in steps of
+0.01 FS between 0.42 and 0.58 FS and 0.05 FS outside, and the fault reads 0.275 FS and an SNDR of
+74.8 dB at tt against the row's 78 dB (model, Ca2 fault applied to a copy).
+
+**Mismatch samples need the modulator's own draws.** ngspice draws each device's mismatch in the
+order in which the instances are expanded, so a block bench at a given seed draws other values than
+the modulator deck at that seed. The threshold deck therefore places the blocks in carvox_analog's
+order and grounds the ones that carry no signal there (bootstrap pair, OTA, CMFB, int1_bank), and the
+offset deck grounds the phase driver, references and bootstrap pair ahead of the OTA. A two-deck
+check at seed 1 gave the same drain current for a device behind a grounded copy as behind a working
+one, and another value without the copy. Moving the quantizer benches' bias master behind the blocks
+left the corner figures of `quantizer_high` at tt the same except the kick, which read 0.583 mV
+instead of 0.568 mV (a change of the matrix order).
+
+**The zero-code shares of model and transistors parted in the second period.** The first
+`modulator_dc` runs with the model read 55.5 % zero codes on transistors against 50.0 % on the model
+at tt, and 54.7 % against 45.3 % at ss, while the weighted means agreed within 0.024 % FS. From rest
+at +0.25 FS the ideal loop's second sum is exactly -0.5 FS (y1 = -0.1875, y2 = -0.031), on the low
+threshold, so a fraction of a millivolt picks 0 or -1 there, and the two records then run through
+different limit cycles: the model's threshold moved over 0.495 to 0.515 FS and its Cs2 over ±3 %
+left its share between 40.6 and 45.3 % at ss. The ideal loop's share over the same window ranges from
+25 to 75 % over 200 random start states (sigma 5 points), so a share taken from two records that
+parted at the start says nothing of the quantizer. The model now starts from the transistors' Ch1 and
+Ch2 states at the strobe before the window (period 31), and the modulator decks save Ch2's plates
+for that.
+
+At ss the transistors also decided wrongly just after reset (the `quantizer_startup` item): in a
+60-period run at +0.25 FS with the inner nodes saved, VCM still read 0.687 V, the OTA output common
+mode 0.32 V and the summing node's 0.67 V in period 8, the first period after an 8-period reset, and
+period 9 read 0 on a sum of +72.8 mV. The common modes were settled by about period 16. The
+controller now holds reset for 16 periods. The same run with the longer reset reads VCM 0.809 V, the
+output common mode 0.798 V, the input's 0.478 V and the summing node's 1.004 V in period 16, and every
+decision from period 16 to 59 lies on the side of the tap threshold that the sampled sum gives (the
+closest, period 35, 0.2 mV inside 37.7 mV); y1 stays within 0.30 FS and y2 within 0.061 FS.
