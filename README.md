@@ -145,6 +145,7 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim | every transistor bench |
 | xschem | netlists of the leaf cells |
 | Icarus Verilog 13 | the controller, compiled for d_cosim, and its testbench and reset test |
+| Verilator 5 | the real-number loop model with the controller (`make model`), which gives the same codes as Icarus a hundred times faster |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys (`read_slang` built in) | the controller's synthesis, placement and routing on sky130_fd_sc_hd (`flow/run.sh`) |
 | Magic 8.3 | draws the OTA core from `layout/ota.tcl` with the kit's device generators; `signoff` extracts it |
 | Netgen | LVS of the drawn OTA, run by `signoff` |
@@ -165,6 +166,9 @@ uses on a fresh machine and calls `make test`.
 | target | what it does |
 |---|---|
 | `make netlist` | xschem netlists of the nine leaf cells into `build/netlist`, and the controller |
+| `make model` | the loop model and the controller, built by Verilator into `build/model/carvox_run` |
+| `make model-sweep` | the model bench at tt, ss and ff, then SNDR against input amplitude from -80 to 0 dBFS with each corner's parameters (`build/model/sweep_CORNER.csv`) |
+| `make model-spectrum` | the model bench's -6 dBFS record at tt (`build/model/codes_tone_tt.txt`) |
 | `make layout` | the OTA core with its bias, drawn by Magic into `build/layout/ota.gds` |
 | `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from that layout |
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
@@ -187,7 +191,8 @@ uses on a fresh machine and calls `make test`.
 | references | `xschem/references.sch` | res_high_po ladder of about 300 kohm for VCM, VCMI, VSUM (the summing-node level), the two thresholds and VCASC, with MIM decoupling |
 | phase_driver | `xschem/phase_driver.sch` | delay taps, non-overlap and early phases, buffers for every switch gate |
 | carvox_analog | `spice/carvox_analog.spice` | the upper level joining the leaves |
-| carvox_ctrl | `rtl/carvox_ctrl.sv` | quarters, reset stretch, DWA pointer, DAC polarities, code and valid |
+| carvox_ctrl | `rtl/carvox_ctrl.sv` | quarters, reset stretch of 16 periods, DWA pointer, DAC polarities, code and valid |
+| carvox_model | `model/carvox_model.sv`, `model/carvox_run.sv` | real-number model of the loop, one step a sample on the controller's quarters, with finite gain, offset, settling, both measured thresholds, kT/C and OTA thermal and flicker noise from fixed seeds |
 
 Every leaf cell is a hand-maintained xschem schematic, with the reason for each size written beside
 its device. The OTA core is also drawn: `layout/ota.tcl` places the kit's Magic device generators in
@@ -198,3 +203,24 @@ failures met while building it in `doc/design_notes.md`, the crossing figures in
 `doc/crossings.md`, and the datasheet for integrating Carvox beside an MCU in `doc/datasheet.md`.
 The controller's testbench and reset test are in `tb/`, its flow script in `flow/`, and
 `doc/controller.md` describes both with their figures.
+
+## Model
+
+`model/carvox_model.sv` steps the charge equations of the two integrators once a sample, at the ends
+of their holds, and decides at the strobe, so it runs on the controller's own quarters and DAC
+polarities. Finite gain, the OTA's offset and its unsettled fraction enter as the charge left on the
+OTA input, the thresholds are those measured through the input path, and kT/C, OTA thermal and OTA
+flicker noise are drawn as Gaussian samples from fixed seeds, each on its own switch. Noise figures
+are estimates from `.noise` and kT/C.
+
+Its parameters come from block simulations that the command benches run at their own corner and
+mismatch sample (`benches/model_parts.sh`): a threshold sweep through the adder with both
+comparators, which also reads every capacitor and Cp, `ota_ac` for the gain, noise and bandwidth of
+each hold, `ota_offset` for the offset, and `ota_step` for the settling. ngspice draws mismatch in
+instance order, so the threshold and offset decks place the blocks in the order of `carvox_analog`
+and ground those that carry no signal there, and a sample then draws exactly the modulator's
+devices. The `model` bench prints SNDR for a -6 dBFS tone from 65,536 samples, each noise part with
+its formula, and the integrator swings for 1.8 Vpp with the thresholds pulled in by three sigma.
+`modulator_dc` runs the model beside the transistors on the same input, from the transistors'
+integrator states at the strobe before the window, and prints the gap between the two weighted
+means, their shares of zero codes and their first-integrator peaks.

@@ -545,3 +545,15 @@ controller now holds reset for 16 periods. The same run with the longer reset re
 output common mode 0.798 V, the input's 0.478 V and the summing node's 1.004 V in period 16, and every
 decision from period 16 to 59 lies on the side of the tap threshold that the sampled sum gives (the
 closest, period 35, 0.2 mV inside 37.7 mV); y1 stays within 0.30 FS and y2 within 0.061 FS.
+
+**Ca2 let go of the OTA output after its feedback had opened.** Started from the transistors' states,
+the model at ss followed them for 43 periods and then parted at a sum 3 mV away from the
+transistors' (zero codes 51.6 % against 43.8 %), and at ff after 26 periods (6.3 points). A
+least-squares fit of the transistors' sums over the window at ss gave c2/c1 = 3.048 from the Ch1 and
+Ch2 states, against 3.000 for the capacitors, while a2 matched to 0.1 %. In a 50-period run at ss
+with the OTA's nodes saved, the output equalled Ch2's voltage at the end of Q3 within 2 uV, and 20
+ns later, after p3 had fallen, it stood 1.3 mV (2 % of y2) higher, with the inputs 0.45 mV apart:
+Ch2's switches release the OTA's feedback, and Ca2's switch to the output opened on the same p3
+edge, so Ca2 kept part of the step. Ca2's output switches now open on p3e, a copy of p3 from the
+phase driver that falls one tap earlier, with q3_buf in place of q3_d1, so the sum is held while the
+OTA still has its feedback.
