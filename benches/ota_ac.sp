@@ -69,6 +69,24 @@ csum2n sum2n 0 0.3p
 rsum2p sum2p vcm 1e12
 rsum2n sum2n vcm 1e12
 
+* second hold after p3e, Ca2 released while Ch2 still holds the loop
+x9 g9p g9n o9p o9n c9x c9f vcm lo hi hi lo vdda 0 stage
+vi9p g9p f9p dc 0 ac 1
+vi9n g9n f9n dc 0 ac 1 180
+ii9p 0 g9p dc 0 ac 0
+ii9n 0 g9n dc 0 ac 0 180
+vc9 c9x c9f dc 0 ac 0
+rb9p f9p vcmi 1e12
+rb9n f9n vcmi 1e12
+ch9p f9p o9p 1.0p
+ch9n f9n o9n 1.0p
+cs9p f9p vcm 0.33p
+cs9n f9n vcm 0.33p
+cj9p f9p 0 10f
+cj9n f9n 0 10f
+cl9p o9p 0 {0.05*1.0p + 0.05*0.8p + 10f}
+cl9n o9n 0 {0.05*1.0p + 0.05*0.8p + 10f}
+
 * Q4, Cr shared with Cc, inputs and outputs shorted
 x3 g3p g3n o3p o3n c3x c3f vcm hi lo lo hi vdda 0 stage
 vc3 c3x c3f dc 0 ac 1
@@ -151,7 +169,7 @@ cj6n g6n 0 10f
 set num_threads=1
 save i(vsupol) v(vcm) v(c1x) v(c2x) v(c3x) v(x1.vbcm) v(x1.xota.tail) v(x1.xota.foldp) v(x1.xota.topp)
 save v(g1p) v(g1n) v(o1p) v(o1n) i(vi1p) i(vi1n) i(vc1)
-save v(g2p) v(g2n) i(vi2p) i(vi2n) i(vc2) i(vc3)
+save v(g2p) v(g2n) i(vi2p) i(vi2n) i(vc2) i(vc3) v(g9p) v(g9n) i(vi9p) i(vi9n)
 save v(din) v(o4p) v(o4n) v(g5p) v(g5n) v(o5p) v(o5n) v(g6p) v(g6n) v(o6p) v(o6n)
 save v(d7) v(o7p) v(o7n) v(d8) v(o8p) v(o8n) v(g7p) v(g8p)
 
@@ -180,6 +198,8 @@ alter vi1p acmag=0
 alter vi1n acmag=0
 alter vi2p acmag=0
 alter vi2n acmag=0
+alter vi9p acmag=0
+alter vi9n acmag=0
 alter vc1 acmag=0
 alter vc2 acmag=0
 alter vc3 acmag=0
@@ -187,6 +207,8 @@ alter ii1p acmag=1
 alter ii1n acmag=1
 alter ii2p acmag=1
 alter ii2n acmag=1
+alter ii9p acmag=1
+alter ii9n acmag=1
 alter ic1 acmag=1
 alter ic2 acmag=1
 alter ic3 acmag=1
@@ -203,6 +225,13 @@ let ix = (ac1.i(vi2p) - ac1.i(vi2n))/2
 let vy = (ac2.v(g2p) - ac2.v(g2n))/2
 let iy = (ac2.i(vi2p) - ac2.i(vi2n))/2
 let loop2 = -1/(1 - 1/(2*(ix*vy - vx*iy) + vx + iy))
+let vx = (ac1.v(g9p) - ac1.v(g9n))/2
+let ix = (ac1.i(vi9p) - ac1.i(vi9n))/2
+let vy = (ac2.v(g9p) - ac2.v(g9n))/2
+let iy = (ac2.i(vi9p) - ac2.i(vi9n))/2
+let loop9 = -1/(1 - 1/(2*(ix*vy - vx*iy) + vx + iy))
+let mag9 = abs(loop9)
+let ph9 = cph(loop9)*180/pi
 let cm1 = -1/(1 - 1/(2*(ac1.i(vc1)*ac2.v(c1x) - ac1.v(c1x)*ac2.i(vc1)) + ac1.v(c1x) + ac2.i(vc1)))
 let cm2 = -1/(1 - 1/(2*(ac1.i(vc2)*ac2.v(c2x) - ac1.v(c2x)*ac2.i(vc2)) + ac1.v(c2x) + ac2.i(vc2)))
 let cm3 = -1/(1 - 1/(2*(ac1.i(vc3)*ac2.v(c3x) - ac1.v(c3x)*ac2.i(vc3)) + ac1.v(c3x) + ac2.i(vc3)))
@@ -232,6 +261,7 @@ meas ac ugf1 when mag1=1 fall=last
 meas ac ugf2 when mag2=1 fall=last
 meas ac phase1 find ph1 when mag1=1 fall=last
 meas ac phase2 find ph2 when mag2=1 fall=last
+meas ac phase9 find ph9 when mag9=1 fall=last
 meas ac cmphase1 find cmph1 when cmmag1=1 fall=last
 meas ac cmphase2 find cmph2 when cmmag2=1 fall=last
 meas ac cmphase3 find cmph3 when cmmag3=1 fall=last
@@ -243,6 +273,7 @@ let ugf_int1_mhz = ugf1/1e6
 let ugf_int2_mhz = ugf2/1e6
 let pm_int1_deg = 180 + phase1
 let pm_int2_deg = 180 + phase2
+let pm_int2_released_deg = 180 + phase9
 let cm_pm_hold1_deg = 180 + cmphase1
 let cm_pm_hold2_deg = 180 + cmphase2
 let cm_pm_q4_deg = 180 + cmphase3
@@ -254,7 +285,7 @@ let gain_swing_db = min(gain_high_db, gain_low_db)
 * 1.654p, junctions 10f)
 let cin_pf = (2.67p/beta_int1 - 2.67p - 1.654p - 10f)*1e12
 print gain_db gain_swing_db gain_high_db gain_low_db beta_int1 beta_int2 cin_pf
-print ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg
+print ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg pm_int2_released_deg
 set cin = "$&cin_pf"
 print cm_pm_deg cm_pm_hold1_deg cm_pm_hold2_deg cm_pm_q4_deg cm_ugf_q4_mhz
 

@@ -33,7 +33,9 @@ column name their run; the README's results table holds the current figure of ev
        c1 = 8/3, c2 = 8.
      - Built into ``int1_bank`` and the adder. The ``overload`` bench drives 1.8 Vpp at ss, -40 C and
        1.62 V for 64 periods, then +0.25 FS, and the row ``overload_recovery`` holds the weighted mean
-       after 32 recovery periods within 1 % FS. The model run at 1.62 V waits for the model (pending).
+       after 32 recovery periods within 1 % FS. The ``model`` bench runs a 1.8 Vpp tone at 297 Hz at each
+       corner's supply (0.85 FS at ss, 1.62 V) and prints its SNDR and both integrator swings
+       (``full_swing_*``).
    * - DR3
      - 5 mV of inward comparator offset at ss and 0.8 FS pushes y2 beyond the OTA swing.
      - high
@@ -41,8 +43,10 @@ column name their run; the README's results table holds the current figure of ev
        OTA swing of ±0.26 V a side at ss.
      - The project row ``comparator_offset`` takes the sigma of the ``comparator`` bench's trip offset
        at the summing node, through the preamplifier, over 30 fixed-seed samples at tt; with the
-       rebuilt quantizer of DR14 it is met. The model at ss with pulled-in thresholds is not built yet
-       (pending).
+       rebuilt quantizer of DR14 it is met. The ``model`` bench pulls both measured thresholds in by
+       6 mV at the summing node (three times the 2 mV bound) with the same 1.8 Vpp tone, and the rows
+       ``model_swing_first`` and ``model_swing_second`` hold both integrator swings to 0.30 V a side
+       at every corner.
    * - DR4
      - OTA offset enters unshaped as about 1.8·Vos, so 8 mismatch seeds need sigma(Vos) below 2 mV.
      - medium
@@ -99,12 +103,18 @@ column name their run; the README's results table holds the current figure of ev
      - medium
      - Budget thermal and flicker noise apart; build the sampled OTA noise from gm, feedback factor and
        load.
-     - Not built yet: the model is pending. ``ota_ac`` prints the .noise densities it will use.
+     - The model draws each hold's OTA noise with the .noise white density of ``ota_ac`` over pi/2
+       times that hold's measured closed-loop bandwidth, which is (4/3)(1 + nf) kT beta/CL, about
+       10 dB above the density spread over fs/2. The ``model`` bench prints the noise it injected,
+       referred to the input, against that formula, and the row ``model_ota_thermal_noise`` holds
+       the two within 1 dB. The formula uses the same density and bandwidth, so the row checks how the
+       model draws, refers and measures the noise, not the .noise estimate itself.
    * - DR12
      - kT/C noise (2.6e-10 V²) exceeds quantization noise (1.1e-10 V²).
      - medium
      - The datasheet says SNDR is thermal-noise limited; 2 pF is the route to the stretch.
-     - Not built yet: the model is pending.
+     - The ``model`` bench prints kT/C, OTA thermal, OTA flicker and quantization noise apart, each
+       with its formula, at every corner, and the datasheet quotes them.
    * - DR13
      - The power row read VDDA alone, but the phase driver's input stage sits on VCCD.
      - low
@@ -124,8 +134,8 @@ column name their run; the README's results table holds the current figure of ev
      - high
      - ``error_pct_fs``, ``model_gap_pct_fs`` and ``cm_error_mv`` are absolute values.
      - ``tests/test_dc_error.py`` and ``tests/test_sine_error.py`` feed a known negative error that must
-       read positive; ``ota_startup`` prints an absolute value. ``model_gap_pct_fs`` waits for the
-       model (pending).
+       read positive; ``ota_startup`` prints an absolute value, and ``measure/model_gap.py`` gives the
+       absolute gap, tested with the two records in both orders.
    * - R3
      - Rows that the specification requires on the extracted OTA can pass on its schematic.
      - high
@@ -140,8 +150,8 @@ column name their run; the README's results table holds the current figure of ev
      - ``ota_ac`` runs .noise on the whole OTA, and the model takes its flicker spectrum and thermal
        excess factor.
      - ``ota_ac`` prints the input-referred density at 1 kHz and 1 MHz and the in-band flicker power
-       (a .noise estimate), with the row ``ota_flicker``, which is missed and listed. The model is
-       pending.
+       (a .noise estimate), with the row ``ota_flicker``, which is missed and listed. The model takes
+       the white density at 1 MHz and the in-band flicker power as a 1/f spectrum.
    * - DR14
      - The four-input StrongARMs sat directly on the floating summing node. Their tails switched at the
        strobe, pulled the node's common mode from 0.91 V to 0.60 V and cut its differential by about
@@ -187,10 +197,62 @@ column name their run; the README's results table holds the current figure of ev
      - medium
      - OTA swing of ±0.30 V a side at ss, -40 C and 1.62 V.
      - ``ota_ac`` prints the gain with the outputs at VCM ± 0.30 V, row ``ota_gain_swing``. The
-       model's integrator peaks at 1.62 V wait for the model.
+       rows ``model_swing_first`` and ``model_swing_second`` hold the model's integrator swings, 1.8
+       Vpp with the thresholds pulled in, to 0.30 V a side at every corner.
    * - DR19
      - If the preamplifier inputs take the whole 2 mV, the latch's own offset through a gain of 5
        brings the total to 2.8 mV.
      - low
      - 1.6 mV for the preamplifier inputs and 1.2 mV for the latch referred through the preamplifier.
      - ``comparator_offset``, taken at the summing node through the preamplifier over 30 seeds.
+
+Third round, after the model
+----------------------------
+
+Two changes came out of the model's comparison with the transistors: a reset stretch of 16 periods
+in place of 8, and an early copy of p3 (p3e) on which Ca2 lets go of the OTA output. One reviewer
+who had no part in them read the specification, the plan and a description of the two changes, and
+worked cases by arithmetic and difference-equation runs. Its findings and their answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - If reset shorts each hold capacitor plate to plate, it wipes the VCM - VCMI that Ch1 and Ch2
+       hold in operation, the input common mode recovers only after release (about 0.69 of the error
+       left per period), and a longer reset leaves fewer settled periods before the window.
+     - medium
+     - None needed: the reset (R1) ties each hold capacitor's input plate to VCMI and its output
+       plate to VCM, so they leave reset with the operating charge.
+     - A 60-period run at ss with the inner nodes saved reads the OTA input common mode at 0.478 V
+       and the output's at 0.798 V in period 16, the first after release (design notes, Model).
+       ``decision_errors_startup`` holds every decision from release to the window.
+   * - R6
+     - The decision count does not say where it starts, so it either counts the strobes under reset
+       or misses the start-up decisions that the longer reset is for.
+     - medium
+     - Count from the first period with a code, which is the first decision the controller
+       registers after reset, and report the start-up periods apart from the window.
+     - ``measure/decisions.py`` prints ``startup_decision_errors`` from the first coded period to
+       period 31, with the rows ``decision_errors_startup`` and ``decision_errors_startup_mismatch``;
+       ``tests/test_decisions.py`` plants errors before the window and after it.
+   * - R7
+     - Between p3e and p3 the OTA holds Ch2 with Ca2 detached, the lightest closed-loop load, which
+       ``pm_int2_deg`` does not measure (about 10 degrees less on a two-pole estimate).
+     - low
+     - Measure the second hold's margin without Ca2, or show the interval too short to matter.
+     - ``ota_ac`` holds the second hold with Ca2 released as well, and the row ``ota_pm_int2_released``
+       holds its margin to 60 degrees at every corner (72.9 degrees at ss against 76.7 with Ca2,
+       ``signoff sim`` of ``ota_ac`` with the OTA extracted).
+   * - R8
+     - The plan's bench paragraph still says reset is held for 8 periods.
+     - low
+     - The project's documents say 16 periods, and the model runs on the same controller.
+     - The datasheet's timing table and ``doc/controller.md``.
+

@@ -209,8 +209,9 @@ module carvox_model (
   end
 
   // First hold, Q1 and Q2
-  // The charge of Cs1 less the DAC's reaches Ch1 except what stays on the OTA input, Cs1 + CD + Cin
-  // at the offset, the noise and y1/gain; Ch1 holds (1 + 1/gain) y1 in charge. Ca samples u here.
+  // The charge of Cs1 less the DAC's reaches Ch1, and the OTA input ends the hold at the offset and
+  // noise less y1/gain, so Cs1 + CD + Cin carry that much more; Ch1 holds (1 + 1/gain) y1 in charge.
+  // Ca samples u here.
   always @(negedge q[1]) begin
     real node, hold, dac, thermal, error, settled_y1;
     if (reset) begin
@@ -221,12 +222,12 @@ module carvox_model (
       dac = (cd1 * (dacpol[0] ? 1.0 : -1.0) + cd2 * (dacpol[1] ? 1.0 : -1.0)) * vdda;
       thermal = thermal_on ? thermal1_sigma * normal(THERMAL) : 0.0;
       error = offset + flicker_now + thermal;
-      settled_y1 = (hold * y1 * full_scale + cs1 * (sample_cs1 * full_scale + ktc_sample) - dac - node * error)
+      settled_y1 = (hold * y1 * full_scale + cs1 * (sample_cs1 * full_scale + ktc_sample) - dac + node * error)
                  / (hold + node / gain);
       y1 = settled1 * settled_y1 / full_scale;
       input_ktc = ktc_sample / full_scale;
-      input_thermal = -node / cs1 * thermal / full_scale;
-      input_flicker = -node / cs1 * flicker_now / full_scale;
+      input_thermal = node / cs1 * thermal / full_scale;
+      input_flicker = node / cs1 * flicker_now / full_scale;
     end
     sample_ca = u;
   end
@@ -244,7 +245,7 @@ module carvox_model (
       node = cs2 + cin;
       hold = ch2 * (1.0 + 1.0 / gain);
       error = offset + flicker_now + (thermal_on ? thermal2_sigma * normal(THERMAL) : 0.0);
-      settled_y2 = (hold * y2 * full_scale + cs2 * y1 * full_scale * (1.0 + cin / (cs2 * gain)) - cs2 * error)
+      settled_y2 = (hold * y2 * full_scale + cs2 * y1 * full_scale * (1.0 + cin / (cs2 * gain)) + cs2 * error)
                  / (hold + node / gain);
       y2 = settled_y2 / full_scale - (1.0 - settled2) * (settled_y2 / full_scale - y1);
     end

@@ -57,11 +57,12 @@ class ModelRunTest(unittest.TestCase):
         self.assertAlmostEqual(dc_error.measure(self.folder / "codes.txt")["mean_code"], -0.5, delta=5e-4)
 
     def test_offset_moves_the_mean(self):
-        # An OTA offset enters the input as (Cs1 + CD1 + CD2 + Cin)/Cs1 times itself, with its sign
+        # An OTA offset, v(vgp) - v(vgn) at balance as ota_offset prints it, enters the input as
+        # (Cs1 + CD1 + CD2 + Cin)/Cs1 times itself, with its own sign
         (self.folder / "offset.params").write_text("offset = 2e-3\n")
         self.run_model("+samples=160", "+dc=0.25", "+table=codes.txt", "+parameters=offset.params")
         shift = dc_error.measure(self.folder / "codes.txt")["mean_code"] - 0.25
-        expected = -(1 + 0.654 + 0.3) * 2e-3 / (0.654 * 1.8)
+        expected = (1 + 0.654 + 0.3) * 2e-3 / (0.654 * 1.8)
         self.assertAlmostEqual(shift / expected, 1, delta=0.15)
 
     def test_kt_over_c_scales_with_temperature(self):

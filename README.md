@@ -156,8 +156,8 @@ The project needs these tools on the machine:
 
 ## Building and testing
 
-`make test` is the test command. It netlists every leaf cell, compiles the controller, runs the
-measurement tests (`python3 -m unittest discover -s tests -p 'test_*.py'`) and then `signoff run` on
+`make test` is the test command. It netlists every leaf cell, compiles the controller, builds the
+model, runs the measurement tests (`python3 -m unittest discover -s tests -p 'test_*.py'`) and then `signoff run` on
 each configuration in `signoff/`, and last prints `signoff/pending`. While the specification is not
 fully built, the modulator's run ends in SIGNOFF OPEN: everything that fails is listed in
 `signoff/pending`, with the parts not built yet and the misses found outside the sign-off run. `.ci/run` installs what the build

@@ -557,3 +557,13 @@ Ch2's switches release the OTA's feedback, and Ca2's switch to the output opened
 edge, so Ca2 kept part of the step. Ca2's output switches now open on p3e, a copy of p3 from the
 phase driver that falls one tap earlier, with q3_buf in place of q3_d1, so the sum is held while the
 OTA still has its feedback.
+
+**The model's offset had the wrong sign.** In the first 8-sample run the model's weighted mean
+differed from the transistors' by 0.12 to 0.55 % FS, and in samples 1 and 5 the two moved in
+opposite directions (-0.07 % against +0.22 %, and +0.34 % against -0.22 %). A check of one input
+device's threshold voltage (0.4640 V in the modulator deck and in the offset deck, 0.4687 V
+without the grounded blocks) showed that the offset deck drew the modulator's devices, so the
+sign was the model's: at the end of a hold the OTA input rests at the offset that `ota_offset`
+prints, v(vgp) - v(vgn), and that charge adds to the input's. With the sign mended the same eight
+records give gaps of 0 to 0.024 % FS (model rerun on the saved transistor records), and
+`tests/test_model_run.py` now checks the sign.
