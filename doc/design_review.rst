@@ -212,7 +212,9 @@ Third round, after the model
 Two changes came out of the model's comparison with the transistors: a reset stretch of 16 periods
 in place of 8, and an early copy of p3 (p3e) on which Ca2 lets go of the OTA output. One reviewer
 who had no part in them read the specification, the plan and a description of the two changes, and
-worked cases by arithmetic and difference-equation runs. Its findings and their answers:
+worked cases by arithmetic and difference-equation runs. Its findings and their answers are below.
+The longer reset was later taken back, because it moved VCM's recovery from a start at VDDA past
+period 16 (design notes, Model), so the reset stretch is 8 periods as in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -228,11 +230,12 @@ worked cases by arithmetic and difference-equation runs. Its findings and their 
        hold in operation, the input common mode recovers only after release (about 0.69 of the error
        left per period), and a longer reset leaves fewer settled periods before the window.
      - medium
-     - None needed: the reset (R1) ties each hold capacitor's input plate to VCMI and its output
-       plate to VCM, so they leave reset with the operating charge.
-     - A 60-period run at ss with the inner nodes saved reads the OTA input common mode at 0.478 V
-       and the output's at 0.798 V in period 16, the first after release (design notes, Model).
-       ``decision_errors_startup`` holds every decision from release to the window.
+     - None needed for the charge: the reset (R1) ties each hold capacitor's input plate to VCMI and
+       its output plate to VCM, so they leave reset with the operating charge.
+     - A 60-period run at ss with a 16-period reset read the OTA input common mode at 0.478 V and the
+       output's at 0.798 V in period 16, the first after release (design notes, Model). The reset is
+       back at 8 periods, and ``decision_errors_startup`` holds every decision from release to the
+       window.
    * - R6
      - The decision count does not say where it starts, so it either counts the strobes under reset
        or misses the start-up decisions that the longer reset is for.
@@ -251,8 +254,8 @@ worked cases by arithmetic and difference-equation runs. Its findings and their 
        holds its margin to 60 degrees at every corner (72.9 degrees at ss against 76.7 with Ca2,
        ``signoff sim`` of ``ota_ac`` with the OTA extracted).
    * - R8
-     - The plan's bench paragraph still says reset is held for 8 periods.
+     - The plan's bench paragraph says reset is held for 8 periods, and the changed plan held it for 16.
      - low
-     - The project's documents say 16 periods, and the model runs on the same controller.
+     - The reset is back at 8 periods, as in the plan, and the model runs on the same controller.
      - The datasheet's timing table and ``doc/controller.md``.
 

@@ -8,7 +8,7 @@
 `timescale 1ns / 1ps
 
 module carvox_ctrl #(
-    parameter int RESET_PERIODS = 16
+    parameter int RESET_PERIODS = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -7,7 +7,7 @@ module carvox_ctrl_tb;
   localparam real HALF = PERIOD / 2.0;
   localparam real SAMPLE_RATE = 1.0e9 / (2.0 * PERIOD);
   localparam real PI = 3.141592653589793;
-  localparam int RESET_PERIODS = 16;
+  localparam int RESET_PERIODS = 8;
 
   // Stimulus
   localparam int DC_PERIODS = 4096;

@@ -191,7 +191,7 @@ uses on a fresh machine and calls `make test`.
 | references | `xschem/references.sch` | res_high_po ladder of about 300 kohm for VCM, VCMI, VSUM (the summing-node level), the two thresholds and VCASC, with MIM decoupling |
 | phase_driver | `xschem/phase_driver.sch` | delay taps, non-overlap and early phases, buffers for every switch gate |
 | carvox_analog | `spice/carvox_analog.spice` | the upper level joining the leaves |
-| carvox_ctrl | `rtl/carvox_ctrl.sv` | quarters, reset stretch of 16 periods, DWA pointer, DAC polarities, code and valid |
+| carvox_ctrl | `rtl/carvox_ctrl.sv` | quarters, reset stretch, DWA pointer, DAC polarities, code and valid |
 | carvox_model | `model/carvox_model.sv`, `model/carvox_run.sv` | real-number model of the loop, one step a sample on the controller's quarters, with finite gain, offset, settling, both measured thresholds, kT/C and OTA thermal and flicker noise from fixed seeds |
 
 Every leaf cell is a hand-maintained xschem schematic, with the reason for each size written beside

@@ -19,7 +19,7 @@ reset is also seen in the middle of a period.
 |---|---|
 | quarters | all low while rst_n is low and until the first rising edge after it rises, then one-hot in the order Q1, Q2, Q3, Q4, each for exactly half a clock period |
 | edges | q moves only at clock edges, valid only at rising edges, and dacpol, code and reset only at Q4/Q1 edges (or when rst_n falls) |
-| reset stretch | reset high until the sixteenth Q4/Q1 edge after rst_n rises, with the quarters running; under reset dacpol is 2'b01, code 0 and valid low |
+| reset stretch | reset high until the eighth Q4/Q1 edge after rst_n rises, with the quarters running; under reset dacpol is 2'b01, code 0 and valid low |
 | polarities | +1 gives 2'b11 and -1 gives 2'b00; zero codes give 2'b01 and 2'b10 in turn, 2'b01 first after reset, and a full-scale code does not move the pointer |
 | code and valid | code is the decision registered at the Q4/Q1 edge (+1 is 2'b01, 0 is 2'b00, -1 is 2'b11); valid is high through the Q1 and Q2 after that edge, one pulse a period once out of reset |
 | DAC balance | over the zero codes of a segment, the two elements are positive a number of times that differs by at most one |

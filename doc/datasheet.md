@@ -93,7 +93,7 @@ current, the supplies, the clock, the reset and the code.
 | cmphi, cmplo | input | VCCD | comparator outputs from `carvox_analog` |
 | q[3:0] | output | VCCD | quarters Q4 to Q1, one-hot, to q4 .. q1 |
 | dacpol[1:0] | output | VCCD | DAC polarities, to dacpol2 and dacpol1 |
-| reset | output | VCCD | integrator reset, high for `RESET_PERIODS` (16) sample periods after rst_n rises |
+| reset | output | VCCD | integrator reset, high for `RESET_PERIODS` (8) sample periods after rst_n rises |
 | code[1:0] | output | VCCD | the sample's code in two's complement: 01 is +1, 00 is 0, 11 is -1 |
 | valid | output | VCCD | one pulse a sample, high while `code` is new |
 
@@ -137,7 +137,7 @@ on falling edges.
 | clk | period 488.3 ns, so a quarter is 244.1 ns and a sample period (two clock periods) 976.6 ns |
 | Q1 to Q4 | Q1 and Q3 last the clock's high time and Q2 and Q4 its low time, so a duty cycle below 50 % shortens the second integrator's hold (Q3) |
 | rst_n | asynchronous and active low. While it is low every quarter output is low, so no switch closes, and the first rising clk edge after it rises starts Q1 of period 0. It should be released synchronously to clk, away from both edges, because it resets flops on both edges |
-| reset | high from rst_n low until the sixteenth Q4/Q1 edge after release, so the integrators are cleared for periods 0 to 15 while the common-mode feedback keeps running and the common modes settle |
+| reset | high from rst_n low until the eighth Q4/Q1 edge after release, so the integrators are cleared for periods 0 to 7 while the common-mode feedback keeps running |
 | cmphi, cmplo | registered by the controller at the Q4/Q1 rising edge, after the strobe early in Q4 |
 | code[1:0] | changes at the Q4/Q1 rising edge and holds for a sample period |
 | valid | high for one clock period (Q1 and Q2) from each Q4/Q1 rising edge, and never while reset is high. The MCU captures `code` on the next rising edge, where `valid` is still high |
@@ -153,7 +153,7 @@ reads about 1 % FS of error in the sine measurement's tests on ideal-loop codes.
 
 The specification's DC accuracy is defined after 32 start-up periods, counted from the end of the
 supply ramp, because the common modes settle after reset. The benches ramp VDDA and VCCD from zero
-in 2 us and release rst_n at the end of the ramp, so the first 16 valid codes should be discarded.
+in 2 us and release rst_n at the end of the ramp, so the first 24 valid codes should be discarded.
 
 ## Noise
 
@@ -170,10 +170,23 @@ in-band power at -6 dBFS, 85 C and 1.8 V, where the signal is 0.173 V².
 | quantization noise | 1.1e-10 V² | second-order loop with the 1.5-bit quantizer |
 | total | 5.2e-10 V² | 85 dB SNDR |
 
-Taking the `ota_flicker` estimate at ff in the CI run of commit 52f3269 (1.11e-10 V², extracted
-OTA) in place of its budget, the hand sum becomes 6.1e-10 V², or 84.5 dB, still above the 78 dB of
-the specification. The `sndr` row will come from the model, which adds kT/C and OTA noise as seeded
-samples.
+The model bench (`model`, on the extracted OTA's parameters) draws each source as seeded samples
+and reports what it injected, referred to the input, beside that source's formula. In the CI run of
+commit 9f1e165 it gave, for a -6 dBFS tone and 65,536 samples:
+
+| in-band power | tt (27 C, 1.8 V) | ss (-40 C, 1.62 V) | ff (85 C, 1.98 V) |
+|---|---|---|---|
+| kT/C | 2.05e-10 V² (formula 2.12e-10) | 1.42e-10 V² (1.47e-10) | 2.76e-10 V² (2.86e-10) |
+| OTA thermal | 1.13e-10 V² (1.14e-10) | 7.85e-11 V² (7.88e-11) | 1.53e-10 V² (1.53e-10) |
+| OTA flicker | 5.40e-11 V² (6.63e-11) | 4.48e-11 V² (5.49e-11) | 6.52e-11 V² (8.01e-11) |
+| quantization (noiseless run) | 1.10e-10 V² | 7.69e-11 V² | 1.19e-10 V² |
+| all together, from the codes | 4.65e-10 V² | 3.26e-10 V² | 7.24e-10 V² |
+| SNDR | 85.7 dB | 86.3 dB | 84.7 dB |
+
+The flicker part reads about 1 dB under its formula because the lowest bins of a 64 ms record hold
+few cycles of 1/f noise. The OTA's flicker noise is the `ota_flicker` row's `.noise` estimate, which
+is about three times its budget, and SNDR still meets the specification's 78 dB at every corner with
+about 6 dB to spare, and the 84 dB stretch as well.
 
 kT/C noise alone is 2.4 times the quantization noise. The specification expects a first sampling
 capacitor of 1 pF per side to keep kT/C noise well below quantization noise at 85 C, and in Carvox it
@@ -357,15 +370,21 @@ and a 2.048 MHz clock gives the four quarters from its two edges.
 
 ## Open items
 
-These stand in `signoff/pending` and are not met yet:
+These stand in `signoff/pending`, each with its best figure:
 
-- The SNDR rows, the model's agreement with the transistors, the controller's bench and reset test,
-  and its OpenROAD flow wait for the model, the bench and the flow script.
-- OTA flicker noise is about three times its budget after three recorded attempts (`ota_flicker`,
-  a `.noise` estimate), and the extracted OTA's input capacitance reads 0.314 pF a side at ff
-  against 0.3 pF (`ota_ac`).
+- OTA flicker noise is about three times its budget after three recorded attempts (`ota_flicker`, a
+  `.noise` estimate), and the extracted OTA's input capacitance reads 0.314 pF a side at ff against
+  0.3 pF.
+- The model and the transistors, started from the same integrator states before the DC window,
+  decide alike for tens of periods and then part where a sum lies within a few millivolts of a
+  threshold, so their shares of zero codes differ by 5.5 points at tt and 12.5 at ss, and by 6.3 to
+  17.2 points in three of the eight mismatch samples, against 5 (`model_zero_codes`). Their weighted means
+  agree within 0.024 % FS everywhere (`model_agreement`, at most 0.5 %).
+- At ss one decision in the first periods after reset, while the common modes still settle,
+  disagrees with the sampled sum (`decision_errors_startup`). Its code is among those discarded.
 - At the corner crossings, the first hold's step error at ff devices with high resistance and
   capacitance (0.265 % against 0.2 %) and the OTA gain at the swing edge at ff, 85 C and 1.62 V
   (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic).
-- One decision in the start-up periods, before the 32 that the rows leave out, disagrees with the
-  sampled sum at ss. No row holds start-up decisions, and its code is among those discarded.
+- The OTA's loop gain in `ota_ac` shows a shelf between about 30 Hz and 3 kHz whose cause has not
+  been traced, and no run drives the comparator outputs (VDDA) into the controller (VCCD) with the two
+  supplies apart.

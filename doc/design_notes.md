@@ -540,11 +540,17 @@ for that.
 At ss the transistors also decided wrongly just after reset (the `quantizer_startup` item): in a
 60-period run at +0.25 FS with the inner nodes saved, VCM still read 0.687 V, the OTA output common
 mode 0.32 V and the summing node's 0.67 V in period 8, the first period after an 8-period reset, and
-period 9 read 0 on a sum of +72.8 mV. The common modes were settled by about period 16. The
-controller now holds reset for 16 periods. The same run with the longer reset reads VCM 0.809 V, the
-output common mode 0.798 V, the input's 0.478 V and the summing node's 1.004 V in period 16, and every
-decision from period 16 to 59 lies on the side of the tap threshold that the sampled sum gives (the
-closest, period 35, 0.2 mV inside 37.7 mV); y1 stays within 0.30 FS and y2 within 0.061 FS.
+period 9 read 0 on a sum of +72.8 mV. The common modes were settled by about period 16. A
+reset of 16 periods was tried. The same run with it reads VCM 0.809 V, the output common mode
+0.798 V, the input's 0.478 V and the summing node's 1.004 V in period 16, and every decision from
+period 16 to 59 lies on the side of the tap threshold that the sampled sum gives (the closest,
+period 35, 0.2 mV inside 37.7 mV); y1 stays within 0.30 FS and y2 within 0.061 FS. In the CI run
+of commit 9f1e165 every start-up decision agreed with its sum at every corner and sample. But with
+cmc started at VDDA, VCM's mean over period 16 read 16.7 mV from VDDA/2 at ss (`ota_startup_upper`,
+row `vcm_startup_upper_16`, at most 13 mV), against 6.4 mV with the 8-period reset; 12 periods gave
+16.3 mV. VCM comes back only once the loop runs, so a longer reset moves its recovery past period
+16. The reset stays at 8 periods, and the start-up decisions at ss are listed with the rows that
+hold them.
 
 **Ca2 let go of the OTA output after its feedback had opened.** Started from the transistors' states,
 the model at ss followed them for 43 periods and then parted at a sum 3 mV away from the
