@@ -33,84 +33,96 @@ integrators.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 52f3269, with an empty
-HOME, on a machine with 8 processors (the commits after it change no circuit, bench or sign-off
-setting; the one layout-script change leaves the GDS the same shape for shape): `signoff run signoff/carvox.toml` ended SIGNOFF OPEN, with
-everything that failed listed in `signoff/pending`, and `signoff run signoff/ota.toml` ended SIGNOFF
-PASS. `make test` took 1621 s (27 minutes) of wall time. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
-resistance and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance). The table was
-written by `doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its netlist column says
-what each bench simulated: "OTA extracted, rest schematic" where the bench holds the OTA, which is then
-the capacitance extraction of `layout/ota.tcl`, and "schematic" where it does not. The status column is
-signoff's own wording; it reads "on the schematic" even where the OTA is extracted, and the netlist
-column says what was simulated. Rows that read "not run" wait for the model, the controller bench or the flow, and are
-listed in `signoff/pending` with the misses.
+The figures below come from one run of `.ci/run` on a clean clone of commit b68e517, with an empty
+HOME, on a machine with 8 processors: `signoff run signoff/carvox.toml` ended SIGNOFF OPEN, with 66
+of its 70 items passing and the four that fail listed in `signoff/pending`, and `signoff run
+signoff/ota.toml` ended SIGNOFF PASS. `make test` took 2266 s (38 minutes) of wall time, past the 30
+minutes that CI aims at, because `modulator_dc` now runs the model's block simulations at every
+corner and sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
+capacitance) and ff (1.98 V, 85 C, low resistance and capacitance). The table was written by
+`doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its netlist column says what each
+bench simulated: "model" for the real-number model, "OTA extracted, rest schematic" where the bench
+holds the OTA, which is then the capacitance extraction of `layout/ota.tcl`, and "schematic" where it
+does not (the controller's rows are RTL and its routed block). The status column is signoff's own
+wording; it reads "on the schematic" even where the OTA is extracted, and the netlist column says
+what was simulated. The model's rows take the block figures of their own corner, with the OTA
+extracted, and its noise figures are estimates from `.noise` and kT/C.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| sndr | at least 78 dB | not run |  |  | no run | not measured |
-| sndr_stretch | at least 84 dB, stretch | not run |  |  | no run | not measured (stretch) |
-| dc_accuracy | at most 1 % FS | 0.0475 | 0.121 | 0.215 | OTA extracted, rest schematic | met on the schematic |
-| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.000652 to 0.409 |  |  | OTA extracted, rest schematic | met on the schematic |
-| model_agreement | at most 0.5 % FS | not run |  |  | no run | not measured |
+| sndr | at least 78 dB | 85.3 | 86.6 | 85.6 | model | met on the schematic |
+| sndr_stretch | at least 84 dB, stretch | 85.3 | 86.6 | 85.6 | model | met on the schematic (stretch) |
+| dc_accuracy | at most 1 % FS | 0.0475 | 0.0968 | 0.215 | OTA extracted, rest schematic | met on the schematic |
+| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.0968 to 0.312 |  |  | OTA extracted, rest schematic | met on the schematic |
+| model_agreement | at most 0.5 % FS | 0 | 0.024 | 0 | OTA extracted, rest schematic | met on the schematic |
 | main_function | at most 1 % FS | 0.119 | 0.218 | 0.454 | OTA extracted, rest schematic | met on the schematic |
 | main_function_typical | at most 1 % FS | 0.13 |  |  | OTA extracted, rest schematic | met on the schematic |
-| analog_power | at most 220 uW | 78.1 |  |  | OTA extracted, rest schematic | met on the schematic |
-| analog_power_stretch | at most 150 uW, stretch | 78.1 |  |  | OTA extracted, rest schematic | met on the schematic (stretch) |
+| analog_power | at most 220 uW | 78.2 |  |  | OTA extracted, rest schematic | met on the schematic |
+| analog_power_stretch | at most 150 uW, stretch | 78.2 |  |  | OTA extracted, rest schematic | met on the schematic (stretch) |
 | ota_gain | at least 66 dB | 72.2 | 73.1 | 69.9 | OTA extracted, rest schematic | met on the schematic |
 | ota_pm_int1 | at least 60 deg | 84.2 | 84.9 | 83.4 | OTA extracted, rest schematic | met on the schematic |
 | ota_pm_int2 | at least 60 deg | 75.4 | 76.7 | 73.7 | OTA extracted, rest schematic | met on the schematic |
 | ota_cm_pm | at least 60 deg | 66.4 | 63.4 | 68.6 | OTA extracted, rest schematic | met on the schematic |
-| ota_step_int1 | at most 0.2 % | 0.0353 | 0.0925 | 0.0182 | OTA extracted, rest schematic | met on the schematic |
-| ota_step_int2 | at most 0.2 % | 0.0178 | 0.00328 | 0.0228 | OTA extracted, rest schematic | met on the schematic |
-| ota_startup | at most 20 mV | 3.06 | 1.99 | 1.37 | OTA extracted, rest schematic | met on the schematic |
+| ota_step_int1 | at most 0.2 % | 0.0353 | 0.0925 | 0.0176 | OTA extracted, rest schematic | met on the schematic |
+| ota_step_int2 | at most 0.2 % | 0.0168 | 0.0127 | 0.0432 | OTA extracted, rest schematic | met on the schematic |
+| ota_startup | at most 20 mV | 2.92 | 2.23 | 1.33 | OTA extracted, rest schematic | met on the schematic |
 | sampler_thd | at most -80 dBc | -129 | -138 | -121 | schematic | met on the schematic |
-| logic_bench | at most 0 | not run |  |  | no run | not measured |
-| logic_reset | at most 0 | not run |  |  | no run | not measured |
-| flow_setup_slack | at least 0 ns | not run |  |  | no run | not measured |
-| flow_hold_slack | at least 0 ns | not run |  |  | no run | not measured |
-| flow_drc | at most 0 | not run |  |  | no run | not measured |
-| flow_antenna | at most 0 | not run |  |  | no run | not measured |
+| logic_bench | at most 0 | 0 |  |  | schematic | met |
+| logic_reset | at most 0 | 0 |  |  | schematic | met |
+| flow_setup_slack | at least 0 ns | 122 |  |  | schematic | met |
+| flow_hold_slack | at least 0 ns | 0.19 |  |  | schematic | met |
+| flow_drc | at most 0 | 0 |  |  | schematic | met |
+| flow_antenna | at most 0 | 0 |  |  | schematic | met |
 | overload_recovery | at most 1 % FS |  | 0.121 |  | OTA extracted, rest schematic | met on the schematic |
-| quantizer_threshold_high | at most 10 % | 1.75 | 0.25 | 4.75 | schematic | met on the schematic |
-| quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.75 | schematic | met on the schematic |
-| quantizer_path_gap_high | at most 1 mV | 0.207 | 0.189 | 0.668 | schematic | met on the schematic |
-| quantizer_path_gap_low | at most 1 mV | 0.207 | 0.189 | 0.668 | schematic | met on the schematic |
-| quantizer_kick_high | at most 1 mV | 0.568 | 0.676 | 0.452 | schematic | met on the schematic |
-| quantizer_kick_low | at most 1 mV | 0.583 | 0.673 | 0.452 | schematic | met on the schematic |
+| quantizer_threshold_high | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
+| quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
+| quantizer_path_gap_high | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
+| quantizer_path_gap_low | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
+| quantizer_kick_high | at most 1 mV | 0.583 | 0.671 | 0.439 | schematic | met on the schematic |
+| quantizer_kick_low | at most 1 mV | 0.579 | 0.67 | 0.439 | schematic | met on the schematic |
 | comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
-| cpu_per_period | at most 2 s, stretch | 2.26 | 2.31 | 2.23 | OTA extracted, rest schematic | missed on the schematic (stretch) |
+| cpu_per_period | at most 2 s, stretch | 2.29 | 1.9 | 1.85 | OTA extracted, rest schematic | missed on the schematic (stretch) |
 | decision_errors | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
 | decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
 | decision_errors_negative | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak | at most 0.45 FS | 0.3 | 0.317 | 0.313 | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.283 to 0.367 |  |  | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak_negative | at most 0.45 FS | 0.244 | 0.307 | 0.302 | OTA extracted, rest schematic | met on the schematic |
+| decision_errors_startup | at most 0 | 0 | 1 | 0 | OTA extracted, rest schematic | missed on the schematic |
+| decision_errors_startup_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak | at most 0.45 FS | 0.302 | 0.317 | 0.313 | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.307 to 0.354 |  |  | OTA extracted, rest schematic | met on the schematic |
+| integrator1_peak_negative | at most 0.45 FS | 0.244 | 0.307 | 0.321 | OTA extracted, rest schematic | met on the schematic |
+| model_zero_codes | at most 5 points | 5.47 | 12.5 | 0 | OTA extracted, rest schematic | missed on the schematic |
+| model_zero_codes_mismatch | at most 5 points (every sample, 8 seeds) | 8 seeds at tt, 0 to 17.2 |  |  | OTA extracted, rest schematic | missed on the schematic |
+| model_integrator1_peak | at most 0.1 FS | 0.00338 | 1.71e-05 | 0.0133 | OTA extracted, rest schematic | met on the schematic |
+| model_integrator1_peak_mismatch | at most 0.1 FS (every sample, 8 seeds) | 8 seeds at tt, 0.00157 to 0.0853 |  |  | OTA extracted, rest schematic | met on the schematic |
+| model_ota_thermal_noise | at most 1 dB | 0.0148 | 0.0148 | 0.0148 | model | met on the schematic |
+| model_swing_first | at most 0.3 V | 0.245 | 0.227 | 0.253 | model | met on the schematic |
+| model_swing_second | at most 0.3 V | 0.191 | 0.257 | 0.14 | model | met on the schematic |
+| ota_pm_int2_released | at least 60 deg | 71.2 | 72.9 | 69.1 | OTA extracted, rest schematic | met on the schematic |
 | ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.46 (tt, sigma of 30 samples) |  |  | OTA extracted, rest schematic | met on the schematic |
 | ota_gain_swing | at least 66 dB | 70 | 67.2 | 68.8 | OTA extracted, rest schematic | met on the schematic |
 | ota_flicker | at most 3e-11 V2 | 9.55e-11 | 8.14e-11 | 1.11e-10 | OTA extracted, rest schematic | missed on the schematic |
-| ota_startup_upper | at most 20 mV | 3.09 | 1.77 | 1.46 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_16 | at most 13 mV | 1.43 | 1.36 | 0.747 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_32 | at most 13 mV | 2.18 | 2.17 | 0.117 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_upper_16 | at most 13 mV | 2.8 | 6.37 | 1.1 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_upper_32 | at most 13 mV | 1.98 | 1.93 | 0.0529 | OTA extracted, rest schematic | met on the schematic |
+| ota_startup_upper | at most 20 mV | 2.89 | 1.55 | 1.35 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_16 | at most 13 mV | 1.35 | 1.43 | 0.902 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_32 | at most 13 mV | 2.14 | 2.23 | 0.124 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_16 | at most 13 mV | 2.74 | 6.41 | 1.36 | OTA extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_32 | at most 13 mV | 1.96 | 1.83 | 0.266 | OTA extracted, rest schematic | met on the schematic |
 | bootstrap_stress | at most 50 mV | 23.2 | 20.9 | 15.5 | schematic | met on the schematic |
 | switch_cs1_short_ron | at most 65 kohm | 1.16 | 6.68 | 0.689 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs1_short_residual | at most 0.26 mV | 0.135 | 0.0711 | 0.17 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs1_top_residual | at most 0.26 mV | 7.74e-05 | 0.000884 | 0.0124 | OTA extracted, rest schematic | met on the schematic |
-| switch_dac_park_residual | at most 0.81 mV | 7.63e-05 | 0.000842 | 0.0121 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs2_bottom_residual | at most 0.26 mV | 2.35e-05 | 0.00472 | 0.00158 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs2_top_residual | at most 0.26 mV | 0.00318 | 0.0108 | 0.00198 | OTA extracted, rest schematic | met on the schematic |
-| switch_q4_input_residual | at most 0.75 mV | 0.00376 | 0.000644 | 0.00413 | OTA extracted, rest schematic | met on the schematic |
-| switch_q4_output_residual | at most 40 mV | 0.618 | 0.0116 | 0.821 | OTA extracted, rest schematic | met on the schematic |
-| switch_sum_reset_residual | at most 0.4 mV | 0.0289 | 0.369 | 0.00572 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_input_residual | at most 5.2 mV | 0.000158 | 0.00376 | 0.000558 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_first_residual | at most 1.9 mV | 0.000425 | 0.00917 | 0.000439 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_second_residual | at most 0.66 mV | 0.00781 | 0.127 | 0.00617 | OTA extracted, rest schematic | met on the schematic |
-| switch_cmfb_charge_residual | at most 1 mV | 0.000668 | 0.0873 | 0.000494 | OTA extracted, rest schematic | met on the schematic |
-| switch_cmfb_share_residual | at most 1 mV | 0.324 | 0.0413 | 0.431 | OTA extracted, rest schematic | met on the schematic |
-| switch_ch1_reset_residual | at most 3 mV | 0.00333 | 0.0944 | 0.00958 | OTA extracted, rest schematic | met on the schematic |
-| switch_ch2_reset_residual | at most 3 mV | 0.00908 | 0.0244 | 0.0221 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs1_short_residual | at most 0.26 mV | 0.134 | 0.0719 | 0.17 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs1_top_residual | at most 0.26 mV | 0.00746 | 0.000882 | 0.0123 | OTA extracted, rest schematic | met on the schematic |
+| switch_dac_park_residual | at most 0.81 mV | 0.00721 | 0.00084 | 0.012 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs2_bottom_residual | at most 0.26 mV | 0.0138 | 0.0254 | 0.0042 | OTA extracted, rest schematic | met on the schematic |
+| switch_cs2_top_residual | at most 0.26 mV | 0.00317 | 0.0108 | 0.00219 | OTA extracted, rest schematic | met on the schematic |
+| switch_q4_input_residual | at most 0.75 mV | 0.00309 | 0.000702 | 0.00306 | OTA extracted, rest schematic | met on the schematic |
+| switch_q4_output_residual | at most 40 mV | 0.535 | 0.0117 | 0.779 | OTA extracted, rest schematic | met on the schematic |
+| switch_sum_reset_residual | at most 0.4 mV | 0.0289 | 0.369 | 0.00609 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_input_residual | at most 5.2 mV | 4.72e-05 | 0.0111 | 0.000346 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_first_residual | at most 1.9 mV | 0.000699 | 0.0492 | 0.00113 | OTA extracted, rest schematic | met on the schematic |
+| switch_adder_second_residual | at most 0.66 mV | 0.00778 | 0.124 | 0.0061 | OTA extracted, rest schematic | met on the schematic |
+| switch_cmfb_charge_residual | at most 1 mV | 0.00109 | 0.0807 | 0.00027 | OTA extracted, rest schematic | met on the schematic |
+| switch_cmfb_share_residual | at most 1 mV | 0.314 | 0.043 | 0.419 | OTA extracted, rest schematic | met on the schematic |
+| switch_ch1_reset_residual | at most 3 mV | 0.00387 | 0.0911 | 0.0102 | OTA extracted, rest schematic | met on the schematic |
+| switch_ch2_reset_residual | at most 3 mV | 0.00906 | 0.0247 | 0.0226 | OTA extracted, rest schematic | met on the schematic |
 
 The drawn OTA alone (`signoff/ota.toml`, same run): DRC clean in the kit's KLayout deck and in Magic's
 rules, LVS matched, and the gain of the extracted OTA with its outputs at VCM +- 0.30 V reads
@@ -123,12 +135,12 @@ eight simulations sharing the machine, as `cpu_time.py` printed it for each run 
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| `modulator_cpu`, 20 periods | 2.26 s | 2.31 s | 2.23 s |
-| `modulator_dc`, 160 periods | 2.41 s | 2.31 s | 2.69 s |
-| `modulator_dc`, 8 mismatch seeds at tt | 2.04 to 2.92 s | | |
-| `modulator_dc_negative`, 160 periods | 2.29 s | 2.00 s | 2.10 s |
-| `modulator_sine`, 415 periods | 2.24 s |  |  |
-| `overload`, 256 periods |  | 2.00 s |  |
+| `modulator_cpu`, 20 periods | 2.29 s | 1.90 s | 1.85 s |
+| `modulator_dc`, 160 periods | 1.97 s | 1.83 s | 1.79 s |
+| `modulator_dc`, 8 mismatch seeds at tt | 1.82 to 2.13 s | | |
+| `modulator_dc_negative`, 160 periods | 1.85 s | 1.62 s | 1.71 s |
+| `modulator_sine`, 415 periods | 1.87 s |  |  |
+| `overload`, 256 periods |  | 1.62 s |  |
 
 The `cpu_per_period` row (at most 2 s) is a stretch row and gates nothing, because the figure depends on
 the machine's load: run alone, `modulator_cpu` at tt read 1.56 s a period with KLU (`signoff sim`,
