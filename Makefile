@@ -122,12 +122,29 @@ sim: netlist
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# The drawn cells' own configurations are short and run on one core each beside the modulator's,
+# whose output is shown as it comes; theirs follows in order once every run has ended.
+SIGNOFF_LOGS := $(BUILD)/signoff-logs
+
 signoff: netlist layout model
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p $(SIGNOFF_LOGS)
+	@failed=0; pids=""; configs=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/carvox.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	  pids="$$pids $$!"; configs="$$configs $$config"; \
+	done; \
+	echo "== signoff run signoff/carvox.toml"; \
+	signoff run signoff/carvox.toml || failed=1; \
+	set -- $$configs; \
+	for pid in $$pids; do \
+	  config=$$1; shift; \
+	  wait $$pid || failed=1; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$failed
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
 # the sign-off run. Every run goes on even when one fails, and the target fails at the end. At ff the

@@ -64,9 +64,20 @@ model_parameters() {
   deck model_ac "Carvox model parameters, OTA loop gain and noise" benches/ota_ac.sp
   deck model_offset "Carvox model parameters, OTA offset" benches/ota_offset.sp "$ota_prefix"
   deck model_step "Carvox model parameters, OTA step error" benches/ota_step.sp
+
+  # The four runs are independent, so they go side by side, one ngspice each
+  local pids=() pid failed=0
   for name in model_thresholds model_ac model_offset model_step; do
-    simulate "$name"
+    simulate "$name" &
+    pids+=("$!")
   done
+  for pid in "${pids[@]}"; do
+    wait "$pid" || failed=1
+  done
+  if [ "$failed" != 0 ]; then
+    echo "model_parts.sh: a block run for the model parameters failed" >&2
+    exit 1
+  fi
 
   python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
     --directions out > "$SIGNOFF_DIR/thresholds.txt"

@@ -259,3 +259,68 @@ period 16 (design notes, Model), so the reset stretch is 8 periods as in the pla
      - The reset is back at 8 periods, as in the plan, and the model runs on the same controller.
      - The datasheet's timing table and ``doc/controller.md``.
 
+
+Fourth and fifth rounds, after the first release and on the extension
+----------------------------------------------------------------------
+
+One reviewer read the built schematics, benches and sign-off figures and ran one short AC deck, and a
+second read the plan's extension (capacitor units, drawn blocks, the sinc³ decimator and the
+eight-channel multiplexer) and worked cases by arithmetic, CIC runs in wrapping arithmetic on
+ideal-loop codes and difference-equation runs. The decimator and the multiplexer are not built yet,
+so their rows name the test that will cover them and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - rst_n is released straight into flops on both clock edges, so a release near either edge can
+       start the quarters in any state or leave a flop metastable.
+     - medium
+     - A two-flop synchronizer, asserted asynchronously and released on the edge that starts Q1.
+     - Not built yet. The reset test is to release rst_n at sixteen phases across one clock period
+       and check the first quarters and that no output is unknown.
+   * - DR29
+     - A decimator that only restarts its word count keeps the old word grid in its combs. At
+       R = 128 a channel change from -0.5 to +0.25 FS 37 codes after a word gives wrapped words of
+       +10.4, +8.1 and +13.4 FS, and a ratio change from 128 to 64 a third word of -123.6 FS.
+     - high
+     - Clear all six registers and restart the word count at reset and at every ratio or channel
+       change, with ratio and channel through two-flop synchronizers.
+     - Not built yet. The decimator's bench is to change ratio and channel at every code offset in a
+       word and compare the third word with an independent reference.
+   * - DR30
+     - The multiplexer's switches carry VCM ± 0.54 V and rest at VCM, where standard devices are near
+       cut-off at ss, -40 C and 1.62 V, and a low-threshold 2/0.35 PMOS leaks about 0.4 uA at ff and
+       85 C against the 13 nA that the leakage row allows.
+     - high
+     - Low-threshold NMOS, a standard-threshold PMOS or a low-threshold one with L of at least 1 um,
+       and an on-resistance row of 5 kΩ over 0.27 to 1.35 V a side.
+     - Not built yet. The multiplexer bench is to print on-resistance, THD through the sampler and
+       leakage at ff and 85 C.
+   * - DR31
+     - With VDDA up and VCCD still down a cross-coupled level shifter can settle either way, so
+       several channels can be on together.
+     - medium
+     - Select shifters that resolve to every channel off while VCCD is absent.
+     - Not built yet. A power-up run with VCCD ramped after VDDA is to print the largest number of
+       channels on at once.
+   * - DR32
+     - A crosstalk row at 4 kHz misses off-channel content near the sampling rate, whose coupling is
+       about 48 dB stronger at 1.02 MHz and which folds into the band.
+     - medium
+     - The crosstalk row holds in the band and from 1.020 to 1.028 MHz.
+     - Not built yet. An AC run of the static switch states.
+   * - DR35
+     - A channel switch inside the start-up periods says nothing of a change in steady operation, and
+       a source with capacitance at the pin sees the 1.2 pF switched load as a gain error and a slow
+       settling.
+     - low
+     - Switch channels after 48 periods of steady operation, and give the source the input needs in
+       the datasheet.
+     - Not built yet. A channel-switch run at every corner and the datasheet's input section.
