@@ -120,6 +120,28 @@ narrower now, which reads -1.2, -6.3 and +2.4 mV in `ota_ac` and 2.3, 8.0 and 11
 `ota_startup` (extracted OTA). The first cut read 0.5, 3.6 and 7.6 mV there, so the row has less
 margin than before. Most of the error at ff is the VCM drift listed as `vcm_leakage`.
 
+**At ff, 85 C and 1.62 V the swing edge runs out of headroom.** `ota_ac` at that crossing reads
+62.3 dB at VCM ± 0.30 V a side against 68.2 dB at the quiescent point (extracted OTA; the schematic
+reads the same). An operating point of the schematic there shows why. With vop at 1.11 V the PMOS
+cascode M7 has 0.243 V across it for a saturation voltage of 0.164 V, and its output conductance
+rises from 0.89 to 3.45 uS. With von at 0.51 V the NMOS cascode M10 has 0.195 V for 0.090 V and rises
+from 0.56 to 1.36 uS, while the sinks M11 and M12 sit 41 mV above their saturation voltage at every
+output level, behind the 0.138 V of their degeneration. Three scratch changes of the schematic at
+that crossing did not reach 66 dB. M7 and M8 at twice the width gave 63.8 dB, every vbp device
+(the tail, the top sources and their mirror) at twice the width 63.7 dB, and both together 64.1 dB.
+Wider sinks gave 61.2 dB, and the cascode bias resistors R15 and R16 are already at the best length
+of those swept (250 to 450 um of R16 gave 51.8 to 60.7 dB). The stack needs the degeneration's
+0.138 V back, which the flicker row cannot spare, so the case stays listed as `crossing_ota_gain_swing`.
+
+**With ff devices and high capacitance the first hold slews for half its length.** `ota_step` at the
+crossing `ff_rc_high` reads 0.265 % at the end of the first hold with the extracted OTA and 0.200 %
+with the schematic's. The extracted record shows the output slewing at about 3.3 V/us for the first
+250 ns of the 480 ns hold, and then settling with a 49 ns time constant, against the 31 ns of the
+budget, because the extraction adds the fold nodes' capacitance. A scratch copy of the schematic
+with the tail at 13 uA in place of 10 uA (M3 and M4 at 104 um) reads 0.0088 % there, for about 5 uW
+more. That change moves every OTA row and the drawn OTA, and has not been made, so the case stays
+listed as `crossing_ota_step_int1`.
+
 **The SC CMFB has no DC path for the AC bench.** A 1 Tohm helper on cmc let switch leakage move the
 output common mode by 65 mV, so the AC bench holds cmc through 1 Gohm at the level the refresh settles
 to. The summing-node series capacitors also floated and made the matrix singular, so each has 1 Tohm
