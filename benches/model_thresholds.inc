@@ -25,7 +25,7 @@ bca2 ca2 0 v = 0
 
 * Blocks in the order of carvox_analog
 xphase q1 q2 q3 q4 pol1 pol2 reset p12 p12_b p12e p12e_b p12t p12t_b p34 p34_b p34e p34e_b
-+ p3 p3_b p3e p3e_b p4 p4_b p123 p123_b d1p d1p_b d1n d1n_b d2p d2p_b d2n d2n_b rst1 rst1_b rst2 rst2_b
++ p3 p3_b p4 p4_b p123 p123_b d1p d1p_b d1n d1n_b d2p d2p_b d2n d2n_b rst1 rst1_b rst2 rst2_b
 + cclk vccd vdda vssa phase_driver
 xref vcm vcmi vsum vthp vthn vcasc vdda vssa references
 xswitchp 0 0 0 0 0 0 bootstrap
@@ -34,7 +34,7 @@ xota 0 0 0 0 0 0 0 0 0 ota
 xcmfb 0 0 0 0 0 0 0 0 0 0 0 cmfb
 xfirst 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 int1_bank
 xsecond vgp vgn vop von p12e p12e_b p12t p12t_b p3 p3_b p4 p4_b rst2 rst2_b vcm vcmi vdda vssa int2_bank
-xadder vinp vinn vop von sump sumn p12e p12e_b p12t p12t_b p3 p3_b p3e p3e_b vcm vsum vdda vssa adder
+xadder vinp vinn vop von sump sumn p12e p12e_b p12t p12t_b p3 p3_b vcm vsum vdda vssa adder
 xhigh sump sumn vthp vthn cclk cmphi cmphi_b ibias vcasc vdda vssa comparator
 xlow sump sumn vthn vthp cclk cmplo cmplo_b ibias vcasc vdda vssa comparator
 

@@ -16,8 +16,6 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=p12t}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=p12t_b}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=p3}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=p3_b}
-C {devices/ipin.sym} -600 400 0 0 {name=p17 lab=p3e}
-C {devices/ipin.sym} -600 440 0 0 {name=p18 lab=p3e_b}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vcm}
 C {devices/iopin.sym} -400 520 0 0 {name=p16 lab=vsum}
 C {devices/iopin.sym} -400 560 0 0 {name=p14 lab=vdda}
@@ -101,13 +99,13 @@ C {devices/lab_pin.sym} 2460 750 0 1 {name=l51 lab=secondp}
 C {devices/lab_pin.sym} 2460 720 0 1 {name=l52 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 720 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 690 0 1 {name=l53 lab=secondp}
-C {devices/lab_pin.sym} 2980 720 0 0 {name=l54 lab=p3e}
+C {devices/lab_pin.sym} 2980 720 0 0 {name=l54 lab=p3}
 C {devices/lab_pin.sym} 3020 750 0 1 {name=l55 lab=vop}
 C {devices/lab_pin.sym} 3020 720 0 1 {name=l56 lab=vssa}
-T {follows y2 while the second integrator settles, and opens on p3e, a tap ahead of Ch2, so the sum is held while the OTA still has its feedback} 3060 700 0 0 0.2 0.2 {}
+T {follows y2 and opens on p3 with Ch2, after the strobe, so its signal-dependent channel charge never reaches a decision} 3060 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=M12 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 950 0 1 {name=l57 lab=vop}
-C {devices/lab_pin.sym} 180 980 0 0 {name=l58 lab=p3e_b}
+C {devices/lab_pin.sym} 180 980 0 0 {name=l58 lab=p3_b}
 C {devices/lab_pin.sym} 220 1010 0 1 {name=l59 lab=secondp}
 C {devices/lab_pin.sym} 220 980 0 1 {name=l60 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 980 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -204,13 +202,13 @@ C {devices/lab_pin.sym} 1340 1790 0 1 {name=l121 lab=secondn}
 C {devices/lab_pin.sym} 1340 1760 0 1 {name=l122 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1760 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1730 0 1 {name=l123 lab=secondn}
-C {devices/lab_pin.sym} 1860 1760 0 0 {name=l124 lab=p3e}
+C {devices/lab_pin.sym} 1860 1760 0 0 {name=l124 lab=p3}
 C {devices/lab_pin.sym} 1900 1790 0 1 {name=l125 lab=von}
 C {devices/lab_pin.sym} 1900 1760 0 1 {name=l126 lab=vssa}
-T {follows y2 while the second integrator settles, and opens on p3e as on the p side} 1940 1740 0 0 0.2 0.2 {}
+T {opens on p3 as on the p side} 1940 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1760 0 0 {name=M26 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2460 1730 0 1 {name=l127 lab=von}
-C {devices/lab_pin.sym} 2420 1760 0 0 {name=l128 lab=p3e_b}
+C {devices/lab_pin.sym} 2420 1760 0 0 {name=l128 lab=p3_b}
 C {devices/lab_pin.sym} 2460 1790 0 1 {name=l129 lab=secondn}
 C {devices/lab_pin.sym} 2460 1760 0 1 {name=l130 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1760 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
