@@ -53,7 +53,7 @@ simulate() {
 }
 
 # The blocks ahead of the OTA in carvox_analog, grounded, so that its mismatch draw is the modulator's
-ota_prefix="xphase $(printf '0 %.0s' $(seq 41))phase_driver
+ota_prefix="xphase $(printf '0 %.0s' $(seq 39))phase_driver
 xref 0 0 0 0 0 0 0 0 references
 xswitchp 0 0 0 0 0 0 bootstrap
 xswitchn 0 0 0 0 0 0 bootstrap"

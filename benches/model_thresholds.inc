@@ -1,4 +1,5 @@
-* Model parameters: both quantizer thresholds through the input path, and every capacitor of the loop.
+* Model parameters: both quantizer thresholds through the input path, the Ca2 path's gain against it,
+* and every capacitor of the loop.
 * The blocks between the references and int2_bank in carvox_analog are placed with their pins grounded,
 * so that a mismatch sample draws exactly the devices of the modulator decks (ngspice draws in
 * instance order); they carry no signal.
@@ -19,9 +20,19 @@ bsweep sweep 0 v = floor((v(period) - first_sweep) / levels)
 bstep step 0 v = v(period) - first_sweep - levels*v(sweep)
 bmagnitude magnitude 0 v = v(step) < 5 ? 0.2 + 0.05*v(step) :
 + (v(step) < 22 ? 0.42 + 0.01*(v(step) - 5) : 0.6 + 0.05*(v(step) - 22))
-blevel level 0 v = (v(sweep) < 0 || v(sweep) > 1) ? 0 : (1 - 2*v(sweep)) * v(magnitude)
-bpath path 0 v = 0
-bca2 ca2 0 v = 0
+
+* Ca2 path gain
+* Eight periods through the Ca2 path at +-0.2, +-0.4, +-0.6 and +-0.8 FS follow the sweeps. Their
+* sums against the input path's give the model its effective c2 (path flag 3, which trips nothing).
+.param gain_start = {first_sweep + 2*levels}
+.param gain_periods = 8
+bgain gain 0 v = (v(period) >= gain_start && v(period) < gain_start + gain_periods) ? 1 : 0
+bgainstep gainstep 0 v = max(v(period) - gain_start, 0)
+blevel level 0 v = v(gain) > 0.5 ?
++ (0.2 + 0.2*floor(v(gainstep)/2)) * (1 - 2*(v(gainstep) - 2*floor(v(gainstep)/2))) :
++ ((v(sweep) < 0 || v(sweep) > 1) ? 0 : (1 - 2*v(sweep)) * v(magnitude))
+bpath path 0 v = 3*v(gain)
+bca2 ca2 0 v = v(gain)
 
 * Blocks in the order of carvox_analog
 xphase q1 q2 q3 q4 pol1 pol2 reset p12 p12_b p12e p12e_b p12t p12t_b p34 p34_b p34e p34e_b
@@ -67,7 +78,7 @@ set adder_gain = "$&ga"
 alter rsump = 1e15
 alter rsumn = 1e15
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 64u 0 5n
+tran 1n 71u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time

@@ -41,6 +41,7 @@ fi
 cd "$root"
 python3 measure/dc_error.py --file "$SIGNOFF_DIR/codes.txt"
 python3 measure/decisions.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt"
+python3 measure/adder_fit.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt"
 python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160
 
 # The model on the same input, with the block figures of this corner and sample, from the

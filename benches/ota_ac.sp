@@ -25,7 +25,7 @@ vi1p g1p f1p dc 0 ac 1
 vi1n g1n f1n dc 0 ac 1 180
 ii1p 0 g1p dc 0 ac 0
 ii1n 0 g1n dc 0 ac 0 180
-vc1 c1x c1f dc 0 ac 1
+vc1 c1x c1f dc 0 ac 0
 ic1 0 c1x dc 0 ac 0
 rb1p f1p vcmi 1e12
 rb1n f1n vcmi 1e12
@@ -50,7 +50,7 @@ vi2p g2p f2p dc 0 ac 1
 vi2n g2n f2n dc 0 ac 1 180
 ii2p 0 g2p dc 0 ac 0
 ii2n 0 g2n dc 0 ac 0 180
-vc2 c2x c2f dc 0 ac 1
+vc2 c2x c2f dc 0 ac 0
 ic2 0 c2x dc 0 ac 0
 rb2p f2p vcmi 1e12
 rb2n f2n vcmi 1e12
@@ -69,7 +69,7 @@ csum2n sum2n 0 0.3p
 rsum2p sum2p vcm 1e12
 rsum2n sum2n vcm 1e12
 
-* second hold after p3e, Ca2 released while Ch2 still holds the loop
+* second hold with Ca2 left out, lighter than any load that the OTA holds in feedback
 x9 g9p g9n o9p o9n c9x c9f vcm lo hi hi lo vdda 0 stage
 vi9p g9p f9p dc 0 ac 1
 vi9n g9n f9n dc 0 ac 1 180
@@ -89,7 +89,7 @@ cl9n o9n 0 {0.05*1.0p + 0.05*0.8p + 10f}
 
 * Q4, Cr shared with Cc, inputs and outputs shorted
 x3 g3p g3n o3p o3n c3x c3f vcm hi lo lo hi vdda 0 stage
-vc3 c3x c3f dc 0 ac 1
+vc3 c3x c3f dc 0 ac 0
 ic3 0 c3x dc 0 ac 0
 rb3p g3p vcmi 1e12
 rb3n g3n vcmi 1e12
@@ -192,7 +192,10 @@ print swing_high_v swing_low_v
 
 * The loops are broken by Tian's double injection at the OTA inputs (DM) and at
 * cmc (CM). The probes are a 0 V and a 0 A source, so the operating point stays.
-* Run 1 injects voltage, run 2 current.
+* Runs 1 and 2 inject DM voltage and current, runs 3 and 4 CM voltage and current.
+* The two loops are probed in runs of their own because the extracted OTA's fold
+* nodes are unequal (38 against 18 fF), so a CM drive reaches the DM loop and hid
+* its gain behind a shelf near 40 dB.
 ac dec 20 1 1g
 alter vi1p acmag=0
 alter vi1n acmag=0
@@ -200,15 +203,26 @@ alter vi2p acmag=0
 alter vi2n acmag=0
 alter vi9p acmag=0
 alter vi9n acmag=0
-alter vc1 acmag=0
-alter vc2 acmag=0
-alter vc3 acmag=0
 alter ii1p acmag=1
 alter ii1n acmag=1
 alter ii2p acmag=1
 alter ii2n acmag=1
 alter ii9p acmag=1
 alter ii9n acmag=1
+ac dec 20 1 1g
+alter ii1p acmag=0
+alter ii1n acmag=0
+alter ii2p acmag=0
+alter ii2n acmag=0
+alter ii9p acmag=0
+alter ii9n acmag=0
+alter vc1 acmag=1
+alter vc2 acmag=1
+alter vc3 acmag=1
+ac dec 20 1 1g
+alter vc1 acmag=0
+alter vc2 acmag=0
+alter vc3 acmag=0
 alter ic1 acmag=1
 alter ic2 acmag=1
 alter ic3 acmag=1
@@ -232,9 +246,9 @@ let iy = (ac2.i(vi9p) - ac2.i(vi9n))/2
 let loop9 = -1/(1 - 1/(2*(ix*vy - vx*iy) + vx + iy))
 let mag9 = abs(loop9)
 let ph9 = cph(loop9)*180/pi
-let cm1 = -1/(1 - 1/(2*(ac1.i(vc1)*ac2.v(c1x) - ac1.v(c1x)*ac2.i(vc1)) + ac1.v(c1x) + ac2.i(vc1)))
-let cm2 = -1/(1 - 1/(2*(ac1.i(vc2)*ac2.v(c2x) - ac1.v(c2x)*ac2.i(vc2)) + ac1.v(c2x) + ac2.i(vc2)))
-let cm3 = -1/(1 - 1/(2*(ac1.i(vc3)*ac2.v(c3x) - ac1.v(c3x)*ac2.i(vc3)) + ac1.v(c3x) + ac2.i(vc3)))
+let cm1 = -1/(1 - 1/(2*(ac3.i(vc1)*ac4.v(c1x) - ac3.v(c1x)*ac4.i(vc1)) + ac3.v(c1x) + ac4.i(vc1)))
+let cm2 = -1/(1 - 1/(2*(ac3.i(vc2)*ac4.v(c2x) - ac3.v(c2x)*ac4.i(vc2)) + ac3.v(c2x) + ac4.i(vc2)))
+let cm3 = -1/(1 - 1/(2*(ac3.i(vc3)*ac4.v(c3x) - ac3.v(c3x)*ac4.i(vc3)) + ac3.v(c3x) + ac4.i(vc3)))
 let mag1 = abs(loop1)
 let mag2 = abs(loop2)
 let ph1 = cph(loop1)*180/pi
@@ -267,6 +281,8 @@ meas ac cmphase2 find cmph2 when cmmag2=1 fall=last
 meas ac cmphase3 find cmph3 when cmmag3=1 fall=last
 meas ac cmugf3 when cmmag3=1 fall=last
 meas ac loop_int1_10hz find mag1 at=10
+meas ac loop_int1_1khz find mag1 at=1k
+meas ac loop_int1_10khz find mag1 at=10k
 meas ac cm_loop_q4_10hz find cmmag3 at=10
 
 let ugf_int1_mhz = ugf1/1e6
@@ -280,6 +296,8 @@ let cm_pm_q4_deg = 180 + cmphase3
 * CM margin is the worst of the two holds (Cc alone) and Q4 (Cr shared with Cc)
 let cm_pm_deg = min(cm_pm_hold1_deg, min(cm_pm_hold2_deg, cm_pm_q4_deg))
 let cm_ugf_q4_mhz = cmugf3/1e6
+let loop_int1_1khz_db = db(loop_int1_1khz)
+let loop_int1_10khz_db = db(loop_int1_10khz)
 let gain_swing_db = min(gain_high_db, gain_low_db)
 * Input capacitance a side from the first hold's feedback factor (Ch1 2.67p, Cs1 and both CD
 * 1.654p, junctions 10f)
@@ -288,6 +306,7 @@ print gain_db gain_swing_db gain_high_db gain_low_db beta_int1 beta_int2 cin_pf
 print ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg pm_int2_released_deg
 set cin = "$&cin_pf"
 print cm_pm_deg cm_pm_hold1_deg cm_pm_hold2_deg cm_pm_q4_deg cm_ugf_q4_mhz
+print loop_int1_1khz_db loop_int1_10khz_db
 
 * Loop gain of each hold, for the datasheet's plots
 set wr_singlescale

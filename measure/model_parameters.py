@@ -40,6 +40,9 @@ def parameters(thresholds, ota, step, vdda, temperature):
     result = {"vdda": positive("vdda", vdda), "temperature": temperature}
     for name in ("cs1", "cd1", "cd2", "ch1", "cs2", "ch2", "ca", "ca1", "ca2", "cp"):
         result[name] = positive(name, take(thresholds, name, "the threshold run"))
+    # Ca2's charge reaches the sum with a gain of its own (its switches, the node's loads), so the
+    # model takes the effective c2 that the threshold run measures at the strobe, not the capacitors'.
+    result["ca2"] = result["ca"] * positive("c2_effective", take(thresholds, "c2_effective", "the threshold run"))
     result["threshold_high"] = take(thresholds, "threshold_high_fs", "the threshold run")
     result["threshold_low"] = take(thresholds, "threshold_low_fs", "the threshold run")
     if not result["threshold_low"] < 0 < result["threshold_high"]:
@@ -90,7 +93,8 @@ def main(arguments):
                         options.vdda, options.temperature)
     write(options.output, values)
     return {f"model_{name}": value for name, value in values.items()
-            if name in ("threshold_high", "threshold_low", "offset", "gain", "cp", "settled1", "settled2")}
+            if name in ("threshold_high", "threshold_low", "offset", "gain", "cp", "settled1", "settled2")} | {
+        "model_c2_effective": values["ca2"] / values["ca"]}
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import codes
 COLUMNS = ("time", "vdda", "q1", "cclk", "level", "sweep", "path", "cmphi", "cmplo", "node", "node_cm", "ga")
 PATHS = {0: "input", 1: "ca2"}
 KICK_ONLY = 2
+GAIN_ONLY = 3
 BEFORE_STROBE = 2e-9
 BEFORE_PERIOD_END = 5e-9
 
@@ -51,6 +52,7 @@ def periods(table, kick_window):
 
         rows.append({
             "level": level,
+            "sum": np.interp(strobe - BEFORE_STROBE, time, table["node"]),
             "sweep": int(round(np.interp(middle_q1, time, table["sweep"]))),
             "path": int(round(np.interp(middle_q1, time, table["path"]))),
             "high": np.interp(read, time, table["cmphi"]) >= 0.5 * supply,
@@ -59,6 +61,30 @@ def periods(table, kick_window):
             "kick_cm": kicks[1],
         })
     return rows, supply
+
+
+def slope(rows):
+    """Summing-node volts per FS of level over the given periods, a straight-line fit."""
+    levels = np.array([row["level"] for row in rows])
+    if np.unique(levels).size < 2:
+        raise codes.MeasureError(f"{levels.size} periods at {np.unique(levels).size} level, a slope needs two")
+    return float(np.polyfit(levels, [row["sum"] for row in rows], 1)[0])
+
+
+def path_gain(rows):
+    """Gain of the Ca2 path against the input path at the strobe, or None without both paths.
+
+    Both are read from the node just before each strobe, so a charge that lands on the node before
+    the decision is in the figure and one that lands after it is not.
+    """
+    through_input = [row for row in rows if row["path"] == 0]
+    through_ca2 = [row for row in rows if row["path"] in (1, GAIN_ONLY)]
+    if not through_input or not through_ca2:
+        return None
+    reference = slope(through_input)
+    if reference == 0:
+        raise codes.MeasureError("the summing node does not follow the input path")
+    return slope(through_ca2) / reference
 
 
 def trip(sweep, rows):
@@ -93,9 +119,11 @@ def main(arguments):
                         help="the directions in which the record sweeps")
     parser.add_argument("--kick-window", type=float, default=50e-9,
                         help="time after the strobe in which the kick is taken, in s")
+    parser.add_argument("--drive-c2", type=float, default=8.0,
+                        help="c2 by which the bench divides a Ca2-path level to drive y2")
     options = parser.parse_args(arguments)
-    if options.settle < 0 or options.nominal <= 0 or options.kick_window <= 0:
-        raise codes.MeasureError("--settle must be at least 0, --nominal and --kick-window above 0")
+    if options.settle < 0 or options.nominal <= 0 or options.kick_window <= 0 or options.drive_c2 <= 0:
+        raise codes.MeasureError("--settle must be at least 0, --nominal, --kick-window and --drive-c2 above 0")
 
     thresholds = ("high", "low") if options.thresholds == "both" else (options.thresholds,)
     swept_paths = tuple(PATHS.values()) if options.paths == "both" else (options.paths,)
@@ -108,8 +136,8 @@ def main(arguments):
     full_scale = codes.FULL_SCALE_PER_VDDA * supply
 
     # Trips per threshold, path and direction
-    # Only swept and kick periods are in rows; the kick-only periods trip nothing.
-    swept = [row for row in rows if row["path"] != KICK_ONLY]
+    # Kick-only and gain-only periods trip nothing.
+    swept = [row for row in rows if row["path"] in PATHS]
     trips = {}
     for sweep in sorted({row["sweep"] for row in swept}):
         members = [row for row in swept if row["sweep"] == sweep][options.settle:]
@@ -156,6 +184,11 @@ def main(arguments):
         figures["path_gap_mv"] = max(gaps) * to_node_mv
     if hysteresis:
         figures["hysteresis_mv"] = max(hysteresis) * to_node_mv
+
+    # Effective c2, the Ca2 path's gain in units of the input path's
+    gain_ratio = path_gain(rows)
+    if gain_ratio is not None:
+        figures["c2_effective"] = options.drive_c2 * gain_ratio
 
     figures["kick_mv"] = 1000 * max(row["kick"] for row in rows)
     figures["kick_cm_mv"] = 1000 * max(row["kick_cm"] for row in rows)

@@ -88,7 +88,7 @@ ca2 = 8.0e-13
 cp = 2.5e-13
 ga = 7.0e-02
 """
-THRESHOLDS = "threshold_high_fs = 0.515\nthreshold_low_fs = -0.485\n"
+THRESHOLDS = "threshold_high_fs = 0.515\nthreshold_low_fs = -0.485\nc2_effective = 8.04\n"
 OTA_LOG = """gain_db             =  7.2e+01
 gain_db = 7.2000000000e+01
 beta_int1 = 0.5
@@ -122,6 +122,8 @@ class ParameterTest(FolderCase, unittest.TestCase):
         self.assertAlmostEqual(values["cin"], 0.3e-12, places=20)
         self.assertAlmostEqual(values["threshold_high"], 0.515)
         self.assertAlmostEqual(values["threshold_low"], -0.485)
+        # Ca2 from the Ca2 path's measured gain, not from its capacitor (8.0e-13)
+        self.assertAlmostEqual(values["ca2"], 8.04e-13, places=22)
         # The step error less its static part 1/(gain beta)
         self.assertAlmostEqual(values["settled1"], 1 - (1e-3 - 1 / (gain * 0.5)), places=9)
         self.assertEqual(values["settled2"], 1.0)
@@ -135,8 +137,12 @@ class ParameterTest(FolderCase, unittest.TestCase):
         self.assertFails(run("model_parameters.py", *arguments, signoff_dir=self.folder), "cin_pf")
         self.assertFalse((self.folder / "model.params").exists())
 
+    def test_effective_c2_missing(self):
+        arguments = self.arguments(thresholds=THRESHOLDS.replace("c2_effective", "c2_ratio"))
+        self.assertFails(run("model_parameters.py", *arguments, signoff_dir=self.folder), "c2_effective")
+
     def test_thresholds_on_one_side(self):
-        arguments = self.arguments(thresholds="threshold_high_fs = 0.5\nthreshold_low_fs = 0.1\n")
+        arguments = self.arguments(thresholds="threshold_high_fs = 0.5\nthreshold_low_fs = 0.1\nc2_effective = 8\n")
         self.assertFails(run("model_parameters.py", *arguments, signoff_dir=self.folder), "straddle")
 
     def test_missing_file(self):

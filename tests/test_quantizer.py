@@ -23,13 +23,14 @@ def sweep_levels(sign, direction):
 
 
 def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0,
-                double_strobes=(), signs=(1, -1), order=ORDER):
+                double_strobes=(), signs=(1, -1), order=ORDER, ca2_gain=1.0, gain_levels=()):
     """A sweep record whose comparators trip at the given levels, one row every 2 ns.
 
     trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
     differential kick in volts, which appears at the strobe. droop is a node drift in V/s that
     starts 100 ns after each strobe. chatter flips the decision of one period. Two kick-only periods
-    at +-1.5 FS follow the sweeps. The periods in double_strobes get a second strobe early in the
+    at +-1.5 FS follow the sweeps, and then a gain-only period at each of gain_levels. The node
+    follows the Ca2 path ca2_gain times as strongly as the input path. The periods in double_strobes get a second strobe early in the
     period, as the phase driver gives under reset.
     """
     periods = [(0.0, -1, 0, None)] * startup
@@ -38,6 +39,7 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
         for level in sweep_levels(sign, direction):
             periods.append((level, sweep, path, (sign, path, direction)))
     periods += [(1.5, len(order), 2, None), (-1.5, len(order), 2, None)]
+    periods += [(level, len(order) + 1, 3, None) for level in gain_levels]
     periods += [(0.0, len(order), 0, None)] * 2
 
     kicks = kicks or {}
@@ -66,7 +68,7 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
                 "path": flag,
                 "cmphi": SUPPLY if high else 0.0,
                 "cmplo": SUPPLY if low else 0.0,
-                "node": GAIN * FULL_SCALE * level + kick,
+                "node": GAIN * FULL_SCALE * level * (ca2_gain if flag in (1, 3) else 1.0) + kick,
                 "node_cm": 1.125 + 0.5 * kick,
                 "ga": GAIN,
             })
@@ -115,6 +117,16 @@ class KnownAnswerTest(RecordCase, unittest.TestCase):
         self.assertAlmostEqual(values["path_gap_mv"], 0.0, places=6)
         self.assertAlmostEqual(values["hysteresis_mv"], 0.01 * TO_NODE_MV, places=5)
         self.assertAlmostEqual(values["kick_mv"], 0.0, places=6)
+        self.assertAlmostEqual(values["c2_effective"], 8.0, places=6)
+
+    def test_effective_c2(self):
+        # The Ca2 path 0.6 % stronger and then 0.6 % weaker than the input path
+        for ca2_gain, expected in ((1.006, 8.048), (0.994, 7.952)):
+            with self.subTest(ca2_gain=ca2_gain):
+                write_table(self.file, nominal_trips(), ca2_gain=ca2_gain)
+                self.assertAlmostEqual(self.measure()["c2_effective"], expected, places=6)
+        write_table(self.file, nominal_trips(), ca2_gain=1.006)
+        self.assertAlmostEqual(self.measure("--drive-c2", "4")["c2_effective"], 4.024, places=6)
 
     def test_reset_periods_strobe_twice(self):
         # Under reset the phase driver strobes in Q2 as well; those periods lie before the sweeps.
@@ -198,6 +210,21 @@ class InputPathTest(RecordCase, unittest.TestCase):
         self.assertAlmostEqual(values["threshold_low_fs"], -0.485, places=9)
         self.assertNotIn("path_gap_mv", values)
         self.assertNotIn("hysteresis_mv", values)
+        self.assertNotIn("c2_effective", values)
+
+    def test_gain_periods(self):
+        # The model's record ends in periods through the Ca2 path that trip nothing
+        levels = (0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8)
+        trips = {(1, 0, "out"): 0.513, (-1, 0, "out"): -0.487}
+        write_table(self.file, trips, order=self.ORDER, ca2_gain=1.006, gain_levels=levels)
+        values = self.assertFigures(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder))
+        self.assertAlmostEqual(values["c2_effective"], 8.048, places=6)
+        self.assertAlmostEqual(values["threshold_high_fs"], 0.515, places=9)
+
+    def test_gain_periods_at_one_level(self):
+        trips = {(1, 0, "out"): 0.513, (-1, 0, "out"): -0.487}
+        write_table(self.file, trips, order=self.ORDER, gain_levels=(0.4, 0.4))
+        self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "slope")
 
     def test_record_with_other_sweeps(self):
         # A whole bench record holds sweeps that the model's options leave out
