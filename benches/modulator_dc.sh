@@ -37,6 +37,16 @@ if grep -q -i "^error\|simulation interrupted\|doAnalyses: TRAN" modulator_dc.lo
   exit 1
 fi
 
+# Supply currents, from the run's own measurements
+for name in vdda_current_ua vccd_current_ua; do
+  line=$(grep -E "^$name += +[-+0-9.eE]+" modulator_dc.log | tail -1)
+  if [ -z "$line" ]; then
+    echo "modulator_dc.sh: no $name in $SIGNOFF_DIR/modulator_dc.log" >&2
+    exit 1
+  fi
+  echo "$name = $(echo "$line" | awk '{print $3}')"
+done
+
 # Weighted mean
 cd "$root"
 python3 measure/dc_error.py --file "$SIGNOFF_DIR/codes.txt"

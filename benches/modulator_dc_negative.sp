@@ -15,6 +15,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(vdda) v(q1) v(valid) v(code1) v(code0) vin
 
+* Supply currents over the weighted window, periods 32 to 159
+let vdda_current = -i(vdda_source)*1e6
+let vccd_current = -i(vccd_source)*1e6
+meas tran vdda_current_ua avg vdda_current from=33.3u to=158.3u
+meas tran vccd_current_ua avg vccd_current from=33.3u to=158.3u
+
 * Quantizer input and the charges on Ch1 and Ch2
 let strobe = v(xcore.cclk)
 let sum = v(xcore.sump) - v(xcore.sumn)

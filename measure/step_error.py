@@ -57,8 +57,8 @@ def hold_error(table, name, column, inverse_beta):
 
 def main(arguments):
     parser = codes.Parser(description=__doc__)
-    parser.add_argument("file", help="table with time, vgd, vod and the hold columns, "
-                                     "relative to $SIGNOFF_DIR")
+    parser.add_argument("file", nargs="+", help="tables with time, vgd, vod and the hold columns, "
+                                                "relative to $SIGNOFF_DIR; each figure is the worst of them")
     parser.add_argument("--hold", action="append", required=True, metavar="NAME:COLUMN:INV_BETA",
                         help="one hold: figure name, logic column high during the hold, 1/beta")
     options = parser.parse_args(arguments)
@@ -68,8 +68,8 @@ def main(arguments):
     if len(set(names)) != len(names):
         raise codes.MeasureError(f"hold names repeat: {' '.join(names)}")
     columns = ["time", "vgd", "vod"] + sorted({hold[1] for hold in holds})
-    table = codes.read_table(options.file, columns)
-    return {f"error_{name}_pct": hold_error(table, name, column, inverse_beta)
+    tables = [codes.read_table(file, columns) for file in options.file]
+    return {f"error_{name}_pct": max(hold_error(table, name, column, inverse_beta) for table in tables)
             for name, column, inverse_beta in holds}
 
 

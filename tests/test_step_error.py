@@ -50,6 +50,21 @@ class StepErrorTest(ScriptCase, unittest.TestCase):
         self.assertAlmostEqual(values["error_int1_pct"], 0.17, places=6)
         self.assertAlmostEqual(values["error_int2_pct"], 0.175, places=6)
 
+    def test_worse_of_two_records(self):
+        # Errors of 0.2 % and 0.5 %, in both orders of the files
+        hold_table(self.path, [(100, 400, 0.4, 0.4e-3)])
+        hold_table(self.folder / "negative.txt", [(100, 400, -0.4, 1e-3)])
+        for files in (("step.txt", "negative.txt"), ("negative.txt", "step.txt")):
+            with self.subTest(files=files):
+                values = self.assertFigures(run("step_error.py", *files, "--hold", "one:hold:2",
+                                                signoff_dir=self.folder))
+                self.assertAlmostEqual(values["error_one_pct"], 0.5, places=6)
+
+    def test_second_record_missing(self):
+        hold_table(self.path, [(100, 400, 0.4, 0.4e-3)])
+        self.assertFails(run("step_error.py", "step.txt", "negative.txt", "--hold", "one:hold:2",
+                             signoff_dir=self.folder), "no such file")
+
     def test_overshoot_on_an_earlier_edge(self):
         # One sample at 2.02 V on the first hold's rising edge, as trapezoidal ringing gives
         hold_table(self.path, [(100, 400, -0.1, -1e-3), (1100, 1400, 0.4, 1e-3)])
