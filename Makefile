@@ -115,9 +115,25 @@ model-sweep: $(MODEL_CORNERS:%=$(MODEL_RUNS)/sweep_%.csv)
 
 model-spectrum: $(MODEL_RUNS)/tt.params
 
-# The -6 dBFS tone through the whole modulator at the typical corner
-sim: netlist
-	signoff sim signoff/carvox.toml modulator_sine --corner tt
+# The -6 dBFS tone through the whole modulator at the typical corner, with every drawn cell laid out
+# first because the bench simulates their extraction. The figures are printed again at the end, also
+# when a row misses, and the target then fails.
+SIM_RUN := $(BUILD)/sim
+
+sim: netlist layout
+	rm -rf $(SIM_RUN)
+	@status=0; \
+	signoff sim signoff/carvox.toml modulator_sine --corner tt -j 1 --out $(SIM_RUN) || status=$$?; \
+	values=$(SIM_RUN)/spec/values.csv; \
+	echo "== -6 dBFS 4 kHz tone through the modulator at tt"; \
+	awk -F, '$$1 == "main_function_typical" { print "tracking error over one tone period: " $$3 " " $$4 " (" $$5 ")"; found++ } \
+	  $$1 == "analog_power" { print "analog power from VDDA and VCCD: " $$3 " " $$4 " (" $$5 ")"; found++ } \
+	  END { exit found != 2 }' $$values 2>/dev/null \
+	  || { echo "the run left no tracking error or power in $$values"; exit 1; }; \
+	echo "In-band SNDR is not read from this record: 415 periods from reset are too short, because the"; \
+	echo "loop's wander after reset fills the lowest bins. Take SNDR from the model's 65,536 samples"; \
+	echo "(signoff sim signoff/carvox.toml model --corner tt prints sndr_db)."; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

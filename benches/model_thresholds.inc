@@ -75,8 +75,12 @@ print cp ga
 set adder_gain = "$&ga"
 
 * Sweeps
+* The OTA outputs are driven stiffly here, so that the Ca2 path's gain is read on a settled y2. The
+* model takes the OTA's settling from the step bench.
 alter rsump = 1e15
 alter rsumn = 1e15
+alter rvop = 1k
+alter rvon = 1k
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
 tran 1n 71u 0 5n
 let node = v(sump) - v(sumn)
