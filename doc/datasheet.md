@@ -130,7 +130,7 @@ on falling edges.
 |---|---|---|---|---|
 | Q1, Q2 | on integrator 1 | Cs1 and the DAC dump into Ch1 | Cs2 tracks the OTA output | Ca tracks the input, Ca1 the OTA output |
 | Q3 | on integrator 2 | Cs1 and the DAC sample | Cs2 dumps into Ch2 | Ca2 follows the OTA output while the node sums |
-| Q4 | inputs shorted, outputs shorted | Cs1 samples and opens at the end | idle | comparators strobe early in Q4 |
+| Q4 | inputs shorted, outputs shorted | Cs1 samples and opens at the end | idle | comparators strobe at the start of Q4, and Ca2 and Ch2 let go of the OTA about 30 ns later |
 
 | signal | timing |
 |---|---|
@@ -138,7 +138,7 @@ on falling edges.
 | Q1 to Q4 | Q1 and Q3 last the clock's high time and Q2 and Q4 its low time, so a duty cycle below 50 % shortens the second integrator's hold (Q3) |
 | rst_n | asynchronous and active low. While it is low every quarter output is low, so no switch closes, and the first rising clk edge after it rises starts Q1 of period 0. It should be released synchronously to clk, away from both edges, because it resets flops on both edges |
 | reset | high from rst_n low until the eighth Q4/Q1 edge after release, so the integrators are cleared for periods 0 to 7 while the common-mode feedback keeps running |
-| cmphi, cmplo | registered by the controller at the Q4/Q1 rising edge, after the strobe early in Q4 |
+| cmphi, cmplo | registered by the controller at the Q4/Q1 rising edge, after the strobe at the start of Q4 |
 | code[1:0] | changes at the Q4/Q1 rising edge and holds for a sample period |
 | valid | high for one clock period (Q1 and Q2) from each Q4/Q1 rising edge, and never while reset is high. The MCU captures `code` on the next rising edge, where `valid` is still high |
 | first code | with the ninth Q4/Q1 edge after release, the decision of period 8 |
@@ -303,11 +303,13 @@ processors), which ended SIGNOFF OPEN with the four missed rows listed in `signo
 
 Loop gain of the shared OTA with each integrator's load, magnitude and phase, with the unity-gain
 points and phase margins marked. Extracted OTA, corner tt, `signoff sim signoff/carvox.toml ota_ac
---corner tt --out build/plots/ota_ac` with the deck of commit fe44703 (`make plots`). The margins
-(84.2 and 75.4 degrees) are those that the same run printed for rows `ota_pm_int1` and
-`ota_pm_int2`. Note the step in the loop gain between about 30 Hz and 3 kHz. In the first hold it is
-67 dB at 10 Hz, the frequency at which the `ota_gain` row reads the OTA's gain, and about 40 dB from
-3 to 30 kHz. Its cause has not been traced yet.
+--corner tt --out build/plots/ota_ac` with the deck of commit 34a2ce1 (`make plots`). The margins
+(84.3 and 75.5 degrees) are those that the same run printed for rows `ota_pm_int1` and
+`ota_pm_int2`. In the first hold the loop gain is 67 dB at 10 Hz, 65.8 dB at 1 kHz and 51.5 dB at
+10 kHz, and it falls with a single pole from a few kilohertz to the unity-gain point. Earlier plots
+showed a shelf near 40 dB from 3 to 30 kHz. The bench then injected the common-mode probe in the same
+runs as the differential one, and the extracted OTA's unequal fold-node capacitances turned that
+drive into a differential signal. The two loops are now probed in runs of their own.
 
 ### SNDR against input amplitude
 
