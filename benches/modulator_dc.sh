@@ -51,10 +51,21 @@ if grep -q -i "^error\|simulation interrupted\|doAnalyses: TRAN" modulator_dc.lo
   exit 1
 fi
 
+# Supply currents, from the run's own measurements
+for name in vdda_current_ua vccd_current_ua; do
+  line=$(grep -E "^$name += +[-+0-9.eE]+" modulator_dc.log | tail -1)
+  if [ -z "$line" ]; then
+    echo "modulator_dc.sh: no $name in $SIGNOFF_DIR/modulator_dc.log" >&2
+    exit 1
+  fi
+  echo "$name = $(echo "$line" | awk '{print $3}')"
+done
+
 # Weighted mean
 cd "$root"
 python3 measure/dc_error.py --file "$SIGNOFF_DIR/codes.txt"
 python3 measure/decisions.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt"
+python3 measure/adder_fit.py --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt"
 python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160
 
 # The model on the same input, with the block figures of this corner and sample, from the
