@@ -11,7 +11,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
-LAYOUT := $(BUILD)/layout/ota.gds
+DRAWN := ota bootstrap
+LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
@@ -46,19 +47,19 @@ $(CONTROLLER): rtl/carvox_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# The OTA core with its bias, drawn by Magic's device generators. Magic does not fail on a Tcl
-# error in batch mode, so the script's last line is looked for in the log.
+# The drawn cells, each by its own script with Magic's device generators. Magic does not fail on a
+# Tcl error in batch mode, so the script's last line is looked for in the log.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/ota.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1
-	@grep -q '^ota: written' $(@D)/ota.log && test -s $@ || { tail -20 $(@D)/ota.log; echo "layout/ota.tcl did not finish (see $(@D)/ota.log)"; rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*.log 2>&1
+	@grep -q '^$*: written' $(@D)/$*.log && test -s $@ || { tail -20 $(@D)/$*.log; echo "layout/$*.tcl did not finish (see $(@D)/$*.log)"; rm -f $@; exit 1; }
 
-# Picture of the layout for the design notes
+# Pictures of the layouts for the design notes
 picture: $(LAYOUT)
-	$(LAYOUT_PYTHON) layout/ota_png.py $(LAYOUT) $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+	$(LAYOUT_PYTHON) layout/ota_png.py $(BUILD)/layout/ota.gds $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
 
 # Plots for the datasheet
 # The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from

@@ -80,25 +80,5 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Cboost W=16 L=16 MF=1 model=ca
 C {lab_pin.sym} 0 570 0 0 {name=l41 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 630 0 0 {name=l42 sig_type=std_logic lab=bottom}
 T {0.53 pF, ten times the gate node load, so Vgs is 0.91 VDDA} 40 640 0 0 0.2 0.2 {}
-C {capa.sym} 400 600 0 0 {name=Cboost_plate value=26f m=1}
-C {lab_pin.sym} 400 570 0 0 {name=l43 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 400 630 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {estimated MIM bottom plate, 5 % of Cboost} 440 640 0 0 0.2 0.2 {}
-C {capa.sym} 800 600 0 0 {name=Ctop_well value=15f m=1}
-C {lab_pin.sym} 800 570 0 0 {name=l45 sig_type=std_logic lab=top}
-C {lab_pin.sym} 800 630 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {estimated n-well and wire load of the top plate} 840 640 0 0 0.2 0.2 {}
-C {capa.sym} 1200 600 0 0 {name=Cgate_wire value=3f m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l47 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1200 630 0 0 {name=l48 sig_type=std_logic lab=vssa}
-T {estimated wire load} 1240 640 0 0 0.2 0.2 {}
-C {capa.sym} 1600 600 0 0 {name=Cout_wire value=5f m=1}
-C {lab_pin.sym} 1600 570 0 0 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1600 630 0 0 {name=l50 sig_type=std_logic lab=vssa}
-T {estimated wire load} 1640 640 0 0 0.2 0.2 {}
-C {capa.sym} 2000 600 0 0 {name=Cgatelow_wire value=2f m=1}
-C {lab_pin.sym} 2000 570 0 0 {name=l55 sig_type=std_logic lab=gatelow}
-C {lab_pin.sym} 2000 630 0 0 {name=l56 sig_type=std_logic lab=vssa}
-T {estimated wire load} 2040 640 0 0 0.2 0.2 {}
 T {Bootstrapped sampling switch, conducting while p34 is high} -400 -120 0 0 0.3 0.3 {}
 T {Gate oxides see at most VDDA while the gate is boosted} -400 -160 0 0 0.3 0.3 {}
