@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
-DRAWN := ota bootstrap
+DRAWN := ota bootstrap comparator
 LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean

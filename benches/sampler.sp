@@ -120,6 +120,43 @@ print keep_vgs_v keep_vgd_v keep_vds_v
 print gateoff_vgs_v gateoff_vgd_v gateoff_vds_v
 print stress_worst_v stress_excess_mv
 
+* Gate-body stress while the channel is off
+* A device counts as off where its gate leads neither channel end by more than off_drive. The
+* switch, Mbottom and Mtopon see the boosted gate against the substrate while on, which is no oxide
+* stress, so only the off samples are kept. The PMOS bodies sit on the top plate.
+let off_drive = 0.3
+let gate_p = v(xsamplep.gate)
+let gate_n = v(xsamplen.gate)
+let switch_off_p = max(gate_p - v(inp), gate_p - v(outp)) lt off_drive
+let switch_off_n = max(gate_n - v(inn), gate_n - v(outn)) lt off_drive
+let switch_vgb_off_v = vecmax(max(abs(gate_p) * switch_off_p, abs(gate_n) * switch_off_n))
+let bottom_off_p = max(gate_p - v(inp), gate_p - v(xsamplep.bottom)) lt off_drive
+let bottom_off_n = max(gate_n - v(inn), gate_n - v(xsamplen.bottom)) lt off_drive
+let bottom_vgb_off_v = vecmax(max(abs(gate_p) * bottom_off_p, abs(gate_n) * bottom_off_n))
+let topon_off_p = max(gate_p - v(xsamplep.gtop), gate_p - v(xsamplep.bottom)) lt off_drive
+let topon_off_n = max(gate_n - v(xsamplen.gtop), gate_n - v(xsamplen.bottom)) lt off_drive
+let topon_vgb_off_v = vecmax(max(abs(gate_p) * topon_off_p, abs(gate_n) * topon_off_n))
+let charge_off_p = max(v(xsamplep.top) - gate_p, v(vdda) - gate_p) lt off_drive
+let charge_off_n = max(v(xsamplen.top) - gate_n, v(vdda) - gate_n) lt off_drive
+let charge_vgb_off_v = vecmax(max(abs(gate_p - v(xsamplep.top)) * charge_off_p, abs(gate_n - v(xsamplen.top)) * charge_off_n))
+let topoff_off_p = max(v(xsamplep.top) - gate_p, v(xsamplep.gtop) - gate_p) lt off_drive
+let topoff_off_n = max(v(xsamplen.top) - gate_n, v(xsamplen.gtop) - gate_n) lt off_drive
+let topoff_vgb_off_v = vecmax(max(abs(gate_p - v(xsamplep.top)) * topoff_off_p, abs(gate_n - v(xsamplen.top)) * topoff_off_n))
+let top_off_p = max(v(xsamplep.top) - v(xsamplep.gtop), gate_p - v(xsamplep.gtop)) lt off_drive
+let top_off_n = max(v(xsamplen.top) - v(xsamplen.gtop), gate_n - v(xsamplen.gtop)) lt off_drive
+let top_vgb_off_v = vecmax(max(abs(v(xsamplep.gtop) - v(xsamplep.top)) * top_off_p, abs(v(xsamplen.gtop) - v(xsamplen.top)) * top_off_n))
+let kick_vgb_v = vecmax(abs(v(p34)))
+let cascode_vgb_v = vecmax(abs(v(vdda)))
+let gateoff_vgb_v = vecmax(abs(v(p34_b)))
+let keep_vgb_v = vecmax(abs(v(p34_b) - v(vdda)))
+let stress_off_v = max(switch_vgb_off_v, max(bottom_vgb_off_v, topon_vgb_off_v))
+let stress_off_v = max(stress_off_v, max(charge_vgb_off_v, max(topoff_vgb_off_v, top_vgb_off_v)))
+let stress_off_v = max(stress_off_v, max(kick_vgb_v, max(cascode_vgb_v, max(gateoff_vgb_v, keep_vgb_v))))
+let stress_off_excess_mv = (stress_off_v - vecmax(v(vdda)))*1000
+print switch_vgb_off_v bottom_vgb_off_v topon_vgb_off_v charge_vgb_off_v topoff_vgb_off_v top_vgb_off_v
+print kick_vgb_v cascode_vgb_v gateoff_vgb_v keep_vgb_v
+print stress_off_v stress_off_excess_mv
+
 let sample = (v(outp) - v(topp)) - (v(outn) - v(topn))
 linearize sample
 set wr_vecnames

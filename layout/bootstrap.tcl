@@ -121,11 +121,12 @@ set gap 0.6
 set group_gap 2.5
 
 # Channel heights are set by their track counts; rows above follow. On a high side the first track
-# is the top one.
+# is the top one. The gatelow tracks lie beside vssa and vdda only, because a coupled kick from the
+# rising gate or gtop lifts gatelow past VDDA while Mkeep, a minimum device, restores it.
 set tracks(0,low) {}
-set tracks(0,high) {vssa gate gtop gatelow in out bottom}
-set tracks(1,low) {p34_b vdda p34 gate}
-set tracks(1,high) {top vdda gate gtop gatelow}
+set tracks(0,high) {gate gtop bottom in out vssa gatelow}
+set tracks(1,low) {gate p34 p34_b vdda}
+set tracks(1,high) {gate gtop top vdda gatelow}
 set tracks(2,low) {gate gtop p34_b}
 set tracks(2,high) {}
 
@@ -176,11 +177,11 @@ proc device_row {row kind groups} {
     return [expr {$left - $::group_gap}]
 }
 
-# Boost capacitor below channel 0: its metal3 bottom plate rises to the bottom track, its top plate
-# climbs on metal4 to the top track in channel 1.
+# Boost capacitor below channel 0 and left of the rows: its metal3 bottom plate rises to the bottom
+# track, its top plate climbs on metal4 to the top track in channel 1.
 set channel_top(0) 0.0
 set channel_bottom(0) [expr {-[channel_height 0]}]
-lassign [place cboost sky130_fd_pr__cap_mim_m3_1 1.0 [expr {$channel_bottom(0) - 17.5}] \
+lassign [place cboost sky130_fd_pr__cap_mim_m3_1 -21.0 [expr {$channel_bottom(0) - 17.5}] \
              w 16 l 16 m 1] cap_x1 cap_y1 cap_x2 cap_y2
 
 # ---------------------------------------------------------------------------------------------
@@ -216,7 +217,7 @@ set row1_right [device_row 1 n {
 # Tracks, jogs and risers
 
 set right [expr {max($row0_right, $row1_right)}]
-set risers {gate gtop gatelow p34_b out vssa}
+set risers {gatelow vssa out gate gtop p34_b}
 set index 0
 foreach net $risers {
     set riser_x($net) [expr {$right + 2.0 + 1.5 * $index}]

@@ -22,23 +22,23 @@ C {devices/lab_pin.sym} 80 200 0 0 {name=l2 lab=bias}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l3 lab=dega0}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l4 lab=vssa}
 T {copy of the OTA's M13 and its five units, 2 uA from the ibias master; one tail per pair} 160 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=Rtaila1 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 660 200 0 0 {name=Rtaila1 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 0 {name=l5 lab=dega0}
 C {devices/lab_pin.sym} 660 230 0 0 {name=l6 lab=dega1}
 C {devices/lab_pin.sym} 640 200 0 0 {name=l7 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1220 200 0 0 {name=Rtaila2 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1220 200 0 0 {name=Rtaila2 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l8 lab=dega1}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l9 lab=dega2}
 C {devices/lab_pin.sym} 1200 200 0 0 {name=l10 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1780 200 0 0 {name=Rtaila3 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1780 200 0 0 {name=Rtaila3 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 170 0 0 {name=l11 lab=dega2}
 C {devices/lab_pin.sym} 1780 230 0 0 {name=l12 lab=dega3}
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l13 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2340 200 0 0 {name=Rtaila4 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2340 200 0 0 {name=Rtaila4 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 170 0 0 {name=l14 lab=dega3}
 C {devices/lab_pin.sym} 2340 230 0 0 {name=l15 lab=dega4}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l16 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2900 200 0 0 {name=Rtaila5 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2900 200 0 0 {name=Rtaila5 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 170 0 0 {name=l17 lab=dega4}
 C {devices/lab_pin.sym} 2900 230 0 0 {name=l18 lab=vssa}
 C {devices/lab_pin.sym} 2880 200 0 0 {name=l19 lab=vssa}
@@ -47,23 +47,23 @@ C {devices/lab_pin.sym} 120 430 0 1 {name=l20 lab=tailb}
 C {devices/lab_pin.sym} 80 460 0 0 {name=l21 lab=bias}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l22 lab=degb0}
 C {devices/lab_pin.sym} 120 460 0 1 {name=l23 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 660 460 0 0 {name=Rtailb1 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 660 460 0 0 {name=Rtailb1 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 430 0 0 {name=l24 lab=degb0}
 C {devices/lab_pin.sym} 660 490 0 0 {name=l25 lab=degb1}
 C {devices/lab_pin.sym} 640 460 0 0 {name=l26 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1220 460 0 0 {name=Rtailb2 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1220 460 0 0 {name=Rtailb2 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l27 lab=degb1}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l28 lab=degb2}
 C {devices/lab_pin.sym} 1200 460 0 0 {name=l29 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1780 460 0 0 {name=Rtailb3 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1780 460 0 0 {name=Rtailb3 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 430 0 0 {name=l30 lab=degb2}
 C {devices/lab_pin.sym} 1780 490 0 0 {name=l31 lab=degb3}
 C {devices/lab_pin.sym} 1760 460 0 0 {name=l32 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2340 460 0 0 {name=Rtailb4 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2340 460 0 0 {name=Rtailb4 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 430 0 0 {name=l33 lab=degb3}
 C {devices/lab_pin.sym} 2340 490 0 0 {name=l34 lab=degb4}
 C {devices/lab_pin.sym} 2320 460 0 0 {name=l35 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2900 460 0 0 {name=Rtailb5 W=1.38 L=67 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2900 460 0 0 {name=Rtailb5 W=1.41 L=68.5 model=res_high_po mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 430 0 0 {name=l36 lab=degb4}
 C {devices/lab_pin.sym} 2900 490 0 0 {name=l37 lab=vssa}
 C {devices/lab_pin.sym} 2880 460 0 0 {name=l38 lab=vssa}
@@ -127,14 +127,6 @@ T {40 fF: without it the latch inputs' own drain swing reverses pp - pn during t
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 980 0 0 {name=Cpn W=4.4 L=4.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 950 0 0 {name=l79 lab=pn}
 C {devices/lab_pin.sym} 2900 1010 0 0 {name=l80 lab=vssa}
-C {devices/capa.sym} 100 1240 0 0 {name=Cpp_wire value=3f m=1}
-C {devices/lab_pin.sym} 100 1210 0 0 {name=l81 lab=pp}
-C {devices/lab_pin.sym} 100 1270 0 0 {name=l82 lab=vssa}
-T {estimated wire load} 160 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 660 1240 0 0 {name=Cpn_wire value=3f m=1}
-C {devices/lab_pin.sym} 660 1210 0 0 {name=l83 lab=pn}
-C {devices/lab_pin.sym} 660 1270 0 0 {name=l84 lab=vssa}
-T {estimated wire load} 720 1220 0 0 0.2 0.2 {}
 T {StrongARM latch} 100 1540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1580 0 0 {name=Mtail W=0.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1550 0 1 {name=l85 lab=ltail}
@@ -279,20 +271,11 @@ C {devices/lab_pin.sym} 1800 2670 0 1 {name=l189 lab=qb}
 C {devices/lab_pin.sym} 1760 2700 0 0 {name=l190 lab=q}
 C {devices/lab_pin.sym} 1800 2730 0 1 {name=l191 lab=vdda}
 C {devices/lab_pin.sym} 1800 2700 0 1 {name=l192 lab=vdda}
-C {devices/capa.sym} 2340 2700 0 0 {name=Cop_wire value=20f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2700 0 0 {name=Cop W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 2670 0 0 {name=l193 lab=op}
 C {devices/lab_pin.sym} 2340 2730 0 0 {name=l194 lab=vssa}
-T {estimated wire load and 18 fF that slows the regeneration with the tail} 2400 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 2700 0 0 {name=Con_wire value=20f m=1}
+T {about 20 fF each, which slows the regeneration with the tail} 2400 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 2700 0 0 {name=Con W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 2670 0 0 {name=l195 lab=on}
 C {devices/lab_pin.sym} 2900 2730 0 0 {name=l196 lab=vssa}
-T {estimated wire load} 2960 2680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2960 0 0 {name=Cq_wire value=5f m=1}
-C {devices/lab_pin.sym} 100 2930 0 0 {name=l197 lab=q}
-C {devices/lab_pin.sym} 100 2990 0 0 {name=l198 lab=vssa}
-T {estimated wire load to the controller} 160 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 660 2960 0 0 {name=Cqb_wire value=5f m=1}
-C {devices/lab_pin.sym} 660 2930 0 0 {name=l199 lab=qb}
-C {devices/lab_pin.sym} 660 2990 0 0 {name=l200 lab=vssa}
-T {estimated wire load} 720 2940 0 0 0.2 0.2 {}
 T {Preamplifier in front of a StrongARM latch, q high when inp - inn exceeds refp - refn at the rising clk edge} -400 -120 0 0 0.3 0.3 {}
