@@ -131,7 +131,7 @@ signoff: netlist layout model
 	done
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
-# the sign-off run. Every run goes on even when one fails, and the target fails at the end. At ff the
+# the sign-off run, and at ff, -40 C and 1.98 V. Every run goes on even when one fails, and the target fails at the end. At ff the
 # low supply is VDDA alone, as a row with at = {vdd = 1.62} would run it, so VCCD stays at 1.98 V.
 # Mismatch samples are left out, and at most two simulations run at once.
 CROSSING_BENCHES := ota_ac ota_step ota_startup ota_startup_upper sampler comparator switches modulator_dc_negative
@@ -153,6 +153,10 @@ crossings: netlist layout
 	  signoff sim crossings/carvox_crossings.toml $$bench --corner ss_rc_low,ff_rc_high --samples 0 -j 2 \
 	    --out $(CROSSINGS)/$$bench-rc > $(CROSSINGS)/$$bench-rc.log 2>&1 || failed=1; \
 	  cat $(CROSSINGS)/$$bench-rc.log; \
+	  echo "== $$bench at ff, -40 C, 1.98 V"; \
+	  signoff sim crossings/carvox_crossings.toml $$bench --corner ff_cold --samples 0 -j 1 \
+	    --out $(CROSSINGS)/$$bench-ff-cold > $(CROSSINGS)/$$bench-ff-cold.log 2>&1 || failed=1; \
+	  cat $(CROSSINGS)/$$bench-ff-cold.log; \
 	done; \
 	exit $$failed
 

@@ -268,6 +268,31 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     }
 }
 
+# Each channel side is ordered so that the differential pairs nest about one line (op dp dn on),
+# which gives every net the mirror image of its partner's neighbours, and a vssa shield track
+# closes the nest on either side.
+set pairs {pp pn cp cn dp dn op on opi oni setb resetb q qb}
+set quiet {vssa vdda bias vcasc}
+proc nest {names} {
+    set positive {}
+    set negative {}
+    set calm {}
+    set loud {}
+    foreach {first second} $::pairs {
+        if {[lsearch -exact $names $first] >= 0 && [lsearch -exact $names $second] >= 0} {
+            lappend positive $first
+            set negative [linsert $negative 0 $second]
+        }
+    }
+    foreach net $names {
+        if {[lsearch -exact $positive $net] >= 0 || [lsearch -exact $negative $net] >= 0} continue
+        if {[lsearch -exact $::quiet $net] >= 0} { lappend calm $net } else { lappend loud $net }
+    }
+    if {$positive eq ""} { return [concat $loud $calm] }
+    return [concat $loud $calm shield_a $positive $negative shield_b]
+}
+foreach key [array names tracks] { set tracks($key) [nest $tracks($key)] }
+
 proc channel_height {channel} {
     set count [expr {[llength $::tracks($channel,low)] + [llength $::tracks($channel,high)]}]
     return [expr {2.0 + $count * $::pitch + 1.0}]
@@ -348,6 +373,8 @@ set risers {}
 foreach net [lsort [array names channels_of]] {
     if {[llength $channels_of($net)] > 1} { lappend risers $net }
 }
+set risers [nest $risers]
+set risers [lsearch -all -inline -not -regexp $risers {^shield_}]
 set index 0
 foreach net $risers {
     set riser_x($net) [expr {$right + 2.0 + 1.5 * $index}]
@@ -404,6 +431,33 @@ foreach {cap_row name net size} {3 cpn pn 4.4 3 cpp pp 4.4 5 con on 3 5 cop op 3
     set cap_left($cap_row) [expr {$cx2 + 2.0}]
 }
 
+# The two nets of a differential pair get tracks of equal span, each running on past the other's
+# riser or jog where it must, so that their loads match.
+foreach {first second} {pp pn cp cn dp dn op on opi oni setb resetb q qb} {
+    foreach key [array names reach *,$first] {
+        lassign [split $key ,] channel side net
+        set other $channel,$side,$second
+        if {![info exists reach($other)]} continue
+        set low [expr {min([lindex $reach($key) 0], [lindex $reach($other) 0])}]
+        set high [expr {max([lindex $reach($key) 1], [lindex $reach($other) 1])}]
+        foreach net [list $first $second] {
+            if {[info exists riser_x($net)]} { set high [expr {max($high, $riser_x($net))}] }
+        }
+        set reach($key) [list $low $high]
+        set reach($other) [list $low $high]
+    }
+}
+
+# Shields run the length of their channel side and end on the vssa riser.
+foreach key [array names tracks] {
+    if {[lsearch -exact $tracks($key) shield_a] < 0} continue
+    set low 1e9
+    foreach other [array names reach $key,*] { set low [expr {min($low, [lindex $reach($other) 0])}] }
+    foreach shield {shield_a shield_b} { set reach($key,$shield) [list $low $riser_x(vssa)] }
+}
+set riser_x(shield_a) $riser_x(vssa)
+set riser_x(shield_b) $riser_x(vssa)
+
 array set riser_span {}
 foreach key [array names reach] {
     lassign [split $key ,] channel side net
@@ -411,14 +465,19 @@ foreach key [array names reach] {
     set high [expr {max($high, $low + 0.6)}]
     set ty [track_y $channel $side $net]
     if {[info exists riser_x($net)]} {
-        set high $riser_x($net)
-        m3_to_m4 $high $ty
+        set high [expr {max($high, $riser_x($net))}]
+        m3_to_m4 $riser_x($net) $ty
         if {![info exists riser_span($net)]} { set riser_span($net) [list $ty $ty] }
         lassign $riser_span($net) bottom top
         set riser_span($net) [list [expr {min($bottom, $ty)}] [expr {max($top, $ty)}]]
     }
     set reach($key) [list $low $high]
     rect metal3 [expr {$low - 0.2}] [expr {$ty - 0.2}] [expr {$high + 0.2}] [expr {$ty + 0.2}]
+}
+foreach shield {shield_a shield_b} {
+    lassign $riser_span($shield) bottom top
+    lassign $riser_span(vssa) low high
+    set riser_span(vssa) [list [expr {min($bottom, $low)}] [expr {max($top, $high)}]]
 }
 foreach net $risers {
     lassign $riser_span($net) bottom top
