@@ -60,6 +60,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # Pictures of the layouts for the design notes
 picture: $(LAYOUT)
 	$(LAYOUT_PYTHON) layout/ota_png.py $(BUILD)/layout/ota.gds $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+	$(LAYOUT_PYTHON) layout/cell_png.py $(BUILD)/layout/bootstrap.gds bootstrap doc/bootstrap_layout.png
+	$(LAYOUT_PYTHON) layout/cell_png.py $(BUILD)/layout/comparator.gds comparator doc/comparator_layout.png \
+	  --labels $(BUILD)/layout/comparator_inputs.txt --closeup doc/comparator_inputs.png
 
 # Plots for the datasheet
 # The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from

@@ -304,6 +304,7 @@ proc channel_height {channel} {
 set channel_top(0) 0.0
 set channel_bottom(0) [expr {-[channel_height 0]}]
 set right 0
+set inputs {}
 set row 0
 foreach {kind net gates_down devices} $rows {
     set bottom $channel_top($row)
@@ -319,6 +320,10 @@ foreach {kind net gates_down devices} $rows {
             set x [expr {$x2 + $gap}]
         }
         set top [expr {max($top, $y2)}]
+        if {[regexp {^m(inp|inn|refp|refn|dummy3|dummy4)} $name -> unit]} {
+            set letter [dict get {inp A inn B refp C refn D dummy3 X dummy4 X} $unit]
+            lappend ::inputs [list $letter [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
     }
     foreach {name type w l nf source drain gate} $devices {
         if {$gate eq "-"} {
@@ -508,6 +513,11 @@ proc net_label {net port} {
 }
 foreach net {inp inn refp refn clk q qb bias vcasc vdda vssa} { net_label $net 1 }
 foreach net {pp pn} { net_label $net 0 }
+
+# Input unit order for the picture: A inp, B inn, C refp, D refn, X dummy
+set order [open $out/comparator_inputs.txt w]
+foreach entry $inputs { puts $order [join $entry] }
+close $order
 
 select top cell
 gds write $out/comparator.gds
