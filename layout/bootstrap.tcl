@@ -276,6 +276,17 @@ m3_to_m4 $top_x $top_y
 lassign $reach(1,high,top) low high
 set reach(1,high,top) [list [expr {min($low, $top_x)}] [expr {max($high, $top_x)}]]
 
+# A metal2 plate on vssa under the boost capacitor. At turn-on the gate charges from the capacitor
+# before Mbottom joins the bottom plate to the input, and with only the plate's own 12 fF to
+# ground the bottom node dipped 52 mV below vssa at ss, which put Mkick 51 mV past VDDA.
+rect metal2 $cap_x1 $cap_y1 $cap_x2 $cap_y2
+set shield_x [expr {$cap_x2 - 0.5}]
+set vssa_y [track_y 0 high vssa]
+rect metal2 [expr {$shield_x - 0.2}] $cap_y2 [expr {$shield_x + 0.2}] $vssa_y
+m2_to_m3 $shield_x $vssa_y
+lassign $reach(0,high,vssa) low high
+set reach(0,high,vssa) [list [expr {min($low, $shield_x)}] $high]
+
 array set riser_span {}
 foreach key [array names reach] {
     lassign [split $key ,] channel side net
