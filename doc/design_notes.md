@@ -192,6 +192,107 @@ integrator reached 0.63 FS. The same run with the first-cut OTA gave 16 of 46 an
 output common mode fell by 0.5 V when the reset was released and was back within 10 mV 17 periods
 later, before the DC rows start to count.
 
+## Comparator and bootstrap layout
+
+The comparator and the bootstrapped switch are drawn like the OTA, by `layout/comparator.tcl` and
+`layout/bootstrap.tcl` (`make layout`). Each row sends one kind of terminal down and the other up on
+metal2 to metal3 tracks in the channels, and a net that reaches several channels climbs a metal4
+riser on the right. In the comparator script the tracks and risers follow from the device lists.
+
+| comparator row, from the bottom | devices | ring |
+|---|---|---|
+| 0 | the ten degeneration units (1.41 x 68.5 um) interleaved a b b a a b b a a b with a dummy at each end, then the two 380 um load snakes | p tap on vssa |
+| 1 | Mtaila and Mtailb between two dummies | p tap on vssa |
+| 2 | the four inputs as two 5.5 um units each, A B C D D C B A (inp, inn, refp, refn) with a dummy at each end, gates down | p tap on vssa |
+| 3 | Mcasp, the clamps, Mcasn; Cpp and Cpn to the left | p tap on vssa |
+| 4 | Mlatchinp, Mtail, Mlatchinn, gates down | p tap on vssa |
+| 5 | the cross-coupled NMOS; Cop and Con to the left | p tap on vssa |
+| 6 | reset devices and cross-coupled PMOS, mirrored about the middle | n well and ring on vdda |
+| 7, 8 | output buffers and the SR latch, NMOS then PMOS, mirrored | p tap, then n well and ring |
+
+Because the input row sends its gates down and the latch input row too, pp and pn use channels 1 to 4
+only and the regeneration nodes op, on, dp and dn channels 5 to 9, with two tap rings between them.
+The bootstrap has one NMOS row with Mswitch at the right end beside the out riser, one PMOS row with
+the top-plate well beside Mkeep's own well on vdda, and Cboost below and left of both, with its
+metal3 bottom plate on the bottom node. `doc/comparator_layout.png`, `doc/comparator_inputs.png` and
+`doc/bootstrap_layout.png` show them (`make picture`).
+
+| cell | area | DRC (KLayout and Magic) | LVS | row of its own configuration |
+|---|---|---|---|---|
+| comparator | 26,769 um2 | clean | matched | `comparator_offset_drawn`, at most 2 mV |
+| bootstrap | 3,322 um2 | clean | matched | `sampler_thd_drawn`, at most -80 dBc |
+
+**Devices of 0.15 um length broke the spacing rules.** Their strips lie 0.44 um apart, so the OTA's
+0.32 um contact pads were 0.12 um apart on metal1 and metal2, the via2 pads sat 0.11 um from the
+neighbouring drop, and a gate contact placed 0.185 um below the top edge came 0.15 um from the strip's
+local interconnect. Both scripts draw 0.26 um strip pads, 0.28 um metal2 under via2 and the gate
+contact on the generator's poly contact, 0.165 um from the edge.
+
+**The comparator's resistors and regeneration loads changed to drawable devices.** The kit's generator
+draws res_high_po only at fixed widths, so the degeneration units became 1.41 x 68.5 um in the
+schematic, as in the OTA, which keeps their resistance. The 20 fF estimated loads on op and on held
+18 fF that slows the regeneration on purpose; they are now 3 x 3 um MIM capacitors, and the other
+estimated wire loads of both cells are gone, since the extraction gives them.
+
+**The first drawn comparator read -0.44 mV of offset, and -1.14 mV after the pair tracks were made
+equal in length.** Without mismatch the schematic reads -0.04 mV (`comparator` at tt). The extraction
+showed dp against dn at 27.0 and 23.5 fF, and couplings that differed between the two sides of a
+pair by up to 4.6 fF (op to oni against on to opi), because each channel listed its tracks in the
+order in which their nets first appeared, with a switching net such as clk beside one side only. Each
+channel side now nests the pairs about one line (op dp dn on), a vssa shield track closes the nest on
+both sides, and the risers nest the same way. Every pair then matches within 2 fF, and the offset
+reads +0.26 mV at tt. The shields add load, so a decision near the trip point takes 32 ns against
+8.4 ns on the schematic, and 89 ns at ss, still inside the 244 ns quarter.
+
+**The drawn bootstrap put Mkeep 65 mV past VDDA at tt.** The gatelow tracks ran beside gate and gtop
+in two channels and on the next riser, and the rising gate kicked gatelow above VDDA faster than the
+minimum-size Mkeep could hold it (`sampler` at tt, `keep_vgd_v` 1.865 V). The gatelow tracks now lie
+beside vssa and vdda only, and the figure reads 16.8 mV.
+
+**At ss the bottom plate dipped 52 mV below vssa at turn-on.** Between the fall of p34_b and the
+moment Mbottom joins the bottom plate to the input, the gate charges from Cboost, and the bottom node
+had only its own 12 fF to ground in the extraction, against the 26 fF that the schematic had
+estimated. Mkick then saw 1.672 V at 1.62 V, 51.4 mV past VDDA (`sampler` at ss, a scratch copy of
+the run that found the dip 15 ns after p34 began to rise, with the input at 0.34 V). A metal2 plate
+on vssa under the capacitor brings the bottom node to 34 fF to ground, and the worst pair at ss now
+reads 40.5 mV (Mtopoff's gate against the top plate).
+
+**The overshoot at ff (DR23) is the gate falling below vssa at turn-off.** On the schematic the worst
+pair at ff is Mcharge's gate-source voltage, equal to Mcascode's gate-drain voltage, at 16.3 mV past
+VDDA (`sampler --schematic` at ff, without the estimated loads that the drawn cell replaces). A
+scratch copy of that run puts the gate's lowest point at -17.1 mV, 4 ns after p34 begins to fall, and
+the bottom plate's at -23.9 mV. At turn-off the gate drains through Mcascode and Mgateoff into the
+bottom plate, so it follows that plate, and the plate is pulled below vssa through Cboost while
+Mcharge takes the top plate down to VDDA faster than Mdischarge can hold the bottom. No run has
+separated these two paths yet. On the drawn
+bootstrap the same pair reads 2.5 mV at ff, with the gate at -2.8 mV and the bottom plate at -1.1 mV
+at their lowest, because the vssa plate under Cboost and the extracted gate node both add
+capacitance to ground.
+
+The figures of the drawn cells, each from one `signoff sim` run or from `signoff run` on the cell's
+own configuration, all with the capacitance extraction:
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| sampler THD, dBc | -126.7 | -135.5 | -128.4 | `signoff run signoff/bootstrap.toml` |
+| `bootstrap_stress`, mV past VDDA (at most 50) | 23.0 | 40.5 | 2.5 | same run |
+| `bootstrap_stress_off`, mV past VDDA (at most 50) | 1.0 | 1.3 | 1.0 | same run |
+| `comparator_offset_drawn`, offset without mismatch, mV (at most 2) | +0.26 | +0.17 | +0.41 | `signoff run signoff/comparator.toml` |
+| comparator decision time at the trip, ns | 32.2 | 89.0 | 21.4 | same run |
+| comparator current, uA | 4.70 | 4.51 | 5.19 | same run |
+| preamplifier gain | 7.04 | 8.71 | 5.68 | same run |
+| `comparator_offset`, sigma of 30 samples, mV (at most 2) | 1.62 | | | `signoff sim ... comparator --samples 30` at tt |
+| `quantizer_threshold_high`, % (at most 10) | 4.25 | | | `signoff sim ... quantizer_high --corner tt` |
+| `quantizer_path_gap_high`, mV (at most 1) | 0 | | | same run |
+| `quantizer_kick_high`, mV (at most 1) | 0.217 | | | same run |
+| Cp, fF | 271.3 | | | same run |
+
+The same quantizer run on the schematics read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The
+extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
+moves the high threshold outwards. The 30 samples range from -2.18 to +4.04 mV, and the schematic's
+CI figure was 1.68 mV. quantizer_low, the corners other than tt for the comparator and quantizer
+benches, and the modulator benches were not run on the drawn cells here.
+
 ## Sampler and comparator
 
 **The sampler's THD read -87 dBc at ff when the sample was taken after p34 fell.** The main switch's
