@@ -129,6 +129,12 @@ rules, LVS matched, and the gain of the extracted OTA with its outputs at VCM +-
 70.0 dB at tt, 67.2 dB at ss, 68.8 dB at ff (row `ota_gain_swing_drawn`, at least 66 dB). The layout fault (an input-pair unit on the
 other gate) fails LVS as it should. The corner crossings are in `doc/crossings.md`.
 
+The bootstrap and the comparator were drawn after that run, so the table above holds both as
+schematics. Each passes `signoff run` on its own configuration (`signoff/bootstrap.toml` and
+`signoff/comparator.toml`, SIGNOFF PASS, DRC clean in both decks and LVS matched), and the figures of
+their extractions, with the benches that made them, are in `doc/design_notes.md` (Comparator and
+bootstrap layout). The whole sign-off has not been run on them yet.
+
 The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
 eight simulations sharing the machine, as `cpu_time.py` printed it for each run (table by
 `doc/results_table.py --cpu` from the same folder):
@@ -159,9 +165,9 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the controller, compiled for d_cosim, and its testbench and reset test |
 | Verilator 5 | the real-number loop model with the controller (`make model`), which gives the same codes as Icarus a hundred times faster |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD and Yosys (`read_slang` built in) | the controller's synthesis, placement and routing on sky130_fd_sc_hd (`flow/run.sh`) |
-| Magic 8.3 | draws the OTA core from `layout/ota.tcl` with the kit's device generators; `signoff` extracts it |
-| Netgen | LVS of the drawn OTA, run by `signoff` |
-| KLayout, and `$PYTHON_EXE` with its klayout module | DRC of the drawn OTA, run by `signoff`; the layout pictures (`make picture`) |
+| Magic 8.3 | draws the OTA core, the bootstrap and the comparator from their scripts in `layout/` with the kit's device generators; `signoff` extracts them |
+| Netgen | LVS of the drawn cells, run by `signoff` |
+| KLayout, and `$PYTHON_EXE` with its klayout module | DRC of the drawn cells, run by `signoff`; the layout pictures (`make picture`) |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models, xschem symbols, Magic technology and device generators |
 | Python 3 with NumPy | the measurement scripts |
 | matplotlib | only the datasheet's plots (`make plots`), which CI does not make |
@@ -181,13 +187,13 @@ uses on a fresh machine and calls `make test`.
 | `make model` | the loop model and the controller, built by Verilator into `build/model/carvox_run` |
 | `make model-sweep` | the model bench at tt, ss and ff, then SNDR against input amplitude from -80 to 0 dBFS with each corner's parameters (`build/model/sweep_CORNER.csv`) |
 | `make model-spectrum` | the model bench's -6 dBFS record at tt (`build/model/codes_tone_tt.txt`) |
-| `make layout` | the OTA core with its bias, drawn by Magic into `build/layout/ota.gds` |
-| `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from that layout |
+| `make layout` | the drawn cells (OTA core with its bias, bootstrap, comparator), each by its own Magic script into `build/layout/CELL.gds` |
+| `make picture` | `doc/ota_layout.png`, `doc/ota_pair.png`, `doc/bootstrap_layout.png`, `doc/comparator_layout.png` and `doc/comparator_inputs.png` from those layouts |
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator) and `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault) |
-| `make crossings` | each block's shortest bench at the four corner crossings of `doc/crossings.md`, outside the sign-off run |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault), and `signoff/bootstrap.toml` and `signoff/comparator.toml` (each drawn cell alone: DRC, LVS and one row) |
+| `make crossings` | each block's shortest bench at the five corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design
 
@@ -195,11 +201,11 @@ uses on a fresh machine and calls `make test`.
 |---|---|---|
 | ota | `xschem/ota.sch`, drawn in `layout/ota.tcl` | PMOS-input folded cascode on low-threshold devices, res_high_po degeneration of the NMOS sinks, mirror bias from a 2 uA bench current; the layout puts the input pair in a common-centroid ABBA order with dummies, the degenerated sinks in one matched row and guard rings round each row |
 | cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode feedback (Cc 50 fF, Cr 100 fF), refreshed in Q4, and in Q2 as well while reset is asserted |
-| bootstrap | `xschem/bootstrap.sch` | one bootstrapped NMOS sampling switch |
+| bootstrap | `xschem/bootstrap.sch`, drawn in `layout/bootstrap.tcl` | one bootstrapped NMOS sampling switch; the layout puts the switch beside the output, the boost capacitor's bottom plate on the driven node over a vssa plate, and the PMOS in a well on the top plate |
 | int1_bank | `xschem/int1_bank.sch` | Cs1 (1 pF), Ch1 (2.67 pF), two DAC elements of 0.327 pF, their switches and the Ch1 reset |
 | int2_bank | `xschem/int2_bank.sch` | Cs2 (0.33 pF), Ch2 (1 pF), the Ch2 reset and the Q4 shorts |
 | adder | `xschem/adder.sch` | Ca (100 fF), Ca1 (267 fF) and Ca2 (800 fF) from equal 33.3 fF units, and the summing-node reset to VSUM |
-| comparator | `xschem/comparator.sch` | four-input preamplifier (ports inp, inn, refp, refn; bias from `ibias`, cascodes at `vcasc`) in front of a StrongARM latch and an SR latch |
+| comparator | `xschem/comparator.sch`, drawn in `layout/comparator.tcl` | four-input preamplifier (ports inp, inn, refp, refn; bias from `ibias`, cascodes at `vcasc`) in front of a StrongARM latch and an SR latch; the layout puts the four inputs in one common-centroid row with dummies, the tails and loads in rows of their own, and the latch in its own tap rings, away from the preamplifier outputs |
 | references | `xschem/references.sch` | res_high_po ladder of about 300 kohm for VCM, VCMI, VSUM (the summing-node level), the two thresholds and VCASC, with MIM decoupling |
 | phase_driver | `xschem/phase_driver.sch` | delay taps, non-overlap and early phases, buffers for every switch gate |
 | carvox_analog | `spice/carvox_analog.spice` | the upper level joining the leaves |
@@ -207,9 +213,10 @@ uses on a fresh machine and calls `make test`.
 | carvox_model | `model/carvox_model.sv`, `model/carvox_run.sv` | real-number model of the loop, one step a sample on the controller's quarters, with finite gain, offset, settling, both measured thresholds, kT/C and OTA thermal and flicker noise from fixed seeds |
 
 Every leaf cell is a hand-maintained xschem schematic, with the reason for each size written beside
-its device. The OTA core is also drawn: `layout/ota.tcl` places the kit's Magic device generators in
-rows and wires them itself, and `signoff/carvox.toml` simulates its capacitance extraction in every
-bench that holds the OTA. `crossings/carvox_crossings.toml` adds the passive crossings to the sign-off
+its device. The OTA core, the bootstrap and the comparator are also drawn: `layout/ota.tcl`,
+`layout/bootstrap.tcl` and `layout/comparator.tcl` place the kit's Magic device generators in rows
+and wire them themselves, and `signoff/carvox.toml` simulates their capacitance extraction in every
+bench that holds them. `crossings/carvox_crossings.toml` adds the passive crossings to the sign-off
 corners for `make crossings`. The design review of the plan is kept in `doc/design_review.rst`, the
 failures met while building it in `doc/design_notes.md`, the crossing figures in
 `doc/crossings.md`, and the datasheet for integrating Carvox beside an MCU in `doc/datasheet.md`.

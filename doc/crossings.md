@@ -3,7 +3,7 @@
 The sign-off corners pair slow devices with cold, a low supply and high resistance and capacitance
 (ss), and fast devices with hot, a high supply and low resistance and capacitance (ff). The
 specification's ranges allow the other pairings as well, so each block's shortest bench is run once
-at four crossings before the corners count as closed. `make crossings` runs them outside the sign-off
+at five crossings before the corners count as closed. `make crossings` runs them outside the sign-off
 run and leaves each run's log and report in `build/crossings/`. It fails when any run misses a row.
 
 | crossing | devices | temperature | VDDA | VCCD | resistors and capacitors | run as |
@@ -12,7 +12,10 @@ run and leaves each run's log and report in `build/crossings/`. It fails when an
 | fast and hot at low supply | ff | 85 C | 1.62 V | 1.98 V | low | corner `ff` with `--at vdd=1.62` |
 | slow devices, fast passives | ss | -40 C | 1.62 V | 1.62 V | low | corner `ss_rc_low` of `crossings/carvox_crossings.toml` |
 | fast devices, slow passives | ff | 85 C | 1.98 V | 1.98 V | high | corner `ff_rc_high` of `crossings/carvox_crossings.toml` |
+| fast and cold at high supply | ff | -40 C | 1.98 V | 1.98 V | low | corner `ff_cold` of `crossings/carvox_crossings.toml` |
 
+The fast and cold crossing gives the bootstrap its sharpest edges at the highest supply, where its
+stress rows are tightest. It has not been run yet, so the tables below hold no figures for it.
 The slow and cold crossing is the ss sign-off corner itself. At ff only VDDA is lowered, as a row
 with `at = {vdd = 1.62}` would run it, so the phase driver's input stage keeps VCCD at 1.98 V. The
 passive crossings keep the temperature and supply of their devices' corner. They need corners that the

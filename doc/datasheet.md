@@ -329,12 +329,24 @@ model-spectrum` on commit b68e517 (plotted by `make plots`).
 
 ![OTA layout](ota_layout.png)
 
-Only the OTA core with its mirror bias is drawn (`layout/ota.tcl`, `make layout`, picture by `make
+The OTA core with its mirror bias is drawn (`layout/ota.tcl`, `make layout`, picture by `make
 picture`). Its GDS from commit 157e238 measures 243 × 280 um. It has no DRC errors in the kit's
 KLayout deck and in Magic's rules, and it matches its schematic in LVS (`signoff/ota.toml`, CI run of
 commit 52f3269). The input pair is placed in a common-centroid ABBA order with dummies, and each row
-has its own guard ring. Every other cell is a schematic with estimated wire loads, so no area is
-given for the whole modulator.
+has its own guard ring.
+
+The bootstrapped switch and the comparator are drawn the same way (`layout/bootstrap.tcl`,
+`layout/comparator.tcl`), with areas of 3,322 and 26,769 um2, and each is DRC clean and matches its
+schematic (`signoff/bootstrap.toml` and `signoff/comparator.toml`, run outside CI). The comparator's
+four inputs sit in one common-centroid row with dummies, so the trip is refp - refn under a linear
+gradient.
+
+![Comparator layout](comparator_layout.png)
+
+![Bootstrap layout](bootstrap_layout.png)
+
+The integrator banks, the adder, the CMFB, the references and the phase driver are schematics with
+estimated wire loads, so no area is given for the whole modulator.
 
 ## Changes from the published design
 
