@@ -259,3 +259,33 @@ period 16 (design notes, Model), so the reset stretch is 8 periods as in the pla
      - The reset is back at 8 periods, as in the plan, and the model runs on the same controller.
      - The datasheet's timing table and ``doc/controller.md``.
 
+
+Drawn comparator and bootstrap
+------------------------------
+
+A later reading of the built circuit found one case on the bootstrap, answered when the comparator
+and the bootstrap were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - The bootstrap's worst pair at ff read VDDA + 15.5 mV, an edge overshoot inside the
+       ``bootstrap_stress`` bound of VDDA + 50 mV, and the gate-body voltages of the switch and
+       Mbottom reach about 3.4 V by construction, which is no oxide stress while the channel is on
+       but was checked nowhere while it is off.
+     - low
+     - ``bootstrap_stress`` keeps VDDA + 50 mV for gate-source, gate-drain and drain-source, and
+       ``bootstrap_stress_off`` holds gate-body to the same bound while the channel is off (the gate
+       leads neither channel end by more than 0.3 V). The overshoot is the gate falling below vssa at
+       turn-off (design notes, Comparator and bootstrap layout). ff at -40 C and 1.98 V is a
+       crossing of its own.
+     - ``sampler`` on the extracted bootstrap (``signoff run signoff/bootstrap.toml``): stress 23.0,
+       40.5 and 2.5 mV past VDDA at tt, ss and ff, gate-body while off 1.0, 1.3 and 1.0 mV. The
+       crossing ``ff_cold`` in ``make crossings``.
