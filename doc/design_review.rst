@@ -288,4 +288,4 @@ and the bootstrap were drawn.
        crossing of its own.
      - ``sampler`` on the extracted bootstrap (``signoff run signoff/bootstrap.toml``): stress 23.0,
        40.5 and 2.5 mV past VDDA at tt, ss and ff, gate-body while off 1.0, 1.3 and 1.0 mV. The
-       crossing ``ff_cold`` in ``make crossings``.
+       crossing ``ff_cold`` in ``make crossings``, where a first ``sampler`` run read 6.8 and 1.1 mV.

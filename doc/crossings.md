@@ -15,7 +15,10 @@ run and leaves each run's log and report in `build/crossings/`. It fails when an
 | fast and cold at high supply | ff | -40 C | 1.98 V | 1.98 V | low | corner `ff_cold` of `crossings/carvox_crossings.toml` |
 
 The fast and cold crossing gives the bootstrap its sharpest edges at the highest supply, where its
-stress rows are tightest. It has not been run yet, so the tables below hold no figures for it.
+stress rows are tightest. Only the sampler bench has been run there so far, on the extracted
+bootstrap (`signoff sim crossings/carvox_crossings.toml sampler --corner ff_cold`): THD -126.4 dBc,
+`bootstrap_stress` 6.8 mV and `bootstrap_stress_off` 1.1 mV, the worst pair again being Mcharge's
+gate against vdda. The tables below hold no figures for it.
 The slow and cold crossing is the ss sign-off corner itself. At ff only VDDA is lowered, as a row
 with `at = {vdd = 1.62}` would run it, so the phase driver's input stage keeps VCCD at 1.98 V. The
 passive crossings keep the temperature and supply of their devices' corner. They need corners that the

@@ -277,6 +277,7 @@ own configuration, all with the capacitance extraction:
 | sampler THD, dBc | -126.7 | -135.5 | -128.4 | `signoff run signoff/bootstrap.toml` |
 | `bootstrap_stress`, mV past VDDA (at most 50) | 23.0 | 40.5 | 2.5 | same run |
 | `bootstrap_stress_off`, mV past VDDA (at most 50) | 1.0 | 1.3 | 1.0 | same run |
+| the same two rows at ff, -40 C, 1.98 V, mV | 6.8, 1.1 | | | `signoff sim crossings/carvox_crossings.toml sampler --corner ff_cold` |
 | `comparator_offset_drawn`, offset without mismatch, mV (at most 2) | +0.26 | +0.17 | +0.41 | `signoff run signoff/comparator.toml` |
 | comparator decision time at the trip, ns | 32.2 | 89.0 | 21.4 | same run |
 | comparator current, uA | 4.70 | 4.51 | 5.19 | same run |
