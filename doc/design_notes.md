@@ -277,7 +277,6 @@ own configuration, all with the capacitance extraction:
 | sampler THD, dBc | -126.7 | -135.5 | -128.4 | `signoff run signoff/bootstrap.toml` |
 | `bootstrap_stress`, mV past VDDA (at most 50) | 23.0 | 40.5 | 2.5 | same run |
 | `bootstrap_stress_off`, mV past VDDA (at most 50) | 1.0 | 1.3 | 1.0 | same run |
-| the same two rows at ff, -40 C, 1.98 V, mV | 6.8, 1.1 | | | `signoff sim crossings/carvox_crossings.toml sampler --corner ff_cold` |
 | `comparator_offset_drawn`, offset without mismatch, mV (at most 2) | +0.26 | +0.17 | +0.41 | `signoff run signoff/comparator.toml` |
 | comparator decision time at the trip, ns | 32.2 | 89.0 | 21.4 | same run |
 | comparator current, uA | 4.70 | 4.51 | 5.19 | same run |
@@ -288,7 +287,8 @@ own configuration, all with the capacitance extraction:
 | `quantizer_kick_high`, mV (at most 1) | 0.217 | | | same run |
 | Cp, fF | 271.3 | | | same run |
 
-The same quantizer run on the schematics read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The
+At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
+crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The
 extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
 moves the high threshold outwards. The 30 samples range from -2.18 to +4.04 mV, and the schematic's
 CI figure was 1.68 mV. quantizer_low, the corners other than tt for the comparator and quantizer
