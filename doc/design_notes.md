@@ -247,7 +247,8 @@ reads +0.26 mV at tt. The shields add load, so a decision near the trip point ta
 **The drawn bootstrap put Mkeep 65 mV past VDDA at tt.** The gatelow tracks ran beside gate and gtop
 in two channels and on the next riser, and the rising gate kicked gatelow above VDDA faster than the
 minimum-size Mkeep could hold it (`sampler` at tt, `keep_vgd_v` 1.865 V). The gatelow tracks now lie
-beside vssa and vdda only, and the figure reads 16.8 mV.
+beside vssa and vdda only, and the figure reads 16.8 mV, or 23.0 mV with the plate under Cboost
+described next.
 
 **At ss the bottom plate dipped 52 mV below vssa at turn-on.** Between the fall of p34_b and the
 moment Mbottom joins the bottom plate to the input, the gate charges from Cboost, and the bottom node
@@ -264,8 +265,7 @@ scratch copy of that run puts the gate's lowest point at -17.1 mV, 4 ns after p3
 the bottom plate's at -23.9 mV. At turn-off the gate drains through Mcascode and Mgateoff into the
 bottom plate, so it follows that plate, and the plate is pulled below vssa through Cboost while
 Mcharge takes the top plate down to VDDA faster than Mdischarge can hold the bottom. No run has
-separated these two paths yet. On the drawn
-bootstrap the same pair reads 2.5 mV at ff, with the gate at -2.8 mV and the bottom plate at -1.1 mV
+separated these two paths yet. On the drawn bootstrap the same pair reads 2.5 mV at ff, with the gate at -2.8 mV and the bottom plate at -1.1 mV
 at their lowest, because the vssa plate under Cboost and the extracted gate node both add
 capacitance to ground.
 
@@ -288,8 +288,8 @@ own configuration, all with the capacitance extraction:
 | Cp, fF | 271.3 | | | same run |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
-crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The
-extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
+crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics
+read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
 moves the high threshold outwards. The 30 samples range from -2.18 to +4.04 mV, and the schematic's
 CI figure was 1.68 mV. quantizer_low, the corners other than tt for the comparator and quantizer
 benches, and the modulator benches were not run on the drawn cells here.
