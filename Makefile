@@ -11,7 +11,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
-LAYOUT := $(BUILD)/layout/ota.gds
+DRAWN := ota bootstrap comparator
+LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
@@ -46,19 +47,22 @@ $(CONTROLLER): rtl/carvox_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# The OTA core with its bias, drawn by Magic's device generators. Magic does not fail on a Tcl
-# error in batch mode, so the script's last line is looked for in the log.
+# The drawn cells, each by its own script with Magic's device generators. Magic does not fail on a
+# Tcl error in batch mode, so the script's last line is looked for in the log.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/ota.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1
-	@grep -q '^ota: written' $(@D)/ota.log && test -s $@ || { tail -20 $(@D)/ota.log; echo "layout/ota.tcl did not finish (see $(@D)/ota.log)"; rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*.log 2>&1
+	@grep -q '^$*: written' $(@D)/$*.log && test -s $@ || { tail -20 $(@D)/$*.log; echo "layout/$*.tcl did not finish (see $(@D)/$*.log)"; rm -f $@; exit 1; }
 
-# Picture of the layout for the design notes
+# Pictures of the layouts for the design notes
 picture: $(LAYOUT)
-	$(LAYOUT_PYTHON) layout/ota_png.py $(LAYOUT) $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+	$(LAYOUT_PYTHON) layout/ota_png.py $(BUILD)/layout/ota.gds $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+	$(LAYOUT_PYTHON) layout/cell_png.py $(BUILD)/layout/bootstrap.gds bootstrap doc/bootstrap_layout.png
+	$(LAYOUT_PYTHON) layout/cell_png.py $(BUILD)/layout/comparator.gds comparator doc/comparator_layout.png \
+	  --labels $(BUILD)/layout/comparator_inputs.txt --closeup doc/comparator_inputs.png
 
 # Plots for the datasheet
 # The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from
@@ -163,7 +167,7 @@ signoff: netlist layout model
 	exit $$failed
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
-# the sign-off run. Every run goes on even when one fails, and the target fails at the end. At ff the
+# the sign-off run, and at ff, -40 C and 1.98 V. Every run goes on even when one fails, and the target fails at the end. At ff the
 # low supply is VDDA alone, as a row with at = {vdd = 1.62} would run it, so VCCD stays at 1.98 V.
 # Mismatch samples are left out, and at most two simulations run at once.
 CROSSING_BENCHES := ota_ac ota_step ota_startup ota_startup_upper sampler comparator switches modulator_dc_negative
@@ -185,6 +189,10 @@ crossings: netlist layout
 	  signoff sim crossings/carvox_crossings.toml $$bench --corner ss_rc_low,ff_rc_high --samples 0 -j 2 \
 	    --out $(CROSSINGS)/$$bench-rc > $(CROSSINGS)/$$bench-rc.log 2>&1 || failed=1; \
 	  cat $(CROSSINGS)/$$bench-rc.log; \
+	  echo "== $$bench at ff, -40 C, 1.98 V"; \
+	  signoff sim crossings/carvox_crossings.toml $$bench --corner ff_cold --samples 0 -j 1 \
+	    --out $(CROSSINGS)/$$bench-ff-cold > $(CROSSINGS)/$$bench-ff-cold.log 2>&1 || failed=1; \
+	  cat $(CROSSINGS)/$$bench-ff-cold.log; \
 	done; \
 	exit $$failed
 

@@ -278,6 +278,20 @@ so their rows name the test that will cover them and say so.
      - Severity
      - Fix
      - Covered by
+   * - DR23
+     - The bootstrap's worst pair at ff read VDDA + 15.5 mV, an edge overshoot inside the
+       ``bootstrap_stress`` bound of VDDA + 50 mV, and the gate-body voltages of the switch and
+       Mbottom reach about 3.4 V by construction, which is no oxide stress while the channel is on
+       but was checked nowhere while it is off.
+     - low
+     - ``bootstrap_stress`` keeps VDDA + 50 mV for gate-source, gate-drain and drain-source, and
+       ``bootstrap_stress_off`` holds gate-body to the same bound while the channel is off (the gate
+       leads neither channel end by more than 0.3 V). The overshoot is the gate falling below vssa at
+       turn-off (design notes, Comparator and bootstrap layout). ff at -40 C and 1.98 V is a
+       crossing of its own.
+     - ``sampler`` on the extracted bootstrap (``signoff run signoff/bootstrap.toml``): stress 23.0,
+       40.5 and 2.5 mV past VDDA at tt, ss and ff, gate-body while off 1.0, 1.3 and 1.0 mV. The
+       crossing ``ff_cold`` in ``make crossings``, where a first ``sampler`` run read 6.8 and 1.1 mV.
    * - DR26
      - rst_n is released straight into flops on both clock edges, so a release near either edge can
        start the quarters in any state or leave a flop metastable.
