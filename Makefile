@@ -11,6 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
+FULL_SCALE := $(shell sed -n 's/^\.param full_scale = *//p' benches/full_scale.inc)
 LAYOUT := $(BUILD)/layout/ota.gds
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
@@ -26,11 +27,12 @@ rtl: $(CONTROLLER)
 # to match.
 model: $(MODEL)
 
-$(MODEL): $(MODEL_SOURCES)
+$(MODEL): $(MODEL_SOURCES) benches/full_scale.inc
+	@test -n "$(FULL_SCALE)" || { echo "benches/full_scale.inc gives no full scale"; exit 1; }
 	@mkdir -p $(@D)
 	rm -rf $(BUILD)/model/verilated
 	verilator --binary -O2 --top-module carvox_run --timescale-override 1ns/1fs -Wno-fatal -Wno-lint \
-	  -Wno-style --Mdir $(BUILD)/model/verilated -o carvox_run $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  -Wno-style -DCARVOX_FULL_SCALE=$(FULL_SCALE) --Mdir $(BUILD)/model/verilated -o carvox_run $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
 	  || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 	cp $(BUILD)/model/verilated/carvox_run $@
 

@@ -7,11 +7,13 @@ if [ -z "${SIGNOFF_DIR:-}" ]; then
   exit 2
 fi
 
+full_scale=$(python3 -c "import sys; sys.path.insert(0, 'measure'); import codes; print(codes.FULL_SCALE_PER_VDDA)")
+
 # Build, run, and pass on the bench's one figure line
 run() {
   local top=$1 figure=$2
   shift 2
-  if ! iverilog -g2012 -s "$top" -o "$SIGNOFF_DIR/$top.vvp" "$@" > "$SIGNOFF_DIR/$top.build.log" 2>&1; then
+  if ! iverilog -g2012 -DCARVOX_FULL_SCALE="$full_scale" -s "$top" -o "$SIGNOFF_DIR/$top.vvp" "$@" > "$SIGNOFF_DIR/$top.build.log" 2>&1; then
     cat "$SIGNOFF_DIR/$top.build.log" >&2
     echo "logic.sh: $top did not compile" >&2
     exit 1

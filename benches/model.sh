@@ -11,7 +11,8 @@ model_build
 samples=65536
 tone=1046.875
 low_tone=296.875
-full_swing=$(python3 -c "print(0.9 / (0.654 * $SIGNOFF_VDD))")
+full_scale=$(python3 -c "import sys; sys.path.insert(0, 'measure'); import codes; print(codes.FULL_SCALE_PER_VDDA * $SIGNOFF_VDD)")
+full_swing=$(python3 -c "print(0.9 / $full_scale)")
 
 start=$(date +%s.%N)
 model_run +parameters="$parameters" +samples=$samples +amplitude=0.5 +frequency=$tone +noise=all \
@@ -29,7 +30,7 @@ python3 measure/model_report.py --parameters "$parameters" --frequency $tone \
 model_run +parameters="$parameters" +samples=$samples +amplitude="$full_swing" +frequency=$low_tone +noise=all \
   +codes="$SIGNOFF_DIR/codes_full_swing.txt"
 python3 measure/sndr.py "$SIGNOFF_DIR/codes_full_swing.txt" --frequency $low_tone \
-  --full-scale "$(python3 -c "print(0.654 * $SIGNOFF_VDD)")" | sed -n 's/^sndr_db/full_swing_sndr_db/p'
+  --full-scale "$full_scale" | sed -n 's/^sndr_db/full_swing_sndr_db/p'
 python3 measure/model_swing.py --parameters "$parameters" --log "$SIGNOFF_DIR/model_run.log" --name full_swing
 
 python3 measure/model_swing.py --parameters "$parameters" --pull-in-mv 6 --write "$SIGNOFF_DIR/pulled.params"

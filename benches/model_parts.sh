@@ -64,6 +64,10 @@ model_parameters() {
   deck model_ac "Carvox model parameters, OTA loop gain and noise" benches/ota_ac.sp
   deck model_offset "Carvox model parameters, OTA offset" benches/ota_offset.sp "$ota_prefix"
   deck model_step "Carvox model parameters, OTA step error" benches/ota_step.sp
+  if ! python3 measure/bank_capacitors.py --netlist "$SIGNOFF_NETLIST" --deck "$SIGNOFF_DIR/model_thresholds.sp"; then
+    echo "model_parts.sh: the bank capacitors could not be read from $SIGNOFF_NETLIST" >&2
+    exit 1
+  fi
   for name in model_thresholds model_ac model_offset model_step; do
     simulate "$name"
   done

@@ -45,12 +45,8 @@ set num_threads=1
 
 * Capacitors, a side each, and the summing node in Q3 at 100 kHz
 op
-let cs1 = (@c.xfirst.xc1.c1[capacitance] + @c.xfirst.xc5.c1[capacitance]) / 2
-let ch1 = (@c.xfirst.xc2.c1[capacitance] + @c.xfirst.xc6.c1[capacitance]) / 2
-let cd1 = (@c.xfirst.xc3.c1[capacitance] + @c.xfirst.xc7.c1[capacitance]) / 2
-let cd2 = (@c.xfirst.xc4.c1[capacitance] + @c.xfirst.xc8.c1[capacitance]) / 2
-let cs2 = (@c.xsecond.xc1.c1[capacitance] + @c.xsecond.xc3.c1[capacitance]) / 2
-let ch2 = (@c.xsecond.xc2.c1[capacitance] + @c.xsecond.xc4.c1[capacitance]) / 2
+* The banks' units are found in the netlist, drawn or not, and summed on the marker line below.
+* Bank capacitors
 let ca = @c.xadder.xc1.c1[capacitance]
 let ca1 = @c.xadder.xc2.c1[capacitance]
 let ca2 = @c.xadder.xc3.c1[capacitance]

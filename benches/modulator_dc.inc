@@ -1,8 +1,8 @@
 * DC input into the whole modulator
 
 * Input through 200 ohm a side, common mode at VDDA/2
-binp vinp_src 0 v = v(vdda_ideal)*(0.5 + 0.327*input_fs)
-binn vinn_src 0 v = v(vdda_ideal)*(0.5 - 0.327*input_fs)
+binp vinp_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*input_fs)
+binn vinn_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*input_fs)
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
 

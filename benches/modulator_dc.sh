@@ -10,6 +10,8 @@ for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
   fi
 done
 
+source benches/model_parts.sh
+
 # Deck from the shared pieces
 deck=$SIGNOFF_DIR/modulator_dc.sp
 {
@@ -18,7 +20,7 @@ deck=$SIGNOFF_DIR/modulator_dc.sp
   echo ".include $SIGNOFF_NETLIST"
   cat spice/carvox_analog.spice
   echo ".param trelease = 2u"
-  sed -e "s|\$ROOT|$root|g" -e '/^\.include supplies\.inc/{r benches/supplies.inc' -e 'd}' benches/modulator.inc
+  inline benches/modulator.inc | sed -e "s|\$ROOT|$root|g"
   echo ".param input_fs = 0.25"
   cat benches/modulator_dc.inc
   sed -n '/^\.control/,/^\.endc/p' benches/modulator_dc_negative.sp
@@ -46,7 +48,6 @@ python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160
 # The model on the same input, with the block figures of this corner and sample, from the
 # transistors' integrator states at the strobe before the window. Its noise is off, as the
 # transistors' is in a transient run.
-source benches/model_parts.sh
 model_parameters "$SIGNOFF_DIR/model.params"
 model_build
 start=$(python3 measure/model_gap.py --start-state --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt")

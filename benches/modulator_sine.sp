@@ -7,8 +7,8 @@ Carvox modulator, -6 dBFS tone at 4 kHz
 .param amplitude_fs = 0.501187
 
 * Input through 200 ohm a side, common mode at VDDA/2
-binp vinp_src 0 v = v(vdda_ideal)*(0.5 + 0.327*amplitude_fs*sin(2*pi*4000*time))
-binn vinn_src 0 v = v(vdda_ideal)*(0.5 - 0.327*amplitude_fs*sin(2*pi*4000*time))
+binp vinp_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*amplitude_fs*sin(2*pi*4000*time))
+binn vinn_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*amplitude_fs*sin(2*pi*4000*time))
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
 

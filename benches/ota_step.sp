@@ -27,8 +27,8 @@ vreset reset_drive 0 pwl(0 0 {tramp} {vccd} {tfirst + 24*tperiod} {vccd} {tfirst
 rreset reset_drive reset 200
 
 * Input through 200 ohm a side
-binp vinp_src 0 v = v(vdda_ideal)*(0.5 + 0.327*input_fs)
-binn vinn_src 0 v = v(vdda_ideal)*(0.5 - 0.327*input_fs)
+binp vinp_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*input_fs)
+binn vinn_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*input_fs)
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
 

@@ -10,9 +10,9 @@ Carvox modulator, recovery from a 1.8 Vpp tone into the +0.25 FS DC case
 .param ttone = {tramp + 32*tperiod}
 .param tdc = {ttone + 64*tperiod}
 binp vinp_src 0 v = time < ttone ? 0.5*v(vdda_ideal) :
-+ time < tdc ? 0.5*v(vdda_ideal) - 0.45*sin(2*pi*4k*(time - ttone)) : v(vdda_ideal)*(0.5 + 0.327*0.25)
++ time < tdc ? 0.5*v(vdda_ideal) - 0.45*sin(2*pi*4k*(time - ttone)) : v(vdda_ideal)*(0.5 + full_scale/2*0.25)
 binn vinn_src 0 v = time < ttone ? 0.5*v(vdda_ideal) :
-+ time < tdc ? 0.5*v(vdda_ideal) + 0.45*sin(2*pi*4k*(time - ttone)) : v(vdda_ideal)*(0.5 - 0.327*0.25)
++ time < tdc ? 0.5*v(vdda_ideal) + 0.45*sin(2*pi*4k*(time - ttone)) : v(vdda_ideal)*(0.5 - full_scale/2*0.25)
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
 

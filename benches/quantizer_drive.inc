@@ -8,6 +8,8 @@
 * 117 s with them). A 1 Tohm shunt on every node, 1 pA at 1 V, brings it back to 5 iterations and 12 s.
 .options reltol=1e-4 rshunt=1e12
 
+.include full_scale.inc
+
 * Supplies, with DC values for the capacitance run before the transient
 vdda_source vdda_ideal 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rdda vdda_ideal vdda 1
@@ -41,8 +43,8 @@ vreset reset_drive 0 dc 0 pwl(0 0 {tramp} {vccd} {tfirst + 4*tperiod} {vccd} {tf
 rreset reset_drive reset 200
 
 * Input through 200 ohm a side
-binp vinp_src 0 v = v(vdda_ideal)*(0.5 + 0.327*v(level)*(1 - v(ca2)))
-binn vinn_src 0 v = v(vdda_ideal)*(0.5 - 0.327*v(level)*(1 - v(ca2)))
+binp vinp_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*v(level)*(1 - v(ca2)))
+binn vinn_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*v(level)*(1 - v(ca2)))
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
 
@@ -53,8 +55,8 @@ rinn vinn_src vinn 200
 * outputs sit at VCM and carry y2 = level FS / c2 from the start of Q3 until Q4 ends, so that the
 * Q4 shorts, not the source, take them back.
 bhold hold 0 v = (v(q3_drive) + v(q4_drive)) / v(vccd_ideal)
-bvop vop_src 0 v = v(vdda_ideal)*(0.5 + 0.5*0.654*v(level)*v(ca2)/c2*v(hold))
-bvon von_src 0 v = v(vdda_ideal)*(0.5 - 0.5*0.654*v(level)*v(ca2)/c2*v(hold))
+bvop vop_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*v(level)*v(ca2)/c2*v(hold))
+bvon von_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*v(level)*v(ca2)/c2*v(hold))
 rvop vop_src vop {closed_loop_output}
 rvon von_src von {closed_loop_output}
 rvgp vgp vcmi {closed_loop_output}

@@ -1,5 +1,7 @@
 * Timing, supplies and bias shared by the transistor benches
 
+.include full_scale.inc
+
 .param tperiod = 976.5625n
 .param tramp = 2u
 .param tfirst = 2.05u

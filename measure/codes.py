@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 PERIOD = 976.5625e-9
-FULL_SCALE_PER_VDDA = 0.654
+FULL_SCALE_FILE = Path(__file__).resolve().parents[1] / "benches" / "full_scale.inc"
 LOGIC_THRESHOLD = 0.5
 STARTUP_PERIODS = 32
 CODE_COLUMNS = ("time", "vdda", "q1", "valid", "code1", "code0", "vin")
@@ -22,6 +22,27 @@ CODE_VALUES = {(0, 1): 1, (0, 0): 0, (1, 1): -1}
 
 class MeasureError(Exception):
     pass
+
+
+def read_full_scale(path=FULL_SCALE_FILE):
+    """Full scale over VDDA from the .param line that the benches include."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read full scale from {path}: {error.strerror}") from None
+    found = re.findall(r"^\.param\s+full_scale\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path} must hold exactly one '.param full_scale = VALUE' line")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: full scale '{found[0]}' is not a number") from None
+    if not 0 < value <= 1:
+        raise MeasureError(f"{path}: full scale {value} is not a fraction of VDDA")
+    return value
+
+
+FULL_SCALE_PER_VDDA = read_full_scale()
 
 
 class Parser(argparse.ArgumentParser):

@@ -89,8 +89,10 @@ def main(arguments):
     values = parameters(figures(options.thresholds), figures(options.ota), figures(options.step),
                         options.vdda, options.temperature)
     write(options.output, values)
-    return {f"model_{name}": value for name, value in values.items()
-            if name in ("threshold_high", "threshold_low", "offset", "gain", "cp", "settled1", "settled2")}
+    printed = {f"model_{name}": value for name, value in values.items()
+               if name in ("threshold_high", "threshold_low", "offset", "gain", "cp", "settled1", "settled2")}
+    printed["full_scale_ratio"] = (values["cd1"] + values["cd2"]) / values["cs1"]
+    return printed
 
 
 if __name__ == "__main__":

@@ -3,8 +3,14 @@
 // and decides at the strobe, so it follows the controller's quarters and DAC polarities like the
 // circuit does. Finite gain, offset and incomplete settling enter through the charge left on the OTA
 // input, and kT/C, OTA thermal and OTA flicker noise are drawn from fixed seeds, each on its own switch.
-// Voltages inside are differential; u, y1, y2 and x are in FS (0.654 VDDA differential).
+// Voltages inside are differential; u, y1, y2 and x are in FS, the differential DAC level.
 `timescale 1ns / 1ps
+
+// Full scale over VDDA comes from benches/full_scale.inc, which the Makefile and the benches pass in
+// as a define, so that the model and the transistor benches never hold two values.
+`ifndef CARVOX_FULL_SCALE
+`define CARVOX_FULL_SCALE 0.0
+`endif
 
 module carvox_model (
     input  logic [3:0] q,
@@ -25,8 +31,8 @@ module carvox_model (
   real vdda = 1.8;
   real temperature = 27.0;
   real cs1 = 1.0e-12;
-  real cd1 = 0.327e-12;
-  real cd2 = 0.327e-12;
+  real cd1 = 0.333e-12;
+  real cd2 = 0.333e-12;
   real ch1 = 2.667e-12;
   real cs2 = 0.333e-12;
   real ch2 = 1.0e-12;
@@ -58,6 +64,7 @@ module carvox_model (
   int start_period = -1, period = -1;
   real y1_start = 0.0, y2_start = 0.0;
   real sample_cs1 = 0.0, sample_ca = 0.0;
+  real full_scale_per_vdda = `CARVOX_FULL_SCALE;
   real full_scale;
 
   // Noise state
@@ -157,7 +164,9 @@ module carvox_model (
     if (cs1 <= 0.0 || ch1 <= 0.0 || cs2 <= 0.0 || ch2 <= 0.0 || ca <= 0.0 || gain <= 0.0 || vdda <= 0.0)
       $fatal(1, "carvox_model: capacitors, gain and vdda must be positive");
 
-    full_scale = 0.654 * vdda;
+    if (full_scale_per_vdda <= 0.0)
+      $fatal(1, "carvox_model: no full scale; build with -DCARVOX_FULL_SCALE=VALUE");
+    full_scale = full_scale_per_vdda * vdda;
     kelvin = temperature + 273.15;
     sample_rate = 1.024e6;
 

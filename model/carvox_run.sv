@@ -126,7 +126,7 @@ module carvox_run;
     if (table_file != 0) forever begin
       $fdisplay(table_file, "%.6e %.6g %0d %0d %0d %0d %.9e", $realtime * 1.0e-9, supply($realtime),
                 q[0] === 1'b1, valid === 1'b1, code[1] === 1'b1, code[0] === 1'b1,
-                u * 0.654 * supply($realtime));
+                u * loop.full_scale_per_vdda * supply($realtime));
       #4;
     end
   end
@@ -136,11 +136,11 @@ module carvox_run;
   function automatic void loop_row(input real at, input logic strobe);
     real node_gain, node_scale;
     node_gain = loop.ca / (loop.ca + loop.ca1 + loop.ca2 + loop.cp);
-    node_scale = node_gain * 0.654 * supply($realtime);
+    node_scale = node_gain * loop.full_scale_per_vdda * supply($realtime);
     $fdisplay(loop_file, "%.9e %.6g %.6g %.9e %.9e %.9e", at * 1.0e-9, supply($realtime),
               strobe ? supply($realtime) : 0.0, loop.x * node_scale,
               0.5 * (loop.threshold_high - loop.threshold_low) * node_scale,
-              loop.y1 * 0.654 * loop.vdda);
+              loop.y1 * loop.full_scale);
   endfunction
 
   always @(posedge q[3]) begin

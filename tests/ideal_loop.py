@@ -2,11 +2,14 @@
 
 import numpy as np
 
+import scripts  # noqa: F401
+import codes
+
 A1, A2 = 3 / 8, 1 / 3
 C1, C2 = 8 / 3, 8
 
 PERIOD = 976.5625e-9
-FULL_SCALE_PER_VDDA = 0.654
+FULL_SCALE_PER_VDDA = codes.FULL_SCALE_PER_VDDA
 VDDA = 1.8
 RAMP = 2e-6
 POINTS_PER_PERIOD = 8

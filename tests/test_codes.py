@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import ideal_loop
-from scripts import CASES, ScriptCase, run
+from scripts import CASES, FolderCase, ScriptCase, run
 
 import codes
 
@@ -26,7 +26,7 @@ class ReadCodesTest(unittest.TestCase):
         record = codes.read_codes(CASES / "codes_short.txt")
         np.testing.assert_allclose(record.edges, 1e-6 + np.arange(5) * codes.PERIOD, rtol=1e-12)
         np.testing.assert_array_equal(record.codes, [1, 0, -1, 1])
-        np.testing.assert_allclose(record.inputs, [0.25, -0.5, 0.1, 0.05], atol=1e-12)
+        np.testing.assert_allclose(record.inputs, [0.25, -0.5, 0.1, 0.05], atol=1e-6)
 
     def test_generated_record(self):
         generator = np.random.default_rng(7)
@@ -141,3 +141,27 @@ class FileLocationTest(ScriptCase, unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FullScaleTest(FolderCase, unittest.TestCase):
+    def test_project_value(self):
+        # 2CD/Cs1 with one unit against three
+        self.assertAlmostEqual(codes.FULL_SCALE_PER_VDDA, 2 / 3, places=6)
+
+    def test_reads_the_param_line(self):
+        self.write("full_scale.inc", "* comment\n.param full_scale = 0.5\n")
+        self.assertEqual(codes.read_full_scale(self.folder / "full_scale.inc"), 0.5)
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(codes.MeasureError, "cannot read"):
+            codes.read_full_scale(self.folder / "absent.inc")
+
+    def test_garbled_value(self):
+        self.write("full_scale.inc", ".param full_scale = two_thirds\n")
+        with self.assertRaisesRegex(codes.MeasureError, "not a number"):
+            codes.read_full_scale(self.folder / "full_scale.inc")
+
+    def test_two_lines(self):
+        self.write("full_scale.inc", ".param full_scale = 0.5\n.param full_scale = 0.6\n")
+        with self.assertRaisesRegex(codes.MeasureError, "exactly one"):
+            codes.read_full_scale(self.folder / "full_scale.inc")

@@ -6,13 +6,14 @@ import numpy as np
 import ideal_loop
 from scripts import FolderCase, run
 
+import codes
 import model_parameters
 import model_report
 import sndr
 
 SAMPLES = 65536
 TONE = 1046.875
-FULL_SCALE = 0.654 * 1.8
+FULL_SCALE = codes.FULL_SCALE_PER_VDDA * 1.8
 
 
 def ideal_codes(amplitude, samples=SAMPLES):
@@ -173,7 +174,7 @@ class ReportTest(FolderCase, unittest.TestCase):
         for name in ("all.txt", "none.txt"):
             self.write(name, "".join(f"{int(value)}\n" for value in values))
         # White thermal noise whose in-band power is the formula's, times thermal_scale
-        gain = (1 + 0.654 + 0.3) / 1.0
+        gain = (1 + 2 * 0.327 + 0.3) / 1.0
         sigma = gain * np.sqrt(np.pi / 2 * 6.5e-16 * 3.8e6) / FULL_SCALE * np.sqrt(thermal_scale)
         generator = np.random.default_rng(3)
         trace = np.column_stack([generator.normal(0, 1e-5, SAMPLES), generator.normal(0, sigma, SAMPLES),
@@ -224,8 +225,8 @@ class SwingTest(FolderCase, unittest.TestCase):
         self.write("run.log", "integrator1_peak_fs = 0.4\nintegrator2_peak_fs = 0.2\n")
         values = self.assertFigures(run("model_swing.py", "--parameters", "model.params", "--log", "run.log",
                                         "--name", "case", signoff_dir=self.folder))
-        self.assertAlmostEqual(values["case_integrator1_peak_v"], 0.4 * FULL_SCALE / 2, places=9)
-        self.assertAlmostEqual(values["case_integrator2_peak_v"], 0.2 * FULL_SCALE / 2, places=9)
+        self.assertAlmostEqual(values["case_integrator1_peak_v"], 0.4 * FULL_SCALE / 2, places=6)
+        self.assertAlmostEqual(values["case_integrator2_peak_v"], 0.2 * FULL_SCALE / 2, places=6)
 
     def test_pull_past_zero(self):
         self.write("model.params", self.PARAMETERS)

@@ -25,7 +25,7 @@ class ModelRunTest(unittest.TestCase):
         cls.directory = tempfile.TemporaryDirectory()
         cls.folder = Path(cls.directory.name)
         icarus = cls.folder / "run.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", icarus, *SOURCES], check=True, capture_output=True)
+        subprocess.run(["iverilog", "-g2012", f"-DCARVOX_FULL_SCALE={codes.FULL_SCALE_PER_VDDA}", "-o", icarus, *SOURCES], check=True, capture_output=True)
         cls.icarus = icarus
 
     @classmethod
@@ -62,7 +62,7 @@ class ModelRunTest(unittest.TestCase):
         (self.folder / "offset.params").write_text("offset = 2e-3\n")
         self.run_model("+samples=160", "+dc=0.25", "+table=codes.txt", "+parameters=offset.params")
         shift = dc_error.measure(self.folder / "codes.txt")["mean_code"] - 0.25
-        expected = (1 + 0.654 + 0.3) * 2e-3 / (0.654 * 1.8)
+        expected = (1 + 2 * 0.333 + 0.3) * 2e-3 / (codes.FULL_SCALE_PER_VDDA * 1.8)
         self.assertAlmostEqual(shift / expected, 1, delta=0.15)
 
     def test_kt_over_c_scales_with_temperature(self):

@@ -4,10 +4,12 @@ import numpy as np
 
 from scripts import FolderCase, run
 
+import codes
+
 PERIOD = 976.5625e-9
 SUPPLY = 1.8
 GAIN = 0.07
-FULL_SCALE = 0.654 * SUPPLY
+FULL_SCALE = codes.FULL_SCALE_PER_VDDA * SUPPLY
 TO_NODE_MV = GAIN * FULL_SCALE * 1000
 STEP = 2e-9
 SETTLE = 2

@@ -31,10 +31,16 @@ C {devices/iopin.sym} -400 920 0 0 {name=p24 lab=vcmi}
 C {devices/iopin.sym} -400 960 0 0 {name=p25 lab=vdda}
 C {devices/iopin.sym} -400 1000 0 0 {name=p26 lab=vssa}
 T {Side p} 100 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=22.17 L=22.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 200 0 0 {name=C2 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 170 0 0 {name=l1000 lab=topp}
+C {devices/lab_pin.sym} 3800 230 0 0 {name=l1001 lab=csp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C3 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 170 0 0 {name=l1002 lab=topp}
+C {devices/lab_pin.sym} 3900 230 0 0 {name=l1003 lab=csp}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=topp}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=csp}
-T {Cs1 1 pF, the kT/C floor (a1 = 3/8 with Ch1)} 820 180 0 0 0.2 0.2 {}
+T {Cs1 1 pF in three 333 fF units, the kT/C floor} 820 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=50f}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=csp}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
@@ -62,10 +68,31 @@ C {devices/lab_pin.sym} 220 430 0 1 {name=l17 lab=vcm}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l18 lab=p12_b}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l19 lab=csp}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 460 0 0 {name=C2 W=36.35 L=36.35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 460 0 0 {name=C4 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 460 0 0 {name=C5 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 430 0 0 {name=l1004 lab=holdp_l}
+C {devices/lab_pin.sym} 3800 490 0 0 {name=l1005 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 460 0 0 {name=C6 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 430 0 0 {name=l1006 lab=holdp_l}
+C {devices/lab_pin.sym} 3900 490 0 0 {name=l1007 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 460 0 0 {name=C7 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 430 0 0 {name=l1008 lab=holdp_l}
+C {devices/lab_pin.sym} 4000 490 0 0 {name=l1009 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 460 0 0 {name=C8 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4100 430 0 0 {name=l1010 lab=holdp_l}
+C {devices/lab_pin.sym} 4100 490 0 0 {name=l1011 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 460 0 0 {name=C9 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 430 0 0 {name=l1012 lab=holdp_l}
+C {devices/lab_pin.sym} 4200 490 0 0 {name=l1013 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 460 0 0 {name=C10 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4300 430 0 0 {name=l1014 lab=holdp_l}
+C {devices/lab_pin.sym} 4300 490 0 0 {name=l1015 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 460 0 0 {name=C11 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4400 430 0 0 {name=l1016 lab=holdp_l}
+C {devices/lab_pin.sym} 4400 490 0 0 {name=l1017 lab=holdp_r}
 C {devices/lab_pin.sym} 760 430 0 0 {name=l21 lab=holdp_l}
 C {devices/lab_pin.sym} 760 490 0 0 {name=l22 lab=holdp_r}
-T {Ch1 2.67 pF, a1 = Cs1/Ch1 = 3/8} 820 440 0 0 0.2 0.2 {}
+T {Ch1 2.67 pF in eight units, so a1 = 3/8 at every corner} 820 440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 460 0 0 {name=CP2 m=1 value=133.5f}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l23 lab=holdp_r}
 C {devices/lab_pin.sym} 1320 490 0 0 {name=l24 lab=vssa}
@@ -103,11 +130,11 @@ C {devices/lab_pin.sym} 1340 690 0 1 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 1300 720 0 0 {name=l46 lab=rst1_b}
 C {devices/lab_pin.sym} 1340 750 0 1 {name=l47 lab=holdp_r}
 C {devices/lab_pin.sym} 1340 720 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 720 0 0 {name=C3 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 720 0 0 {name=C12 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 690 0 0 {name=l49 lab=topp}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l50 lab=dac1p}
-T {CD1 0.327 pF, two give FS = 0.654 VDDA} 1940 700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 720 0 0 {name=CP3 m=1 value=16.35f}
+T {CD1 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2440 720 0 0 {name=CP3 m=1 value=16.65f}
 C {devices/lab_pin.sym} 2440 690 0 0 {name=l51 lab=dac1p}
 C {devices/lab_pin.sym} 2440 750 0 0 {name=l52 lab=vssa}
 T {bottom plate to substrate, 5 % estimate} 2500 700 0 0 0.2 0.2 {}
@@ -128,11 +155,11 @@ C {devices/lab_pin.sym} 740 980 0 0 {name=l62 lab=p34}
 C {devices/lab_pin.sym} 780 1010 0 1 {name=l63 lab=vcm}
 C {devices/lab_pin.sym} 780 980 0 1 {name=l64 lab=vssa}
 T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 980 0 0 {name=C4 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 980 0 0 {name=C13 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l69 lab=topp}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l70 lab=dac2p}
-T {CD2 0.327 pF, two give FS = 0.654 VDDA} 1940 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 980 0 0 {name=CP4 m=1 value=16.35f}
+T {CD2 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2440 980 0 0 {name=CP4 m=1 value=16.65f}
 C {devices/lab_pin.sym} 2440 950 0 0 {name=l71 lab=dac2p}
 C {devices/lab_pin.sym} 2440 1010 0 0 {name=l72 lab=vssa}
 T {bottom plate to substrate, 5 % estimate} 2500 960 0 0 0.2 0.2 {}
@@ -166,10 +193,16 @@ C {devices/lab_pin.sym} 3000 1210 0 0 {name=l93 lab=vop}
 C {devices/lab_pin.sym} 3000 1270 0 0 {name=l94 lab=vssa}
 T {estimated wire load} 3060 1220 0 0 0.2 0.2 {}
 T {Side n} 100 1460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1500 0 0 {name=C5 W=22.17 L=22.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1500 0 0 {name=C14 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1500 0 0 {name=C15 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1470 0 0 {name=l1018 lab=topn}
+C {devices/lab_pin.sym} 3800 1530 0 0 {name=l1019 lab=csn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1500 0 0 {name=C16 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 1470 0 0 {name=l1020 lab=topn}
+C {devices/lab_pin.sym} 3900 1530 0 0 {name=l1021 lab=csn}
 C {devices/lab_pin.sym} 760 1470 0 0 {name=l95 lab=topn}
 C {devices/lab_pin.sym} 760 1530 0 0 {name=l96 lab=csn}
-T {Cs1 1 pF, the kT/C floor (a1 = 3/8 with Ch1)} 820 1480 0 0 0.2 0.2 {}
+T {Cs1 1 pF in three 333 fF units, the kT/C floor} 820 1480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 1500 0 0 {name=CP8 m=1 value=50f}
 C {devices/lab_pin.sym} 1320 1470 0 0 {name=l97 lab=csn}
 C {devices/lab_pin.sym} 1320 1530 0 0 {name=l98 lab=vssa}
@@ -197,10 +230,31 @@ C {devices/lab_pin.sym} 220 1730 0 1 {name=l111 lab=vcm}
 C {devices/lab_pin.sym} 180 1760 0 0 {name=l112 lab=p12_b}
 C {devices/lab_pin.sym} 220 1790 0 1 {name=l113 lab=csn}
 C {devices/lab_pin.sym} 220 1760 0 1 {name=l114 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1760 0 0 {name=C6 W=36.35 L=36.35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1760 0 0 {name=C17 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1760 0 0 {name=C18 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1730 0 0 {name=l1022 lab=holdn_l}
+C {devices/lab_pin.sym} 3800 1790 0 0 {name=l1023 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1760 0 0 {name=C19 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 1730 0 0 {name=l1024 lab=holdn_l}
+C {devices/lab_pin.sym} 3900 1790 0 0 {name=l1025 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1760 0 0 {name=C20 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 1730 0 0 {name=l1026 lab=holdn_l}
+C {devices/lab_pin.sym} 4000 1790 0 0 {name=l1027 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 1760 0 0 {name=C21 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4100 1730 0 0 {name=l1028 lab=holdn_l}
+C {devices/lab_pin.sym} 4100 1790 0 0 {name=l1029 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1760 0 0 {name=C22 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 1730 0 0 {name=l1030 lab=holdn_l}
+C {devices/lab_pin.sym} 4200 1790 0 0 {name=l1031 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1760 0 0 {name=C23 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4300 1730 0 0 {name=l1032 lab=holdn_l}
+C {devices/lab_pin.sym} 4300 1790 0 0 {name=l1033 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1760 0 0 {name=C24 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4400 1730 0 0 {name=l1034 lab=holdn_l}
+C {devices/lab_pin.sym} 4400 1790 0 0 {name=l1035 lab=holdn_r}
 C {devices/lab_pin.sym} 760 1730 0 0 {name=l115 lab=holdn_l}
 C {devices/lab_pin.sym} 760 1790 0 0 {name=l116 lab=holdn_r}
-T {Ch1 2.67 pF, a1 = Cs1/Ch1 = 3/8} 820 1740 0 0 0.2 0.2 {}
+T {Ch1 2.67 pF in eight units, so a1 = 3/8 at every corner} 820 1740 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 1760 0 0 {name=CP9 m=1 value=133.5f}
 C {devices/lab_pin.sym} 1320 1730 0 0 {name=l117 lab=holdn_r}
 C {devices/lab_pin.sym} 1320 1790 0 0 {name=l118 lab=vssa}
@@ -238,11 +292,11 @@ C {devices/lab_pin.sym} 1340 1990 0 1 {name=l139 lab=vcm}
 C {devices/lab_pin.sym} 1300 2020 0 0 {name=l140 lab=rst1_b}
 C {devices/lab_pin.sym} 1340 2050 0 1 {name=l141 lab=holdn_r}
 C {devices/lab_pin.sym} 1340 2020 0 1 {name=l142 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2020 0 0 {name=C7 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2020 0 0 {name=C25 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1990 0 0 {name=l143 lab=topn}
 C {devices/lab_pin.sym} 1880 2050 0 0 {name=l144 lab=dac1n}
-T {CD1 0.327 pF, two give FS = 0.654 VDDA} 1940 2000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 2020 0 0 {name=CP10 m=1 value=16.35f}
+T {CD1 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 2000 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2440 2020 0 0 {name=CP10 m=1 value=16.65f}
 C {devices/lab_pin.sym} 2440 1990 0 0 {name=l145 lab=dac1n}
 C {devices/lab_pin.sym} 2440 2050 0 0 {name=l146 lab=vssa}
 T {bottom plate to substrate, 5 % estimate} 2500 2000 0 0 0.2 0.2 {}
@@ -263,11 +317,11 @@ C {devices/lab_pin.sym} 740 2280 0 0 {name=l156 lab=p34}
 C {devices/lab_pin.sym} 780 2310 0 1 {name=l157 lab=vcm}
 C {devices/lab_pin.sym} 780 2280 0 1 {name=l158 lab=vssa}
 T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2280 0 0 {name=C8 W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2280 0 0 {name=C26 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 2250 0 0 {name=l163 lab=topn}
 C {devices/lab_pin.sym} 1880 2310 0 0 {name=l164 lab=dac2n}
-T {CD2 0.327 pF, two give FS = 0.654 VDDA} 1940 2260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 2280 0 0 {name=CP11 m=1 value=16.35f}
+T {CD2 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 2260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2440 2280 0 0 {name=CP11 m=1 value=16.65f}
 C {devices/lab_pin.sym} 2440 2250 0 0 {name=l165 lab=dac2n}
 C {devices/lab_pin.sym} 2440 2310 0 0 {name=l166 lab=vssa}
 T {bottom plate to substrate, 5 % estimate} 2500 2260 0 0 0.2 0.2 {}

@@ -23,11 +23,11 @@ C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vcmi}
 C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=vdda}
 C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=vssa}
 T {Side p} 100 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=12.66 L=12.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=topp}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=botp}
-T {Cs2 0.33 pF, a2 = Cs2/Ch2 = 1/3} 820 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=16.5f}
+T {Cs2 one 333 fF unit} 820 180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=16.65f}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=botp}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
 T {bottom plate to substrate, 5 % estimate} 1380 180 0 0 0.2 0.2 {}
@@ -63,10 +63,16 @@ C {devices/lab_pin.sym} 1340 430 0 1 {name=l25 lab=vcm}
 C {devices/lab_pin.sym} 1300 460 0 0 {name=l26 lab=p3_b}
 C {devices/lab_pin.sym} 1340 490 0 1 {name=l27 lab=botp}
 C {devices/lab_pin.sym} 1340 460 0 1 {name=l28 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 460 0 0 {name=C2 W=22.17 L=22.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 460 0 0 {name=C2 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 460 0 0 {name=C3 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 430 0 0 {name=l1000 lab=holdp_l}
+C {devices/lab_pin.sym} 3800 490 0 0 {name=l1001 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 460 0 0 {name=C4 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 430 0 0 {name=l1002 lab=holdp_l}
+C {devices/lab_pin.sym} 3900 490 0 0 {name=l1003 lab=holdp_r}
 C {devices/lab_pin.sym} 1880 430 0 0 {name=l29 lab=holdp_l}
 C {devices/lab_pin.sym} 1880 490 0 0 {name=l30 lab=holdp_r}
-T {Ch2 1.0 pF keeps the second hold's feedback factor near 0.6} 1940 440 0 0 0.2 0.2 {}
+T {Ch2 1.0 pF in three units, so a2 = 1/3 exactly; keeps the second hold's feedback factor near 0.6} 1940 440 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2440 460 0 0 {name=CP2 m=1 value=50f}
 C {devices/lab_pin.sym} 2440 430 0 0 {name=l31 lab=holdp_r}
 C {devices/lab_pin.sym} 2440 490 0 0 {name=l32 lab=vssa}
@@ -107,11 +113,11 @@ C {devices/lab_pin.sym} 3000 690 0 0 {name=l57 lab=topp}
 C {devices/lab_pin.sym} 3000 750 0 0 {name=l58 lab=vssa}
 T {estimated wire load} 3060 700 0 0 0.2 0.2 {}
 T {Side n} 100 940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 980 0 0 {name=C3 W=12.66 L=12.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 980 0 0 {name=C5 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l59 lab=topn}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l60 lab=botn}
-T {Cs2 0.33 pF, a2 = Cs2/Ch2 = 1/3} 820 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 980 0 0 {name=CP4 m=1 value=16.5f}
+T {Cs2 one 333 fF unit} 820 960 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 980 0 0 {name=CP4 m=1 value=16.65f}
 C {devices/lab_pin.sym} 1320 950 0 0 {name=l61 lab=botn}
 C {devices/lab_pin.sym} 1320 1010 0 0 {name=l62 lab=vssa}
 T {bottom plate to substrate, 5 % estimate} 1380 960 0 0 0.2 0.2 {}
@@ -147,10 +153,16 @@ C {devices/lab_pin.sym} 1340 1210 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 1300 1240 0 0 {name=l84 lab=p3_b}
 C {devices/lab_pin.sym} 1340 1270 0 1 {name=l85 lab=botn}
 C {devices/lab_pin.sym} 1340 1240 0 1 {name=l86 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=C4 W=22.17 L=22.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=C6 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1240 0 0 {name=C7 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1210 0 0 {name=l1004 lab=holdn_l}
+C {devices/lab_pin.sym} 3800 1270 0 0 {name=l1005 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1240 0 0 {name=C8 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 1210 0 0 {name=l1006 lab=holdn_l}
+C {devices/lab_pin.sym} 3900 1270 0 0 {name=l1007 lab=holdn_r}
 C {devices/lab_pin.sym} 1880 1210 0 0 {name=l87 lab=holdn_l}
 C {devices/lab_pin.sym} 1880 1270 0 0 {name=l88 lab=holdn_r}
-T {Ch2 1.0 pF keeps the second hold's feedback factor near 0.6} 1940 1220 0 0 0.2 0.2 {}
+T {Ch2 1.0 pF in three units, so a2 = 1/3 exactly; keeps the second hold's feedback factor near 0.6} 1940 1220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2440 1240 0 0 {name=CP5 m=1 value=50f}
 C {devices/lab_pin.sym} 2440 1210 0 0 {name=l89 lab=holdn_r}
 C {devices/lab_pin.sym} 2440 1270 0 0 {name=l90 lab=vssa}
