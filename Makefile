@@ -13,6 +13,8 @@ MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
 FULL_SCALE := $(shell sed -n 's/^\.param full_scale = *//p' benches/full_scale.inc)
 LAYOUT := $(BUILD)/layout/ota.gds
+DRAWN := int1_bank int2_bank
+BANK_LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
@@ -50,7 +52,7 @@ $(CONTROLLER): rtl/carvox_ctrl.sv
 
 # The OTA core with its bias, drawn by Magic's device generators. Magic does not fail on a Tcl
 # error in batch mode, so the script's last line is looked for in the log.
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(BANK_LAYOUTS)
 
 $(LAYOUT): layout/ota.tcl
 	@mkdir -p $(@D)
@@ -58,9 +60,19 @@ $(LAYOUT): layout/ota.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1
 	@grep -q '^ota: written' $(@D)/ota.log && test -s $@ || { tail -20 $(@D)/ota.log; echo "layout/ota.tcl did not finish (see $(@D)/ota.log)"; rm -f $@; exit 1; }
 
-# Picture of the layout for the design notes
-picture: $(LAYOUT)
+# The capacitor banks with their switches, drawn the same way
+$(BUILD)/layout/%_bank.gds: layout/%_bank.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*_bank.log 2>&1
+	@grep -q '^$*_bank: written' $(@D)/$*_bank.log && test -s $@ || { tail -20 $(@D)/$*_bank.log; echo "$< did not finish (see $(@D)/$*_bank.log)"; rm -f $@; exit 1; }
+
+# Pictures of the layouts for the design notes
+picture: $(LAYOUT) $(BANK_LAYOUTS)
 	$(LAYOUT_PYTHON) layout/ota_png.py $(LAYOUT) $(BUILD)/layout/ota_pair.txt doc/ota_layout.png doc/ota_pair.png
+	for bank in $(DRAWN); do \
+	  $(LAYOUT_PYTHON) layout/bank_png.py $(BUILD)/layout/$$bank.gds $(BUILD)/layout/$${bank}_units.txt doc/$${bank}_layout.png || exit 1; \
+	done
 
 # Plots for the datasheet
 # The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from

@@ -51,11 +51,12 @@ def value(word):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def capacitors(text):
+def capacitors(text, banks=tuple(BANKS)):
     """Per bank and capacitor: the MIM devices on each side and any wiring capacitance across their plates."""
     cells = subcircuits(text)
     result = {}
-    for bank, (instance, roles) in BANKS.items():
+    for bank in banks:
+        instance, roles = BANKS[bank]
         if bank not in cells:
             raise codes.MeasureError(f"the netlist has no subcircuit {bank}")
         devices, wiring = defaultdict(list), defaultdict(float)
@@ -85,10 +86,10 @@ def capacitors(text):
     return result
 
 
-def lines(text):
+def lines(text, banks=tuple(BANKS)):
     """let lines for every capacitor, a side's mean, with their wiring across the plates."""
     output = []
-    for bank, (roles, devices, wiring) in capacitors(text).items():
+    for bank, (roles, devices, wiring) in capacitors(text, banks).items():
         for role in roles:
             sides = []
             for side in (0, 1):
@@ -102,12 +103,13 @@ def main(arguments):
     parser = codes.Parser(description=__doc__)
     parser.add_argument("--netlist", required=True, help="the cells' netlist, as $SIGNOFF_NETLIST gives it")
     parser.add_argument("--deck", required=True, help="deck whose marker line is replaced")
+    parser.add_argument("--bank", choices=sorted(BANKS), action="append", help="one bank only (default: both)")
     options = parser.parse_args(arguments)
     deck = codes.resolve(options.deck)
     text = codes.read_text(deck)
     if text.count(MARKER + "\n") != 1:
         raise codes.MeasureError(f"{deck} must hold the line '{MARKER}' once")
-    found = lines(codes.read_text(options.netlist))
+    found = lines(codes.read_text(options.netlist), tuple(options.bank or BANKS))
     deck.write_text(text.replace(MARKER + "\n", "\n".join(found) + "\n"))
     return {}
 

@@ -83,3 +83,10 @@ class BankCapacitorsScriptTest(FolderCase, unittest.TestCase):
         self.write("deck.sp", "* Bank capacitors\n")
         self.assertFails(run("bank_capacitors.py", "--netlist", "absent.spice", "--deck", "deck.sp",
                              signoff_dir=self.folder), "no such file")
+
+
+class OneBankTest(unittest.TestCase):
+    def test_second_bank_alone(self):
+        text = bank_netlist().split(".subckt int2_bank")[1]
+        found = bank_capacitors.lines(".subckt int2_bank" + text, ("int2_bank",))
+        self.assertEqual([line.split()[1] for line in found], ["cs2", "ch2"])

@@ -41,10 +41,6 @@ C {devices/lab_pin.sym} 3900 230 0 0 {name=l1003 lab=csp}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=topp}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=csp}
 T {Cs1 1 pF in three 333 fF units, the kT/C floor} 820 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=50f}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=csp}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 1 {name=l5 lab=topp}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l6 lab=p34e}
@@ -93,10 +89,6 @@ C {devices/lab_pin.sym} 4400 490 0 0 {name=l1017 lab=holdp_r}
 C {devices/lab_pin.sym} 760 430 0 0 {name=l21 lab=holdp_l}
 C {devices/lab_pin.sym} 760 490 0 0 {name=l22 lab=holdp_r}
 T {Ch1 2.67 pF in eight units, so a1 = 3/8 at every corner} 820 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 460 0 0 {name=CP2 m=1 value=133.5f}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l23 lab=holdp_r}
-C {devices/lab_pin.sym} 1320 490 0 0 {name=l24 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 460 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 430 0 1 {name=l25 lab=holdp_l}
 C {devices/lab_pin.sym} 1860 460 0 0 {name=l26 lab=p12}
@@ -134,10 +126,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 720 0 0 {name=C12 W=12.72 L=12.72 MF=1 mo
 C {devices/lab_pin.sym} 1880 690 0 0 {name=l49 lab=topp}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l50 lab=dac1p}
 T {CD1 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 720 0 0 {name=CP3 m=1 value=16.65f}
-C {devices/lab_pin.sym} 2440 690 0 0 {name=l51 lab=dac1p}
-C {devices/lab_pin.sym} 2440 750 0 0 {name=l52 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 720 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 690 0 1 {name=l53 lab=vdda}
 C {devices/lab_pin.sym} 2980 720 0 0 {name=l54 lab=d1p_b}
@@ -159,10 +147,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 980 0 0 {name=C13 W=12.72 L=12.72 MF=1 mo
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l69 lab=topp}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l70 lab=dac2p}
 T {CD2 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 980 0 0 {name=CP4 m=1 value=16.65f}
-C {devices/lab_pin.sym} 2440 950 0 0 {name=l71 lab=dac2p}
-C {devices/lab_pin.sym} 2440 1010 0 0 {name=l72 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 980 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 950 0 1 {name=l73 lab=vdda}
 C {devices/lab_pin.sym} 2980 980 0 0 {name=l74 lab=d2p_b}
@@ -180,18 +164,6 @@ C {devices/lab_pin.sym} 740 1240 0 0 {name=l82 lab=p34}
 C {devices/lab_pin.sym} 780 1270 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 780 1240 0 1 {name=l84 lab=vssa}
 T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 1240 0 0 {name=CP5 m=1 value=10f}
-C {devices/lab_pin.sym} 1880 1210 0 0 {name=l89 lab=topp}
-C {devices/lab_pin.sym} 1880 1270 0 0 {name=l90 lab=vssa}
-T {estimated wire load} 1940 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 1240 0 0 {name=CP6 m=1 value=15f}
-C {devices/lab_pin.sym} 2440 1210 0 0 {name=l91 lab=vgp}
-C {devices/lab_pin.sym} 2440 1270 0 0 {name=l92 lab=vssa}
-T {estimated wire load} 2500 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 1240 0 0 {name=CP7 m=1 value=15f}
-C {devices/lab_pin.sym} 3000 1210 0 0 {name=l93 lab=vop}
-C {devices/lab_pin.sym} 3000 1270 0 0 {name=l94 lab=vssa}
-T {estimated wire load} 3060 1220 0 0 0.2 0.2 {}
 T {Side n} 100 1460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1500 0 0 {name=C14 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1500 0 0 {name=C15 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -203,10 +175,6 @@ C {devices/lab_pin.sym} 3900 1530 0 0 {name=l1021 lab=csn}
 C {devices/lab_pin.sym} 760 1470 0 0 {name=l95 lab=topn}
 C {devices/lab_pin.sym} 760 1530 0 0 {name=l96 lab=csn}
 T {Cs1 1 pF in three 333 fF units, the kT/C floor} 820 1480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 1500 0 0 {name=CP8 m=1 value=50f}
-C {devices/lab_pin.sym} 1320 1470 0 0 {name=l97 lab=csn}
-C {devices/lab_pin.sym} 1320 1530 0 0 {name=l98 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1500 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1470 0 1 {name=l99 lab=topn}
 C {devices/lab_pin.sym} 1860 1500 0 0 {name=l100 lab=p34e}
@@ -255,10 +223,6 @@ C {devices/lab_pin.sym} 4400 1790 0 0 {name=l1035 lab=holdn_r}
 C {devices/lab_pin.sym} 760 1730 0 0 {name=l115 lab=holdn_l}
 C {devices/lab_pin.sym} 760 1790 0 0 {name=l116 lab=holdn_r}
 T {Ch1 2.67 pF in eight units, so a1 = 3/8 at every corner} 820 1740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 1760 0 0 {name=CP9 m=1 value=133.5f}
-C {devices/lab_pin.sym} 1320 1730 0 0 {name=l117 lab=holdn_r}
-C {devices/lab_pin.sym} 1320 1790 0 0 {name=l118 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1760 0 0 {name=M23 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1730 0 1 {name=l119 lab=holdn_l}
 C {devices/lab_pin.sym} 1860 1760 0 0 {name=l120 lab=p12}
@@ -296,10 +260,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2020 0 0 {name=C25 W=12.72 L=12.72 MF=1 m
 C {devices/lab_pin.sym} 1880 1990 0 0 {name=l143 lab=topn}
 C {devices/lab_pin.sym} 1880 2050 0 0 {name=l144 lab=dac1n}
 T {CD1 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 2000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 2020 0 0 {name=CP10 m=1 value=16.65f}
-C {devices/lab_pin.sym} 2440 1990 0 0 {name=l145 lab=dac1n}
-C {devices/lab_pin.sym} 2440 2050 0 0 {name=l146 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2020 0 0 {name=M29 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1990 0 1 {name=l147 lab=vdda}
 C {devices/lab_pin.sym} 2980 2020 0 0 {name=l148 lab=d1n_b}
@@ -321,10 +281,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2280 0 0 {name=C26 W=12.72 L=12.72 MF=1 m
 C {devices/lab_pin.sym} 1880 2250 0 0 {name=l163 lab=topn}
 C {devices/lab_pin.sym} 1880 2310 0 0 {name=l164 lab=dac2n}
 T {CD2 one unit; 2CD/Cs1 = 2/3 sets full scale} 1940 2260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 2280 0 0 {name=CP11 m=1 value=16.65f}
-C {devices/lab_pin.sym} 2440 2250 0 0 {name=l165 lab=dac2n}
-C {devices/lab_pin.sym} 2440 2310 0 0 {name=l166 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2280 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2250 0 1 {name=l167 lab=vdda}
 C {devices/lab_pin.sym} 2980 2280 0 0 {name=l168 lab=d2n_b}
@@ -342,15 +298,3 @@ C {devices/lab_pin.sym} 740 2540 0 0 {name=l176 lab=p34}
 C {devices/lab_pin.sym} 780 2570 0 1 {name=l177 lab=vcm}
 C {devices/lab_pin.sym} 780 2540 0 1 {name=l178 lab=vssa}
 T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C} 820 2520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 2540 0 0 {name=CP12 m=1 value=10f}
-C {devices/lab_pin.sym} 1880 2510 0 0 {name=l183 lab=topn}
-C {devices/lab_pin.sym} 1880 2570 0 0 {name=l184 lab=vssa}
-T {estimated wire load} 1940 2520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 2540 0 0 {name=CP13 m=1 value=15f}
-C {devices/lab_pin.sym} 2440 2510 0 0 {name=l185 lab=vgn}
-C {devices/lab_pin.sym} 2440 2570 0 0 {name=l186 lab=vssa}
-T {estimated wire load} 2500 2520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 2540 0 0 {name=CP14 m=1 value=15f}
-C {devices/lab_pin.sym} 3000 2510 0 0 {name=l187 lab=von}
-C {devices/lab_pin.sym} 3000 2570 0 0 {name=l188 lab=vssa}
-T {estimated wire load} 3060 2520 0 0 0.2 0.2 {}

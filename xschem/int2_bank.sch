@@ -27,10 +27,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=12.72 L=12.72 MF=1 mode
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=topp}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=botp}
 T {Cs2 one 333 fF unit} 820 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=16.65f}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=botp}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 1 {name=l5 lab=botp}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l6 lab=p12t}
@@ -73,10 +69,6 @@ C {devices/lab_pin.sym} 3900 490 0 0 {name=l1003 lab=holdp_r}
 C {devices/lab_pin.sym} 1880 430 0 0 {name=l29 lab=holdp_l}
 C {devices/lab_pin.sym} 1880 490 0 0 {name=l30 lab=holdp_r}
 T {Ch2 1.0 pF in three units, so a2 = 1/3 exactly; keeps the second hold's feedback factor near 0.6} 1940 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 460 0 0 {name=CP2 m=1 value=50f}
-C {devices/lab_pin.sym} 2440 430 0 0 {name=l31 lab=holdp_r}
-C {devices/lab_pin.sym} 2440 490 0 0 {name=l32 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 460 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 430 0 1 {name=l33 lab=holdp_l}
 C {devices/lab_pin.sym} 2980 460 0 0 {name=l34 lab=p3}
@@ -108,19 +100,11 @@ C {devices/lab_pin.sym} 2460 690 0 1 {name=l53 lab=vcm}
 C {devices/lab_pin.sym} 2420 720 0 0 {name=l54 lab=rst2_b}
 C {devices/lab_pin.sym} 2460 750 0 1 {name=l55 lab=holdp_r}
 C {devices/lab_pin.sym} 2460 720 0 1 {name=l56 lab=vdda}
-C {devices/capa.sym} 3000 720 0 0 {name=CP3 m=1 value=5f}
-C {devices/lab_pin.sym} 3000 690 0 0 {name=l57 lab=topp}
-C {devices/lab_pin.sym} 3000 750 0 0 {name=l58 lab=vssa}
-T {estimated wire load} 3060 700 0 0 0.2 0.2 {}
 T {Side n} 100 940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 980 0 0 {name=C5 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l59 lab=topn}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l60 lab=botn}
 T {Cs2 one 333 fF unit} 820 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 980 0 0 {name=CP4 m=1 value=16.65f}
-C {devices/lab_pin.sym} 1320 950 0 0 {name=l61 lab=botn}
-C {devices/lab_pin.sym} 1320 1010 0 0 {name=l62 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 980 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 950 0 1 {name=l63 lab=botn}
 C {devices/lab_pin.sym} 1860 980 0 0 {name=l64 lab=p12t}
@@ -163,10 +147,6 @@ C {devices/lab_pin.sym} 3900 1270 0 0 {name=l1007 lab=holdn_r}
 C {devices/lab_pin.sym} 1880 1210 0 0 {name=l87 lab=holdn_l}
 C {devices/lab_pin.sym} 1880 1270 0 0 {name=l88 lab=holdn_r}
 T {Ch2 1.0 pF in three units, so a2 = 1/3 exactly; keeps the second hold's feedback factor near 0.6} 1940 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 1240 0 0 {name=CP5 m=1 value=50f}
-C {devices/lab_pin.sym} 2440 1210 0 0 {name=l89 lab=holdn_r}
-C {devices/lab_pin.sym} 2440 1270 0 0 {name=l90 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1240 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1210 0 1 {name=l91 lab=holdn_l}
 C {devices/lab_pin.sym} 2980 1240 0 0 {name=l92 lab=p3}
@@ -198,10 +178,6 @@ C {devices/lab_pin.sym} 2460 1470 0 1 {name=l111 lab=vcm}
 C {devices/lab_pin.sym} 2420 1500 0 0 {name=l112 lab=rst2_b}
 C {devices/lab_pin.sym} 2460 1530 0 1 {name=l113 lab=holdn_r}
 C {devices/lab_pin.sym} 2460 1500 0 1 {name=l114 lab=vdda}
-C {devices/capa.sym} 3000 1500 0 0 {name=CP6 m=1 value=5f}
-C {devices/lab_pin.sym} 3000 1470 0 0 {name=l115 lab=topn}
-C {devices/lab_pin.sym} 3000 1530 0 0 {name=l116 lab=vssa}
-T {estimated wire load} 3060 1480 0 0 0.2 0.2 {}
 T {Q4 shorts} 100 1720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1760 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1730 0 1 {name=l117 lab=vgp}
