@@ -160,6 +160,22 @@ for {set k 0} {$k < $rows} {incr k} {
 }
 set channels [expr {3 + $rows}]
 
+# Top-plate tracks in the switch channels get their shields too.
+set shield 100
+for {set channel 0} {$channel < 3} {incr channel} {
+    foreach side {low high} {
+        set order {}
+        foreach net $tracks($channel,$side) {
+            if {[lsearch -exact $top_nets $net] >= 0} {
+                lappend order shield[incr shield] $net shield[incr shield]
+            } else {
+                lappend order $net
+            }
+        }
+        set tracks($channel,$side) $order
+    }
+}
+
 set pitch 1.2
 proc channel_height {channel} {
     set count [expr {[llength $::tracks($channel,low)] + [llength $::tracks($channel,high)]}]
@@ -324,10 +340,12 @@ foreach entry $pins {
     set reach($key) [expr {min($reach($key), $x)}]
 }
 
-# Shields run the width of the array on vssa
-for {set k 0} {$k < $rows} {incr k} {
-    foreach entry $tracks([expr {3 + $k}],low) {
-        if {[string match shield* $entry]} { set reach([expr {3 + $k}],low,$entry) [expr {$margin + 0.41}] }
+# Shields run the full width on vssa
+for {set channel 0} {$channel < $channels} {incr channel} {
+    foreach side {low high} {
+        foreach entry $tracks($channel,$side) {
+            if {[string match shield* $entry]} { set reach($channel,$side,$entry) [expr {$margin + 0.41}] }
+        }
     }
 }
 
