@@ -35,7 +35,7 @@ rinn vinn_src vinn 200
 xcore vinp vinn ibias q1 q2 q3 q4 pol1 pol2 reset cmphi cmplo vccd vdda vssa carvox_analog
 
 * Nodes around each switch, its phase, and the conductance of its devices
-* The devices are read by their schematic names, so a renamed switch stops the run.
+* The devices are read by their schematic names; benches/switches.sh renames those of the drawn banks.
 .save v(vdda) @m.xcore.xadder.xm10.msky130_fd_pr__pfet_01v8_lvt[gds]
 .save @m.xcore.xadder.xm13.msky130_fd_pr__nfet_01v8_lvt[gds]
 .save @m.xcore.xadder.xm14.msky130_fd_pr__pfet_01v8_lvt[gds]
