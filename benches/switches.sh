@@ -12,6 +12,6 @@ source benches/model_parts.sh
 
 deck switches "Carvox mid-rail switches, on-resistance and residual at the end of each phase" benches/switches.sp
 python3 measure/device_names.py --deck "$SIGNOFF_DIR/switches.sp" --netlist "$SIGNOFF_NETLIST" \
-  --schematic build/netlist/int1_bank.spice build/netlist/int2_bank.spice
+  --schematic "$PWD/build/netlist/int1_bank.spice" "$PWD/build/netlist/int2_bank.spice"
 simulate switches
 grep -E '^[a-z0-9_]+ = [-+0-9.e]+$' "$SIGNOFF_DIR/switches.log"
