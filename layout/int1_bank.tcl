@@ -126,8 +126,9 @@ array set plates {
     cd1n {topn dac1n}
     cd2n {topn dac2n}
 }
-# Top plates: their tracks have shields on either side and their risers stand between unrelated nets,
-# so that wiring adds as little as possible across any capacitor's plates.
+# Top plates: their tracks have shields on either side, and their risers stand only beside each other
+# and beside quiet nets (vssa, vcm, vcmi). A riser beside a DAC or switch gate couples a code-dependent
+# charge into the summing node, which read as a 1 % FS gain error at -0.5 FS.
 set top_nets {topp topn holdp_l holdn_l}
 
 # ---------------------------------------------------------------------------------------------
@@ -313,17 +314,7 @@ set right [expr {max($nmos_right, $pmos_right, $array_right)}]
 set nets {}
 foreach entry $pins { lappend nets [lindex $entry 2] }
 set nets [lsort -unique $nets]
-set bottom_nets {}
-foreach unit [array names plates] { lappend bottom_nets [lindex $plates($unit) 1] }
-set neutral {}
-foreach net $nets {
-    if {[lsearch -exact $top_nets $net] < 0 && [lsearch -exact $bottom_nets $net] < 0} { lappend neutral $net }
-}
-set order {}
-foreach net $top_nets {
-    set neutral [lassign $neutral spacer]
-    lappend order $spacer $net
-}
+set order {vssa topp topn vcm holdp_l holdn_l vcmi}
 foreach net $nets {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }

@@ -182,11 +182,11 @@ uses on a fresh machine and calls `make test`.
 | `make model-sweep` | the model bench at tt, ss and ff, then SNDR against input amplitude from -80 to 0 dBFS with each corner's parameters (`build/model/sweep_CORNER.csv`) |
 | `make model-spectrum` | the model bench's -6 dBFS record at tt (`build/model/codes_tone_tt.txt`) |
 | `make layout` | the OTA core with its bias, drawn by Magic into `build/layout/ota.gds` |
-| `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from that layout |
+| `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from the OTA's layout, and `doc/int1_bank_layout.png` and `doc/int2_bank_layout.png` from the banks' |
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator) and `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault) |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator) and `signoff/ota.toml`, `signoff/int1_bank.toml` and `signoff/int2_bank.toml` (each drawn cell alone: DRC, LVS and one row, with a layout fault for the OTA and for int1_bank) |
 | `make crossings` | each block's shortest bench at the four corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design
@@ -196,8 +196,8 @@ uses on a fresh machine and calls `make test`.
 | ota | `xschem/ota.sch`, drawn in `layout/ota.tcl` | PMOS-input folded cascode on low-threshold devices, res_high_po degeneration of the NMOS sinks, mirror bias from a 2 uA bench current; the layout puts the input pair in a common-centroid ABBA order with dummies, the degenerated sinks in one matched row and guard rings round each row |
 | cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode feedback (Cc 50 fF, Cr 100 fF), refreshed in Q4, and in Q2 as well while reset is asserted |
 | bootstrap | `xschem/bootstrap.sch` | one bootstrapped NMOS sampling switch |
-| int1_bank | `xschem/int1_bank.sch` | Cs1 (1 pF), Ch1 (2.67 pF), two DAC elements of 0.327 pF, their switches and the Ch1 reset |
-| int2_bank | `xschem/int2_bank.sch` | Cs2 (0.33 pF), Ch2 (1 pF), the Ch2 reset and the Q4 shorts |
+| int1_bank | `xschem/int1_bank.sch`, drawn in `layout/int1_bank.tcl` | Cs1 (1 pF), Ch1 (2.67 pF) and two DAC elements, all from one 333 fF MIM unit (3, 8, 1 and 1 units), their switches and the Ch1 reset; the layout centres each side's Ch1 and CD pair on the array's centre inside a ring of dummy units |
+| int2_bank | `xschem/int2_bank.sch`, drawn in `layout/int2_bank.tcl` | Cs2 (one unit) and Ch2 (three units) of the same 333 fF MIM unit, the Ch2 reset and the Q4 shorts; the layout puts the two Cs2 units in a mirror pair about the centre inside a ring of dummy units |
 | adder | `xschem/adder.sch` | Ca (100 fF), Ca1 (267 fF) and Ca2 (800 fF) from equal 33.3 fF units, and the summing-node reset to VSUM |
 | comparator | `xschem/comparator.sch` | four-input preamplifier (ports inp, inn, refp, refn; bias from `ibias`, cascodes at `vcasc`) in front of a StrongARM latch and an SR latch |
 | references | `xschem/references.sch` | res_high_po ladder of about 300 kohm for VCM, VCMI, VSUM (the summing-node level), the two thresholds and VCASC, with MIM decoupling |
@@ -207,9 +207,10 @@ uses on a fresh machine and calls `make test`.
 | carvox_model | `model/carvox_model.sv`, `model/carvox_run.sv` | real-number model of the loop, one step a sample on the controller's quarters, with finite gain, offset, settling, both measured thresholds, kT/C and OTA thermal and flicker noise from fixed seeds |
 
 Every leaf cell is a hand-maintained xschem schematic, with the reason for each size written beside
-its device. The OTA core is also drawn: `layout/ota.tcl` places the kit's Magic device generators in
-rows and wires them itself, and `signoff/carvox.toml` simulates its capacitance extraction in every
-bench that holds the OTA. `crossings/carvox_crossings.toml` adds the passive crossings to the sign-off
+its device. The OTA core and both capacitor banks are also drawn: `layout/ota.tcl`,
+`layout/int1_bank.tcl` and `layout/int2_bank.tcl` place the kit's Magic device generators in rows and
+arrays and wire them themselves, and `signoff/carvox.toml` simulates their capacitance extraction in
+every bench that holds them. `crossings/carvox_crossings.toml` adds the passive crossings to the sign-off
 corners for `make crossings`. The design review of the plan is kept in `doc/design_review.rst`, the
 failures met while building it in `doc/design_notes.md`, the crossing figures in
 `doc/crossings.md`, and the datasheet for integrating Carvox beside an MCU in `doc/datasheet.md`.

@@ -19,7 +19,7 @@ zero level by data weighted averaging.
 The loop follows the difference equations x = u + c1·y1 + c2·y2, y1[n] = y1[n-1] + a1·(u[n-1] -
 v[n-1]) and y2[n] = y2[n-1] + a2·y1[n], with a1 = 3/8, a2 = 1/3, c1 = 8/3 and c2 = 8. The noise
 transfer is (1 - z^-1)^2 and the signal transfer is one. Full scale (0 dBFS) is the DAC level,
-0.654·VDDA differential peak, which is 1.18 V at 1.8 V. The quantizer thresholds sit at ±0.5 FS.
+2/3·VDDA differential peak (2CD/Cs1), which is 1.20 V at 1.8 V. The quantizer thresholds sit at ±0.5 FS.
 
 ## Block diagram
 
@@ -63,7 +63,7 @@ non-overlapping and early phases for every switch from the controller's quarters
 |---|---|---|
 | Cs1 | 1.0 pF | first integrator's input sample, on its bottom plate |
 | Ch1 | 2.67 pF | first integrator, a1 = 3/8 |
-| CD | 2 × 0.327 pF | the two DAC elements, ±FS = ±0.654·VDDA |
+| CD | 2 × 0.333 pF | the two DAC elements, one 333 fF unit each, ±FS = ±2/3·VDDA |
 | Cs2, Ch2 | 0.33 pF, 1.0 pF | second integrator, a2 = 1/3 |
 | Ca, Ca1, Ca2 | 100, 267, 800 fF | adder, c1 = 8/3 and c2 = 8, from equal 33.3 fF units |
 
@@ -75,7 +75,7 @@ current, the supplies, the clock, the reset and the code.
 
 | carvox_analog pin | direction | domain | meaning |
 |---|---|---|---|
-| vinp, vinn | input | analog, VDDA | differential input at common mode VDDA/2, full scale ±0.654·VDDA differential peak, loaded by Cs1 and Ca (about 1.1 pF a side), which are recharged every sample |
+| vinp, vinn | input | analog, VDDA | differential input at common mode VDDA/2, full scale ±2/3·VDDA differential peak, loaded by Cs1 and Ca (about 1.1 pF a side), which are recharged every sample |
 | ibias | input | analog, VDDA | 2 uA bias current delivered into the pin, mirrored to the OTA and the two preamplifiers |
 | q1, q2, q3, q4 | input | logic, VCCD | one-hot quarters, from `q[0]` to `q[3]` |
 | dacpol1, dacpol2 | input | logic, VCCD | DAC element polarities, from `dacpol[0]` and `dacpol[1]`, high sending the element to +FS |
@@ -110,7 +110,7 @@ is on VCCD and is simulated with the rest of the circuit.
 | temperature | -40 to 85 C |
 | IBIAS | 2 uA into `ibias` |
 | clk | 2.048 MHz at 50 % duty cycle, driven in the benches with 2 ns edges through 100 Ω |
-| input | at most 1.8 Vpp differential (0.76 FS at 1.8 V and 0.85 FS at 1.62 V), common mode VDDA/2 |
+| input | at most 1.8 Vpp differential (0.75 FS at 1.8 V and 0.83 FS at 1.62 V), common mode VDDA/2 |
 | input source | 200 Ω a side in the benches, and no higher source impedance has been simulated |
 | output rate | 1.024 MS/s, three-level |
 
@@ -164,7 +164,7 @@ in-band power at -6 dBFS, 85 C and 1.8 V, where the signal is 0.173 V².
 
 | source | in-band power | where it comes from |
 |---|---|---|
-| kT/C of Cs1 and the DAC | 2.6e-10 V² | 4kT/Cs1·(1 + 2CD/Cs1)/OSR with Cs1 = 1 pF and CD = 0.327 pF |
+| kT/C of Cs1 and the DAC | 2.6e-10 V² | 4kT/Cs1·(1 + 2CD/Cs1)/OSR with Cs1 = 1 pF and CD = 0.333 pF |
 | OTA thermal noise | 1.3e-10 V² | budget, from gm, feedback factor and load |
 | OTA flicker noise | 3e-11 V² | budget, which the `.noise` estimate of the `ota_flicker` row exceeds about three times (results below) |
 | quantization noise | 1.1e-10 V² | second-order loop with the 1.5-bit quantizer |
@@ -198,7 +198,7 @@ about 30 uW.
 
 The DAC takes VDDA itself as its reference, and the quantizer thresholds are taps of a ladder on
 VDDA. The loop's gains therefore do not move with the supply, but the code reads the input as a
-fraction of 0.654·VDDA. Noise on VDDA inside the 4 kHz band moves the output like a change of gain.
+fraction of 2/3·VDDA. Noise on VDDA inside the 4 kHz band moves the output like a change of gain.
 For example, with a -6 dBFS input, 31 uV rms of in-band noise on a 1.8 V VDDA adds about 5e-11 V²,
 a tenth of the noise budget (a hand estimate). VDDA noise at higher frequencies can also mix with
 the DAC's code pattern into the band. VDDA should come from a quiet supply, or the MCU should measure
@@ -361,8 +361,8 @@ that each hold starts from a known state.
 
 The published input is rail to rail, 6.6 Vpp differential on 3.3 V I/O devices. Carvox sits beside
 the MCU's core logic on 1.8 V and uses only the kit's 1.8 V devices, so its input is 1.8 Vpp
-differential around VDDA/2. Full scale is the DAC level, 0.654·VDDA, so that this input is at most
-0.85 FS even at 1.62 V and the loop keeps room before it overloads. At 1.8 V a plain transmission
+differential around VDDA/2. Full scale is the DAC level, 2/3·VDDA, so that this input is at most
+0.83 FS even at 1.62 V and the loop keeps room before it overloads. At 1.8 V a plain transmission
 gate near mid-rail is close to cut-off at ss, -40 C and 1.62 V, and its resistance follows the
 input, which distorts the sample. Each input switch is therefore bootstrapped, which holds its gate
 a fixed voltage above the input it carries. The `sampler_thd` row holds the sampler to -80 dBc at
