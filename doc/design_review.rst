@@ -259,3 +259,51 @@ period 16 (design notes, Model), so the reset stretch is 8 periods as in the pla
      - The reset is back at 8 periods, as in the plan, and the model runs on the same controller.
      - The datasheet's timing table and ``doc/controller.md``.
 
+
+Fourth round, capacitor units
+-----------------------------
+
+A reading of the first cut's DC errors against its capacitors found that full scale moved with the
+corner, and two smaller faults in how the banks were to be drawn and how full scale was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - Cs1 was one 22.2 um MIM square and each CD one 12.6 um square. Squares of different sizes
+       carry different shares of perimeter capacitance, so 2CD/Cs1, which is full scale, read 0.6526
+       at tt, 0.6568 at ss and 0.6484 at ff against 0.654. At ff that alone gave 0.21 % FS of the
+       +0.25 FS error and 0.42 % of the -0.5 FS error.
+     - medium
+     - Every bank capacitor is built from one 333 fF unit (Cs1 3, each CD 1, Ch1 8, Cs2 1, Ch2 3),
+       so a1 = 3/8, a2 = 1/3 and full scale 2CD/Cs1 = 2/3 hold at every corner. The threshold taps
+       moved with the new full scale.
+     - The model bench prints ``full_scale_ratio`` from each corner's capacitors, and the row
+       ``full_scale_extracted`` holds it within 0.2 % of 2/3 on the extracted int1_bank. The drawn
+       banks' own configurations hold 2CD/Cs1 and Cs2/Ch2 of the extraction
+       (``full_scale_drawn``, ``a2_drawn``). ``modulator_dc_negative`` at ff read 0.0024 % FS with
+       the schematic banks, against 0.454 % before.
+   * - DR33
+     - A capacitor of an odd number of units can be centred only in an odd-by-odd array, and a
+       single unit only on the centre cell, so both sides' CDs and Cs2 cannot all sit on the centre.
+     - low
+     - Odd-by-odd arrays with a ring of dummy units. Each side's Ch1 and CD pair are centred on the
+       array's centre, which is a dummy, each side's Cs1 mirrors the other side's, and the two Cs2
+       units are a mirror pair.
+     - LVS of both banks, the extracted ratios above, and the fault
+       ``tests/faults/ch1_unit_in_cs1.patch``, which LVS catches.
+   * - DR34
+     - Full scale was typed as 0.654 or 0.327 in about a dozen benches, measurements, the model
+       and tests. A stimulus changed without its measurement reads -0.49 % FS at +0.25 FS and
+       +0.97 % at -0.5 FS.
+     - low
+     - Full scale is written once, in ``benches/full_scale.inc``, which the transistor benches
+       include, ``measure/codes.py`` reads and the Makefile passes to the model as a define.
+     - The DC rows, and ``tests/test_codes.py``, which reads the value and fails on a missing,
+       garbled or doubled line.

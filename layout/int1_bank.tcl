@@ -126,10 +126,10 @@ array set plates {
     cd1n {topn dac1n}
     cd2n {topn dac2n}
 }
-# Top plates: their tracks have shields on either side, and their risers stand only beside each other
-# and beside quiet nets (vssa, vcm, vcmi). A riser beside a DAC or switch gate couples a code-dependent
-# charge into the summing node, which read as a 1 % FS gain error at -0.5 FS.
-set top_nets {topp topn holdp_l holdn_l}
+# Top plates and the OTA inputs: their tracks have shields on either side, and their risers stand only
+# beside each other and beside quiet nets. A vgp track beside p4 put 7.5 fF from the Q4 short's gate
+# on one input alone, whose edge at the end of Q4 read as 1.1 % FS of offset at -0.5 FS.
+set top_nets {topp topn holdp_l holdn_l vgp vgn}
 
 # ---------------------------------------------------------------------------------------------
 # Tracks. Channel 0 lies below the NMOS row, channel 1 between the switch rows, channel 2 above the
@@ -314,7 +314,7 @@ set right [expr {max($nmos_right, $pmos_right, $array_right)}]
 set nets {}
 foreach entry $pins { lappend nets [lindex $entry 2] }
 set nets [lsort -unique $nets]
-set order {vssa topp topn vcm holdp_l holdn_l vcmi}
+set order {vssa topp topn vcm holdp_l holdn_l vcmi vgp vgn vdda}
 foreach net $nets {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }

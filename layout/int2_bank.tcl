@@ -63,7 +63,9 @@ set pins {}
 proc pin {channel side net x y} { lappend ::pins [list $channel $side $net $x $y drop] }
 
 # ---------------------------------------------------------------------------------------------
-# Switches: name, type, width, length, drain, gate, source
+# Switches: name, type, width, length, drain, gate, source. The Q4 short of the OTA inputs (M25) is
+# drawn as two halves with their drains on opposite inputs, since the gate's drop runs beside the drain's
+# and would otherwise couple p4 into vgp alone.
 
 set nmos {
     m1  nfet_01v8_lvt 1 0.15 botp    p12t  vop
@@ -74,7 +76,8 @@ set nmos {
     m8  nfet_01v8_lvt 2 0.15 holdp_r p3    vop
     m10 nfet_01v8_lvt 1 0.15 holdp_l rst2  vcmi
     m11 nfet_01v8_lvt 1 0.15 holdp_r rst2  vcm
-    m25 nfet_01v8_lvt 2 0.15 vgp     p4    vgn
+    m25 nfet_01v8_lvt 1 0.15 vgp     p4    vgn
+    m25b nfet_01v8_lvt 1 0.15 vgn    p4    vgp
     m26 nfet_01v8_lvt 2 0.15 vop     p4    von
     m23 nfet_01v8_lvt 1 0.15 holdn_r rst2  vcm
     m22 nfet_01v8_lvt 1 0.15 holdn_l rst2  vcmi
@@ -116,10 +119,10 @@ array set plates {
     ch2p {holdp_l holdp_r}
     ch2n {holdn_l holdn_r}
 }
-# Top plates: their tracks have shields on either side, and their risers stand only beside each other
-# and beside quiet nets (vssa, vcm, vcmi). A riser beside a DAC or switch gate couples a code-dependent
-# charge into the summing node, which read as a 1 % FS gain error at -0.5 FS.
-set top_nets {topp topn holdp_l holdn_l}
+# Top plates and the OTA inputs: their tracks have shields on either side, and their risers stand only
+# beside each other and beside quiet nets. A vgp track beside p4 put 7.5 fF from the Q4 short's gate
+# on one input alone, whose edge at the end of Q4 read as 1.1 % FS of offset at -0.5 FS.
+set top_nets {topp topn holdp_l holdn_l vgp vgn}
 
 # ---------------------------------------------------------------------------------------------
 # Tracks. Channel 0 lies below the NMOS row, channel 1 between the switch rows, channel 2 above the
@@ -304,7 +307,7 @@ set right [expr {max($nmos_right, $pmos_right, $array_right)}]
 set nets {}
 foreach entry $pins { lappend nets [lindex $entry 2] }
 set nets [lsort -unique $nets]
-set order {vssa topp topn vcm holdp_l holdn_l vcmi}
+set order {vssa topp topn vcm holdp_l holdn_l vcmi vgp vgn vdda}
 foreach net $nets {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }

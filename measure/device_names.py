@@ -7,36 +7,50 @@ from bank_capacitors import subcircuits
 
 # Instance of each drawn cell in carvox_analog, and its subcircuit
 CELLS = {"xfirst": "int1_bank", "xsecond": "int2_bank"}
-PROBE = re.compile(r"@m\.xcore\.(\w+)\.(\w+)\.m(sky130_fd_pr__\w+)\[")
+PROBE = re.compile(r"@m\.xcore\.(\w+)\.(\w+)\.m(sky130_fd_pr__\w+)\[(gds)\]")
+
+
+def width(words):
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        if key.lower() == "w":
+            try:
+                return float(value)
+            except ValueError:
+                raise codes.MeasureError(f"{words[0]}: width '{value}' is not a number") from None
+    raise codes.MeasureError(f"{words[0]} has no width")
 
 
 def devices(text, cell):
-    """Each MOS of a subcircuit: name, model, drain, gate, source."""
+    """Each MOS of a subcircuit: name, model, drain, gate, source, width."""
     cells = subcircuits(text)
     if cell not in cells:
         raise codes.MeasureError(f"no subcircuit {cell}")
     found = []
     for words in cells[cell]:
         if words[0].lower().startswith("x") and len(words) > 5 and "fet" in words[5].lower():
-            found.append((words[0].lower(), words[5].lower(), words[1].lower(), words[2].lower(), words[3].lower()))
+            found.append((words[0].lower(), words[5].lower(), words[1].lower(), words[2].lower(), words[3].lower(),
+                          width(words)))
     return found
 
 
 def mapping(schematic, netlist, cell):
-    """Schematic device name to netlist device name, matched by model, gate and the channel's two ends."""
+    """Schematic device name to the netlist devices drawn for it, matched by model, gate and the channel's
+    two ends. A device drawn as parallel pieces maps to all of them, whose widths must add up to its own."""
     drawn = devices(netlist, cell)
-    names = {name for name, *_ in drawn}
+    names = {entry[0] for entry in drawn}
     result = {}
-    for name, model, drain, gate, source in devices(schematic, cell):
+    for name, model, drain, gate, source, size in devices(schematic, cell):
         if name in names:
-            result[name] = name
+            result[name] = [name]
             continue
-        matches = [other for other, other_model, other_drain, other_gate, other_source in drawn
-                   if other_model == model and other_gate == gate and {other_drain, other_source} == {drain, source}]
-        if len(matches) != 1:
-            raise codes.MeasureError(f"{cell}: {name} ({model}, gate {gate}, {drain} to {source}) "
-                                     f"matches {len(matches)} devices of the netlist")
-        result[name] = matches[0]
+        matches = [entry for entry in drawn
+                   if entry[1] == model and entry[3] == gate and {entry[2], entry[4]} == {drain, source}]
+        total = sum(entry[5] for entry in matches)
+        if not matches or abs(total - size) > 0.01 * size:
+            raise codes.MeasureError(f"{cell}: {name} ({model}, gate {gate}, {drain} to {source}, W={size:g}) "
+                                     f"matches {len(matches)} devices of the netlist, of W={total:g} in all")
+        result[name] = [entry[0] for entry in matches]
     return result
 
 
@@ -45,7 +59,7 @@ def rewrite(deck, schematics, netlist):
     maps = {}
 
     def rename(match):
-        instance, name, model = match.group(1), match.group(2), match.group(3)
+        instance, name, model, quantity = match.group(1), match.group(2), match.group(3), match.group(4)
         if instance not in CELLS:
             return match.group(0)
         cell = CELLS[instance]
@@ -53,7 +67,8 @@ def rewrite(deck, schematics, netlist):
             maps[cell] = mapping(schematics[cell], netlist, cell)
         if name not in maps[cell]:
             raise codes.MeasureError(f"{cell} has no device {name} in its schematic")
-        return f"@m.xcore.{instance}.{maps[cell][name]}.m{model}["
+        terms = [f"@m.xcore.{instance}.{piece}.m{model}[{quantity}]" for piece in maps[cell][name]]
+        return terms[0] if len(terms) == 1 else "(" + " + ".join(terms) + ")"
 
     return PROBE.sub(rename, deck)
 

@@ -49,8 +49,17 @@ class DeviceNamesTest(unittest.TestCase):
 
     def test_two_candidates(self):
         extracted = EXTRACTED.replace("C0 csp", "X9 csp p12 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\nC0 csp")
-        with self.assertRaisesRegex(codes.MeasureError, "matches 2 devices"):
+        with self.assertRaisesRegex(codes.MeasureError, "matches 2 devices .* W=4 in all"):
             device_names.rewrite(DECK, {"int1_bank": SCHEMATIC, "int2_bank": SCHEMATIC}, extracted)
+
+    def test_parallel_pieces_summed(self):
+        # The Q4 short of int2_bank is drawn as two halves, one with its drain on each input
+        extracted = EXTRACTED.replace("X7 topp p3 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15",
+                                      "X7 topp p3 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+                                      "X8 vgp p3 topp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15")
+        text = device_names.rewrite(DECK, {"int1_bank": SCHEMATIC, "int2_bank": SCHEMATIC}, extracted)
+        self.assertIn("let h = (@m.xcore.xsecond.x7.msky130_fd_pr__nfet_01v8_lvt[gds] + "
+                      "@m.xcore.xsecond.x8.msky130_fd_pr__nfet_01v8_lvt[gds])", text)
 
 
 class DeviceNamesScriptTest(FolderCase, unittest.TestCase):

@@ -192,6 +192,84 @@ integrator reached 0.63 FS. The same run with the first-cut OTA gave 16 of 46 an
 output common mode fell by 0.5 V when the reset was released and was back within 10 mV 17 periods
 later, before the DC rows start to count.
 
+## Capacitor banks
+
+Every capacitor of the two banks is built from one 333 fF cap_mim_m3_1 unit, a 12.72 um square, each
+unit its own instance. Equal units carry equal shares of perimeter capacitance, so the ratios that
+set the loop coefficients and full scale no longer move with the corner.
+
+| capacitor | units a side | value a side | sets |
+|---|---|---|---|
+| Cs1 | 3 | 1.0 pF | kT/C floor |
+| CD1, CD2 | 1 each | 333 fF | full scale 2CD/Cs1 = 2/3 of VDDA |
+| Ch1 | 8 | 2.67 pF | a1 = 3/8 |
+| Cs2 | 1 | 333 fF | a2 = 1/3 with Ch2 |
+| Ch2 | 3 | 1.0 pF | second hold's feedback factor |
+
+Full scale is written once, in `benches/full_scale.inc` (0.6666667 of VDDA), which every transistor
+bench includes through `supplies.inc` or `quantizer_drive.inc`. `measure/codes.py` reads the same
+line, and the Makefile and `benches/logic.sh` pass it to the model as `CARVOX_FULL_SCALE`. The
+threshold taps of the reference ladder moved with it: R4 and R5 grew from 5.96 to 6.09 um and R3 and R6
+shrank by the same length, so the ladder's total and VSUM stay put. The model bench at tt then reads
+both thresholds at ±0.505 FS (schematic banks).
+
+Both banks are drawn by their own scripts, `layout/int1_bank.tcl` and `layout/int2_bank.tcl`, in the
+manner of the OTA. The switches sit in two rows below the array, NMOS then PMOS, and the array sits
+above them with a channel of metal3 tracks above each row of units. A unit's top plate leaves
+upwards on metal4 from its centre and its bottom plate from the metal4 strip that the generator puts
+on its right edge. Every net ends on a metal4 riser right of the array, where its ports and the
+probed inner nets are labelled. The array maps, read from the bottom core row up, are below (d is a
+dummy with both plates on vssa, and a ring of dummies surrounds each core).
+
+| bank | core rows | array |
+|---|---|---|
+| int1_bank | ch1p ch1n ch1p ch1n cd2n ch1n ch1p ch1n ch1p / cs1p cs1n cs1p cd1p d cd2p cs1n cs1p cs1n / ch1p ch1n ch1p ch1n cd1n ch1p ch1n ch1p ch1n | 11 x 5 units |
+| int2_bank | ch2p ch2n ch2p / cs2p d cs2n / ch2n ch2p ch2n | 5 x 5 units |
+
+Each side's Ch1 and CD pair is centred on the array's centre, which is a dummy. An odd count of
+units cannot be centred on a dummy, so each side's three Cs1 units mirror the other side's about the
+centre, and so do the two Cs2 units and each side's Ch2. `doc/int1_bank_layout.png` and
+`doc/int2_bank_layout.png` show both banks with their unit names (`make picture`).
+
+The extracted ratios, from `signoff run` of each bank's own configuration, count the units and the
+extracted capacitance across their plates:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| 2CD/Cs1 (int1_bank) | 0.66665 | 0.66665 | 0.66665 |
+| Cs1/Ch1 (int1_bank) | 0.37510 | 0.37508 | 0.37510 |
+| Cs2/Ch2 (int2_bank) | 0.33367 | 0.33363 | 0.33371 |
+
+Magic extracts about 15.5 fF across the plates of every unit on top of the kit's own model value.
+It is the same for each unit, so it leaves the ratios alone.
+
+**Tracks beside a top plate added capacitance across the plates.** In the first drawing the topn and
+csn tracks ran side by side in the switch channel, which added 9 fF to Cs1 of side n, and 2CD/Cs1 read
+0.6635 at ff. Every top-plate track now has a vssa shield on either side, in the array's channels
+and in the switch channels.
+
+**A riser beside a DAC gate and a track beside p4 gave 1 % FS at -0.5 FS.** With both banks
+extracted, `modulator_dc_negative` at ff read 1.01 % FS, against 0.0024 % with the schematic banks.
+Runs with one bank drawn at a time put all of it on int2_bank (0.026 % with int1_bank alone and
+1.13 % with int2_bank alone). The vgp track of int2_bank ran beside the p4 track, 7.5 fF from the Q4
+short's gate to one OTA input alone, and the falling edge of p4 at the end of Q4 put a fixed
+differential charge on the summing node before each first hold. The OTA inputs are now shielded like
+the top plates, and the risers of the top plates and the OTA inputs stand only beside each other and
+beside vssa, vcm, vcmi and vdda.
+
+**A minimum-length gate contact broke the local-interconnect spacing.** The OTA script's gate strap
+sits 0.185 um below the device's top edge, which for a 0.15 um gate put the contact's li 0.15 um from
+the source and drain strips (li.3). The banks place it at the centre of the generator's poly contact,
+0.165 um below the edge.
+
+**Device probes of the switches bench broke on the extraction.** The extracted banks have renumbered
+devices, so `benches/switches.sh` now builds the deck and `measure/device_names.py` renames every
+probe of a bank's device to the extracted device with the same model, gate and channel ends.
+
+**The DC bench's deck lost its include.** `benches/modulator_dc.sh` pasted `supplies.inc` into its
+deck with sed, which left the new `.include full_scale.inc` line relative to the run folder. The
+script now writes the deck with the same `inline` as the model's block runs.
+
 ## Sampler and comparator
 
 **The sampler's THD read -87 dBc at ff when the sample was taken after p34 fell.** The main switch's
