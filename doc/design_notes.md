@@ -237,8 +237,8 @@ extracted capacitance across their plates:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | 2CD/Cs1 (int1_bank) | 0.66665 | 0.66665 | 0.66665 |
-| Cs1/Ch1 (int1_bank) | 0.37510 | 0.37508 | 0.37510 |
-| Cs2/Ch2 (int2_bank) | 0.33367 | 0.33363 | 0.33371 |
+| Cs1/Ch1 (int1_bank) | 0.37510 | 0.37508 | 0.37511 |
+| Cs2/Ch2 (int2_bank) | 0.33370 | 0.33366 | 0.33375 |
 
 Magic extracts about 15.5 fF across the plates of every unit on top of the kit's own model value.
 It is the same for each unit, so it leaves the ratios alone.
@@ -255,7 +255,9 @@ Runs with one bank drawn at a time put all of it on int2_bank (0.026 % with int1
 short's gate to one OTA input alone, and the falling edge of p4 at the end of Q4 put a fixed
 differential charge on the summing node before each first hold. The OTA inputs are now shielded like
 the top plates, and the risers of the top plates and the OTA inputs stand only beside each other and
-beside vssa, vcm, vcmi and vdda.
+beside vssa, vcm, vcmi and vdda. That left 2.2 fF from p4 to vgp, where the gate's drop of M25 runs
+beside its drain's, and 0.34 % FS at ff. M25 is now drawn as two halves of W = 1 um with their drains
+on opposite inputs, which LVS merges, and p4 reaches vgp and vgn with 2.42 and 2.71 fF.
 
 **A minimum-length gate contact broke the local-interconnect spacing.** The OTA script's gate strap
 sits 0.185 um below the device's top edge, which for a 0.15 um gate put the contact's li 0.15 um from
