@@ -58,7 +58,7 @@ def rewrite(deck, schematics, netlist):
     """The deck with every probe of a drawn cell's device renamed."""
     maps = {}
 
-    def rename(match):
+    def rename(match, saved=False):
         instance, name, model, quantity = match.group(1), match.group(2), match.group(3), match.group(4)
         if instance not in CELLS:
             return match.group(0)
@@ -68,9 +68,16 @@ def rewrite(deck, schematics, netlist):
         if name not in maps[cell]:
             raise codes.MeasureError(f"{cell} has no device {name} in its schematic")
         terms = [f"@m.xcore.{instance}.{piece}.m{model}[{quantity}]" for piece in maps[cell][name]]
+        if saved:
+            return " ".join(terms)
         return terms[0] if len(terms) == 1 else "(" + " + ".join(terms) + ")"
 
-    return PROBE.sub(rename, deck)
+    # A .save line takes each piece on its own, an expression their sum.
+    lines = []
+    for line in deck.splitlines(keepends=True):
+        saved = line.lower().startswith(".save")
+        lines.append(PROBE.sub(lambda match: rename(match, saved), line))
+    return "".join(lines)
 
 
 def main(arguments):

@@ -61,6 +61,15 @@ class DeviceNamesTest(unittest.TestCase):
         self.assertIn("let h = (@m.xcore.xsecond.x7.msky130_fd_pr__nfet_01v8_lvt[gds] + "
                       "@m.xcore.xsecond.x8.msky130_fd_pr__nfet_01v8_lvt[gds])", text)
 
+    def test_parallel_pieces_saved_apart(self):
+        extracted = EXTRACTED.replace("X7 topp p3 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15",
+                                      "X7 topp p3 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+                                      "X8 vgp p3 topp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15")
+        deck = ".save @m.xcore.xsecond.xm4.msky130_fd_pr__nfet_01v8_lvt[gds] v(x)\n"
+        text = device_names.rewrite(deck, {"int1_bank": SCHEMATIC, "int2_bank": SCHEMATIC}, extracted)
+        self.assertEqual(text, ".save @m.xcore.xsecond.x7.msky130_fd_pr__nfet_01v8_lvt[gds] "
+                               "@m.xcore.xsecond.x8.msky130_fd_pr__nfet_01v8_lvt[gds] v(x)\n")
+
 
 class DeviceNamesScriptTest(FolderCase, unittest.TestCase):
     def test_missing_schematic(self):
