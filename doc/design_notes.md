@@ -259,6 +259,24 @@ beside vssa, vcm, vcmi and vdda. That left 2.2 fF from p4 to vgp, where the gate
 beside its drain's, and 0.34 % FS at ff. M25 is now drawn as two halves of W = 1 um with their drains
 on opposite inputs, which LVS merges, and p4 reaches vgp and vgn with 2.42 and 2.71 fF.
 
+With both banks extracted (and the OTA), the loop reads as follows. A 60-period run at tt at +0.25 FS
+with the inner nodes written out (a copy of `modulator_cpu`) showed no decision of 68 that disagrees
+with the sampled sum by more than 10 mV, Ch1 at most 0.354 FS and Ch2 at most 0.075 FS across their
+plates after 35 us, and VCM within 0.908 to 0.912 V at the strobes.
+
+| bench | corner | figure | schematic banks | extracted banks |
+|---|---|---|---|---|
+| modulator_dc_negative | tt | error_pct_fs | 0.0229 | not run |
+| modulator_dc_negative | ff | error_pct_fs | 0.0024 | 0.0697 |
+| modulator_dc | tt | error_pct_fs | not run | 0.121 |
+| modulator_dc | tt | model_gap_pct_fs | not run | 0.120 |
+| modulator_dc | tt | integrator1_peak_fs | not run | 0.354 |
+
+The model reads 0.2500 where the extracted loop reads 0.2488 at +0.25 FS, and -0.5000 against
+-0.5007 at -0.5 FS, which looks like an offset of about -0.1 % FS that the model does not hold. Its
+cause is not traced yet. The residual asymmetry of p4 on the OTA inputs (2.42 against 2.71 fF) would
+give about 0.04 % by the scaling of the 7.5 fF case.
+
 **A minimum-length gate contact broke the local-interconnect spacing.** The OTA script's gate strap
 sits 0.185 um below the device's top edge, which for a 0.15 um gate put the contact's li 0.15 um from
 the source and drain strips (li.3). The banks place it at the centre of the generator's poly contact,
