@@ -127,8 +127,8 @@ array set plates {
     cd2n {topn dac2n}
 }
 # Top plates and the OTA inputs: their tracks have shields on either side, and their risers stand only
-# beside each other and beside quiet nets. A vgp track beside p4 put 7.5 fF from the Q4 short's gate
-# on one input alone, whose edge at the end of Q4 read as 1.1 % FS of offset at -0.5 FS.
+# beside each other and beside quiet nets. In int2_bank a vgp track beside p4 put 7.5 fF from the Q4
+# short's gate on one input alone, which read as 1.1 % FS of offset at -0.5 FS.
 set top_nets {topp topn holdp_l holdn_l vgp vgn}
 
 # ---------------------------------------------------------------------------------------------
