@@ -11,8 +11,10 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
-DRAWN := ota bootstrap comparator
+FULL_SCALE := $(shell sed -n 's/^\.param full_scale = *//p' benches/full_scale.inc)
+DRAWN := ota bootstrap comparator int1_bank int2_bank
 LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
+BANKS := int1_bank int2_bank
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
@@ -27,11 +29,12 @@ rtl: $(CONTROLLER)
 # to match.
 model: $(MODEL)
 
-$(MODEL): $(MODEL_SOURCES)
+$(MODEL): $(MODEL_SOURCES) benches/full_scale.inc
+	@test -n "$(FULL_SCALE)" || { echo "benches/full_scale.inc gives no full scale"; exit 1; }
 	@mkdir -p $(@D)
 	rm -rf $(BUILD)/model/verilated
 	verilator --binary -O2 --top-module carvox_run --timescale-override 1ns/1fs -Wno-fatal -Wno-lint \
-	  -Wno-style --Mdir $(BUILD)/model/verilated -o carvox_run $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	  -Wno-style -DCARVOX_FULL_SCALE=$(FULL_SCALE) --Mdir $(BUILD)/model/verilated -o carvox_run $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
 	  || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 	cp $(BUILD)/model/verilated/carvox_run $@
 
@@ -63,6 +66,9 @@ picture: $(LAYOUT)
 	$(LAYOUT_PYTHON) layout/cell_png.py $(BUILD)/layout/bootstrap.gds bootstrap doc/bootstrap_layout.png
 	$(LAYOUT_PYTHON) layout/cell_png.py $(BUILD)/layout/comparator.gds comparator doc/comparator_layout.png \
 	  --labels $(BUILD)/layout/comparator_inputs.txt --closeup doc/comparator_inputs.png
+	for bank in $(BANKS); do \
+	  $(LAYOUT_PYTHON) layout/bank_png.py $(BUILD)/layout/$$bank.gds $(BUILD)/layout/$${bank}_units.txt doc/$${bank}_layout.png || exit 1; \
+	done
 
 # Plots for the datasheet
 # The loop gain comes from one ota_ac run at tt, made here. The SNDR sweep and the spectrum come from

@@ -10,6 +10,8 @@ for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
   fi
 done
 
+source benches/model_parts.sh
+
 # Deck from the shared pieces
 deck=$SIGNOFF_DIR/modulator_dc.sp
 {
@@ -18,7 +20,7 @@ deck=$SIGNOFF_DIR/modulator_dc.sp
   echo ".include $SIGNOFF_NETLIST"
   cat spice/carvox_analog.spice
   echo ".param trelease = 2u"
-  sed -e "s|\$ROOT|$root|g" -e '/^\.include supplies\.inc/{r benches/supplies.inc' -e 'd}' benches/modulator.inc
+  inline benches/modulator.inc | sed -e "s|\$ROOT|$root|g"
   echo ".param input_fs = 0.25"
   cat benches/modulator_dc.inc
   sed -n '/^\.control/,/^\.endc/p' benches/modulator_dc_negative.sp
@@ -26,7 +28,6 @@ deck=$SIGNOFF_DIR/modulator_dc.sp
 } > "$deck"
 
 # The model's block runs go beside the transistor run, since neither needs the other
-source benches/model_parts.sh
 model_build
 model_parameters "$SIGNOFF_DIR/model.params" > "$SIGNOFF_DIR/model_parameters.log" 2>&1 &
 parameters_pid=$!

@@ -41,8 +41,8 @@ rreset reset_drive reset 200
 rresetn reset_drive resetn 200
 
 * Input through 200 ohm a side
-binp vinp_src 0 v = v(vdda_ideal)*(0.5 + 0.327*input_fs)
-binn vinn_src 0 v = v(vdda_ideal)*(0.5 - 0.327*input_fs)
+binp vinp_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*input_fs)
+binn vinn_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*input_fs)
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
 rinnp vinn_src vinnp 200

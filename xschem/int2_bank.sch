@@ -23,14 +23,10 @@ C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vcmi}
 C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=vdda}
 C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=vssa}
 T {Side p} 100 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=12.66 L=12.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=topp}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=botp}
-T {Cs2 0.33 pF, a2 = Cs2/Ch2 = 1/3} 820 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=16.5f}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=botp}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 180 0 0 0.2 0.2 {}
+T {Cs2 one 333 fF unit} 820 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 1 {name=l5 lab=botp}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l6 lab=p12t}
@@ -63,14 +59,16 @@ C {devices/lab_pin.sym} 1340 430 0 1 {name=l25 lab=vcm}
 C {devices/lab_pin.sym} 1300 460 0 0 {name=l26 lab=p3_b}
 C {devices/lab_pin.sym} 1340 490 0 1 {name=l27 lab=botp}
 C {devices/lab_pin.sym} 1340 460 0 1 {name=l28 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 460 0 0 {name=C2 W=22.17 L=22.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 460 0 0 {name=C2 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 460 0 0 {name=C3 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 430 0 0 {name=l1000 lab=holdp_l}
+C {devices/lab_pin.sym} 3800 490 0 0 {name=l1001 lab=holdp_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 460 0 0 {name=C4 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 430 0 0 {name=l1002 lab=holdp_l}
+C {devices/lab_pin.sym} 3900 490 0 0 {name=l1003 lab=holdp_r}
 C {devices/lab_pin.sym} 1880 430 0 0 {name=l29 lab=holdp_l}
 C {devices/lab_pin.sym} 1880 490 0 0 {name=l30 lab=holdp_r}
-T {Ch2 1.0 pF keeps the second hold's feedback factor near 0.6} 1940 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 460 0 0 {name=CP2 m=1 value=50f}
-C {devices/lab_pin.sym} 2440 430 0 0 {name=l31 lab=holdp_r}
-C {devices/lab_pin.sym} 2440 490 0 0 {name=l32 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 440 0 0 0.2 0.2 {}
+T {Ch2 1.0 pF in three units, so a2 = 1/3 exactly; keeps the second hold's feedback factor near 0.6} 1940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 460 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 430 0 1 {name=l33 lab=holdp_l}
 C {devices/lab_pin.sym} 2980 460 0 0 {name=l34 lab=p3}
@@ -102,19 +100,11 @@ C {devices/lab_pin.sym} 2460 690 0 1 {name=l53 lab=vcm}
 C {devices/lab_pin.sym} 2420 720 0 0 {name=l54 lab=rst2_b}
 C {devices/lab_pin.sym} 2460 750 0 1 {name=l55 lab=holdp_r}
 C {devices/lab_pin.sym} 2460 720 0 1 {name=l56 lab=vdda}
-C {devices/capa.sym} 3000 720 0 0 {name=CP3 m=1 value=5f}
-C {devices/lab_pin.sym} 3000 690 0 0 {name=l57 lab=topp}
-C {devices/lab_pin.sym} 3000 750 0 0 {name=l58 lab=vssa}
-T {estimated wire load} 3060 700 0 0 0.2 0.2 {}
 T {Side n} 100 940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 980 0 0 {name=C3 W=12.66 L=12.66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 980 0 0 {name=C5 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l59 lab=topn}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l60 lab=botn}
-T {Cs2 0.33 pF, a2 = Cs2/Ch2 = 1/3} 820 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 980 0 0 {name=CP4 m=1 value=16.5f}
-C {devices/lab_pin.sym} 1320 950 0 0 {name=l61 lab=botn}
-C {devices/lab_pin.sym} 1320 1010 0 0 {name=l62 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 960 0 0 0.2 0.2 {}
+T {Cs2 one 333 fF unit} 820 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 980 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 950 0 1 {name=l63 lab=botn}
 C {devices/lab_pin.sym} 1860 980 0 0 {name=l64 lab=p12t}
@@ -147,14 +137,16 @@ C {devices/lab_pin.sym} 1340 1210 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 1300 1240 0 0 {name=l84 lab=p3_b}
 C {devices/lab_pin.sym} 1340 1270 0 1 {name=l85 lab=botn}
 C {devices/lab_pin.sym} 1340 1240 0 1 {name=l86 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=C4 W=22.17 L=22.17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=C6 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1240 0 0 {name=C7 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1210 0 0 {name=l1004 lab=holdn_l}
+C {devices/lab_pin.sym} 3800 1270 0 0 {name=l1005 lab=holdn_r}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1240 0 0 {name=C8 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 1210 0 0 {name=l1006 lab=holdn_l}
+C {devices/lab_pin.sym} 3900 1270 0 0 {name=l1007 lab=holdn_r}
 C {devices/lab_pin.sym} 1880 1210 0 0 {name=l87 lab=holdn_l}
 C {devices/lab_pin.sym} 1880 1270 0 0 {name=l88 lab=holdn_r}
-T {Ch2 1.0 pF keeps the second hold's feedback factor near 0.6} 1940 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 1240 0 0 {name=CP5 m=1 value=50f}
-C {devices/lab_pin.sym} 2440 1210 0 0 {name=l89 lab=holdn_r}
-C {devices/lab_pin.sym} 2440 1270 0 0 {name=l90 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 2500 1220 0 0 0.2 0.2 {}
+T {Ch2 1.0 pF in three units, so a2 = 1/3 exactly; keeps the second hold's feedback factor near 0.6} 1940 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1240 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1210 0 1 {name=l91 lab=holdn_l}
 C {devices/lab_pin.sym} 2980 1240 0 0 {name=l92 lab=p3}
@@ -186,10 +178,6 @@ C {devices/lab_pin.sym} 2460 1470 0 1 {name=l111 lab=vcm}
 C {devices/lab_pin.sym} 2420 1500 0 0 {name=l112 lab=rst2_b}
 C {devices/lab_pin.sym} 2460 1530 0 1 {name=l113 lab=holdn_r}
 C {devices/lab_pin.sym} 2460 1500 0 1 {name=l114 lab=vdda}
-C {devices/capa.sym} 3000 1500 0 0 {name=CP6 m=1 value=5f}
-C {devices/lab_pin.sym} 3000 1470 0 0 {name=l115 lab=topn}
-C {devices/lab_pin.sym} 3000 1530 0 0 {name=l116 lab=vssa}
-T {estimated wire load} 3060 1480 0 0 0.2 0.2 {}
 T {Q4 shorts} 100 1720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1760 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1730 0 1 {name=l117 lab=vgp}
