@@ -9,7 +9,7 @@ Carvox shared OTA, step error at the end of each hold
 .include supplies.inc
 * With +FS and then -FS from the DAC, y1 = 2 a1 u at the end, so u = swing/(2 a1 FS a side).
 .param swing = 0.30
-.param input_fs = {swing/(2*0.375*0.327*vdd)}
+.param input_fs = {swing/(2*0.375*0.5*full_scale*vdd)}
 
 * Quarters, polarity and reset as the controller would drive them
 vq1 q1_drive 0 pulse(0 {vccd} {tfirst} 2n 2n {tperiod/4 - 2n} {tperiod})
