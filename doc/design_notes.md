@@ -286,13 +286,18 @@ own configuration, all with the capacitance extraction:
 | `quantizer_path_gap_high`, mV (at most 1) | 0 | | | same run |
 | `quantizer_kick_high`, mV (at most 1) | 0.217 | | | same run |
 | Cp, fF | 271.3 | | | same run |
+| `quantizer_threshold_low`, % (at most 10) | 3.25 | | | `signoff sim ... quantizer_low --corner tt` |
+| `quantizer_path_gap_low`, mV (at most 1) | 0 | | | same run |
+| `quantizer_kick_low`, mV (at most 1) | 0.217 | | | same run |
+| CPU a sample period, s (stretch, at most 2) | 2.45 | | | `signoff sim ... modulator_cpu --corner tt`, beside other runs |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
 crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics
 read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
 moves the high threshold outwards. The 30 samples range from -2.18 to +4.04 mV, and the schematic's
-CI figure was 1.68 mV. quantizer_low, the corners other than tt for the comparator and quantizer
-benches, and the modulator benches were not run on the drawn cells here.
+CI figure was 1.68 mV. With the OTA alone extracted a period cost 2.03 s on the same bench, so the
+long modulator benches will take about a fifth longer. The quantizer benches at ss and ff and the
+modulator benches other than `modulator_cpu` were not run on the drawn cells here.
 
 ## Sampler and comparator
 
