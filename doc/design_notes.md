@@ -295,8 +295,9 @@ At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 d
 crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics
 read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
 moves the high threshold outwards. The 30 samples range from -2.18 to +4.04 mV, and the schematic's
-CI figure was 1.68 mV. With the OTA alone extracted a period cost 2.03 s on the same bench, so the
-long modulator benches will take about a fifth longer. The quantizer benches at ss and ff and the
+CI figure was 1.68 mV. The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s at tt
+on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
+is not measured closely. The quantizer benches at ss and ff and the
 modulator benches other than `modulator_cpu` were not run on the drawn cells here.
 
 ## Sampler and comparator
