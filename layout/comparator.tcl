@@ -172,6 +172,8 @@ set rows {
         rtaila5 res_high_po_1p41 1.41 68.5 1   vssa dega4 -
         rtailb5 res_high_po_1p41 1.41 68.5 1   vssa degb4 -
         rdummyb res_high_po_1p41 1.41 68.5 1   vssa vssa -
+    }
+    p vssa 0 {
         rloadp res_high_po_0p35 0.35 76.7 5    vdda pp -
         rloadn res_high_po_0p35 0.35 76.7 5    vdda pn -
     }
@@ -419,7 +421,7 @@ foreach key [lsort [array names reach]] {
 # Capacitors left of the rows: Cpp and Cpn beside the cascodes, Cop and Con beside the cross-coupled
 # pair. The metal3 bottom plates drop to the vssa track below the row, the top plates climb on metal4
 # to their net's track above it.
-foreach {cap_row name net size} {3 cpn pn 4.4 3 cpp pp 4.4 5 con on 3 5 cop op 3} {
+foreach {cap_row name net size} {4 cpn pn 4.4 4 cpp pp 4.4 6 con on 3 6 cop op 3} {
     if {![info exists cap_left($cap_row)]} { set cap_left($cap_row) [expr {$jog_x - 8.0}] }
     lassign [place $name sky130_fd_pr__cap_mim_m3_1 $cap_left($cap_row) \
                  [expr {$channel_top($cap_row) + 1.0}] w $size l $size m 1] cx1 cy1 cx2 cy2

@@ -336,7 +336,7 @@ commit 52f3269). The input pair is placed in a common-centroid ABBA order with d
 has its own guard ring.
 
 The bootstrapped switch and the comparator are drawn the same way (`layout/bootstrap.tcl`,
-`layout/comparator.tcl`), with areas of 3,322 and 26,769 um2, and each is DRC clean and matches its
+`layout/comparator.tcl`), with areas of 3,322 and 30,236 um2, and each is DRC clean and matches its
 schematic (`signoff/bootstrap.toml` and `signoff/comparator.toml`, run outside CI). The comparator's
 four inputs sit in one common-centroid row with dummies, so the trip is refp - refn under a linear
 gradient.

@@ -201,17 +201,18 @@ riser on the right. In the comparator script the tracks and risers follow from t
 
 | comparator row, from the bottom | devices | ring |
 |---|---|---|
-| 0 | the ten degeneration units (1.41 x 68.5 um) interleaved a b b a a b b a a b with a dummy at each end, then the two 380 um load snakes | p tap on vssa |
-| 1 | Mtaila and Mtailb between two dummies | p tap on vssa |
-| 2 | the four inputs as two 5.5 um units each, A B C D D C B A (inp, inn, refp, refn) with a dummy at each end, gates down | p tap on vssa |
-| 3 | Mcasp, the clamps, Mcasn; Cpp and Cpn to the left | p tap on vssa |
-| 4 | Mlatchinp, Mtail, Mlatchinn, gates down | p tap on vssa |
-| 5 | the cross-coupled NMOS; Cop and Con to the left | p tap on vssa |
-| 6 | reset devices and cross-coupled PMOS, mirrored about the middle | n well and ring on vdda |
-| 7, 8 | output buffers and the SR latch, NMOS then PMOS, mirrored | p tap, then n well and ring |
+| 0 | the ten degeneration units (1.41 x 68.5 um) interleaved a b b a a b b a a b with a dummy at each end | p tap on vssa |
+| 1 | the two 380 um load snakes | p tap on vssa |
+| 2 | Mtaila and Mtailb between two dummies | p tap on vssa |
+| 3 | the four inputs as two 5.5 um units each, A B C D D C B A (inp, inn, refp, refn) with a dummy at each end, gates down | p tap on vssa |
+| 4 | Mcasp, the clamps, Mcasn; Cpp and Cpn to the left | p tap on vssa |
+| 5 | Mlatchinp, Mtail, Mlatchinn, gates down | p tap on vssa |
+| 6 | the cross-coupled NMOS; Cop and Con to the left | p tap on vssa |
+| 7 | reset devices and cross-coupled PMOS, mirrored about the middle | n well and ring on vdda |
+| 8, 9 | output buffers and the SR latch, NMOS then PMOS, mirrored | p tap, then n well and ring |
 
-Because the input row sends its gates down and the latch input row too, pp and pn use channels 1 to 4
-only and the regeneration nodes op, on, dp and dn channels 5 to 9, with two tap rings between them.
+Because the input row sends its gates down and the latch input row too, pp and pn use channels 2 to 5
+only and the regeneration nodes op, on, dp and dn channels 6 to 10, with two tap rings between them.
 The bootstrap has one NMOS row with Mswitch at the right end beside the out riser, one PMOS row with
 the top-plate well beside Mkeep's own well on vdda, and Cboost below and left of both, with its
 metal3 bottom plate on the bottom node. `doc/comparator_layout.png`, `doc/comparator_inputs.png` and
@@ -219,7 +220,7 @@ metal3 bottom plate on the bottom node. `doc/comparator_layout.png`, `doc/compar
 
 | cell | area | DRC (KLayout and Magic) | LVS | row of its own configuration |
 |---|---|---|---|---|
-| comparator | 26,769 um2 | clean | matched | `comparator_offset_drawn`, at most 2 mV |
+| comparator | 30,236 um2 | clean | matched | `comparator_offset_drawn`, at most 2 mV |
 | bootstrap | 3,322 um2 | clean | matched | `sampler_thd_drawn`, at most -80 dBc |
 
 **Devices of 0.15 um length broke the spacing rules.** Their strips lie 0.44 um apart, so the OTA's
