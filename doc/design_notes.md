@@ -242,8 +242,8 @@ pair by up to 4.6 fF (op to oni against on to opi), because each channel listed 
 order in which their nets first appeared, with a switching net such as clk beside one side only. Each
 channel side now nests the pairs about one line (op dp dn on), a vssa shield track closes the nest on
 both sides, and the risers nest the same way. Every pair then matches within 2 fF, and the offset
-reads +0.26 mV at tt. The shields add load, so a decision near the trip point takes 32 ns against
-8.4 ns on the schematic, and 89 ns at ss, still inside the 244 ns quarter.
+reads +0.26 mV at tt. The shields add load, so a decision near the trip point takes 31 ns against
+8.4 ns on the schematic, and 84 ns at ss, still inside the 244 ns quarter.
 
 **The drawn bootstrap put Mkeep 65 mV past VDDA at tt.** The gatelow tracks ran beside gate and gtop
 in two channels and on the next riser, and the rising gate kicked gatelow above VDDA faster than the
@@ -279,8 +279,8 @@ own configuration, all with the capacitance extraction:
 | `bootstrap_stress`, mV past VDDA (at most 50) | 23.0 | 40.5 | 2.5 | same run |
 | `bootstrap_stress_off`, mV past VDDA (at most 50) | 1.0 | 1.3 | 1.0 | same run |
 | `comparator_offset_drawn`, offset without mismatch, mV (at most 2) | +0.26 | +0.17 | +0.41 | `signoff run signoff/comparator.toml` |
-| comparator decision time at the trip, ns | 32.2 | 89.0 | 21.4 | same run |
-| comparator current, uA | 4.70 | 4.51 | 5.19 | same run |
+| comparator decision time at the trip, ns | 30.6 | 84.3 | 20.6 | same run |
+| comparator current, uA | 4.66 | 4.47 | 5.12 | same run |
 | preamplifier gain | 7.04 | 8.71 | 5.68 | same run |
 | `comparator_offset`, sigma of 30 samples, mV (at most 2) | 1.62 | | | `signoff sim ... comparator --samples 30` at tt |
 | `quantizer_threshold_high`, % (at most 10) | 4.25 | | | `signoff sim ... quantizer_high --corner tt` |
