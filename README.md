@@ -192,7 +192,7 @@ uses on a fresh machine and calls `make test`.
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault), and `signoff/bootstrap.toml` and `signoff/comparator.toml` (each drawn cell alone: DRC, LVS and one row) |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault), and `signoff/bootstrap.toml` and `signoff/comparator.toml` (each drawn cell alone: DRC, LVS and one row, and for the comparator a layout fault) |
 | `make crossings` | each block's shortest bench at the five corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design

@@ -223,6 +223,10 @@ metal3 bottom plate on the bottom node. `doc/comparator_layout.png`, `doc/compar
 | comparator | 30,236 um2 | clean | matched | `comparator_offset_drawn`, at most 2 mV |
 | bootstrap | 3,322 um2 | clean | matched | `sampler_thd_drawn`, at most -80 dBc |
 
+The comparator's configuration also plants a layout fault, a refp unit of the input row with its
+gate on inp (`tests/faults/comparator_unit_on_signal_gate.patch`), which LVS must refuse. It does
+(`signoff run signoff/comparator.toml --only faults`).
+
 **Devices of 0.15 um length broke the spacing rules.** Their strips lie 0.44 um apart, so the OTA's
 0.32 um contact pads were 0.12 um apart on metal1 and metal2, the via2 pads sat 0.11 um from the
 neighbouring drop, and a gate contact placed 0.185 um below the top edge came 0.15 um from the strip's
