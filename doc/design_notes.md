@@ -300,7 +300,7 @@ At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 d
 crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics
 read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
 moves the high threshold outwards. The 30 samples range from -4.05 to +2.81 mV, and the schematic's
-CI figure was 1.68 mV. The extraction renumbers the devices, so a seed does not draw the same
+CI figure was 1.68 mV. The extraction renumbers the devices, so a seed need not draw the same
 mismatch as on the schematic, and before the load row was split off the same seeds read 1.62 mV. The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s at tt
 on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
 is not measured closely. The quantizer benches at ss and ff and the
