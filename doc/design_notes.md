@@ -287,24 +287,26 @@ own configuration, all with the capacitance extraction:
 | comparator current, uA | 4.66 | 4.47 | 5.12 | same run |
 | preamplifier gain | 7.04 | 8.71 | 5.68 | same run |
 | `comparator_offset`, sigma of 30 samples, mV (at most 2) | 1.54 | | | `signoff sim ... comparator --samples 30` at tt |
-| `quantizer_threshold_high`, % (at most 10) | 4.25 | | | `signoff sim ... quantizer_high --corner tt` |
-| `quantizer_path_gap_high`, mV (at most 1) | 0 | | | same run |
-| `quantizer_kick_high`, mV (at most 1) | 0.221 | | | same run |
-| Cp, fF | 271.3 | | | same run |
-| `quantizer_threshold_low`, % (at most 10) | 3.25 | | | `signoff sim ... quantizer_low --corner tt` |
-| `quantizer_path_gap_low`, mV (at most 1) | 0 | | | same run |
-| `quantizer_kick_low`, mV (at most 1) | 0.220 | | | same run |
+| `quantizer_threshold_high`, % (at most 10) | 4.25 | 4.25 | 6.75 | `signoff sim ... quantizer_high --corner C` |
+| `quantizer_path_gap_high`, mV (at most 1) | 0 | 0.562 | 0.220 | same runs |
+| `quantizer_kick_high`, mV (at most 1) | 0.221 | 0.403 | 0.221 | same runs |
+| Cp, fF | 271.3 | 287.6 | 260.7 | same runs |
+| `quantizer_threshold_low`, % (at most 10) | 3.25 | 3.75 | 4.75 | `signoff sim ... quantizer_low --corner C` |
+| `quantizer_path_gap_low`, mV (at most 1) | 0 | 0.750 | 0.220 | same runs |
+| `quantizer_kick_low`, mV (at most 1) | 0.220 | 0.402 | 0.221 | same runs |
 | CPU a sample period, s (stretch, at most 2) | 2.45 | | | `signoff sim ... modulator_cpu --corner tt`, beside other runs |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
-crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics
-read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
+crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run at tt on the schematics
+read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF, and the CI run of commit b68e517 read the high
+threshold 0.25 % out at ss and 4.25 % at ff, so the drawn cells take 2 to 4 points of the 10 % window. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
 moves the high threshold outwards. The 30 samples range from -4.05 to +2.81 mV, and the schematic's
 CI figure was 1.68 mV. The extraction renumbers the devices, so a seed need not draw the same
 mismatch as on the schematic, and before the load row was split off the same seeds read 1.62 mV. The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s at tt
 on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
-is not measured closely. The quantizer benches at ss and ff and the
-modulator benches other than `modulator_cpu` were not run on the drawn cells here.
+is not measured closely. The path gap of the low threshold at ss, 0.750 mV
+against 1 mV, is the closest of these to its bound. The modulator benches other than `modulator_cpu`
+and the comparator offset at ss and ff were not run on the drawn cells here.
 
 ## Sampler and comparator
 
