@@ -305,8 +305,9 @@ CI figure was 1.68 mV. The extraction renumbers the devices, so a seed need not 
 mismatch as on the schematic, and before the load row was split off the same seeds read 1.62 mV. The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s at tt
 on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
 is not measured closely. The path gap of the low threshold at ss, 0.750 mV
-against 1 mV, is the closest of these to its bound. The modulator benches other than `modulator_cpu`
-and the comparator offset at ss and ff were not run on the drawn cells here.
+against 1 mV, is the closest of these to its bound. The modulator benches other than `modulator_cpu`,
+and the model bench that takes its thresholds from the quantizer, were not run on the drawn cells
+here.
 
 ## Sampler and comparator
 
