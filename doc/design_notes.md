@@ -274,6 +274,11 @@ separated these two paths yet. On the drawn bootstrap the same pair reads 2.5 mV
 at their lowest, because the vssa plate under Cboost and the extracted gate node both add
 capacitance to ground.
 
+The gate-body row (`bootstrap_stress_off`) counts a device as off where its gate leads neither
+channel end by more than 0.3 V, which is below the threshold of the standard devices at every
+corner, so only samples without a channel count. A looser bound would also count the edge where the
+channel forms under a gate already above VDDA, and was not tried.
+
 The figures of the drawn cells, each from one `signoff sim` run or from `signoff run` on the cell's
 own configuration, all with the capacitance extraction:
 
