@@ -277,7 +277,7 @@ capacitance to ground.
 The gate-body row (`bootstrap_stress_off`) counts a device as off where its gate leads neither
 channel end by more than 0.3 V, which is below the threshold of the standard devices at every
 corner, so only samples without a channel count. A looser bound would also count the edge where the
-channel forms under a gate already above VDDA, and was not tried.
+channel forms, and was not tried.
 
 The figures of the drawn cells, each from one `signoff sim` run or from `signoff run` on the cell's
 own configuration, all with the capacitance extraction:
