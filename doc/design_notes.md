@@ -300,6 +300,9 @@ own configuration, all with the capacitance extraction:
 | `quantizer_path_gap_low`, mV (at most 1) | 0 | 0.750 | 0.220 | same runs |
 | `quantizer_kick_low`, mV (at most 1) | 0.220 | 0.402 | 0.221 | same runs |
 | CPU a sample period, s (stretch, at most 2) | 2.45 | | | `signoff sim ... modulator_cpu --corner tt`, beside other runs |
+| `main_function` (DC -0.5 FS), % FS (at most 1) | 0.119 | | | `signoff sim ... modulator_dc_negative --corner tt` |
+| `decision_errors_negative` (at most 0) | 0 | | | same run |
+| `integrator1_peak_negative`, FS (at most 0.45) | 0.242 | | | same run |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
 crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run at tt on the schematics
@@ -310,9 +313,9 @@ CI figure was 1.68 mV. The extraction renumbers the devices, so a seed need not 
 mismatch as on the schematic, and before the load row was split off the same seeds read 1.62 mV. The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s at tt
 on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
 is not measured closely. The path gap of the low threshold at ss, 0.750 mV
-against 1 mV, is the closest of these to its bound. The modulator benches other than `modulator_cpu`,
-and the model bench that takes its thresholds from the quantizer, were not run on the drawn cells
-here.
+against 1 mV, is the closest of these to its bound. The DC run at -0.5 FS reads as the CI run did with only the OTA extracted (0.119 % FS,
+no decision errors, a peak of 0.244 FS), and it cost 2.07 s a period. The modulator benches other
+than `modulator_cpu` and `modulator_dc_negative` at tt were not run on the drawn cells here.
 
 ## Sampler and comparator
 
