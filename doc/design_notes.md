@@ -303,6 +303,8 @@ own configuration, all with the capacitance extraction:
 | `main_function` (DC -0.5 FS), % FS (at most 1) | 0.119 | | | `signoff sim ... modulator_dc_negative --corner tt` |
 | `decision_errors_negative` (at most 0) | 0 | | | same run |
 | `integrator1_peak_negative`, FS (at most 0.45) | 0.242 | | | same run |
+| `sndr`, dB on the model (at least 78) | 85.6 | | | `signoff sim ... model --corner tt` |
+| `model_swing_first`, `model_swing_second`, V (at most 0.30) | 0.239, 0.175 | | | same run |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
 crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run at tt on the schematics
@@ -314,8 +316,10 @@ mismatch as on the schematic, and before the load row was split off the same see
 on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
 is not measured closely. The path gap of the low threshold at ss, 0.750 mV
 against 1 mV, is the closest of these to its bound. The DC run at -0.5 FS reads as the CI run did with only the OTA extracted (0.119 % FS,
-no decision errors, a peak of 0.244 FS), and it cost 2.07 s a period. The modulator benches other
-than `modulator_cpu` and `modulator_dc_negative` at tt were not run on the drawn cells here.
+no decision errors, a peak of 0.244 FS), and it cost 2.07 s a period. The model, which takes Cp and both thresholds from its own quantizer runs on
+the drawn comparators (0.525 and -0.515 FS), gives 85.6 dB at tt against 85.3 dB in that CI run. The
+modulator and model benches at ss and ff, `modulator_dc` with its mismatch samples, `modulator_sine`
+and `overload` were not run on the drawn cells here.
 
 ## Sampler and comparator
 
