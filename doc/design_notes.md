@@ -307,19 +307,25 @@ own configuration, all with the capacitance extraction:
 | `model_swing_first`, `model_swing_second`, V (at most 0.30) | 0.239, 0.175 | | | same run |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
-crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run at tt on the schematics
-read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF, and the CI run of commit b68e517 read the high
-threshold 0.25 % out at ss and 4.25 % at ff, so the drawn cells take 2 to 4 points of the 10 % window. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
-moves the high threshold outwards. The 30 samples range from -4.05 to +2.81 mV, and the schematic's
-CI figure was 1.68 mV. The extraction renumbers the devices, so a seed need not draw the same
-mismatch as on the schematic, and before the load row was split off the same seeds read 1.62 mV. The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s at tt
-on the same bench, but the two machines were loaded differently, so the cost of the two drawn cells
-is not measured closely. The path gap of the low threshold at ss, 0.750 mV
-against 1 mV, is the closest of these to its bound. The DC run at -0.5 FS reads as the CI run did with only the OTA extracted (0.119 % FS,
-no decision errors, a peak of 0.244 FS), and it cost 2.07 s a period. The model, which takes Cp and both thresholds from its own quantizer runs on
-the drawn comparators (0.525 and -0.515 FS), gives 85.6 dB at tt against 85.3 dB in that CI run. The
-modulator and model benches at ss and ff, `modulator_dc` with its mismatch samples, `modulator_sine`
-and `overload` were not run on the drawn cells here.
+crossings/carvox_crossings.toml sampler --corner ff_cold`).
+
+The same quantizer run at tt on the schematics read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF, and
+the CI run of commit b68e517 read the high threshold 0.25 % out at ss and 4.25 % at ff, so the drawn
+cells take 2.5 to 4 points of the 10 % window. The extracted comparator inputs add 16 fF to the
+summing node, which lowers Ga from 0.0703 to 0.0695 and moves the thresholds outwards. The path gap
+of the low threshold at ss, 0.750 mV against 1 mV, is the closest of these figures to its bound.
+
+The 30 samples range from -4.05 to +2.81 mV, and the schematic's CI figure was 1.68 mV. The
+extraction renumbers the devices, so a seed need not draw the same mismatch as on the schematic, and
+before the load row was split off the same seeds read 1.62 mV.
+
+The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s a period at tt on
+`modulator_cpu`, but the two machines were loaded differently, so the cost of the two drawn cells is
+not measured closely. The DC run at -0.5 FS reads as that CI run did (0.119 % FS, no decision
+errors, a peak of 0.244 FS), and it cost 2.07 s a period. The model, which takes Cp and both
+thresholds from its own quantizer runs on the drawn comparators (0.525 and -0.515 FS), gives 85.6 dB
+at tt against 85.3 dB in that CI run. The modulator and model benches at ss and ff, `modulator_dc`
+with its mismatch samples, `modulator_sine` and `overload` were not run on the drawn cells here.
 
 ## Sampler and comparator
 
