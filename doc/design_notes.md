@@ -223,17 +223,18 @@ riser on the right. In the comparator script the tracks and risers follow from t
 
 | comparator row, from the bottom | devices | ring |
 |---|---|---|
-| 0 | the ten degeneration units (1.41 x 68.5 um) interleaved a b b a a b b a a b with a dummy at each end, then the two 380 um load snakes | p tap on vssa |
-| 1 | Mtaila and Mtailb between two dummies | p tap on vssa |
-| 2 | the four inputs as two 5.5 um units each, A B C D D C B A (inp, inn, refp, refn) with a dummy at each end, gates down | p tap on vssa |
-| 3 | Mcasp, the clamps, Mcasn; Cpp and Cpn to the left | p tap on vssa |
-| 4 | Mlatchinp, Mtail, Mlatchinn, gates down | p tap on vssa |
-| 5 | the cross-coupled NMOS; Cop and Con to the left | p tap on vssa |
-| 6 | reset devices and cross-coupled PMOS, mirrored about the middle | n well and ring on vdda |
-| 7, 8 | output buffers and the SR latch, NMOS then PMOS, mirrored | p tap, then n well and ring |
+| 0 | the ten degeneration units (1.41 x 68.5 um) interleaved a b b a a b b a a b with a dummy at each end | p tap on vssa |
+| 1 | the two 380 um load snakes | p tap on vssa |
+| 2 | Mtaila and Mtailb between two dummies | p tap on vssa |
+| 3 | the four inputs as two 5.5 um units each, A B C D D C B A (inp, inn, refp, refn) with a dummy at each end, gates down | p tap on vssa |
+| 4 | Mcasp, the clamps, Mcasn; Cpp and Cpn to the left | p tap on vssa |
+| 5 | Mlatchinp, Mtail, Mlatchinn, gates down | p tap on vssa |
+| 6 | the cross-coupled NMOS; Cop and Con to the left | p tap on vssa |
+| 7 | reset devices and cross-coupled PMOS, mirrored about the middle | n well and ring on vdda |
+| 8, 9 | output buffers and the SR latch, NMOS then PMOS, mirrored | p tap, then n well and ring |
 
-Because the input row sends its gates down and the latch input row too, pp and pn use channels 1 to 4
-only and the regeneration nodes op, on, dp and dn channels 5 to 9, with two tap rings between them.
+Because the input row sends its gates down and the latch input row too, pp and pn use channels 2 to 5
+only and the regeneration nodes op, on, dp and dn channels 6 to 10, with two tap rings between them.
 The bootstrap has one NMOS row with Mswitch at the right end beside the out riser, one PMOS row with
 the top-plate well beside Mkeep's own well on vdda, and Cboost below and left of both, with its
 metal3 bottom plate on the bottom node. `doc/comparator_layout.png`, `doc/comparator_inputs.png` and
@@ -241,8 +242,12 @@ metal3 bottom plate on the bottom node. `doc/comparator_layout.png`, `doc/compar
 
 | cell | area | DRC (KLayout and Magic) | LVS | row of its own configuration |
 |---|---|---|---|---|
-| comparator | 26,769 um2 | clean | matched | `comparator_offset_drawn`, at most 2 mV |
+| comparator | 30,236 um2 | clean | matched | `comparator_offset_drawn`, at most 2 mV |
 | bootstrap | 3,322 um2 | clean | matched | `sampler_thd_drawn`, at most -80 dBc |
+
+The comparator's configuration also plants a layout fault, a refp unit of the input row with its
+gate on inp (`tests/faults/comparator_unit_on_signal_gate.patch`), which LVS must refuse. It does
+(`signoff run signoff/comparator.toml --only faults`).
 
 **Devices of 0.15 um length broke the spacing rules.** Their strips lie 0.44 um apart, so the OTA's
 0.32 um contact pads were 0.12 um apart on metal1 and metal2, the via2 pads sat 0.11 um from the
@@ -263,8 +268,8 @@ pair by up to 4.6 fF (op to oni against on to opi), because each channel listed 
 order in which their nets first appeared, with a switching net such as clk beside one side only. Each
 channel side now nests the pairs about one line (op dp dn on), a vssa shield track closes the nest on
 both sides, and the risers nest the same way. Every pair then matches within 2 fF, and the offset
-reads +0.26 mV at tt. The shields add load, so a decision near the trip point takes 32 ns against
-8.4 ns on the schematic, and 89 ns at ss, still inside the 244 ns quarter.
+reads +0.26 mV at tt. The shields add load, so a decision near the trip point takes 31 ns against
+8.4 ns on the schematic, and 84 ns at ss, still inside the 244 ns quarter.
 
 **The drawn bootstrap put Mkeep 65 mV past VDDA at tt.** The gatelow tracks ran beside gate and gtop
 in two channels and on the next riser, and the rising gate kicked gatelow above VDDA faster than the
@@ -291,6 +296,11 @@ separated these two paths yet. On the drawn bootstrap the same pair reads 2.5 mV
 at their lowest, because the vssa plate under Cboost and the extracted gate node both add
 capacitance to ground.
 
+The gate-body row (`bootstrap_stress_off`) counts a device as off where its gate leads neither
+channel end by more than 0.3 V, which is below the threshold of the standard devices at every
+corner, so only samples without a channel count. A looser bound would also count the edge where the
+channel forms, and was not tried.
+
 The figures of the drawn cells, each from one `signoff sim` run or from `signoff run` on the cell's
 own configuration, all with the capacitance extraction:
 
@@ -300,21 +310,44 @@ own configuration, all with the capacitance extraction:
 | `bootstrap_stress`, mV past VDDA (at most 50) | 23.0 | 40.5 | 2.5 | same run |
 | `bootstrap_stress_off`, mV past VDDA (at most 50) | 1.0 | 1.3 | 1.0 | same run |
 | `comparator_offset_drawn`, offset without mismatch, mV (at most 2) | +0.26 | +0.17 | +0.41 | `signoff run signoff/comparator.toml` |
-| comparator decision time at the trip, ns | 32.2 | 89.0 | 21.4 | same run |
-| comparator current, uA | 4.70 | 4.51 | 5.19 | same run |
+| comparator decision time at the trip, ns | 30.6 | 84.3 | 20.6 | same run |
+| comparator current, uA | 4.66 | 4.47 | 5.12 | same run |
 | preamplifier gain | 7.04 | 8.71 | 5.68 | same run |
-| `comparator_offset`, sigma of 30 samples, mV (at most 2) | 1.62 | | | `signoff sim ... comparator --samples 30` at tt |
-| `quantizer_threshold_high`, % (at most 10) | 4.25 | | | `signoff sim ... quantizer_high --corner tt` |
-| `quantizer_path_gap_high`, mV (at most 1) | 0 | | | same run |
-| `quantizer_kick_high`, mV (at most 1) | 0.217 | | | same run |
-| Cp, fF | 271.3 | | | same run |
+| `comparator_offset`, sigma of 30 samples, mV (at most 2) | 1.54 | | | `signoff sim ... comparator --samples 30` at tt |
+| `quantizer_threshold_high`, % (at most 10) | 4.25 | 4.25 | 6.75 | `signoff sim ... quantizer_high --corner C` |
+| `quantizer_path_gap_high`, mV (at most 1) | 0 | 0.562 | 0.220 | same runs |
+| `quantizer_kick_high`, mV (at most 1) | 0.221 | 0.403 | 0.221 | same runs |
+| Cp, fF | 271.3 | 287.6 | 260.7 | same runs |
+| `quantizer_threshold_low`, % (at most 10) | 3.25 | 3.75 | 4.75 | `signoff sim ... quantizer_low --corner C` |
+| `quantizer_path_gap_low`, mV (at most 1) | 0 | 0.750 | 0.220 | same runs |
+| `quantizer_kick_low`, mV (at most 1) | 0.220 | 0.402 | 0.221 | same runs |
+| CPU a sample period, s (stretch, at most 2) | 2.45 | | | `signoff sim ... modulator_cpu --corner tt`, beside other runs |
+| `main_function` (DC -0.5 FS), % FS (at most 1) | 0.119 | | | `signoff sim ... modulator_dc_negative --corner tt` |
+| `decision_errors_negative` (at most 0) | 0 | | | same run |
+| `integrator1_peak_negative`, FS (at most 0.45) | 0.242 | | | same run |
+| `sndr`, dB on the model (at least 78) | 85.6 | | | `signoff sim ... model --corner tt` |
+| `model_swing_first`, `model_swing_second`, V (at most 0.30) | 0.239, 0.175 | | | same run |
 
 At ff, -40 C and 1.98 V the two stress rows read 6.8 and 1.1 mV and THD -126.4 dBc (`signoff sim
-crossings/carvox_crossings.toml sampler --corner ff_cold`). The same quantizer run on the schematics
-read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF. The extracted comparator inputs add 16 fF to the summing node, which lowers Ga from 0.0703 to 0.0695 and
-moves the high threshold outwards. The 30 samples range from -2.18 to +4.04 mV, and the schematic's
-CI figure was 1.68 mV. quantizer_low, the corners other than tt for the comparator and quantizer
-benches, and the modulator benches were not run on the drawn cells here.
+crossings/carvox_crossings.toml sampler --corner ff_cold`).
+
+The same quantizer run at tt on the schematics read 1.75 %, 0.207 mV, 0.616 mV and 255.0 fF, and
+the CI run of commit b68e517 read the high threshold 0.25 % out at ss and 4.25 % at ff, so the drawn
+cells take 2.5 to 4 points of the 10 % window. The extracted comparator inputs add 16 fF to the
+summing node, which lowers Ga from 0.0703 to 0.0695 and moves the thresholds outwards. The path gap
+of the low threshold at ss, 0.750 mV against 1 mV, is the closest of these figures to its bound.
+
+The 30 samples range from -4.05 to +2.81 mV, and the schematic's CI figure was 1.68 mV. The
+extraction renumbers the devices, so a seed need not draw the same mismatch as on the schematic, and
+before the load row was split off the same seeds read 1.62 mV.
+
+The CI run of commit b68e517, with the OTA alone extracted, read 2.29 s a period at tt on
+`modulator_cpu`, but the two machines were loaded differently, so the cost of the two drawn cells is
+not measured closely. The DC run at -0.5 FS reads as that CI run did (0.119 % FS, no decision
+errors, a peak of 0.244 FS), and it cost 2.07 s a period. The model, which takes Cp and both
+thresholds from its own quantizer runs on the drawn comparators (0.525 and -0.515 FS), gives 85.6 dB
+at tt against 85.3 dB in that CI run. The modulator and model benches at ss and ff, `modulator_dc`
+with its mismatch samples, `modulator_sine` and `overload` were not run on the drawn cells here.
 
 ## Capacitor banks
 
