@@ -126,8 +126,8 @@ sim: netlist layout
 	signoff sim signoff/carvox.toml modulator_sine --corner tt -j 1 --out $(SIM_RUN) || status=$$?; \
 	values=$(SIM_RUN)/spec/values.csv; \
 	echo "== -6 dBFS 4 kHz tone through the modulator at tt"; \
-	awk -F, '$$1 == "main_function_typical" { print "tracking error over one tone period: " $$3 " " $$4 " (" $$5 ")"; found++ } \
-	  $$1 == "analog_power" { print "analog power from VDDA and VCCD: " $$3 " " $$4 " (" $$5 ")"; found++ } \
+	awk -F, '$$1 == "main_function_typical" { print "tracking error over one tone period: " $$3 " " $$4 " (transistors, " $$5 " with the drawn cells extracted)"; found++ } \
+	  $$1 == "analog_power" { print "analog power from VDDA and VCCD: " $$3 " " $$4 " (transistors, " $$5 " with the drawn cells extracted)"; found++ } \
 	  END { exit found != 2 }' $$values 2>/dev/null \
 	  || { echo "the run left no tracking error or power in $$values"; exit 1; }; \
 	echo "In-band SNDR is not read from this record: 415 periods from reset are too short, because the"; \

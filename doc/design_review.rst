@@ -259,3 +259,71 @@ period 16 (design notes, Model), so the reset stretch is 8 periods as in the pla
      - The reset is back at 8 periods, as in the plan, and the model runs on the same controller.
      - The datasheet's timing table and ``doc/controller.md``.
 
+
+Review of the built circuit
+---------------------------
+
+One reviewer who had no part in the design read the specification, the plan, the built schematics,
+benches and CI figures, and ran one short AC deck. The rows below are the findings that this part of
+the work answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - Ca2's output switch opened on p3e at the signal potential of vop, where Ca's and Ca1's last
+       switches open at VCM. About 7 fF per volt of vop of channel charge, a third to a half of it on
+       secondp, made the Ca2 path gain 0.5 to 0.9 % more than its capacitors, and the transistors'
+       sums fitted c2/c1 = 3.048 at ss against 3.000, where the model and the transistors part.
+     - medium
+     - The comparators strobe at the start of Q4, and Ca2 stays on the OTA output until p3 falls
+       with Ch2, four Td taps later, so its switch charge lands after the decision. p3e is gone. The
+       model takes an effective c2 from the Ca2 path's gain against the input path's at the strobe,
+       read in its threshold deck.
+     - ``modulator_dc`` prints ``c2_c1_fit`` (``measure/adder_fit.py``, ``tests/test_adder_fit.py``):
+       2.998 at tt, 3.022 at ss, 2.997 at ff. ``quantizer_high`` at tt finds both paths' trips in the
+       same step. The rows ``model_zero_codes`` and ``model_zero_codes_mismatch`` (signoff/pending).
+   * - DR22
+     - ``ota_ac`` injected the common-mode probe in the same runs as the differential probe, and the
+       extracted OTA's unequal fold nodes (38 against 18 fF) turned it into differential drive. The
+       loop gain read 45 dB at 1 kHz and 40 dB at 10 kHz.
+     - low
+     - The differential and common-mode loops are probed in runs of their own.
+     - ``ota_ac`` at tt prints 65.8 dB at 1 kHz and 51.5 dB at 10 kHz (``loop_int1_1khz_db``,
+       ``loop_int1_10khz_db``); ``doc/ota_loop_gain.png`` is redrawn from that deck.
+   * - DR24
+     - Signal power falls with VDDA² while kT/C noise rises with temperature, so 85 C at 1.62 V is the
+       worst SNDR case, and no corner ran it.
+     - low
+     - A model row at ff with VDDA at 1.62 V, at least 78 dB, and a stretch row at 84 dB beside it.
+     - Rows ``sndr_hot_low_supply`` and ``sndr_hot_low_supply_stretch``. The model bench at ff and
+       1.62 V read 83.9 dB, so the stretch is met at the three corners and missed there.
+   * - DR25
+     - ``ota_step`` started the first hold 0.22 V a side from its final value, while the swing budget
+       is 0.30 V a side and the model's y1 reaches 0.253 V a side at ff.
+     - low
+     - The input is set from the supply so that the first hold ends at 0.30 V a side, and a second
+       modulator in the deck takes the steps with the opposite sign. The rows hold the worse.
+     - ``ota_step`` at every corner (rows ``ota_step_int1`` and ``ota_step_int2``);
+       ``tests/test_step_error.py`` takes the worse of two records in both orders.
+   * - DR27
+     - Every bench tied VCCD to VDDA, while VCCD-level signals drive PMOS devices whose sources sit on
+       VDDA in the phase driver and the comparators' VDDA-level outputs drive the VCCD controller.
+     - low
+     - Runs with the supplies apart, and the benches' logic bridge reads the comparators at half of
+       VCCD. The phase driver's first stage still has no level shifter (signoff/pending).
+     - Rows ``dc_accuracy_vccd_low``, ``decision_errors_vccd_low`` (ff, VCCD 1.62 V) and
+       ``dc_accuracy_vccd_high``, ``decision_errors_vccd_high`` (ss, VCCD 1.98 V); ``modulator_dc``
+       prints the VDDA and VCCD currents.
+   * - DR28
+     - ``ota_ac_loop_gain_shelf`` was listed as an open item although it is the bench artefact of
+       DR22.
+     - low
+     - Closed by DR22 and taken off the open items.
+     - ``ota_ac``.

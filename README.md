@@ -175,6 +175,15 @@ fully built, the modulator's run ends in SIGNOFF OPEN: everything that fails is 
 `signoff/pending`, with the parts not built yet and the misses found outside the sign-off run. `.ci/run` installs what the build
 uses on a fresh machine and calls `make test`.
 
+The main job is `make sim`. On a fresh clone it netlists the leaf cells, compiles the controller,
+draws every drawn cell (the `layout` target) and then runs a -6 dBFS 4 kHz tone through the whole
+modulator at tt, which takes about 17 minutes of CPU. It ends by printing the tone's tracking error
+over one tone period and the analog power from VDDA and VCCD. A fresh clone of commit abb7bcd printed
+0.129 % FS and 79.4 uW (transistors, OTA extracted, rest schematic). It gives no in-band SNDR,
+because a 415-period record from reset is too short for one: the loop's wander after reset fills the
+lowest bins. SNDR comes from the model's 65,536 samples instead (the `model` bench, 85.3 dB at tt in
+the datasheet).
+
 | target | what it does |
 |---|---|
 | `make netlist` | xschem netlists of the nine leaf cells into `build/netlist`, and the controller |
@@ -184,7 +193,7 @@ uses on a fresh machine and calls `make test`.
 | `make layout` | the OTA core with its bias, drawn by Magic into `build/layout/ota.gds` |
 | `make picture` | `doc/ota_layout.png` and `doc/ota_pair.png` from that layout |
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
-| `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
+| `make sim` | the main job: every cell netlisted and drawn, then the -6 dBFS tone through the whole modulator at tt, ending with its tracking error and power |
 | `make unit` | the measurement tests |
 | `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator) and `signoff/ota.toml` (the drawn OTA alone: DRC, LVS, one row and a layout fault) |
 | `make crossings` | each block's shortest bench at the four corner crossings of `doc/crossings.md`, outside the sign-off run |

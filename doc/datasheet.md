@@ -186,7 +186,11 @@ commit b68e517 it gave, for a -6 dBFS tone and 65,536 samples:
 The flicker part reads about 1 dB under its formula because the lowest bins of a 64 ms record hold
 few cycles of 1/f noise. The OTA's flicker noise is the `ota_flicker` row's `.noise` estimate, which
 is about three times its budget, and SNDR still meets the specification's 78 dB at every corner with
-over 7 dB to spare, and the 84 dB stretch as well.
+over 7 dB to spare. The 84 dB stretch is met at the three corners but not in the worst case, 85 C
+with VDDA at 1.62 V, where the signal power is lowest and kT/C noise highest. The model bench at ff
+with VDDA at 1.62 V (`signoff sim signoff/carvox.toml model --corner ff --at vdd=1.62`, parameters
+from the extracted OTA and the schematic blocks at that supply) read 83.9 dB there, rows
+`sndr_hot_low_supply` (at least 78 dB) and `sndr_hot_low_supply_stretch` (84 dB).
 
 kT/C noise alone is 2.4 times the quantization noise. The specification expects a first sampling
 capacitor of 1 pF per side to keep kT/C noise well below quantization noise at 85 C, and in Carvox it
@@ -395,6 +399,7 @@ These stand in `signoff/pending`, each with its best figure:
 - At the corner crossings, the first hold's step error at ff devices with high resistance and
   capacitance (0.265 % against 0.2 %) and the OTA gain at the swing edge at ff, 85 C and 1.62 V
   (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic).
-- The OTA's loop gain in `ota_ac` shows a shelf between about 30 Hz and 3 kHz whose cause has not
-  been traced, and no run drives the comparator outputs (VDDA) into the controller (VCCD) with the two
-  supplies apart.
+- With VDDA at 1.98 V and VCCD at 1.62 V (ff), the modulator converts as before, but VDDA draws
+  58.5 uA against 49.6 uA with both supplies at 1.98 V, because VCCD-level phases leave about 0.36 V
+  of gate drive on PMOS devices whose sources sit on VDDA. The phase driver's first stage has no level
+  shifter yet.

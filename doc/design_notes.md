@@ -236,6 +236,23 @@ ff was the OTA's static common-mode offset and a 0.75 uA current out of `int1_ba
 the first hold, which lifted VCM between refreshes. That current was the leakage of the DAC parking
 switches, now fixed, and the start-up work below changed Cc and Cr to 50 and 100 fF.
 
+**ota_ac's loop gain had a shelf near 40 dB.** The bench injected the common-mode probe at cmc in
+the same two AC runs as the differential probe at the OTA inputs. The extracted OTA's fold nodes
+are unequal (38 against 18 fF), so the common-mode drive turned into differential drive, and the
+first hold's loop gain read 45 dB at 1 kHz and 40 dB at 10 kHz. With the two loops probed in runs of
+their own it reads 65.8 and 51.5 dB at tt (`ota_ac`, OTA extracted).
+
+**ota_step started from too small a step.** The first hold went from the Q4 short to 0.22 V a side,
+while the swing budget is 0.30 V a side and the model's y1 reaches 0.253 V a side at ff. The input
+is now set from the supply so that the first hold ends at 0.30 V a side, and a second modulator in
+the same deck takes the steps with the opposite sign. `measure/step_error.py` reports the worse of
+the two records.
+
+**Every bench tied VCCD to VDDA.** The phase driver's first stage runs from VCCD and drives gates
+whose PMOS sources sit on VDDA, and the controller reads the comparators' VDDA-level outputs. The
+modulator benches' logic bridge read the comparators at half of VDDA, and now reads them at half of
+VCCD, as the controller would.
+
 ## Measurements
 
 **The quantizer bench gave no value in CI after the merge.** Under reset the phase driver now
@@ -573,3 +590,25 @@ sign was the model's: at the end of a hold the OTA input rests at the offset tha
 prints, v(vgp) - v(vgn), and that charge adds to the input's. With the sign mended the same eight
 records give gaps of 0 to 0.024 % FS (model rerun on the saved transistor records), and
 `tests/test_model_run.py` now checks the sign.
+
+**Ca2's switch charge still reached the decisions.** With p3e, Ca2's output switch (nfet_lvt 1/0.15
+and pfet_lvt 2/0.35) opened at the signal potential of vop, where the last switches of Ca and Ca1
+open at VCM. Its channel charge changes by about 7 fF per volt of vop, a third to a half of it lands
+on secondp, which then floats, so the Ca2 path gained 0.5 to 0.9 % more than its capacitors and the
+fit above read c2/c1 = 3.048 at ss. The charge on Ca and Ca1's plates does no harm, because those
+plates are driven to VCM afterwards and the node's charge is fixed once the reset switch has opened.
+We now strobe the comparators at the start of Q4 (cclk follows q4 through one inverter) and keep
+Ca2 on the OTA output until p3 falls, four Td taps after q3_buf, so Ca2 and Ch2 let go together
+about 30 ns after the strobe, after the slowest decision. p4, and with it the Q4 shorts, follows one
+tap later, and p3e is gone. The fitted c2/c1 of the transistors now reads 2.998 at tt, 3.022 at ss
+and 2.997 at ff (`modulator_dc`, schematic with the OTA extracted), and the quantizer bench at tt
+finds the two paths' trips in the same 0.0025 FS step (`quantizer_high`, path gap 0 mV, kick 0.47
+mV).
+
+**The quantizer bench's own drive hid the Ca2 path's gain.** The model's threshold deck first read
+the Ca2 path's gain against the input path's at 7.97 at tt and 7.81 at ss in units of c2. The
+bench feeds vop and von through the 15 k closed-loop output resistance, with Ch2 and Cs2 on them,
+and at ss the node was still rising by 0.6 mV in the last 20 ns before the strobe. The model takes
+the OTA's settling from the step bench, so the threshold deck now drives vop and von through 1 k for
+this reading, and at ff the node is then flat from 50 ns before the strobe.
+
