@@ -226,8 +226,12 @@ control block from `let` vectors.
 edge, while Ca2 still joined the summing node to the OTA output and Cr of the CMFB still sat on VCM.
 The kick reached Ch2 through Ca2 (the second integrator's step error read 4.9 % at tt in `ota_step`)
 and pulled VCM down by about 22 mV just as Cr sampled it, so the output common mode sat 21 mV low
-(`ota_startup` at tt). The strobe now comes with `p4`, after Ca2 and the CMFB charge phase have
-opened, and the figures are 0.002 % and 0.5 mV.
+(`ota_startup` at tt). The strobe then moved to `p4`, after Ca2 and the CMFB charge phase had
+opened, and the figures were 0.002 % and 0.5 mV. Since the preamplifiers came in front of the
+latches the kick at the summing node is below 1 mV, so the strobe is back at the start of Q4 with
+Ca2 and Ch2 still on the OTA (Quantizer input and Model below). With that timing `ota_step` reads
+0.014 % for the second hold at tt and `ota_startup` 3.1 mV, against 2.9 mV in the CI run of commit
+b68e517 (OTA extracted).
 
 **Larger CMFB capacitors were tried against the common-mode error at ff and rejected.** Cc and Cr of
 200 and 100 fF moved the error from 7.6 to 6.5 mV, and 300 and 150 fF cost the Q4 common-mode phase
