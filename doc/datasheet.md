@@ -391,9 +391,11 @@ These stand in `signoff/pending`, each with its best figure:
   0.3 pF.
 - The model and the transistors, started from the same integrator states before the DC window,
   decide alike for tens of periods and then part where a sum lies within a few millivolts of a
-  threshold, so their shares of zero codes differ by 5.5 points at tt and 12.5 at ss, and by 6.3 to
-  17.2 points in three of the eight mismatch samples, against 5 (`model_zero_codes`). Their weighted means
-  agree within 0.024 % FS everywhere (`model_agreement`, at most 0.5 %).
+  threshold. With Ca2 held on the OTA output until after the strobe, their shares of zero codes
+  differ by 2.3 points at tt, 14.1 at ss and 3.1 at ff, against 5 (`model_zero_codes`,
+  `signoff sim` of `modulator_dc` on this branch, OTA extracted, rest schematic). The mismatch
+  samples have not been rerun since that change. Their weighted means agree within 0.024 % FS
+  everywhere (`model_agreement`, at most 0.5 %).
 - At ss one decision in the first periods after reset, while the common modes still settle,
   disagrees with the sampled sum (`decision_errors_startup`). Its code is among those discarded.
 - At the corner crossings, the first hold's step error at ff devices with high resistance and

@@ -229,7 +229,7 @@ and pulled VCM down by about 22 mV just as Cr sampled it, so the output common m
 (`ota_startup` at tt). The strobe then moved to `p4`, after Ca2 and the CMFB charge phase had
 opened, and the figures were 0.002 % and 0.5 mV. Since the preamplifiers came in front of the
 latches the kick at the summing node is below 1 mV, so the strobe is back at the start of Q4 with
-Ca2 and Ch2 still on the OTA (Quantizer input and Model below). With that timing `ota_step` reads
+Ca2 and Ch2 still on the OTA (Model below). With that timing `ota_step` reads
 0.014 % for the second hold at tt and `ota_startup` 3.1 mV, against 2.9 mV in the CI run of commit
 b68e517 (OTA extracted).
 
