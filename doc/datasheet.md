@@ -393,7 +393,7 @@ These stand in `signoff/pending`, each with its best figure:
   decide alike for tens of periods and then part where a sum lies within a few millivolts of a
   threshold. With Ca2 held on the OTA output until after the strobe, their shares of zero codes
   differ by 2.3 points at tt, 14.1 at ss and 3.1 at ff, against 5 (`model_zero_codes`,
-  `signoff sim` of `modulator_dc` on this branch, OTA extracted, rest schematic). The mismatch
+  `signoff sim` runs of `modulator_dc`, OTA extracted, rest schematic). The mismatch
   samples have not been rerun since that change. Their weighted means agree within 0.024 % FS
   everywhere (`model_agreement`, at most 0.5 %).
 - At ss one decision in the first periods after reset, while the common modes still settle,
