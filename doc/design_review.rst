@@ -252,7 +252,8 @@ period 16 (design notes, Model), so the reset stretch is 8 periods as in the pla
      - Measure the second hold's margin without Ca2, or show the interval too short to matter.
      - ``ota_ac`` holds the second hold with Ca2 released as well, and the row ``ota_pm_int2_released``
        holds its margin to 60 degrees at every corner (72.9 degrees at ss against 76.7 with Ca2,
-       ``signoff sim`` of ``ota_ac`` with the OTA extracted).
+       ``signoff sim`` of ``ota_ac`` with the OTA extracted). Since DR21 Ca2 and Ch2 let go together,
+       so the case stays only as a bound lighter than any load that the OTA now holds.
    * - R8
      - The plan's bench paragraph says reset is held for 8 periods, and the changed plan held it for 16.
      - low
