@@ -284,12 +284,12 @@ the work answers.
        sums fitted c2/c1 = 3.048 at ss against 3.000, where the model and the transistors part.
      - medium
      - The comparators strobe at the start of Q4, and Ca2 stays on the OTA output until p3 falls
-       with Ch2, four Td taps later, so its switch charge lands after the decision. p3e is gone. The
+       with Ch2, five Td taps later, so its switch charge lands after the decision. p3e is gone. The
        model takes an effective c2 from the Ca2 path's gain against the input path's at the strobe,
        read in its threshold deck.
      - ``modulator_dc`` prints ``c2_c1_fit`` (``measure/adder_fit.py``, ``tests/test_adder_fit.py``):
-       2.998 at tt, 3.022 at ss, 2.997 at ff. ``quantizer_high`` at tt finds both paths' trips in the
-       same step. The rows ``model_zero_codes`` and ``model_zero_codes_mismatch`` (signoff/pending).
+       2.998 at tt, 3.022 at ss, 2.997 at ff (four-tap release). ``quantizer_high`` at tt and ff finds
+       both paths' trips in the same step, with a kick of 0.47 and 0.25 mV. The rows ``model_zero_codes`` and ``model_zero_codes_mismatch`` (signoff/pending).
    * - DR22
      - ``ota_ac`` injected the common-mode probe in the same runs as the differential probe, and the
        extracted OTA's unequal fold nodes (38 against 18 fF) turned it into differential drive. The

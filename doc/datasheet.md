@@ -130,7 +130,7 @@ on falling edges.
 |---|---|---|---|---|
 | Q1, Q2 | on integrator 1 | Cs1 and the DAC dump into Ch1 | Cs2 tracks the OTA output | Ca tracks the input, Ca1 the OTA output |
 | Q3 | on integrator 2 | Cs1 and the DAC sample | Cs2 dumps into Ch2 | Ca2 follows the OTA output while the node sums |
-| Q4 | inputs shorted, outputs shorted | Cs1 samples and opens at the end | idle | comparators strobe at the start of Q4, and Ca2 and Ch2 let go of the OTA about 30 ns later |
+| Q4 | inputs shorted, outputs shorted | Cs1 samples and opens at the end | idle | comparators strobe at the start of Q4, and Ca2 and Ch2 let go of the OTA five delay taps later (57 ns at ff) |
 
 | signal | timing |
 |---|---|

@@ -602,12 +602,20 @@ on secondp, which then floats, so the Ca2 path gained 0.5 to 0.9 % more than its
 fit above read c2/c1 = 3.048 at ss. The charge on Ca and Ca1's plates does no harm, because those
 plates are driven to VCM afterwards and the node's charge is fixed once the reset switch has opened.
 We now strobe the comparators at the start of Q4 (cclk follows q4 through one inverter) and keep
-Ca2 on the OTA output until p3 falls, four Td taps after q3_buf, so Ca2 and Ch2 let go together
-about 30 ns after the strobe, after the slowest decision. p4, and with it the Q4 shorts, follows one
-tap later, and p3e is gone. The fitted c2/c1 of the transistors now reads 2.998 at tt, 3.022 at ss
+Ca2 on the OTA output until p3 falls, five Td taps after q3_buf, so Ca2 and Ch2 let go together
+after the slowest decision (57 ns after the strobe at ff, the fastest corner). p4, and with it the
+Q4 shorts, follows one tap later, and p3e is gone. The fitted c2/c1 of the transistors now reads 2.998 at tt, 3.022 at ss
 and 2.997 at ff (`modulator_dc`, schematic with the OTA extracted), and the quantizer bench at tt
 finds the two paths' trips in the same 0.0025 FS step (`quantizer_high`, path gap 0 mV, kick 0.47
-mV).
+mV). The DC figures come from the four-tap version below, whose release differs only in coming one
+tap earlier, after the decision as well.
+
+**With four taps the release reached the kick window at ff.** Ca2 and Ch2 then let go about 47 ns
+after the strobe at ff, inside the 50 ns in which the quantizer bench takes the kick, and Ca2's
+switch charge moved the node by 4.5 mV at -1.5 FS (`quantizer_high` at ff, row `quantizer_kick_high`
+at most 1 mV). A fifth tap moves the release to 57 ns, and the same run reads 0.25 mV, a path gap of
+0 mV and a threshold error of 3.75 %. `ota_startup` at ss, where Q4's shorts now start six taps into
+Q4, reads 5.2 mV against 20 mV.
 
 **The quantizer bench's own drive hid the Ca2 path's gain.** The model's threshold deck first read
 the Ca2 path's gain against the input path's at 7.97 at tt and 7.81 at ss in units of c2. The
