@@ -311,8 +311,10 @@ the work answers.
      - low
      - The input is set from the supply so that the first hold ends at 0.30 V a side, and a second
        modulator in the deck takes the steps with the opposite sign. The rows hold the worse.
-     - ``ota_step`` at every corner (rows ``ota_step_int1`` and ``ota_step_int2``);
-       ``tests/test_step_error.py`` takes the worse of two records in both orders.
+     - ``ota_step`` at every corner (rows ``ota_step_int1`` and ``ota_step_int2``): 0.057 and 0.014 %
+       at tt, 0.184 and 0.013 % at ss, 0.024 and 0.018 % at ff, with the first hold ending at 0.299 V
+       a side (tt and ff with the four-tap release). ``tests/test_step_error.py`` takes the worse of
+       two records in both orders.
    * - DR27
      - Every bench tied VCCD to VDDA, while VCCD-level signals drive PMOS devices whose sources sit on
        VDDA in the phase driver and the comparators' VDDA-level outputs drive the VCCD controller.
