@@ -615,7 +615,9 @@ after the strobe at ff, inside the 50 ns in which the quantizer bench takes the 
 switch charge moved the node by 4.5 mV at -1.5 FS (`quantizer_high` at ff, row `quantizer_kick_high`
 at most 1 mV). A fifth tap moves the release to 57 ns, and the same run reads 0.25 mV, a path gap of
 0 mV and a threshold error of 3.75 %. `ota_startup` at ss, where Q4's shorts now start six taps into
-Q4, reads 5.2 mV against 20 mV.
+Q4, reads 5.2 mV against 20 mV. With five taps `modulator_dc` reads 0.047 % FS and c2/c1 = 2.997 at
+tt, and 0.121 % FS and 3.024 at ss, and the model's zero share is 0.8 and 3.1 points from the
+transistors'.
 
 **The quantizer bench's own drive hid the Ca2 path's gain.** The model's threshold deck first read
 the Ca2 path's gain against the input path's at 7.97 at tt and 7.81 at ss in units of c2. The
