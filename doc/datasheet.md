@@ -392,7 +392,7 @@ These stand in `signoff/pending`, each with its best figure:
 - The model and the transistors, started from the same integrator states before the DC window,
   decide alike for tens of periods and then part where a sum lies within a few millivolts of a
   threshold. With Ca2 held on the OTA output until after the strobe, their shares of zero codes
-  differ by 0.8 points at tt, 3.1 at ss and 3.1 at ff (ff with a release one delay tap earlier),
+  differ by 0.8 points at tt, 3.1 at ss and 3.9 at ff, but by 9.4 at ff with VCCD at 1.62 V,
   against 5 (`model_zero_codes`,
   `signoff sim` runs of `modulator_dc`, OTA extracted, rest schematic). The mismatch
   samples have not been rerun since that change. Their weighted means agree within 0.024 % FS
