@@ -252,7 +252,8 @@ period 16 (design notes, Model), so the reset stretch is 8 periods as in the pla
      - Measure the second hold's margin without Ca2, or show the interval too short to matter.
      - ``ota_ac`` holds the second hold with Ca2 released as well, and the row ``ota_pm_int2_released``
        holds its margin to 60 degrees at every corner (72.9 degrees at ss against 76.7 with Ca2,
-       ``signoff sim`` of ``ota_ac`` with the OTA extracted).
+       ``signoff sim`` of ``ota_ac`` with the OTA extracted). Since DR21 Ca2 and Ch2 let go together,
+       so the case stays only as a bound lighter than any load that the OTA now holds.
    * - R8
      - The plan's bench paragraph says reset is held for 8 periods, and the changed plan held it for 16.
      - low
@@ -292,6 +293,27 @@ so their rows name the test that will cover them and say so.
        banks' own configurations hold 2CD/Cs1 and Cs2/Ch2 of the extraction
        (``full_scale_drawn``, ``a2_drawn``). ``modulator_dc_negative`` at ff read 0.0024 % FS with
        the schematic banks, against 0.454 % before.
+   * - DR21
+     - Ca2's output switch opened on p3e at the signal potential of vop, where Ca's and Ca1's last
+       switches open at VCM. About 7 fF per volt of vop of channel charge, a third to a half of it on
+       secondp, made the Ca2 path gain 0.5 to 0.9 % more than its capacitors, and the transistors'
+       sums fitted c2/c1 = 3.048 at ss against 3.000, where the model and the transistors part.
+     - medium
+     - The comparators strobe at the start of Q4, and Ca2 stays on the OTA output until p3 falls
+       with Ch2, five Td taps later, so its switch charge lands after the decision. p3e is gone. The
+       model takes an effective c2 from the Ca2 path's gain against the input path's at the strobe,
+       read in its threshold deck.
+     - ``modulator_dc`` prints ``c2_c1_fit`` (``measure/adder_fit.py``, ``tests/test_adder_fit.py``):
+       2.998 at tt, 3.022 at ss, 2.997 at ff (four-tap release). ``quantizer_high`` at tt and ff finds
+       both paths' trips in the same step, with a kick of 0.47 and 0.25 mV. The rows ``model_zero_codes`` and ``model_zero_codes_mismatch`` (signoff/pending).
+   * - DR22
+     - ``ota_ac`` injected the common-mode probe in the same runs as the differential probe, and the
+       extracted OTA's unequal fold nodes (38 against 18 fF) turned it into differential drive. The
+       loop gain read 45 dB at 1 kHz and 40 dB at 10 kHz.
+     - low
+     - The differential and common-mode loops are probed in runs of their own.
+     - ``ota_ac`` at tt prints 65.8 dB at 1 kHz and 51.5 dB at 10 kHz (``loop_int1_1khz_db``,
+       ``loop_int1_10khz_db``); ``doc/ota_loop_gain.png`` is redrawn from that deck.
    * - DR23
      - The bootstrap's worst pair at ff read VDDA + 15.5 mV, an edge overshoot inside the
        ``bootstrap_stress`` bound of VDDA + 50 mV, and the gate-body voltages of the switch and
@@ -306,6 +328,23 @@ so their rows name the test that will cover them and say so.
      - ``sampler`` on the extracted bootstrap (``signoff run signoff/bootstrap.toml``): stress 23.0,
        40.5 and 2.5 mV past VDDA at tt, ss and ff, gate-body while off 1.0, 1.3 and 1.0 mV. The
        crossing ``ff_cold`` in ``make crossings``, where a first ``sampler`` run read 6.8 and 1.1 mV.
+   * - DR24
+     - Signal power falls with VDDA² while kT/C noise rises with temperature, so 85 C at 1.62 V is the
+       worst SNDR case, and no corner ran it.
+     - low
+     - A model row at ff with VDDA at 1.62 V, at least 78 dB, and a stretch row at 84 dB beside it.
+     - Rows ``sndr_hot_low_supply`` and ``sndr_hot_low_supply_stretch``. The model bench at ff and
+       1.62 V read 83.9 dB, so the stretch is met at the three corners and missed there.
+   * - DR25
+     - ``ota_step`` started the first hold 0.22 V a side from its final value, while the swing budget
+       is 0.30 V a side and the model's y1 reaches 0.253 V a side at ff.
+     - low
+     - The input is set from the supply so that the first hold ends at 0.30 V a side, and a second
+       modulator in the deck takes the steps with the opposite sign. The rows hold the worse.
+     - ``ota_step`` at every corner (rows ``ota_step_int1`` and ``ota_step_int2``): 0.057 and 0.014 %
+       at tt, 0.184 and 0.013 % at ss, 0.024 and 0.018 % at ff, with the first hold ending at 0.299 V
+       a side (tt and ff with the four-tap release). ``tests/test_step_error.py`` takes the worse of
+       two records in both orders.
    * - DR26
      - rst_n is released straight into flops on both clock edges, so a release near either edge can
        start the quarters in any state or leave a flop metastable.
@@ -313,6 +352,21 @@ so their rows name the test that will cover them and say so.
      - A two-flop synchronizer, asserted asynchronously and released on the edge that starts Q1.
      - Not built yet. The reset test is to release rst_n at sixteen phases across one clock period
        and check the first quarters and that no output is unknown.
+   * - DR27
+     - Every bench tied VCCD to VDDA, while VCCD-level signals drive PMOS devices whose sources sit on
+       VDDA in the phase driver and the comparators' VDDA-level outputs drive the VCCD controller.
+     - low
+     - Runs with the supplies apart, and the benches' logic bridge reads the comparators at half of
+       VCCD. The phase driver's first stage still has no level shifter (signoff/pending).
+     - Rows ``dc_accuracy_vccd_low``, ``decision_errors_vccd_low`` (ff, VCCD 1.62 V) and
+       ``dc_accuracy_vccd_high``, ``decision_errors_vccd_high`` (ss, VCCD 1.98 V); ``modulator_dc``
+       prints the VDDA and VCCD currents.
+   * - DR28
+     - ``ota_ac_loop_gain_shelf`` was listed as an open item although it is the bench artefact of
+       DR22.
+     - low
+     - Closed by DR22 and taken off the open items.
+     - ``ota_ac``.
    * - DR29
      - A decimator that only restarts its word count keeps the old word grid in its combs. At
        R = 128 a channel change from -0.5 to +0.25 FS 37 codes after a word gives wrapped words of

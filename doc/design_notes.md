@@ -481,8 +481,12 @@ control block from `let` vectors.
 edge, while Ca2 still joined the summing node to the OTA output and Cr of the CMFB still sat on VCM.
 The kick reached Ch2 through Ca2 (the second integrator's step error read 4.9 % at tt in `ota_step`)
 and pulled VCM down by about 22 mV just as Cr sampled it, so the output common mode sat 21 mV low
-(`ota_startup` at tt). The strobe now comes with `p4`, after Ca2 and the CMFB charge phase have
-opened, and the figures are 0.002 % and 0.5 mV.
+(`ota_startup` at tt). The strobe then moved to `p4`, after Ca2 and the CMFB charge phase had
+opened, and the figures were 0.002 % and 0.5 mV. Since the preamplifiers came in front of the
+latches the kick at the summing node is below 1 mV, so the strobe is back at the start of Q4 with
+Ca2 and Ch2 still on the OTA (Model below). With that timing `ota_step` reads
+0.014 % for the second hold at tt and `ota_startup` 3.1 mV, against 2.9 mV in the CI run of commit
+b68e517 (OTA extracted).
 
 **Larger CMFB capacitors were tried against the common-mode error at ff and rejected.** Cc and Cr of
 200 and 100 fF moved the error from 7.6 to 6.5 mV, and 300 and 150 fF cost the Q4 common-mode phase
@@ -490,6 +494,23 @@ margin (59.6 degrees at ff), so they stayed at 100 and 50 fF then. Most of the r
 ff was the OTA's static common-mode offset and a 0.75 uA current out of `int1_bank` into VCM during
 the first hold, which lifted VCM between refreshes. That current was the leakage of the DAC parking
 switches, now fixed, and the start-up work below changed Cc and Cr to 50 and 100 fF.
+
+**ota_ac's loop gain had a shelf near 40 dB.** The bench injected the common-mode probe at cmc in
+the same two AC runs as the differential probe at the OTA inputs. The extracted OTA's fold nodes
+are unequal (38 against 18 fF), so the common-mode drive turned into differential drive, and the
+first hold's loop gain read 45 dB at 1 kHz and 40 dB at 10 kHz. With the two loops probed in runs of
+their own it reads 65.8 and 51.5 dB at tt (`ota_ac`, OTA extracted).
+
+**ota_step started from too small a step.** The first hold went from the Q4 short to 0.22 V a side,
+while the swing budget is 0.30 V a side and the model's y1 reaches 0.253 V a side at ff. The input
+is now set from the supply so that the first hold ends at 0.30 V a side, and a second modulator in
+the same deck takes the steps with the opposite sign. `measure/step_error.py` reports the worse of
+the two records.
+
+**Every bench tied VCCD to VDDA.** The phase driver's first stage runs from VCCD and drives gates
+whose PMOS sources sit on VDDA, and the controller reads the comparators' VDDA-level outputs. The
+modulator benches' logic bridge read the comparators at half of VDDA, and now reads them at half of
+VCCD, as the controller would.
 
 ## Measurements
 
@@ -828,3 +849,35 @@ sign was the model's: at the end of a hold the OTA input rests at the offset tha
 prints, v(vgp) - v(vgn), and that charge adds to the input's. With the sign mended the same eight
 records give gaps of 0 to 0.024 % FS (model rerun on the saved transistor records), and
 `tests/test_model_run.py` now checks the sign.
+
+**Ca2's switch charge still reached the decisions.** With p3e, Ca2's output switch (nfet_lvt 1/0.15
+and pfet_lvt 2/0.35) opened at the signal potential of vop, where the last switches of Ca and Ca1
+open at VCM. Its channel charge changes by about 7 fF per volt of vop, a third to a half of it lands
+on secondp, which then floats, so the Ca2 path gained 0.5 to 0.9 % more than its capacitors and the
+fit above read c2/c1 = 3.048 at ss. The charge on Ca and Ca1's plates does no harm, because those
+plates are driven to VCM afterwards and the node's charge is fixed once the reset switch has opened.
+We now strobe the comparators at the start of Q4 (cclk follows q4 through one inverter) and keep
+Ca2 on the OTA output until p3 falls, five Td taps after q3_buf, so Ca2 and Ch2 let go together
+after the slowest decision (57 ns after the strobe at ff, the fastest corner). p4, and with it the
+Q4 shorts, follows one tap later, and p3e is gone. The fitted c2/c1 of the transistors now reads 2.998 at tt, 3.022 at ss
+and 2.997 at ff (`modulator_dc`, schematic with the OTA extracted), and the quantizer bench at tt
+finds the two paths' trips in the same 0.0025 FS step (`quantizer_high`, path gap 0 mV, kick 0.47
+mV). The DC figures come from the four-tap version below, whose release differs only in coming one
+tap earlier, after the decision as well.
+
+**With four taps the release reached the kick window at ff.** Ca2 and Ch2 then let go about 47 ns
+after the strobe at ff, inside the 50 ns in which the quantizer bench takes the kick, and Ca2's
+switch charge moved the node by 4.5 mV at -1.5 FS (`quantizer_high` at ff, row `quantizer_kick_high`
+at most 1 mV). A fifth tap moves the release to 57 ns, and the same run reads 0.25 mV, a path gap of
+0 mV and a threshold error of 3.75 %. `ota_startup` at ss, where Q4's shorts now start six taps into
+Q4, reads 5.2 mV against 20 mV. With five taps `modulator_dc` reads 0.047 % FS and c2/c1 = 2.997 at
+tt, and 0.121 % FS and 3.024 at ss, and the model's zero share is 0.8 and 3.1 points from the
+transistors'.
+
+**The quantizer bench's own drive hid the Ca2 path's gain.** The model's threshold deck first read
+the Ca2 path's gain against the input path's at 7.97 at tt and 7.81 at ss in units of c2. The
+bench feeds vop and von through the 15 k closed-loop output resistance, with Ch2 and Cs2 on them,
+and at ss the node was still rising by 0.6 mV in the last 20 ns before the strobe. The model takes
+the OTA's settling from the step bench, so the threshold deck now drives vop and von through 1 k for
+this reading, and at ff the node is then flat from 50 ns before the strobe.
+
