@@ -12,7 +12,7 @@ CONTROLLER := $(BUILD)/rtl/carvox_ctrl.vvp
 MODEL := $(BUILD)/model/carvox_run
 MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
 FULL_SCALE := $(shell sed -n 's/^\.param full_scale = *//p' benches/full_scale.inc)
-DRAWN := ota bootstrap comparator int1_bank int2_bank
+DRAWN := ota bootstrap comparator int1_bank int2_bank adder
 LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
 BANKS := int1_bank int2_bank
 

@@ -25,10 +25,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C1 W=3.932 L=3.932 MF=3 mode
 C {devices/lab_pin.sym} 760 170 0 0 {name=l1 lab=sump}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l2 lab=inputp}
 T {Ca 100 fF, three 33.3 fF units; equal units keep c1 and c2 exact at every corner} 820 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 200 0 0 {name=CP1 m=1 value=5f}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=l3 lab=inputp}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l4 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=M1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 1 {name=l5 lab=inputp}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l6 lab=p12t}
@@ -54,10 +50,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 760 460 0 0 {name=C2 W=3.932 L=3.932 MF=8 mode
 C {devices/lab_pin.sym} 760 430 0 0 {name=l21 lab=sump}
 C {devices/lab_pin.sym} 760 490 0 0 {name=l22 lab=firstp}
 T {Ca1 267 fF, eight units, c1 = 8/3} 820 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 460 0 0 {name=CP2 m=1 value=13.35f}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l23 lab=firstp}
-C {devices/lab_pin.sym} 1320 490 0 0 {name=l24 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 460 0 0 {name=M5 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 430 0 1 {name=l25 lab=firstp}
 C {devices/lab_pin.sym} 1860 460 0 0 {name=l26 lab=p12t}
@@ -83,10 +75,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 760 720 0 0 {name=C3 W=3.932 L=3.932 MF=24 mod
 C {devices/lab_pin.sym} 760 690 0 0 {name=l41 lab=sump}
 C {devices/lab_pin.sym} 760 750 0 0 {name=l42 lab=secondp}
 T {Ca2 800 fF, 24 units, c2 = 8} 820 700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 720 0 0 {name=CP3 m=1 value=40f}
-C {devices/lab_pin.sym} 1320 690 0 0 {name=l43 lab=secondp}
-C {devices/lab_pin.sym} 1320 750 0 0 {name=l44 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 1380 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 720 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 690 0 1 {name=l45 lab=secondp}
 C {devices/lab_pin.sym} 1860 720 0 0 {name=l46 lab=p12t}
@@ -119,19 +107,11 @@ C {devices/lab_pin.sym} 1340 950 0 1 {name=l65 lab=vsum}
 C {devices/lab_pin.sym} 1300 980 0 0 {name=l66 lab=p12e_b}
 C {devices/lab_pin.sym} 1340 1010 0 1 {name=l67 lab=sump}
 C {devices/lab_pin.sym} 1340 980 0 1 {name=l68 lab=vdda}
-C {devices/capa.sym} 1880 980 0 0 {name=CP4 m=1 value=20f}
-C {devices/lab_pin.sym} 1880 950 0 0 {name=l69 lab=sump}
-C {devices/lab_pin.sym} 1880 1010 0 0 {name=l70 lab=vssa}
-T {summing-node wiring, estimate} 1940 960 0 0 0.2 0.2 {}
 T {Side n} 2340 940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 980 0 0 {name=C4 W=3.932 L=3.932 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 950 0 0 {name=l71 lab=sumn}
 C {devices/lab_pin.sym} 3000 1010 0 0 {name=l72 lab=inputn}
 T {Ca 100 fF, three units} 3060 960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1240 0 0 {name=CP5 m=1 value=5f}
-C {devices/lab_pin.sym} 200 1210 0 0 {name=l73 lab=inputn}
-C {devices/lab_pin.sym} 200 1270 0 0 {name=l74 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 260 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1240 0 0 {name=M15 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1210 0 1 {name=l75 lab=inputn}
 C {devices/lab_pin.sym} 740 1240 0 0 {name=l76 lab=p12t}
@@ -157,10 +137,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1240 0 0 {name=C5 W=3.932 L=3.932 MF=8 mo
 C {devices/lab_pin.sym} 3000 1210 0 0 {name=l91 lab=sumn}
 C {devices/lab_pin.sym} 3000 1270 0 0 {name=l92 lab=firstn}
 T {Ca1 267 fF, eight units} 3060 1220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1500 0 0 {name=CP6 m=1 value=13.35f}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l93 lab=firstn}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=l94 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1500 0 0 {name=M19 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1470 0 1 {name=l95 lab=firstn}
 C {devices/lab_pin.sym} 740 1500 0 0 {name=l96 lab=p12t}
@@ -186,10 +162,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1500 0 0 {name=C6 W=3.932 L=3.932 MF=24 m
 C {devices/lab_pin.sym} 3000 1470 0 0 {name=l111 lab=sumn}
 C {devices/lab_pin.sym} 3000 1530 0 0 {name=l112 lab=secondn}
 T {Ca2 800 fF, 24 units} 3060 1480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1760 0 0 {name=CP7 m=1 value=40f}
-C {devices/lab_pin.sym} 200 1730 0 0 {name=l113 lab=secondn}
-C {devices/lab_pin.sym} 200 1790 0 0 {name=l114 lab=vssa}
-T {bottom plate to substrate, 5 % estimate} 260 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1760 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1730 0 1 {name=l115 lab=secondn}
 C {devices/lab_pin.sym} 740 1760 0 0 {name=l116 lab=p12t}
@@ -222,7 +194,3 @@ C {devices/lab_pin.sym} 220 1990 0 1 {name=l135 lab=vsum}
 C {devices/lab_pin.sym} 180 2020 0 0 {name=l136 lab=p12e_b}
 C {devices/lab_pin.sym} 220 2050 0 1 {name=l137 lab=sumn}
 C {devices/lab_pin.sym} 220 2020 0 1 {name=l138 lab=vdda}
-C {devices/capa.sym} 760 2020 0 0 {name=CP8 m=1 value=20f}
-C {devices/lab_pin.sym} 760 1990 0 0 {name=l139 lab=sumn}
-C {devices/lab_pin.sym} 760 2050 0 0 {name=l140 lab=vssa}
-T {summing-node wiring, estimate} 820 2000 0 0 0.2 0.2 {}
