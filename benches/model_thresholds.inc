@@ -56,16 +56,13 @@ set num_threads=1
 
 * Capacitors, a side each, and the summing node in Q3 at 100 kHz
 op
-* The banks' units are found in the netlist, drawn or not, and summed on the marker line below.
+* The units of the banks and the adder are found in the netlist, drawn or not, and summed on the
+* marker line below.
 * Bank capacitors
-let ca = @c.xadder.xc1.c1[capacitance]
-let ca1 = @c.xadder.xc2.c1[capacitance]
-let ca2 = @c.xadder.xc3.c1[capacitance]
 print cs1 ch1 cd1 cd2 cs2 ch2 ca ca1 ca2
 ac lin 1 100k 100k
 let csum = 2 / (2*pi*100k*imag(v(sump) - v(sumn)))
-let ca = @c.xadder.xc1.c1[capacitance]
-let cp = csum - ca - @c.xadder.xc2.c1[capacitance] - @c.xadder.xc3.c1[capacitance]
+let cp = csum - ca - ca1 - ca2
 let ga = ca / csum
 print cp ga
 set adder_gain = "$&ga"

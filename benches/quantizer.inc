@@ -54,9 +54,8 @@ set num_threads=1
 op
 ac lin 1 100k 100k
 let csum = 2 / (2*pi*100k*imag(v(sump) - v(sumn)))
-let ca = @c.xadder.xc1.c1[capacitance]
-let ca1 = @c.xadder.xc2.c1[capacitance]
-let ca2 = @c.xadder.xc3.c1[capacitance]
+* The adder's units are found in the netlist, drawn or not, and summed on the marker line below.
+* Bank capacitors
 let cp_ff = (csum - ca - ca1 - ca2) * 1e15
 let ga = ca / csum
 let c1_ratio = ca1 / ca

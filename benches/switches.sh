@@ -1,5 +1,5 @@
 #!/bin/bash
-# Carvox mid-rail switches: benches/switches.sp with the drawn banks' devices under their extracted names
+# Carvox mid-rail switches: benches/switches.sp with the drawn banks' and adder's devices under their extracted names
 set -euo pipefail
 
 for variable in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
@@ -12,6 +12,6 @@ source benches/model_parts.sh
 
 deck switches "Carvox mid-rail switches, on-resistance and residual at the end of each phase" benches/switches.sp
 python3 measure/device_names.py --deck "$SIGNOFF_DIR/switches.sp" --netlist "$SIGNOFF_NETLIST" \
-  --schematic "$PWD/build/netlist/int1_bank.spice" "$PWD/build/netlist/int2_bank.spice"
+  --schematic "$PWD/build/netlist/int1_bank.spice" "$PWD/build/netlist/int2_bank.spice" "$PWD/build/netlist/adder.spice"
 simulate switches
 grep -E '^[a-z0-9_]+ = [-+0-9.e]+$' "$SIGNOFF_DIR/switches.log"

@@ -1,4 +1,4 @@
-"""ngspice lines that read the bank capacitors of a netlist, schematic or extracted, into the model run."""
+"""ngspice lines that read the capacitors of the banks and the adder from a netlist, schematic or extracted."""
 
 import re
 from collections import defaultdict
@@ -20,8 +20,13 @@ BANKS = {
         "cs2": (("topp", "botp"), ("topn", "botn")),
         "ch2": (("holdp_l", "holdp_r"), ("holdn_l", "holdn_r")),
     }),
+    "adder": ("xadder", {
+        "ca": (("sump", "inputp"), ("sumn", "inputn")),
+        "ca1": (("sump", "firstp"), ("sumn", "firstn")),
+        "ca2": (("sump", "secondp"), ("sumn", "secondn")),
+    }),
 }
-UNITS = {"cs1": 3, "ch1": 8, "cd1": 1, "cd2": 1, "cs2": 1, "ch2": 3}
+UNITS = {"cs1": 3, "ch1": 8, "cd1": 1, "cd2": 1, "cs2": 1, "ch2": 3, "ca": 3, "ca1": 8, "ca2": 24}
 SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
@@ -51,6 +56,21 @@ def value(word):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def multiplier(words):
+    """Units of one MIM device: its m, which ngspice already folds into the capacitance it reports."""
+    for word in words[4:]:
+        key, _, number = word.partition("=")
+        if key.lower() == "m":
+            try:
+                count = float(number)
+            except ValueError:
+                raise codes.MeasureError(f"{words[0]}: multiplier '{number}' is not a number") from None
+            if count < 1 or count != int(count):
+                raise codes.MeasureError(f"{words[0]}: multiplier {number} is not a whole number of units")
+            return int(count)
+    return 1
+
+
 def capacitors(text, banks=tuple(BANKS)):
     """Per bank and capacitor: the MIM devices on each side and any wiring capacitance across their plates."""
     cells = subcircuits(text)
@@ -59,7 +79,7 @@ def capacitors(text, banks=tuple(BANKS)):
         instance, roles = BANKS[bank]
         if bank not in cells:
             raise codes.MeasureError(f"the netlist has no subcircuit {bank}")
-        devices, wiring = defaultdict(list), defaultdict(float)
+        devices, units, wiring = defaultdict(list), defaultdict(int), defaultdict(float)
         plates = {pair: (role, side) for role, sides in roles.items() for side, pair in enumerate(sides)}
         for words in cells[bank]:
             element = words[0].lower()
@@ -71,6 +91,7 @@ def capacitors(text, banks=tuple(BANKS)):
                     raise codes.MeasureError(f"{bank}: MIM {words[0]} joins {pair[0]} and {pair[1]}, "
                                              f"which are no capacitor's plates")
                 devices[plates[pair]].append(f"@c.{instance}.{element}.c1[capacitance]")
+                units[plates[pair]] += multiplier(words)
             elif element.startswith("c") and len(words) >= 4:
                 pair = tuple(sorted((words[1].lower(), words[2].lower())))
                 for (top, bottom), key in plates.items():
@@ -78,7 +99,7 @@ def capacitors(text, banks=tuple(BANKS)):
                         wiring[key] += value(words[3])
         for role in roles:
             for side in (0, 1):
-                count = len(devices[(role, side)])
+                count = units[(role, side)]
                 if count != UNITS[role]:
                     raise codes.MeasureError(f"{bank}: {role} has {count} units on side {'pn'[side]}, "
                                              f"expected {UNITS[role]}")
@@ -103,7 +124,7 @@ def main(arguments):
     parser = codes.Parser(description=__doc__)
     parser.add_argument("--netlist", required=True, help="the cells' netlist, as $SIGNOFF_NETLIST gives it")
     parser.add_argument("--deck", required=True, help="deck whose marker line is replaced")
-    parser.add_argument("--bank", choices=sorted(BANKS), action="append", help="one bank only (default: both)")
+    parser.add_argument("--bank", choices=sorted(BANKS), action="append", help="one cell only (default: all)")
     options = parser.parse_args(arguments)
     deck = codes.resolve(options.deck)
     text = codes.read_text(deck)

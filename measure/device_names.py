@@ -6,7 +6,7 @@ import codes
 from bank_capacitors import subcircuits
 
 # Instance of each drawn cell in carvox_analog, and its subcircuit
-CELLS = {"xfirst": "int1_bank", "xsecond": "int2_bank"}
+CELLS = {"xfirst": "int1_bank", "xsecond": "int2_bank", "xadder": "adder"}
 PROBE = re.compile(r"@m\.xcore\.(\w+)\.(\w+)\.m(sky130_fd_pr__\w+)\[(gds)\]")
 
 

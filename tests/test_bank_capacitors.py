@@ -7,7 +7,7 @@ import bank_capacitors
 import codes
 
 
-def bank_netlist(skip=None, extra="", wiring=""):
+def bank_netlist(skip=None, extra="", wiring="", adder=""):
     units = {"int1_bank": [("topp", "csp", 3), ("topn", "csn", 3), ("holdp_l", "holdp_r", 8),
                            ("holdn_l", "holdn_r", 8), ("topp", "dac1p", 1), ("topn", "dac1n", 1),
                            ("topp", "dac2p", 1), ("topn", "dac2n", 1), ("vssa", "vssa", 4)],
@@ -23,17 +23,40 @@ def bank_netlist(skip=None, extra="", wiring=""):
         if bank == "int1_bank":
             text.append(wiring + extra)
         text.append(".ends")
+    # The adder as its schematic gives it, one device a capacitor with its units in m
+    text.append(".subckt adder sump sumn vssa")
+    for top, bottom, count in [("sump", "inputp", 3), ("sump", "firstp", 8), ("sump", "secondp", 24),
+                               ("sumn", "inputn", 3), ("sumn", "firstn", 8), ("sumn", "secondn", 24)]:
+        text.append(f"X{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W=3.932 L=3.932 MF={count} m={count}")
+        index += 1
+    text.append(adder + ".ends")
     return "\n".join(text) + "\n"
 
 
 class BankCapacitorsTest(unittest.TestCase):
     def test_units_summed_a_side(self):
         found = {line.split()[1]: line for line in bank_capacitors.lines(bank_netlist())}
-        self.assertEqual(sorted(found), ["cd1", "cd2", "ch1", "ch2", "cs1", "cs2"])
+        self.assertEqual(sorted(found), ["ca", "ca1", "ca2", "cd1", "cd2", "ch1", "ch2", "cs1", "cs2"])
         self.assertEqual(found["cs1"].count("@c.xfirst."), 6)
         self.assertEqual(found["ch1"].count("@c.xfirst."), 16)
         self.assertEqual(found["ch2"].count("@c.xsecond."), 6)
         self.assertIn("@c.xfirst.x0.c1[capacitance]", found["cs1"])
+
+    def test_adder_units_in_multiplier(self):
+        found = {line.split()[1]: line for line in bank_capacitors.lines(bank_netlist(), ("adder",))}
+        self.assertEqual(sorted(found), ["ca", "ca1", "ca2"])
+        self.assertEqual(found["ca2"].count("@c.xadder."), 2)
+        self.assertIn("@c.xadder.x38.c1[capacitance]", found["ca"])
+
+    def test_adder_wrong_multiplier(self):
+        text = bank_netlist().replace("MF=24 m=24", "MF=23 m=23", 1)
+        with self.assertRaisesRegex(codes.MeasureError, "ca2 has 23 units on side p"):
+            bank_capacitors.lines(text, ("adder",))
+
+    def test_adder_garbled_multiplier(self):
+        text = bank_netlist().replace("MF=8 m=8", "MF=8 m=eight", 1)
+        with self.assertRaisesRegex(codes.MeasureError, "not a number"):
+            bank_capacitors.lines(text, ("adder",))
 
     def test_dummies_left_out(self):
         text = " ".join(bank_capacitors.lines(bank_netlist()))
@@ -71,7 +94,7 @@ class BankCapacitorsScriptTest(FolderCase, unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         deck = (self.folder / "deck.sp").read_text()
         self.assertNotIn("* Bank capacitors", deck)
-        self.assertEqual(deck.count("let "), 6)
+        self.assertEqual(deck.count("let "), 9)
 
     def test_no_marker(self):
         self.write("cells.spice", bank_netlist())
