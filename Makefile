@@ -14,7 +14,7 @@ MODEL_SOURCES := rtl/carvox_ctrl.sv model/carvox_model.sv model/carvox_run.sv
 FULL_SCALE := $(shell sed -n 's/^\.param full_scale = *//p' benches/full_scale.inc)
 DRAWN := ota bootstrap comparator int1_bank int2_bank adder
 LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
-BANKS := int1_bank int2_bank
+BANKS := int1_bank int2_bank adder
 
 .PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
 
