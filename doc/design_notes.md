@@ -414,6 +414,71 @@ probe of a bank's device to the extracted device with the same model, gate and c
 deck with sed, which left the new `.include full_scale.inc` line relative to the run folder. The
 script now writes the deck with the same `inline` as the model's block runs.
 
+## Adder layout
+
+The adder is drawn by `layout/adder.tcl` in the manner of the two banks. Its 70 units of 33.3 fF
+(a 3.932 um cap_mim_m3_1 square) sit in a 9 by 9 core inside a ring of dummies, with the top plates
+on sump and sumn and the bottom plates on the switched nets, so the summing node's parasitic
+capacitance Cp is whatever the extraction puts on sump and sumn. The 28 switches of
+`xschem/adder.sch` sit in two rows below the array, side p on the left and side n on the right. The
+schematic's estimated bottom-plate and summing-node capacitors are gone now that the cell is drawn.
+
+| capacitor | units a side | unit names | sets |
+|---|---|---|---|
+| Ca | 3 | ap, an | input path and the adder gain Ga |
+| Ca1 | 8 | fp, fn | c1 = 8/3 |
+| Ca2 | 24 | sp, sn | c2 = 8 |
+
+The core map, read from the bottom row up, is below (d is a dummy).
+
+| row | units |
+|---|---|
+| 1 | d sp sn fn d fp sn sp d |
+| 2 | fn sn sp fp sn sp sn sp sn |
+| 3 | sp sp sn fn sp sn fp sn sp |
+| 4 | fp sn sp d ap an sn sp fn |
+| 5 | d sp sn an d ap sn sp d |
+| 6 | fn sp sn ap an d sp sn fp |
+| 7 | sp sn fp sn sp fn sn sp sp |
+| 8 | sn sp sn sp sn fp sp sn fn |
+| 9 | d sp sn fp d fn sn sp d |
+
+Every group has its centroid on the centre unit, which is a dummy. Ca1 and Ca2 of each side come in
+pairs mirrored about the centre. Ca has three units a side, which no set of mirror pairs can hold, so
+the six Ca units take six of the eight cells round the centre, placed so that each side's three add
+up to the centre. The remaining two cells of that ring are a dummy pair.
+
+The summing-node tracks carry a vssa shield on either side in every channel, and the sump and sumn
+risers stand next to each other between the vssa riser and the quiet vsum and vcm risers. The
+extracted capacitors, from `signoff run signoff/adder.toml` (units and the capacitance that the
+extraction puts across their own plates), read as follows.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| c1 = Ca1/Ca | 2.6755 | 2.6743 | 2.6770 |
+| c2 = Ca2/Ca1 | 2.9770 | 2.9801 | 2.9733 |
+
+Magic puts 2.1 to 2.7 fF across the plates of every unit, about 7 % of its value, and 0.3 to 0.6
+fF a unit from each side's bottom plates onto the other side's summing node. Per unit, the Ca1 units
+carry about 0.3 fF more across their plates than the Ca2 units, so c1 reads 0.3 % high and c2 0.8 %
+low at tt. The cause is not traced yet. Doubling the gap between units to 3 um (an extraction of
+that variant alone) moved the couplings across the plates by at most 0.3 fF and the cross couplings
+by at most 1.5 fF, so the gap went back to 1.5 um. The adder's own configuration checks c1 within 0.5 %, and c2 is listed as
+open in the pending file.
+
+The benches read the adder's capacitors from the netlist, schematic or extracted, through
+`measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
+its multiplier. For that the two quantizer benches became commands (`benches/quantizer.sh`), like
+the switches bench, which now renames the adder's switch probes as well.
+
+**The first drawing used the banks' unit.** The script started from `layout/int2_bank.tcl` with its
+12.72 um unit, and LVS found every adder capacitor ten times too large. The unit's size and the
+offsets of its two plate stubs now follow from one `unit` value.
+
+**Minimum-width switches had no room for two vias.** Most adder switches are 0.5 um NMOS, where the
+source and drain vias of the banks' script sit 0.12 um apart on metal1. The adder's script takes
+each via out onto a metal1 tab beside the device and moves the gate strap further left.
+
 ## Sampler and comparator
 
 **The sampler's THD read -87 dBc at ff when the sample was taken after p34 fell.** The main switch's
