@@ -350,9 +350,11 @@ so their rows name the test that will cover them and say so.
      - low
      - Odd-by-odd arrays with a ring of dummy units. Each side's Ch1 and CD pair are centred on the
        array's centre, which is a dummy, each side's Cs1 mirrors the other side's, and the two Cs2
-       units are a mirror pair.
-     - LVS of both banks, the extracted ratios above, and the fault
-       ``tests/faults/ch1_unit_in_cs1.patch``, which LVS catches.
+       units are a mirror pair. In the adder every group, each side's three Ca units included, has
+       its centroid on the centre dummy of a 9 by 9 core.
+     - LVS of both banks and the adder, the extracted ratios above and the adder's c1 row in
+       ``signoff/adder.toml``, and the fault ``tests/faults/ch1_unit_in_cs1.patch``, which LVS
+       catches.
    * - DR34
      - Full scale was typed as 0.654 or 0.327 in about a dozen benches, measurements, the model
        and tests. A stimulus changed without its measurement reads -0.49 % FS at +0.25 FS and

@@ -187,12 +187,12 @@ uses on a fresh machine and calls `make test`.
 | `make model` | the loop model and the controller, built by Verilator into `build/model/carvox_run` |
 | `make model-sweep` | the model bench at tt, ss and ff, then SNDR against input amplitude from -80 to 0 dBFS with each corner's parameters (`build/model/sweep_CORNER.csv`) |
 | `make model-spectrum` | the model bench's -6 dBFS record at tt (`build/model/codes_tone_tt.txt`) |
-| `make layout` | the drawn cells (OTA core with its bias, bootstrap, comparator, int1_bank, int2_bank), each by its own Magic script into `build/layout/CELL.gds` |
-| `make picture` | `doc/ota_layout.png`, `doc/ota_pair.png`, `doc/bootstrap_layout.png`, `doc/comparator_layout.png`, `doc/comparator_inputs.png`, `doc/int1_bank_layout.png` and `doc/int2_bank_layout.png` from those layouts |
+| `make layout` | the drawn cells (OTA core with its bias, bootstrap, comparator, int1_bank, int2_bank, adder), each by its own Magic script into `build/layout/CELL.gds` |
+| `make picture` | `doc/ota_layout.png`, `doc/ota_pair.png`, `doc/bootstrap_layout.png`, `doc/comparator_layout.png`, `doc/comparator_inputs.png`, `doc/int1_bank_layout.png`, `doc/int2_bank_layout.png` and `doc/adder_layout.png` from those layouts |
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the -6 dBFS tone through the whole modulator at tt, with its figures |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml` and `signoff/int2_bank.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which run beside the modulator's on one core each |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml`, `signoff/int2_bank.toml` and `signoff/adder.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which run beside the modulator's on one core each |
 | `make crossings` | each block's shortest bench at the five corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design
@@ -204,7 +204,7 @@ uses on a fresh machine and calls `make test`.
 | bootstrap | `xschem/bootstrap.sch`, drawn in `layout/bootstrap.tcl` | one bootstrapped NMOS sampling switch; the layout puts the switch beside the output, the boost capacitor's bottom plate on the driven node over a vssa plate, and the PMOS in a well on the top plate |
 | int1_bank | `xschem/int1_bank.sch`, drawn in `layout/int1_bank.tcl` | Cs1 (1 pF), Ch1 (2.67 pF) and two DAC elements, all from one 333 fF MIM unit (3, 8, 1 and 1 units), their switches and the Ch1 reset; the layout centres each side's Ch1 and CD pair on the array's centre inside a ring of dummy units |
 | int2_bank | `xschem/int2_bank.sch`, drawn in `layout/int2_bank.tcl` | Cs2 (one unit) and Ch2 (three units) of the same 333 fF MIM unit, the Ch2 reset and the Q4 shorts; the layout puts the two Cs2 units in a mirror pair about the centre inside a ring of dummy units |
-| adder | `xschem/adder.sch` | Ca (100 fF), Ca1 (267 fF) and Ca2 (800 fF) from equal 33.3 fF units, and the summing-node reset to VSUM |
+| adder | `xschem/adder.sch`, drawn in `layout/adder.tcl` | Ca (100 fF), Ca1 (267 fF) and Ca2 (800 fF) from equal 33.3 fF units, and the summing-node reset to VSUM; the layout centres every group on a dummy in the middle of a 9 by 9 core inside a ring of dummy units, with the top plates on the summing nodes, so Cp is extracted |
 | comparator | `xschem/comparator.sch`, drawn in `layout/comparator.tcl` | four-input preamplifier (ports inp, inn, refp, refn; bias from `ibias`, cascodes at `vcasc`) in front of a StrongARM latch and an SR latch; the layout puts the four inputs in one common-centroid row with dummies, the tails and loads in rows of their own, and the latch in its own tap rings, away from the preamplifier outputs |
 | references | `xschem/references.sch` | res_high_po ladder of about 300 kohm for VCM, VCMI, VSUM (the summing-node level), the two thresholds and VCASC, with MIM decoupling |
 | phase_driver | `xschem/phase_driver.sch` | delay taps, non-overlap and early phases, buffers for every switch gate |
