@@ -353,8 +353,8 @@ so their rows name the test that will cover them and say so.
        units are a mirror pair. In the adder every group, each side's three Ca units included, has
        its centroid on the centre dummy of a 9 by 9 core.
      - LVS of both banks and the adder, the extracted ratios above and the adder's c1 row in
-       ``signoff/adder.toml``, and the fault ``tests/faults/ch1_unit_in_cs1.patch``, which LVS
-       catches.
+       ``signoff/adder.toml``, and the faults ``tests/faults/ch1_unit_in_cs1.patch`` and
+       ``tests/faults/ca1_unit_in_ca2.patch``, which LVS catches.
    * - DR34
      - Full scale was typed as 0.654 or 0.327 in about a dozen benches, measurements, the model
        and tests. A stimulus changed without its measurement reads -0.49 % FS at +0.25 FS and
