@@ -127,8 +127,10 @@ array set plates {
     sp {sump secondp}
     sn {sumn secondn}
 }
-# The summing nodes float while the comparators decide, so their tracks have shields on either side
-# and their risers stand only beside each other and beside quiet nets.
+# The summing nodes float while the comparators decide. In the switch channels, where phase lines
+# run, their tracks have vssa shields on either side. The array channels carry no phase line, and
+# there two empty track places on either side of a summing-node track stand in for the shields,
+# because shields at the track pitch put about 140 fF of Cp on each side.
 set top_nets {sump sumn}
 
 # ---------------------------------------------------------------------------------------------
@@ -159,9 +161,9 @@ for {set k 0} {$k < $rows} {incr k} {
         }
     }
     set order {vssa}
-    set shield 0
+    set gap 0
     foreach net $top_nets {
-        if {[lsearch -exact $nets $net] >= 0} { lappend order $net shield[incr shield] }
+        if {[lsearch -exact $nets $net] >= 0} { lappend order gap[incr gap] $net gap[incr gap] shield[incr gap] }
     }
     foreach net $nets {
         if {[lsearch -exact $order $net] < 0} { lappend order $net }
@@ -302,7 +304,7 @@ for {set k 0} {$k < $rows} {incr k} {
         set yt [expr {$y1 + $unit_height / 2.0}]
         set yb [expr {$y1 + $unit + 0.08}]
         set channel [expr {3 + $k}]
-        rect metal4 [expr {$xt - 0.3}] $yt [expr {$xt + 0.3}] [expr {[track_y $channel low $top] + 0.22}]
+        rect metal4 [expr {$xt - 0.2}] $yt [expr {$xt + 0.2}] [expr {[track_y $channel low $top] + 0.22}]
         rect metal4 [expr {$xb - 0.24}] $yb [expr {$xb + 0.24}] [expr {[track_y $channel low $bottom] + 0.22}]
         lappend pins [list $channel low $top $xt 0 stub]
         lappend pins [list $channel low $bottom $xb 0 stub]
@@ -325,10 +327,12 @@ foreach net $nets {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }
 set nets $order
-set index 0
+# The summing-node risers stand 4 um from their neighbours, against 2 um for the others.
+set x [expr {$right + 3.0}]
 foreach net $nets {
-    set riser_x($net) [expr {$right + 3.0 + 2.0 * $index}]
-    incr index
+    if {[lsearch -exact $top_nets $net] >= 0} { set x [expr {$x + 2.0}] }
+    set riser_x($net) $x
+    set x [expr {$x + ([lsearch -exact $top_nets $net] >= 0 ? 4.0 : 2.0)}]
 }
 
 array set reach {}
@@ -361,7 +365,8 @@ foreach key [array names reach] {
     set ty [track_y $channel $side $net]
     if {[string match shield* $net]} { set net vssa }
     set xr $riser_x($net)
-    rect metal3 [expr {$reach($key) - 0.2}] [expr {$ty - 0.2}] [expr {$xr + 0.2}] [expr {$ty + 0.2}]
+    set half [expr {[lsearch -exact $top_nets $net] >= 0 ? 0.15 : 0.2}]
+    rect metal3 [expr {$reach($key) - 0.2}] [expr {$ty - $half}] [expr {$xr + 0.2}] [expr {$ty + $half}]
     m3_to_m4 $xr $ty
     if {![info exists riser_span($net)]} { set riser_span($net) [list $ty $ty] }
     lassign $riser_span($net) low high

@@ -448,23 +448,33 @@ pairs mirrored about the centre. Ca has three units a side, which no set of mirr
 the six Ca units take six of the eight cells round the centre, placed so that each side's three add
 up to the centre. The remaining two cells of that ring are a dummy pair.
 
-The summing-node tracks carry a vssa shield on either side in every channel, and the sump and sumn
-risers stand next to each other between the vssa riser and the quiet vsum and vcm risers. The
-extracted capacitors, from `signoff run signoff/adder.toml` (units and the capacitance that the
-extraction puts across their own plates), read as follows.
+The summing-node tracks carry a vssa shield on either side in the switch channels, where phase
+lines run. The array channels carry only plate nets, so there each summing-node track has an empty
+track place on either side and a shield one place further out, and the tracks are 0.3 um wide. The
+sump and sumn risers stand 4 um from their neighbours, between the vssa riser and the quiet vsum and
+vcm risers. The extracted capacitors, from `signoff run signoff/adder.toml` (units and the
+capacitance that the extraction puts across their own plates), read as follows.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| c1 = Ca1/Ca | 2.6755 | 2.6743 | 2.6770 |
-| c2 = Ca2/Ca1 | 2.9770 | 2.9801 | 2.9733 |
+| c1 = Ca1/Ca | 2.6644 | 2.6647 | 2.6640 |
+| c2 = Ca2/Ca1 | 2.9898 | 2.9912 | 2.9881 |
 
-Magic puts 2.1 to 2.7 fF across the plates of every unit, about 7 % of its value, and 0.3 to 0.6
-fF a unit from each side's bottom plates onto the other side's summing node. Per unit, the Ca1 units
-carry about 0.3 fF more across their plates than the Ca2 units, so c1 reads 0.3 % high and c2 0.8 %
-low at tt. The cause is not traced yet. Doubling the gap between units to 3 um (an extraction of
-that variant alone) moved the couplings across the plates by at most 0.3 fF and the cross couplings
-by at most 1.5 fF, so the gap went back to 1.5 um. The adder's own configuration checks c1 within 0.5 %, and c2 is listed as
-open in the pending file.
+Magic puts about 2 fF across the plates of every unit, 6 % of its value, and 0.1 to 0.7 fF a unit
+from each side's bottom plates onto the other side's summing node. The summing node's own wiring
+comes to about 142 fF on sump and 153 fF on sumn, of which 110 to 117 fF goes to vssa (the
+extracted cell alone). Most of that is the metal3 tracks over the substrate, about 0.1 fF a micron
+of track, so it grows with the array's width.
+
+**Shields at the track pitch raised Cp and bent the ratios.** The first drawing copied the banks'
+shields, at 0.8 um from each summing-node track in every channel. Extracted alone, it put 184 fF of
+wiring on sump, 138 fF of it to vssa, and c1 read 2.6755 and c2 2.9770 at tt (0.3 % high and
+0.8 % low), because the Ca1 units carried about 0.3 fF a unit more across their plates than the Ca2
+units. With the whole quantizer around it, Cp read 434 fF against 255 fF for the schematic's
+estimates, and the adder gain Ga fell from 0.070 to 0.064 (`quantizer_high` at tt). A 3 um gap
+between units moved the couplings across the plates by at most 0.3 fF, so the units were not the
+cause, and the gap went back to 1.5 um. Moving the shields one track place out and thinning the
+tracks brought both ratios within 0.35 % and took about 35 fF off each side.
 
 The benches read the adder's capacitors from the netlist, schematic or extracted, through
 `measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
