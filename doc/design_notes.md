@@ -460,8 +460,8 @@ capacitance that the extraction puts across their own plates), read as follows.
 | c1 = Ca1/Ca | 2.6644 | 2.6647 | 2.6640 |
 | c2 = Ca2/Ca1 | 2.9898 | 2.9912 | 2.9881 |
 
-Magic puts about 2 fF across the plates of every unit, 6 % of its value, and 0.1 to 0.7 fF a unit
-from each side's bottom plates onto the other side's summing node. The summing node's own wiring
+Magic puts 2.1 to 2.5 fF across the plates of every unit, about 7 % of its value, and 0.3 to 0.6 fF
+a unit from each side's bottom plates onto the other side's summing node. The summing node's own wiring
 comes to about 142 fF on sump and 153 fF on sumn, of which 110 to 117 fF goes to vssa (the
 extracted cell alone). Most of that is the metal3 tracks over the substrate, about 0.1 fF a micron
 of track, so it grows with the array's width.
