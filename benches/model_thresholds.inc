@@ -56,12 +56,13 @@ set num_threads=1
 
 * Capacitors, a side each, and the summing node in Q3 at 100 kHz
 op
-* The units of the banks and the adder are found in the netlist, drawn or not, and summed on the
-* marker line below.
-* Bank capacitors
-print cs1 ch1 cd1 cd2 cs2 ch2 ca ca1 ca2
 ac lin 1 100k 100k
 let csum = 2 / (2*pi*100k*imag(v(sump) - v(sumn)))
+* The units of the banks and the adder are found in the netlist, drawn or not, and summed on the
+* marker line below. It comes after the AC run, because vectors made in the operating point's plot
+* are not seen from the AC plot.
+* Bank capacitors
+print cs1 ch1 cd1 cd2 cs2 ch2 ca ca1 ca2
 let cp = csum - ca - ca1 - ca2
 let ga = ca / csum
 print cp ga
