@@ -476,6 +476,15 @@ between units moved the couplings across the plates by at most 0.3 fF, so the un
 cause, and the gap went back to 1.5 um. Moving the shields one track place out and thinning the
 tracks brought both ratios within 0.35 % and took about 35 fF off each side.
 
+With the drawn adder and the comparators around it, `quantizer_high` at tt reads Cp = 399 fF a side
+and Ga = 0.0651, against 255 fF and 0.070 with the schematic's estimates. The ladder's threshold
+taps were sized for the old Ga, and the high threshold then lay beyond the sweep's 0.55 FS. R4 and
+R5 of the references are now 5.49 um long instead of 6.09 um and R3 and R6 0.6 um longer, so VSUM
+and the ladder's total stay put and h is 0.01055 VDDA. The same bench then reads the high threshold
+at 0.529 FS (6.75 % of 0.5 FS), a path gap of 0.78 mV and a kick of 1.05 mV, which misses the 1 mV
+row. The kick read 0.58 mV with the schematic adder, and the cause of the rise is not traced yet.
+Other corners and the low threshold have not been run with the drawn adder.
+
 The benches read the adder's capacitors from the netlist, schematic or extracted, through
 `measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
 its multiplier. For that the two quantizer benches became commands (`benches/quantizer.sh`), like
