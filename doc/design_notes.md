@@ -483,7 +483,10 @@ R5 of the references are now 5.49 um long instead of 6.09 um and R3 and R6 0.6 u
 and the ladder's total stay put and h is 0.01055 VDDA. The same bench then reads the high threshold
 at 0.529 FS (6.75 % of 0.5 FS), a path gap of 0.78 mV and a kick of 1.05 mV, which misses the 1 mV
 row. The kick read 0.58 mV with the schematic adder, and the cause of the rise is not traced yet.
-Other corners and the low threshold have not been run with the drawn adder.
+The `model` bench at tt, with the same adder and taps, reads Cp = 399 fF, thresholds at +0.525
+and -0.515 FS and an SNDR of 86.0 dB (85.0 dB at 1.62 V). `modulator_dc_negative` at tt reads
+0.023 % FS with no decision error, and every row of `switches` at tt is met. Other corners and the
+low threshold have not been run with the drawn adder.
 
 The benches read the adder's capacitors from the netlist, schematic or extracted, through
 `measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
