@@ -485,7 +485,8 @@ at 0.529 FS (6.75 % of 0.5 FS), a path gap of 0.78 mV and a kick of 1.05 mV, whi
 row. The kick read 0.58 mV with the schematic adder, and the cause of the rise is not traced yet.
 The `model` bench at tt, with the same adder and taps, reads Cp = 399 fF, thresholds at +0.525
 and -0.515 FS and an SNDR of 86.0 dB (85.0 dB at 1.62 V). `modulator_dc_negative` at tt reads
-0.023 % FS with no decision error, and every row of `switches` at tt is met. Other corners and the
+0.023 % FS with no decision error (run before the taps moved), and every row of `switches` at tt is
+met. Other corners and the
 low threshold have not been run with the drawn adder.
 
 The benches read the adder's capacitors from the netlist, schematic or extracted, through
