@@ -486,8 +486,7 @@ row. The kick read 0.58 mV with the schematic adder, and the cause of the rise i
 The `model` bench at tt, with the same adder and taps, reads Cp = 399 fF, thresholds at +0.525
 and -0.515 FS and an SNDR of 86.0 dB (85.0 dB at 1.62 V). `modulator_dc_negative` at tt reads
 0.023 % FS with no decision error (run before the taps moved), and every row of `switches` at tt is
-met. Other corners and the
-low threshold have not been run with the drawn adder.
+met. Other corners and the low threshold have not been run with the drawn adder.
 
 The benches read the adder's capacitors from the netlist, schematic or extracted, through
 `measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
