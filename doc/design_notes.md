@@ -447,6 +447,93 @@ probe of a bank's device to the extracted device with the same model, gate and c
 deck with sed, which left the new `.include full_scale.inc` line relative to the run folder. The
 script now writes the deck with the same `inline` as the model's block runs.
 
+## Adder layout
+
+The adder is drawn by `layout/adder.tcl` in the manner of the two banks. Its 70 units of 33.3 fF
+(a 3.932 um cap_mim_m3_1 square) sit in a 9 by 9 core inside a ring of dummies, with the top plates
+on sump and sumn and the bottom plates on the switched nets, so the summing node's parasitic
+capacitance Cp is whatever the extraction puts on sump and sumn. The 28 switches of
+`xschem/adder.sch` sit in two rows below the array, side p on the left and side n on the right. The
+schematic's estimated bottom-plate and summing-node capacitors are gone now that the cell is drawn.
+
+| capacitor | units a side | unit names | sets |
+|---|---|---|---|
+| Ca | 3 | ap, an | input path and the adder gain Ga |
+| Ca1 | 8 | fp, fn | c1 = 8/3 |
+| Ca2 | 24 | sp, sn | c2 = 8 |
+
+The core map, read from the bottom row up, is below (d is a dummy).
+
+| row | units |
+|---|---|
+| 1 | d sp sn fn d fp sn sp d |
+| 2 | fn sn sp fp sn sp sn sp sn |
+| 3 | sp sp sn fn sp sn fp sn sp |
+| 4 | fp sn sp d ap an sn sp fn |
+| 5 | d sp sn an d ap sn sp d |
+| 6 | fn sp sn ap an d sp sn fp |
+| 7 | sp sn fp sn sp fn sn sp sp |
+| 8 | sn sp sn sp sn fp sp sn fn |
+| 9 | d sp sn fp d fn sn sp d |
+
+Every group has its centroid on the centre unit, which is a dummy. Ca1 and Ca2 of each side come in
+pairs mirrored about the centre. Ca has three units a side, which no set of mirror pairs can hold, so
+the six Ca units take six of the eight cells round the centre, placed so that each side's three add
+up to the centre. The remaining two cells of that ring are a dummy pair.
+
+The summing-node tracks carry a vssa shield on either side in the switch channels, where phase
+lines run. The array channels carry only plate nets, so there each summing-node track has an empty
+track place on either side and a shield one place further out, and the tracks are 0.3 um wide. The
+sump and sumn risers stand 4 um from their neighbours, between the vssa riser and the quiet vsum and
+vcm risers. The extracted capacitors, from `signoff run signoff/adder.toml` (units and the
+capacitance that the extraction puts across their own plates), read as follows.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| c1 = Ca1/Ca | 2.6644 | 2.6647 | 2.6640 |
+| c2 = Ca2/Ca1 | 2.9898 | 2.9912 | 2.9881 |
+
+Magic puts 2.1 to 2.5 fF across the plates of every unit, about 7 % of its value, and 0.3 to 0.6 fF
+a unit from each side's bottom plates onto the other side's summing node. The summing node's own wiring
+comes to about 142 fF on sump and 153 fF on sumn, of which 110 to 117 fF goes to vssa (the
+extracted cell alone). Most of that is the metal3 tracks over the substrate, about 0.1 fF a micron
+of track, so it grows with the array's width.
+
+**Shields at the track pitch raised Cp and bent the ratios.** The first drawing copied the banks'
+shields, at 0.8 um from each summing-node track in every channel. Extracted alone, it put 184 fF of
+wiring on sump, 138 fF of it to vssa, and c1 read 2.6755 and c2 2.9770 at tt (0.3 % high and
+0.8 % low), because the Ca1 units carried about 0.3 fF a unit more across their plates than the Ca2
+units. With the whole quantizer around it, Cp read 434 fF against 255 fF for the schematic's
+estimates, and the adder gain Ga fell from 0.070 to 0.064 (`quantizer_high` at tt). A 3 um gap
+between units moved the couplings across the plates by at most 0.3 fF, so the units were not the
+cause, and the gap went back to 1.5 um. Moving the shields one track place out and thinning the
+tracks brought both ratios within 0.35 % and took about 35 fF off each side.
+
+With the drawn adder and the comparators around it, `quantizer_high` at tt reads Cp = 399 fF a side
+and Ga = 0.0651, against 255 fF and 0.070 with the schematic's estimates. The ladder's threshold
+taps were sized for the old Ga, and the high threshold then lay beyond the sweep's 0.55 FS. R4 and
+R5 of the references are now 5.49 um long instead of 6.09 um and R3 and R6 0.6 um longer, so VSUM
+and the ladder's total stay put and h is 0.01055 VDDA. The same bench then reads the high threshold
+at 0.529 FS (6.75 % of 0.5 FS), a path gap of 0.78 mV and a kick of 1.05 mV, which misses the 1 mV
+row. The kick read 0.58 mV with the schematic adder, and the cause of the rise is not traced yet.
+The `model` bench at tt, with the same adder and taps, reads Cp = 399 fF, thresholds at +0.525
+and -0.515 FS and an SNDR of 86.0 dB (85.0 dB at 1.62 V). `modulator_dc_negative` at tt reads
+0.023 % FS with no decision error (run before the taps moved), and every row of `switches` at tt is
+met. Other corners and the low threshold have not been run with the drawn adder.
+
+The benches read the adder's capacitors from the netlist, schematic or extracted, through
+`measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
+its multiplier. For that the two quantizer benches became commands (`benches/quantizer.sh`), like
+the switches bench, which now renames the adder's switch probes as well.
+
+**The first drawing used the banks' unit.** The script started from `layout/int2_bank.tcl` with its
+12.72 um unit, and LVS found every adder capacitor ten times too large. The unit's size and the
+offsets of its two plate stubs now follow from one `unit` value.
+
+**Minimum-width switches had no room for two vias.** Most adder switches are 0.5 um NMOS, where the
+source and drain vias of the banks' script sit 0.12 um apart on metal1. The adder's script takes
+each via out onto a metal1 tab beside the device and moves the gate strap further left.
+
 ## Sampler and comparator
 
 **The sampler's THD read -87 dBc at ff when the sample was taken after p34 fell.** The main switch's
