@@ -4,8 +4,9 @@ Reads the [[spec]] rows of a configuration (and the files it includes), the run'
 (one line a figure: row, where, value, unit, netlist) and its spec/table.md (the judged statistic and
 status of each row), and prints a Markdown table: each row's limit, its figure at tt, ss and ff or
 over its mismatch samples, the netlist that gave it, and its status as the run judged it. The netlist
-is read from the cells that each bench's runs simulated: where the OTA came with parasitic
-capacitors, the figure is on the extracted OTA with the other cells as schematics. Figures of the
+is read from the cells that each bench's runs simulated: every cell that signoff extracted from its
+layout is named, or "drawn cells extracted" where all six drawn cells were, and the other cells are
+schematics. Figures of the
 model bench read "model", whatever cells its block simulations used.
 
     python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec
@@ -23,8 +24,10 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 CROSSINGS = (("ss", "ss, -40 C, 1.62 V"), ("ff vdd=1.62", "ff, 85 C, 1.62 V"),
-             ("ss_rc_low", "ss, low R and C"), ("ff_rc_high", "ff, high R and C"))
-EXTRACTED = "OTA extracted, rest schematic"
+             ("ss_rc_low", "ss, low R and C"), ("ff_rc_high", "ff, high R and C"),
+             ("ff_cold", "ff, -40 C, 1.98 V"))
+DRAWN = ("ota", "bootstrap", "comparator", "int1_bank", "int2_bank", "adder")
+EXTRACTED = "drawn cells extracted, rest schematic"
 MODEL_BENCH = "model"
 
 
@@ -107,19 +110,21 @@ def netlist(folders, bench):
     kinds = set()
     for folder in folders:
         for cells in sorted(Path(folder).glob(f"{bench}/*/cells.spice")):
-            text = cells.read_text()
-            start = text.find(".subckt ota ")
-            if start < 0:
-                kinds.add("schematic")
-                continue
-            block = text[start:text.find(".ends", start)]
-            extracted = any(line.startswith("C") for line in block.splitlines())
-            kinds.add(EXTRACTED if extracted else "schematic")
+            drawn = re.findall(r"(?m)^\* (\w+), extracted by Magic$", cells.read_text())
+            kinds.add(extracted_label(drawn))
     if not kinds:
         return "no run"
     if len(kinds) > 1:
         raise TableError(f"bench {bench}: its runs simulated different netlists")
     return kinds.pop()
+
+
+def extracted_label(drawn):
+    if not drawn:
+        return "schematic"
+    if set(drawn) >= set(DRAWN):
+        return EXTRACTED
+    return "extracted " + ", ".join(sorted(set(drawn))) + "; rest schematic"
 
 
 def limit(row):
