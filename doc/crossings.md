@@ -38,81 +38,75 @@ samples are left out, so the comparator bench prints its nominal figures and no 
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on the design of commit 547f99c, with the
-OTA's capacitance extraction in every bench that holds the OTA and the other cells as schematics (the
-netlist column says which). The table was written by `doc/results_table.py --crossings` from that
-run's `build/crossings` folder. Misses are in bold.
+Every figure below comes from one set of the `make crossings` runs on the design of commit 6bacb79,
+in which the OTA, the bootstrap, the comparator and both capacitor banks were drawn and extracted and
+the adder was still a schematic, and in which Ca2 was released four delay taps after the strobe (the
+release is five taps now, and the adder is drawn since). The runs were started side by side, five at a
+time, with the same commands as the Makefile's target, while other simulations shared the machine.
+The table was written by `doc/results_table.py --crossings` from that run's `build/crossings` folder.
+The netlist column names the cells that each bench simulated as extractions. Misses are in bold.
 
-| row | limit | ss, -40 C, 1.62 V | ff, 85 C, 1.62 V | ss, low R and C | ff, high R and C | netlist |
-|---|---|---|---|---|---|---|
-| main_function | at most 1 % FS | 0.218 | 0.431 | 0.431 | 0.195 | OTA extracted, rest schematic |
-| ota_gain | at least 66 dB | 73.1 | 68.2 | 71 | 72.3 | OTA extracted, rest schematic |
-| ota_pm_int1 | at least 60 deg | 84.9 | 83.4 | 84.2 | 84.2 | OTA extracted, rest schematic |
-| ota_pm_int2 | at least 60 deg | 76.7 | 73.7 | 75.1 | 75.6 | OTA extracted, rest schematic |
-| ota_cm_pm | at least 60 deg | 63.4 | 69.1 | 64.8 | 66.1 | OTA extracted, rest schematic |
-| ota_step_int1 | at most 0.2 % | 0.0925 | 0.0318 | 0.0193 | **0.265** | OTA extracted, rest schematic |
-| ota_step_int2 | at most 0.2 % | 0.00328 | 0.0228 | 0.013 | 0.0189 | OTA extracted, rest schematic |
-| ota_startup | at most 20 mV | 1.96 | 3.19 | 2.52 | 1.14 | OTA extracted, rest schematic |
-| sampler_thd | at most -80 dBc | -138 | -135 | -138 | -124 | schematic |
-| decision_errors_negative | at most 0 | 0 | 0 | 0 | 0 | OTA extracted, rest schematic |
-| integrator1_peak_negative | at most 0.45 FS | 0.308 | 0.385 | 0.343 | 0.336 | OTA extracted, rest schematic |
-| ota_gain_swing | at least 66 dB | 67.2 | **62.3** | 68.9 | 70 | OTA extracted, rest schematic |
-| ota_flicker | at most 3e-11 V2 | **8.14e-11** | **1.11e-10** | **9.47e-11** | **9.46e-11** | OTA extracted, rest schematic |
-| ota_startup_upper | at most 20 mV | 1.19 | 3.18 | 2.28 | 1.18 | OTA extracted, rest schematic |
-| vcm_startup_16 | at most 13 mV | 1.35 | 0.535 | 1.06 | 2.41 | OTA extracted, rest schematic |
-| vcm_startup_32 | at most 13 mV | 2.16 | 1.02 | 1.85 | 3.66 | OTA extracted, rest schematic |
-| vcm_startup_upper_16 | at most 13 mV | 6.21 | 0.13 | 2.24 | 7.97 | OTA extracted, rest schematic |
-| vcm_startup_upper_32 | at most 13 mV | 1.9 | 0.901 | 1.58 | 3.41 | OTA extracted, rest schematic |
-| bootstrap_stress | at most 50 mV | 20.9 | 17.3 | 23.5 | 37.3 | schematic |
-| switch_cs1_short_ron | at most 65 kohm | 6.68 | 1.26 | 6.77 | 0.688 | OTA extracted, rest schematic |
-| switch_cs1_short_residual | at most 0.26 mV | 0.0711 | 0.122 | 0.104 | 0.109 | OTA extracted, rest schematic |
-| switch_cs1_top_residual | at most 0.26 mV | 0.000884 | 0.00744 | 0.000871 | 0.00991 | OTA extracted, rest schematic |
-| switch_dac_park_residual | at most 0.81 mV | 0.000842 | 0.00714 | 0.000818 | 0.00972 | OTA extracted, rest schematic |
-| switch_cs2_bottom_residual | at most 0.26 mV | 0.00472 | 0.00192 | 0.00546 | 0.00145 | OTA extracted, rest schematic |
-| switch_cs2_top_residual | at most 0.26 mV | 0.0108 | 0.00139 | 0.00115 | 0.0192 | OTA extracted, rest schematic |
-| switch_q4_input_residual | at most 0.75 mV | 0.000644 | 0.00317 | 0.000581 | 0.00403 | OTA extracted, rest schematic |
-| switch_q4_output_residual | at most 40 mV | 0.0116 | 0.598 | 0.00853 | 0.834 | OTA extracted, rest schematic |
-| switch_sum_reset_residual | at most 0.4 mV | 0.369 | 0.00673 | 0.0325 | 0.0856 | OTA extracted, rest schematic |
-| switch_adder_input_residual | at most 5.2 mV | 0.00376 | 7.52e-05 | 9.11e-05 | 0.000307 | OTA extracted, rest schematic |
-| switch_adder_first_residual | at most 1.9 mV | 0.00917 | 0.000149 | 0.00172 | 0.000298 | OTA extracted, rest schematic |
-| switch_adder_second_residual | at most 0.66 mV | 0.127 | 0.00375 | 0.0179 | 0.0255 | OTA extracted, rest schematic |
-| switch_cmfb_charge_residual | at most 1 mV | 0.0873 | 0.00149 | 0.0779 | 0.000913 | OTA extracted, rest schematic |
-| switch_cmfb_share_residual | at most 1 mV | 0.0413 | 0.323 | 0.0542 | 0.435 | OTA extracted, rest schematic |
-| switch_ch1_reset_residual | at most 3 mV | 0.0944 | 0.00919 | 0.106 | 0.00784 | OTA extracted, rest schematic |
-| switch_ch2_reset_residual | at most 3 mV | 0.0244 | 0.01 | 0.0108 | 0.0159 | OTA extracted, rest schematic |
+| row | limit | ss, -40 C, 1.62 V | ff, 85 C, 1.62 V | ss, low R and C | ff, high R and C | ff, -40 C, 1.98 V | netlist |
+|---|---|---|---|---|---|---|---|
+| main_function | at most 1 % FS | 0.0229 | 0.0467 |  |  |  | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| ota_gain | at least 66 dB | 73.1 | 68.2 | 71 | 72.3 | 72.3 | extracted ota; rest schematic |
+| ota_pm_int1 | at least 60 deg | 84.9 | 83.4 | 84.2 | 84.3 | 84.7 | extracted ota; rest schematic |
+| ota_pm_int2 | at least 60 deg | 76.8 | 73.8 | 75.2 | 75.7 | 76.2 | extracted ota; rest schematic |
+| ota_cm_pm | at least 60 deg | 63.4 | 69.1 | 64.8 | 66.1 | 67.7 | extracted ota; rest schematic |
+| ota_step_int1 | at most 0.2 % | **0.761** | **0.277** | 0.148 | **1.62** | 0.156 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| ota_step_int2 | at most 0.2 % | 0.0288 | 0.023 | 0.0208 | 0.0244 | 0.02 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| ota_startup | at most 20 mV | 11.3 | 7.25 | 12.9 | 3.51 | **20.2** | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| sampler_thd | at most -80 dBc | -137 | -136 | -135 | -119 | -126 | extracted bootstrap; rest schematic |
+| decision_errors_negative | at most 0 | 0 | 0 |  |  |  | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| integrator1_peak_negative | at most 0.45 FS | 0.198 | 0.219 |  |  |  | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| ota_pm_int2_released | at least 60 deg | 72.9 | 69.2 | 70.8 | 71.5 | 72.1 | extracted ota; rest schematic |
+| ota_gain_swing | at least 66 dB | 67.2 | **62.3** | 68.9 | 70 | 71.8 | extracted ota; rest schematic |
+| ota_flicker | at most 3e-11 V2 | **8.14e-11** | **1.11e-10** | **9.47e-11** | **9.46e-11** | **9.47e-11** | extracted ota; rest schematic |
+| ota_startup_upper | at most 20 mV | 8.76 | 5.01 | 17.1 | 5.8 | **20.8** | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| vcm_startup_16 | at most 13 mV | 7.57 | 6.39 | 5.4 | 7.11 | 3.49 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| vcm_startup_32 | at most 13 mV | 3.39 | 4.26 | 7.45 | 6.02 | 2.49 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| vcm_startup_upper_16 | at most 13 mV | 4.31 | 4.26 | 12.2 | 1.11 | 7.41 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| vcm_startup_upper_32 | at most 13 mV | 6.75 | 6.22 | 3.97 | 4.26 | 2.14 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| bootstrap_stress | at most 50 mV | 40.5 | 39.2 | 36.4 | 2.5 | 6.83 | extracted bootstrap; rest schematic |
+| bootstrap_stress_off | at most 50 mV | 1.3 | 0.708 | 1.2 | 0.983 | 1.11 | extracted bootstrap; rest schematic |
+| switch_cs1_short_ron | at most 65 kohm | 6.94 | 1.27 | 6.92 | 0.694 | 0.532 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_cs1_short_residual | at most 0.26 mV | 0.176 | 0.0509 | 0.0253 | 0.0306 | 0.00099 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_cs1_top_residual | at most 0.26 mV | **8.75** | 0.00234 | **9.32** | **11.9** | 0.00231 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_dac_park_residual | at most 0.81 mV | **434** | 0.00243 | **405** | **15.3** | 0.00349 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_cs2_bottom_residual | at most 0.26 mV | 0.00348 | 0.000209 | 0.00162 | 0.00459 | 8.01e-05 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_cs2_top_residual | at most 0.26 mV | 0.0356 | 0.00906 | 0.00637 | 0.0545 | 0.00291 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_q4_input_residual | at most 0.75 mV | 0.00356 | 0.00353 | 0.00398 | 0.00115 | 0.469 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_q4_output_residual | at most 40 mV | 0.0096 | 0.393 | 0.00371 | 0.448 | 28.6 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_sum_reset_residual | at most 0.4 mV | **0.713** | 0.049 | 0.115 | 0.27 | 0.0202 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_adder_input_residual | at most 5.2 mV | 0.00638 | 0.00255 | 0.0013 | 0.0235 | 0.000126 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_adder_first_residual | at most 1.9 mV | 0.0236 | 0.00299 | 0.00306 | 0.0297 | 0.000346 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_adder_second_residual | at most 0.66 mV | 0.069 | 0.0103 | 0.0184 | 0.0761 | 0.00296 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_cmfb_charge_residual | at most 1 mV | 0.0318 | 0.00352 | 0.0305 | 0.00132 | 0.000651 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_cmfb_share_residual | at most 1 mV | 0.0606 | 0.354 | 0.0957 | 0.333 | **24.6** | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_ch1_reset_residual | at most 3 mV | 0.64 | 0.0543 | 0.605 | 0.0377 | 0.0211 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
+| switch_ch2_reset_residual | at most 3 mV | 1.64 | 0.21 | 1.11 | 0.433 | 0.0103 | extracted bootstrap, comparator, int1_bank, int2_bank, ota; rest schematic |
 
-The comparator bench prints no row without mismatch samples. Its nominal figures are:
-
-| figure | ss, -40 C, 1.62 V | ff, 85 C, 1.62 V | ss, low R and C | ff, high R and C |
-|---|---|---|---|---|
-| systematic offset (mV) | -0.034 | -0.0065 | -0.0038 | 0.0064 |
-| resolve time (ns) | 27.5 | 8.5 | 9.5 | 5.5 |
-| preamplifier gain | 9.08 | 5.93 | 6.82 | 7.80 |
-| current (uA) | 4.05 | 4.18 | 4.05 | 4.33 |
-
-`modulator_dc_negative` cost 1.82, 1.81, 1.74 and 1.88 s of CPU a period at the four crossings, with
-other work sharing the machine.
+`modulator_dc_negative` did not finish within its 12 minutes at the three crossings `ss_rc_low`,
+`ff_rc_high` and `ff_cold` on the loaded machine, so those columns give no `main_function` figure.
+The bench's time-out is 24 minutes now.
 
 ## Misses and what was done
 
-The first run of the crossings, with the CMFB's refresh capacitors at 200 fF, gave 55.4 degrees of
-Q4 common-mode margin at ss with low resistance and capacitance. The CMFB is this work's block, so it
-was mended. Cr went back to 100 fF, and the phase driver now shares Cr twice a period under reset to
-keep the start-up from either rail fast (see the design notes). The run above holds it at 64.8
-degrees.
+`ota_step_int1` misses at ss itself (0.761 %), at ff with VDDA at 1.62 V (0.277 %) and at ff with
+high resistance and capacitance (1.62 %), where the schematic banks read 0.184, 0.032 and 0.265 %.
+The drawn int1_bank adds about 250 fF to each OTA output, and the first hold slews longer. A tail of
+13 uA in place of 10 uA brings ss back to 0.137 % on a scratch copy of the extracted netlist (design
+notes, Capacitor banks). The change is not made yet, and the row is listed in `signoff/pending`.
 
-`ota_step_int1` misses at ff with high resistance and capacitance: 0.265 % against 0.2 %. The first
-cut of the design missed there too (0.338 %), and the resized, extracted OTA moved it only from
-0.293 % (the first crossings run, schematic OTA) to 0.265 %. Its cause has not been traced yet, and
-the case is listed in `signoff/pending`.
+`switch_cs1_top_residual`, `switch_dac_park_residual` and `switch_sum_reset_residual` miss at ss and
+at the passive crossings with the drawn banks (8.75 mV, 434 mV and 0.713 mV at ss), while tt and ff
+at 1.62 V meet them. They were met with the schematic banks (0.000882, 0.00084 and 0.369 mV at ss).
+The cause is not traced yet, and the rows are listed.
 
-`ota_gain_swing` misses at ff, 85 C with VDDA at 1.62 V: 62.3 dB with the outputs at VCM +- 0.30 V,
-against 66 dB, while the gain at the quiescent point is 68.2 dB. The sign-off corners hold it (67.2 dB
-at ss, 1.62 V, and 68.8 dB at ff, 1.98 V); at ff and 1.62 V the output stage's headroom at the swing
-edge is smallest. Which device leaves saturation has not been traced, and the case is listed.
+At ff, -40 C and 1.98 V (`ff_cold`) `ota_startup` reads 20.2 mV and `ota_startup_upper` 20.8 mV
+against 20 mV, and the CMFB share residual 24.6 mV against 1 mV. The bootstrap's stress rows hold
+there (6.83 and 1.1 mV). These are listed as well.
 
-`ota_flicker` misses everywhere, as at the sign-off corners, and is listed with its attempts in the
-design notes.
-
-The summing-node reset residual of the first-cut adder (2.29 mV at ss) is gone: the rebuilt adder
-resets the node to VSUM, and it reads 0.369 mV at ss against 0.4 mV.
+`ota_gain_swing` misses at ff, 85 C with VDDA at 1.62 V (62.3 dB against 66 dB). The output stack
+runs out of headroom at the swing edge, and three attempts reached at most 64.1 dB (design notes,
+OTA). `ota_flicker` misses everywhere, as at the sign-off corners, and is listed with its attempts.

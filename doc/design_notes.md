@@ -447,6 +447,18 @@ probe of a bank's device to the extracted device with the same model, gate and c
 deck with sed, which left the new `.include full_scale.inc` line relative to the run folder. The
 script now writes the deck with the same `inline` as the model's block runs.
 
+**The drawn int1_bank slows the first hold at ss past its row.** With every drawn cell extracted,
+`ota_step` at ss reads 0.762 % at the end of the first hold from the swing-budget start, against
+0.107 % with only the OTA extracted and 0.184 % with every cell but int1_bank (`signoff sim` on
+configurations that leave cells out). The extracted int1_bank puts about 316 fF on each Ch1 output
+plate (123 fF of it to the Ch1 input plate, 86 fF to vssa and 38 fF across to the other side) and
+73 fF on vop, against the 133.5 fF that the schematic estimated, and about 150 fF more on each Cs1
+and Ch1 input plate. The record slews longer and then settles with a 57 ns time constant against
+46 ns. On scratch copies of the extracted netlist, dropping int1_bank's capacitors on the output
+nodes brings the figure to 0.34 %, dropping all of its capacitors to 0.18 %, and the OTA's tail at
+12 and 13 uA (M3 and M4 fingers of 24 and 26 um in place of 20 um) to 0.187 and 0.137 %. The tail
+change moves every OTA row and the drawn OTA and is not made yet, so `ota_step_int1` is listed.
+
 ## Adder layout
 
 The adder is drawn by `layout/adder.tcl` in the manner of the two banks. Its 70 units of 33.3 fF
