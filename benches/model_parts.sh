@@ -69,19 +69,9 @@ model_parameters() {
     exit 1
   fi
 
-  # The four runs are independent, so they go side by side, one ngspice each
-  local pids=() pid failed=0
   for name in model_thresholds model_ac model_offset model_step; do
-    simulate "$name" &
-    pids+=("$!")
+    simulate "$name"
   done
-  for pid in "${pids[@]}"; do
-    wait "$pid" || failed=1
-  done
-  if [ "$failed" != 0 ]; then
-    echo "model_parts.sh: a block run for the model parameters failed" >&2
-    exit 1
-  fi
 
   python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
     --directions out > "$SIGNOFF_DIR/thresholds.txt"

@@ -27,19 +27,6 @@ deck=$SIGNOFF_DIR/modulator_dc.sp
   echo ".end"
 } > "$deck"
 
-# The model's block runs go beside the transistor run, since neither needs the other
-model_build
-model_parameters "$SIGNOFF_DIR/model.params" > "$SIGNOFF_DIR/model_parameters.log" 2>&1 &
-parameters_pid=$!
-stop_tree() {
-  local child
-  for child in $(pgrep -P "$1" || true); do
-    stop_tree "$child"
-  done
-  kill "$1" 2> /dev/null || true
-}
-trap 'stop_tree "$parameters_pid"' EXIT
-
 # Transistor run
 cd "$SIGNOFF_DIR"
 rm -f codes.txt loop.txt
@@ -72,13 +59,8 @@ python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160
 # The model on the same input, with the block figures of this corner and sample, from the
 # transistors' integrator states at the strobe before the window. Its noise is off, as the
 # transistors' is in a transient run.
-if ! wait "$parameters_pid"; then
-  cat "$SIGNOFF_DIR/model_parameters.log" >&2
-  echo "modulator_dc.sh: the model's block runs failed" >&2
-  exit 1
-fi
-trap - EXIT
-cat "$SIGNOFF_DIR/model_parameters.log"
+model_build
+model_parameters "$SIGNOFF_DIR/model.params"
 start=$(python3 measure/model_gap.py --start-state --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt")
 model_run +parameters="$SIGNOFF_DIR/model.params" +samples=160 +dc=0.25 $start \
   +table="$SIGNOFF_DIR/model_codes.txt" +loop="$SIGNOFF_DIR/model_loop.txt"
