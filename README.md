@@ -33,6 +33,19 @@ integrators.
 
 ## Results
 
+The design has changed since the last complete sign-off run, whose table follows below. Every bank
+capacitor is now built from one 333 fF unit, full scale is written once (2/3 of VDDA), Ca2 stays on
+the OTA output until five delay taps after the strobe, and the bootstrap, the comparator, both
+capacitor banks and the adder are drawn, so every modulator bench simulates six extractions. A full
+`.ci/run` of this design on a clean clone was started and had not finished when this release was
+committed. Its first attempt showed that running each bench's model block simulations side by side
+held every bench at once, and the model bench then passed its 20-minute time-out, so they run one
+after another again. The figures that single runs of the present design gave are in "Figures of the
+present design" below, each with its run. The open items, with the misses found so far on the drawn
+cells, are in `signoff/pending`.
+
+### Last complete sign-off (commit b68e517)
+
 The figures below come from one run of `.ci/run` on a clean clone of commit b68e517, with an empty
 HOME, on a machine with 8 processors: `signoff run signoff/carvox.toml` ended SIGNOFF OPEN, with 66
 of its 70 items passing and the four that fail listed in `signoff/pending`, and `signoff run
@@ -129,11 +142,34 @@ rules, LVS matched, and the gain of the extracted OTA with its outputs at VCM +-
 70.0 dB at tt, 67.2 dB at ss, 68.8 dB at ff (row `ota_gain_swing_drawn`, at least 66 dB). The layout fault (an input-pair unit on the
 other gate) fails LVS as it should. The corner crossings are in `doc/crossings.md`.
 
-The bootstrap and the comparator were drawn after that run, so the table above holds both as
-schematics. Each passes `signoff run` on its own configuration (`signoff/bootstrap.toml` and
-`signoff/comparator.toml`, SIGNOFF PASS, DRC clean in both decks and LVS matched), and the figures of
-their extractions, with the benches that made them, are in `doc/design_notes.md` (Comparator and
-bootstrap layout). The whole sign-off has not been run on them yet.
+### Figures of the present design
+
+Each figure below comes from `signoff sim` or `signoff run` on one bench or one drawn cell's
+configuration, with `--samples 0` unless a sample count is given. "Extracted" names the cells that
+the run simulated as capacitance extractions; the other cells were schematics.
+
+| figure | limit | tt | ss | ff | run and netlist |
+|---|---|---|---|---|---|
+| 2CD/Cs1 (full scale over VDDA) | within 0.2 % of 0.667 | 0.66665 | 0.66665 | 0.66665 | `signoff run signoff/int1_bank.toml`, int1_bank extracted |
+| Cs2/Ch2 (a2) | 1/3 | 0.33370 | 0.33366 | 0.33375 | `signoff run signoff/int2_bank.toml`, int2_bank extracted |
+| Ca1/Ca (c1) and Ca2/Ca1 (c2/c1) | within 0.5 % of 8/3 and 3 | 2.6644, 2.9898 | 2.6647, 2.9912 | 2.6640, 2.9881 | `signoff run signoff/adder.toml`, adder extracted |
+| sampler THD | at most -80 dBc | -126.7 | -135.5 | -128.4 | `signoff run signoff/bootstrap.toml`, bootstrap extracted |
+| bootstrap stress, on and off | at most 50 mV past VDDA | 23.0, 1.0 | 40.5, 1.3 | 2.5, 1.0 | same run |
+| comparator offset | sigma at most 2 mV | 1.54 (30 samples) | | | `signoff sim ... comparator --samples 30`, comparator extracted |
+| ota_step_int1 | at most 0.2 % | | 0.762 | | `signoff sim ... ota_step`, all six drawn cells but the adder extracted (missed, listed) |
+| quantizer_kick_high | at most 1 mV | 1.05 | | | `signoff sim ... quantizer_high`, all six drawn cells extracted (missed, listed) |
+| quantizer_threshold_high, path gap | at most 10 %, 1 mV | 6.75, 0.78 | | | same run |
+| main_function (DC -0.5 FS) | at most 1 % FS | 0.023 | | | `signoff sim ... modulator_dc_negative`, all six extracted, threshold taps before the adder's Cp |
+| SNDR at 85 C and 1.62 V | at least 78 dB, stretch 84 | | | 83.9 | `signoff sim ... model --at vdd=1.62`, model on block figures with the banks as schematics |
+| model SNDR | at least 78 dB | 86.0 | | | `signoff sim ... model`, all six extracted |
+
+The whole loop was also read as a designer would, from a 60-period run at tt with +0.25 FS and the
+OTA, bootstrap, comparator and both banks extracted (a scratch copy of the CPU deck). Every one of the
+50 decisions after period 12 agrees with the summing node 2 ns before its strobe (the smallest sum
+that gave +1 was 43.3 mV and the largest that gave 0 was 40.6 mV, against a 42.2 mV threshold), the
+first integrator peaks at 0.38 FS in the first periods after reset and stays near 0.16 FS after that,
+the second at 0.09 FS, and the OTA's input and output common modes settle to 0.53 and 0.915 V by
+period 18, with VCM at 0.903 V over a period.
 
 The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
 eight simulations sharing the machine, as `cpu_time.py` printed it for each run (table by
@@ -152,6 +188,32 @@ The `cpu_per_period` row (at most 2 s) is a stretch row and gates nothing, becau
 the machine's load: run alone, `modulator_cpu` at tt read 1.56 s a period with KLU (`signoff sim`,
 commit 547f99c). The long benches set `minutes` at about twice their time in the first sign-off run
 with KLU, and the sine run at signoff's ceiling of 30 minutes.
+
+### Where the CI time goes
+
+The last complete clean-clone run took 2266 s (commit b68e517), against the 30 minutes that CI aims
+at, and this release adds five extractions and five rows that run the long benches again
+(`sndr_hot_low_supply` and its stretch row at ff with VDDA at 1.62 V, and four rows with the supplies
+apart). It does not yet meet that aim, and `ci_time` is listed in `signoff/pending`. Run alone at tt
+with the OTA extracted (`signoff sim`, commit 95fd68d), one `modulator_dc` run took 486 s: 273 s for
+the 160-period transient, and for the model's block simulations after it 116 s of threshold sweep,
+64 s of `ota_step`, 11 s of `ota_ac` and 1 s of `ota_offset`. The `model` bench took 197 s, almost all
+of it the same block simulations, so the fourteen such runs of the sign-off spend about 2700 s of CPU
+on block simulations. Eight copies of a short deck run side by side took 1.25 times as long as one
+alone, so the machine's eight processors are real. Since then `ota_step` holds two modulators (both
+signs of DR25), and a period of the whole loop costs about 2.45 s with five cells extracted against
+1.6 to 1.8 s before.
+
+Three changes to the schedule were tried. The drawn cells' own configurations run beside the
+modulator's, each on one core, which keeps their DRC, LVS and short rows off the end of the run (15 s
+to 150 s each when run alone). Running each bench's four block simulations side by side, and
+`modulator_dc`'s beside its transient, took `modulator_dc` at tt from 486 s to 301 s when run alone
+with the same figures, but in the full sign-off it held every bench at once, with about 25 processes
+on eight processors, and the model bench passed its 20-minute time-out, so it was undone. A larger
+time step before the measured periods of `ota_step` made it three times faster but moved its figures
+by up to 0.03 % (0.035 to 0.046 % at tt), so it was not taken. `python3 doc/run_times.py
+build/signoff/carvox --summary` gives each bench's summed and longest wall time from a run's folder,
+and without `--summary` every run in the order it ended, whose last lines are the run's tail.
 
 ## Tools
 
