@@ -220,7 +220,10 @@ where the OTA is extracted.
 <!-- results table: start. Written from the CI run by
      python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec -->
 
-The table below comes from the CI run of commit b68e517 (`.ci/run` on a clean clone, 8
+The design has changed since that run: the capacitor units, Ca2 held past the strobe, and six drawn
+cells whose extractions every modulator bench now simulates. The README gives the figures that single
+runs of the present design have made ("Figures of the present design"), and the misses found so far
+on the drawn cells are listed in `signoff/pending`. The table below comes from the CI run of commit b68e517 (`.ci/run` on a clean clone, 8
 processors), which ended SIGNOFF OPEN with the four missed rows listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | netlist | status |
