@@ -156,7 +156,7 @@ the run simulated as capacitance extractions; the other cells were schematics.
 | sampler THD | at most -80 dBc | -126.7 | -135.5 | -128.4 | `signoff run signoff/bootstrap.toml`, bootstrap extracted |
 | bootstrap stress, on and off | at most 50 mV past VDDA | 23.0, 1.0 | 40.5, 1.3 | 2.5, 1.0 | same run |
 | comparator offset | sigma at most 2 mV | 1.54 (30 samples) | | | `signoff sim ... comparator --samples 30`, comparator extracted |
-| ota_step_int1 | at most 0.2 % | | 0.762 | | `signoff sim ... ota_step`, all six drawn cells but the adder extracted (missed, listed) |
+| ota_step_int1 | at most 0.2 % | 0.846 | 0.762 | 0.644 | `signoff sim ... ota_step`, all six drawn cells extracted at tt and ff, all but the adder at ss (missed, listed) |
 | quantizer_kick_high | at most 1 mV | 1.05 | | | `signoff sim ... quantizer_high`, all six drawn cells extracted (missed, listed) |
 | quantizer_threshold_high, path gap | at most 10 %, 1 mV | 6.75, 0.78 | | | same run |
 | main_function (DC -0.5 FS) | at most 1 % FS | 0.023 | | | `signoff sim ... modulator_dc_negative`, all six extracted, threshold taps before the adder's Cp |
