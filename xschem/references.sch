@@ -22,20 +22,20 @@ C {devices/lab_pin.sym} 760 170 0 0 {name=l4 lab=vcm}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l5 lab=vcmi}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l6 lab=vssa}
 T {about 300 k in all, 6 uA: stiff enough that switched charge cannot drag VCM at start-up} 820 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 200 0 0 {name=R3 W=0.69 L=67.95 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 200 0 0 {name=R3 W=0.69 L=68.25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l7 lab=vthn}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l8 lab=vcm}
 C {devices/lab_pin.sym} 1300 200 0 0 {name=l9 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1880 200 0 0 {name=R4 W=0.69 L=5.49 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1880 200 0 0 {name=R4 W=0.69 L=5.19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1880 170 0 0 {name=l10 lab=vsum}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l11 lab=vthn}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l12 lab=vssa}
-T {h = 0.01055 VDDA, which puts the thresholds at +-0.5 FS with the drawn adder, whose Cp lowers Ga to 0.065} 1940 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2440 200 0 0 {name=R5 W=0.69 L=5.49 model=res_high_po spiceprefix=X mult=1}
+T {h = 0.00997 VDDA, which centres the thresholds on +-0.5 FS at tt with the drawn adder, whose Cp lowers Ga to 0.065} 1940 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2440 200 0 0 {name=R5 W=0.69 L=5.19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2440 170 0 0 {name=l13 lab=vthp}
 C {devices/lab_pin.sym} 2440 230 0 0 {name=l14 lab=vsum}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l15 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=R6 W=0.69 L=67.95 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=R6 W=0.69 L=68.25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3000 170 0 0 {name=l16 lab=vcasc}
 C {devices/lab_pin.sym} 3000 230 0 0 {name=l17 lab=vthp}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=l18 lab=vssa}

@@ -91,7 +91,6 @@ extracted, and its noise figures are estimates from `.noise` and kT/C.
 | quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
 | quantizer_path_gap_high | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
 | quantizer_path_gap_low | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
-| quantizer_kick_high | at most 1 mV | 0.583 | 0.671 | 0.439 | schematic | met on the schematic |
 | quantizer_kick_low | at most 1 mV | 0.579 | 0.67 | 0.439 | schematic | met on the schematic |
 | comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
 | cpu_per_period | at most 2 s, stretch | 2.29 | 1.9 | 1.85 | OTA extracted, rest schematic | missed on the schematic (stretch) |
@@ -157,8 +156,10 @@ the run simulated as capacitance extractions; the other cells were schematics.
 | bootstrap stress, on and off | at most 50 mV past VDDA | 23.0, 1.0 | 40.5, 1.3 | 2.5, 1.0 | same run |
 | comparator offset | sigma at most 2 mV | 1.54 (30 samples) | | | `signoff sim ... comparator --samples 30`, comparator extracted |
 | ota_step_int1 | at most 0.2 % | 0.846 | 0.762 | 0.644 | `signoff sim ... ota_step`, all six drawn cells extracted at tt and ff, all but the adder at ss (missed, listed) |
-| quantizer_kick_high | at most 1 mV | 1.05 | | | `signoff sim ... quantizer_high`, all six drawn cells extracted (missed, listed) |
-| quantizer_threshold_high, path gap | at most 10 %, 1 mV | 6.75, 0.78 | | | same run |
+| quantizer_threshold_high | at most 10 % | 3.25 | 8.25 | 4.75 | `signoff sim ... quantizer_high`, all six extracted, taps centred for the drawn adder |
+| quantizer_threshold_low | at most 10 % | | 5.75 | | `signoff sim ... quantizer_low`, same design |
+| quantizer_path_gap_high | at most 1 mV | 0.98 | 3.42 | 0.62 | same runs as the high threshold (missed at ss, listed) |
+| quantizer_kick_high, quantizer_kick_low | at most 1 mV | 1.37 | 3.87, 3.84 | 0.68 | same runs (missed at tt and ss, listed) |
 | main_function (DC -0.5 FS) | at most 1 % FS | 0.023 | | | `signoff sim ... modulator_dc_negative`, all six extracted, threshold taps before the adder's Cp |
 | SNDR at 85 C and 1.62 V | at least 78 dB, stretch 84 | | | 83.9 | `signoff sim ... model --at vdd=1.62`, model on block figures with the banks as schematics |
 | model SNDR | at least 78 dB | 86.0 | | | `signoff sim ... model`, all six extracted |

@@ -533,6 +533,13 @@ and -0.515 FS and an SNDR of 86.0 dB (85.0 dB at 1.62 V). `modulator_dc_negative
 0.023 % FS with no decision error (run before the taps moved), and every row of `switches` at tt is
 met. Other corners and the low threshold have not been run with the drawn adder.
 
+With those taps the high threshold lay beyond the sweep's 0.55 FS at ss (no decision change from
+0.45 to 0.55 FS) and at 0.544 FS at ff. R4 and R5 are now 5.19 um and R3 and R6 68.25 um, so h is
+0.00997 VDDA and the high threshold reads 0.51, 0.5175 and 0.52 FS at tt, ss and ff (3.25, 8.25 and
+4.75 % by the row's worst path and approach) and the low one -0.505 FS at ss (5.75 %). The same runs
+read a path gap of 0.98, 3.42 and 0.62 mV and a kick of 1.37, 3.87 and 0.68 mV, so the kick rows and
+the path gap at ss miss and are listed; quantizer_low was run at ss only.
+
 The benches read the adder's capacitors from the netlist, schematic or extracted, through
 `measure/bank_capacitors.py`, which now knows the adder and counts a schematic device's units from
 its multiplier. For that the two quantizer benches became commands (`benches/quantizer.sh`), like
