@@ -91,6 +91,7 @@ extracted, and its noise figures are estimates from `.noise` and kT/C.
 | quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
 | quantizer_path_gap_high | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
 | quantizer_path_gap_low | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
+| quantizer_kick_high | at most 1 mV | 0.583 | 0.671 | 0.439 | schematic | met on the schematic |
 | quantizer_kick_low | at most 1 mV | 0.579 | 0.67 | 0.439 | schematic | met on the schematic |
 | comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
 | cpu_per_period | at most 2 s, stretch | 2.29 | 1.9 | 1.85 | OTA extracted, rest schematic | missed on the schematic (stretch) |
