@@ -634,7 +634,10 @@ taken to end right after its first edge. `ota_step` now records only the last tw
 **The step error reads zero when the OTA inputs are shorted.** It is the virtual-ground residual over
 the feedback factor, so a slip that wired the Q4 input short to p3 still read 0 % in `ota_step` at
 every corner. The planted fault for `ota_step` therefore breaks the feedback path instead (Ch2p's
-output switch on the wrong phase), and the modulator benches are what catches a shorted input.
+output switch on the wrong phase), and the modulator benches are what catches a shorted input. Once int2_bank
+and the adder were drawn, the benches simulate their extractions, so a fault in their schematics no
+longer reaches a simulation. Both circuit faults are now planted in the layout scripts: Ch2p's output
+switches on p12t in int2_bank's switch table, and Ca2 with three units in the adder's array table.
 
 **The step was read on the wrong instants.** Taking both ends of a hold at half the gate swing put the
 start after Ch2 had already shared its charge with the output, and the end after the switch had begun
