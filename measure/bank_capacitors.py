@@ -97,11 +97,12 @@ def capacitors(text, banks=tuple(BANKS)):
                 for (top, bottom), key in plates.items():
                     if pair == tuple(sorted((top, bottom))):
                         wiring[key] += value(words[3])
+        # A capacitor is read with the units that are drawn, so a wrong count reaches the model as
+        # it would reach the loop; LVS holds the count itself. Only a missing capacitor is refused.
         for role in roles:
             for side in (0, 1):
-                count = units[(role, side)]
-                if count != UNITS[role]:
-                    raise codes.MeasureError(f"{bank}: {role} has {count} units on side {'pn'[side]}, "
+                if not units[(role, side)]:
+                    raise codes.MeasureError(f"{bank}: {role} has no units on side {'pn'[side]}, "
                                              f"expected {UNITS[role]}")
         result[bank] = (roles, devices, wiring)
     return result

@@ -48,9 +48,14 @@ class BankCapacitorsTest(unittest.TestCase):
         self.assertEqual(found["ca2"].count("@c.xadder."), 2)
         self.assertIn("@c.xadder.x38.c1[capacitance]", found["ca"])
 
-    def test_adder_wrong_multiplier(self):
+    def test_adder_other_multiplier_read_as_drawn(self):
         text = bank_netlist().replace("MF=24 m=24", "MF=23 m=23", 1)
-        with self.assertRaisesRegex(codes.MeasureError, "ca2 has 23 units on side p"):
+        found = {line.split()[1]: line for line in bank_capacitors.lines(text, ("adder",))}
+        self.assertEqual(found["ca2"].count("@c.xadder."), 2)
+
+    def test_adder_missing_capacitor(self):
+        text = re.sub(r"(?m)^X\d+ sump secondp .*\n", "", bank_netlist())
+        with self.assertRaisesRegex(codes.MeasureError, "ca2 has no units on side p"):
             bank_capacitors.lines(text, ("adder",))
 
     def test_adder_garbled_multiplier(self):
@@ -69,9 +74,10 @@ class BankCapacitorsTest(unittest.TestCase):
         self.assertIn("+ 1.5e-15)", cs1)
         self.assertNotIn("9e-15", " ".join(lines))
 
-    def test_missing_unit(self):
-        with self.assertRaisesRegex(codes.MeasureError, "ch1 has 7 units on side p"):
-            bank_capacitors.lines(bank_netlist(skip=("int1_bank", "holdp_l", "holdp_r")))
+    def test_missing_unit_read_as_drawn(self):
+        lines = bank_capacitors.lines(bank_netlist(skip=("int1_bank", "holdp_l", "holdp_r")))
+        ch1 = next(line for line in lines if line.startswith("let ch1 "))
+        self.assertEqual(ch1.count("@c.xfirst."), 15)
 
     def test_unit_on_wrong_plates(self):
         with self.assertRaisesRegex(codes.MeasureError, "no capacitor's plates"):
