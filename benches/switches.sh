@@ -14,4 +14,4 @@ deck switches "Carvox mid-rail switches, on-resistance and residual at the end o
 python3 measure/device_names.py --deck "$SIGNOFF_DIR/switches.sp" --netlist "$SIGNOFF_NETLIST" \
   --schematic "$PWD/build/netlist/int1_bank.spice" "$PWD/build/netlist/int2_bank.spice" "$PWD/build/netlist/adder.spice"
 simulate switches
-grep -E '^[a-z0-9_]+ = [-+0-9.e]+$' "$SIGNOFF_DIR/switches.log"
+python3 measure/switch_residuals.py --folder "$SIGNOFF_DIR"
