@@ -72,12 +72,13 @@ def across(cell):
     return {frozenset(pair) for sides in roles.values() for pair in sides}
 
 
-def wiring(found, nets_of):
+def wiring(found, nets_of, label):
     """Per side, the capacitance from the first hold's nets to every other net, summed over the cells."""
     totals = {}
     for side in "pn":
         total = 0.0
         for cell in CELLS:
+            before = total
             pairs, present = found[cell]
             nets = set(nets_of[cell]) if side == "p" else {mirror(net) for net in nets_of[cell]}
             missing = nets - present
@@ -87,6 +88,7 @@ def wiring(found, nets_of):
             for pair, capacitance in pairs.items():
                 if len(pair & nets) == 1 and pair not in skip:
                     total += capacitance
+            print(f"{label} {side}, {cell}: {(total - before) * 1e15:.1f} fF", file=sys.stderr)
         totals[side] = total
     return totals
 
@@ -119,8 +121,8 @@ def main(arguments):
     if not options.netlist:
         raise codes.MeasureError("no netlist: give --netlist or run through signoff")
     found = couplings(codes.read_text(options.netlist))
-    virtual_ground = wiring(found, VIRTUAL_GROUND)
-    output = wiring(found, OUTPUT)
+    virtual_ground = wiring(found, VIRTUAL_GROUND, "virtual ground")
+    output = wiring(found, OUTPUT, "output")
     worst, where = imbalance(found)
     print(f"largest p/n coupling difference at {where}", file=sys.stderr)
     return {
