@@ -75,7 +75,8 @@ model_parameters() {
 
   python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
     --directions out > "$SIGNOFF_DIR/thresholds.txt"
-  python3 measure/step_error.py "$SIGNOFF_DIR/step.txt" "$SIGNOFF_DIR/step_negative.txt" --hold int1:p12t:1.73 --hold int2:p3:1.61 \
+  python3 measure/step_error.py "$SIGNOFF_DIR/step.txt" "$SIGNOFF_DIR/step_negative.txt" --beta-log "$SIGNOFF_DIR/model_ac.log" \
+    --hold int1:p12t:inverse_beta_int1 --hold int2:p3:inverse_beta_int2 \
     > "$SIGNOFF_DIR/step_error.txt"
   python3 measure/model_parameters.py --vdda "$SIGNOFF_VDD" --temperature "$SIGNOFF_TEMP" \
     --thresholds "$SIGNOFF_DIR/model_thresholds.log" "$SIGNOFF_DIR/thresholds.txt" \

@@ -1,23 +1,16 @@
 OTA loop gain, common-mode loop, gain and noise with each hold's load
 
-* OTA with its CMFB and bias current. The SC CMFB has no DC path, so an ideal
-* helper drives its cmc node through 1 Gohm to vbcm + (output CM - vcm), which
-* is the level the refresh reaches. 1 Gohm still swamps the switch leakage, and
-* its pole stays below 1 kHz.
-.subckt stage gp gn op on cmx cmf vcm p4 p4b p123 p123b vdda vssa
-xota gp gn op on cmx vbcm ibias vdda vssa ota
-xcmfb op on cmf vcm vbcm p4 p4b p123 p123b vdda vssa cmfb
-iib vdda ibias 2u
-ehelp cmdc 0 value={v(vbcm) + 0.5*(v(op) + v(on)) - v(vcm)}
-rhelp cmdc cmf 1e9
-.ends
-
 vsup vdda 0 {vdd}
 vsupol vddol 0 {vdd}
 vcm vcm 0 {vdd/2}
 vcmi vcmi 0 {0.3*vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
+
+* The OTA stage, and the drawn banks and adder that load every stage closed around them. The
+* switches' leakage would pull a virtual ground held by a resistor far from VCMI, so a 1 TH inductor
+* holds it there at DC and is open at 10 Hz.
+.include hold_loads.inc
 
 * first hold (Q1, Q2)
 x1 g1p g1n o1p o1n c1x c1f vcm lo hi hi lo vdda 0 stage
@@ -27,22 +20,9 @@ ii1p 0 g1p dc 0 ac 0
 ii1n 0 g1n dc 0 ac 0 180
 vc1 c1x c1f dc 0 ac 0
 ic1 0 c1x dc 0 ac 0
-rb1p f1p vcmi 1e12
-rb1n f1n vcmi 1e12
-ch1p f1p o1p 2.67p
-ch1n f1n o1n 2.67p
-cs1p f1p s1p 1.654p
-cs1n f1n s1n 1.654p
-rs1p s1p vcm 200
-rs1n s1n vcm 200
-cj1p f1p 0 10f
-cj1n f1n 0 10f
-cl1p o1p 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f}
-cl1n o1n 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f}
-ct1p o1p vcmi 0.33p
-ct1n o1n vcmi 0.33p
-ca1p o1p vcm 0.267p
-ca1n o1n vcm 0.267p
+lb1p f1p vcmi 1e12
+lb1n f1n vcmi 1e12
+xload1 f1p f1n o1p o1n vcm vcmi vdda 0 first_hold_load
 
 * second hold (Q3)
 x2 g2p g2n o2p o2n c2x c2f vcm lo hi hi lo vdda 0 stage
@@ -52,22 +32,9 @@ ii2p 0 g2p dc 0 ac 0
 ii2n 0 g2n dc 0 ac 0 180
 vc2 c2x c2f dc 0 ac 0
 ic2 0 c2x dc 0 ac 0
-rb2p f2p vcmi 1e12
-rb2n f2n vcmi 1e12
-ch2p f2p o2p 1.0p
-ch2n f2n o2n 1.0p
-cs2p f2p vcm 0.33p
-cs2n f2n vcm 0.33p
-cj2p f2p 0 10f
-cj2n f2n 0 10f
-cl2p o2p 0 {0.05*1.0p + 0.05*0.8p + 10f}
-cl2n o2n 0 {0.05*1.0p + 0.05*0.8p + 10f}
-ca2p o2p sum2p 0.8p
-ca2n o2n sum2n 0.8p
-csum2p sum2p 0 0.3p
-csum2n sum2n 0 0.3p
-rsum2p sum2p vcm 1e12
-rsum2n sum2n vcm 1e12
+lb2p f2p vcmi 1e12
+lb2n f2n vcmi 1e12
+xload2 f2p f2n o2p o2n vcm vcmi vdda 0 second_hold_load
 
 * second hold with Ca2 left out, lighter than any load that the OTA holds in feedback
 x9 g9p g9n o9p o9n c9x c9f vcm lo hi hi lo vdda 0 stage
@@ -76,27 +43,17 @@ vi9n g9n f9n dc 0 ac 1 180
 ii9p 0 g9p dc 0 ac 0
 ii9n 0 g9n dc 0 ac 0 180
 vc9 c9x c9f dc 0 ac 0
-rb9p f9p vcmi 1e12
-rb9n f9n vcmi 1e12
-ch9p f9p o9p 1.0p
-ch9n f9n o9n 1.0p
-cs9p f9p vcm 0.33p
-cs9n f9n vcm 0.33p
-cj9p f9p 0 10f
-cj9n f9n 0 10f
-cl9p o9p 0 {0.05*1.0p + 0.05*0.8p + 10f}
-cl9n o9n 0 {0.05*1.0p + 0.05*0.8p + 10f}
+lb9p f9p vcmi 1e12
+lb9n f9n vcmi 1e12
+xload9 f9p f9n o9p o9n vcm vcmi vdda 0 second_hold_released_load
 
-* Q4, Cr shared with Cc, inputs and outputs shorted
+* Q4, Cr shared with Cc, inputs and outputs shorted by int2_bank
 x3 g3p g3n o3p o3n c3x c3f vcm hi lo lo hi vdda 0 stage
 vc3 c3x c3f dc 0 ac 0
 ic3 0 c3x dc 0 ac 0
-rb3p g3p vcmi 1e12
-rb3n g3n vcmi 1e12
-rsh3g g3p g3n 2k
-rsh3o o3p o3n 2k
-cj3p o3p 0 20f
-cj3n o3n 0 20f
+lb3p g3p vcmi 1e12
+lb3n g3n vcmi 1e12
+xload3 g3p g3n o3p o3n vcm vcmi vdda 0 short_load
 
 * open loop for gain, noise and supply current
 x4 g4p g4n o4p o4n c4 c4 vcm lo hi hi lo vddol 0 stage
@@ -142,27 +99,17 @@ x5 g5p g5n o5p o5n c5 c5 vcm lo hi hi lo vdda 0 stage
 vo5 d5 0 dc 0 ac 1
 eo5p o5p vcm d5 0 0.5
 eo5n o5n vcm d5 0 -0.5
-rb5p g5p vcmi 1e12
-rb5n g5n vcmi 1e12
-ch5p g5p o5p 2.67p
-ch5n g5n o5n 2.67p
-cs5p g5p 0 1.654p
-cs5n g5n 0 1.654p
-cj5p g5p 0 10f
-cj5n g5n 0 10f
+lb5p g5p vcmi 1e12
+lb5n g5n vcmi 1e12
+xload5 g5p g5n o5p o5n vcm vcmi vdda 0 first_hold_load
 
 x6 g6p g6n o6p o6n c6 c6 vcm lo hi hi lo vdda 0 stage
 vo6 d6 0 dc 0 ac 1
 eo6p o6p vcm d6 0 0.5
 eo6n o6n vcm d6 0 -0.5
-rb6p g6p vcmi 1e12
-rb6n g6n vcmi 1e12
-ch6p g6p o6p 1.0p
-ch6n g6n o6n 1.0p
-cs6p g6p 0 0.33p
-cs6n g6n 0 0.33p
-cj6p g6p 0 10f
-cj6n g6n 0 10f
+lb6p g6p vcmi 1e12
+lb6n g6n vcmi 1e12
+xload6 g6p g6n o6p o6n vcm vcmi vdda 0 second_hold_load
 
 .option sparse
 .control
@@ -299,12 +246,11 @@ let cm_ugf_q4_mhz = cmugf3/1e6
 let loop_int1_1khz_db = db(loop_int1_1khz)
 let loop_int1_10khz_db = db(loop_int1_10khz)
 let gain_swing_db = min(gain_high_db, gain_low_db)
-* Input capacitance a side from the first hold's feedback factor (Ch1 2.67p, Cs1 and both CD
-* 1.654p, junctions 10f)
-let cin_pf = (2.67p/beta_int1 - 2.67p - 1.654p - 10f)*1e12
-print gain_db gain_swing_db gain_high_db gain_low_db beta_int1 beta_int2 cin_pf
+let inverse_beta_int1 = 1/beta_int1
+let inverse_beta_int2 = 1/beta_int2
+print gain_db gain_swing_db gain_high_db gain_low_db beta_int1 beta_int2 inverse_beta_int1 inverse_beta_int2
 print ugf_int1_mhz ugf_int2_mhz pm_int1_deg pm_int2_deg pm_int2_released_deg
-set cin = "$&cin_pf"
+set beta1 = "$&beta_int1"
 print cm_pm_deg cm_pm_hold1_deg cm_pm_hold2_deg cm_pm_q4_deg cm_ugf_q4_mhz
 print loop_int1_1khz_db loop_int1_10khz_db
 
@@ -327,11 +273,13 @@ set floor_nv = "$&noise_1meg_nv"
 
 * In-band flicker power, a .noise estimate. The whole input noise from 10 Hz to 4 kHz less the
 * white floor read at 1 MHz, referred to the modulator input through the first hold's noise gain
-* (Cs1 + 2 CD + Cin)/Cs1. 10 Hz lies below the first bin of a 65,536-sample record.
+* (Cs1 + 2 CD + Cin)/Cs1, which is (Ch1/Cs1)(1/beta - 1) with Cin the OTA's input and the wiring.
+* 10 Hz lies below the first bin of a 65,536-sample record.
 noise v(o4p, o4n) vin dec 20 10 4k
 let band_v2 = inoise_total^2
 let white_v2 = ($floor_nv*1e-9)^2*(4k - 10)
-let noise_gain = (1.654 + $cin)/1.0
+* Ch1 is eight units and Cs1 three
+let noise_gain = 8/3*(1/$beta1 - 1)
 let flicker_ota_v2 = band_v2 - white_v2
 let flicker_v2 = flicker_ota_v2*noise_gain^2
 print noise_gain flicker_ota_v2 flicker_v2

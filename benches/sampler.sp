@@ -21,11 +21,13 @@ rinn sinn inn 200
 
 * Phases from 3 us: p12 in the first half period, p34 in the second, p34e opening 4 ns before p34
 vp12 p12_s 0 pulse(0 {vdd} {3u+4n} 2n 2n {tperiod/2-10n} {tperiod})
+vp12b p12b_s 0 pulse({vdd} 0 {3u+4n} 2n 2n {tperiod/2-10n} {tperiod})
 vp34 p34_s 0 pulse(0 {vdd} {3u+tperiod/2+4n} 2n 2n {tperiod/2-10n} {tperiod})
 vp34b p34b_s 0 pulse({vdd} 0 {3u+tperiod/2+4n} 2n 2n {tperiod/2-10n} {tperiod})
 vp34e p34e_s 0 pulse(0 {vdd} {3u+tperiod/2+4n} 2n 2n {tperiod/2-14n} {tperiod})
 vp34eb p34eb_s 0 pulse({vdd} 0 {3u+tperiod/2+4n} 2n 2n {tperiod/2-14n} {tperiod})
 rp12 p12_s p12 100
+rp12b p12b_s p12_b 100
 rp34 p34_s p34 100
 rp34b p34b_s p34_b 100
 rp34e p34e_s p34e 100
@@ -35,28 +37,16 @@ rp34eb p34eb_s p34e_b 100
 xsamplep inp outp p34 p34_b vdda 0 bootstrap
 xsamplen inn outn p34 p34_b vdda 0 bootstrap
 
-* Cs1 with its bottom plate on the switch, and its plate and wire loads
-xcsp topp outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
-xcsn topn outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
-cplatep outp 0 50f
-cplaten outn 0 50f
-ctopp topp 0 5f
-ctopn topn 0 5f
-
-* Top-plate switches to VCMI, opened by p34e
-xtopnp topp p34e vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtoppp topp p34e_b vcmi vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtopnn topn p34e vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtoppn topn p34e_b vcmi vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Integrator side in p12: bottom plates shorted, top plates at VCMI as on a virtual ground
-xshort outp p12 outn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvgp topp p12 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvgn topn p12 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The drawn int1_bank: Cs1's bottom plates on the switches, its top plates opened to VCMI by p34e,
+* and in p12 the bottom plates on VCM and the top plates on a virtual ground held at VCMI. The DAC
+* elements park on VCM with Cs1 and float in p12, and Ch1 stays in reset.
+vcm vcm 0 {vdd/2}
+xfirst outp outn vcmi vcmi vcm vcm p12 p12_b p34e p34e_b p34 p34_b 0 vdda 0 vdda 0 vdda 0 vdda
++ vdda 0 vcm vcmi vdda 0 int1_bank
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(topp) v(topn) v(inp) v(inn) v(vdda) v(p34) v(p34_b)
+save v(outp) v(outn) v(xfirst.topp) v(xfirst.topn) v(inp) v(inn) v(vdda) v(p34) v(p34_b)
 save v(xsamplep.gate) v(xsamplep.bottom) v(xsamplep.top) v(xsamplep.gtop) v(xsamplep.gatelow)
 save v(xsamplen.gate) v(xsamplen.bottom) v(xsamplen.top) v(xsamplen.gtop) v(xsamplen.gatelow)
 
@@ -157,7 +147,7 @@ print switch_vgb_off_v bottom_vgb_off_v topon_vgb_off_v charge_vgb_off_v topoff_
 print kick_vgb_v cascode_vgb_v gateoff_vgb_v keep_vgb_v
 print stress_off_v stress_off_excess_mv
 
-let sample = (v(outp) - v(topp)) - (v(outn) - v(topn))
+let sample = (v(outp) - v(xfirst.topp)) - (v(outn) - v(xfirst.topn))
 linearize sample
 set wr_vecnames
 set wr_singlescale

@@ -373,7 +373,7 @@ set channel_top(5) [expr {$row4_top + [channel_height 5]}]
 
 # ---------------------------------------------------------------------------------------------
 # Row 5: top sources M5 and M6 on either side of their diode M15, with the vbnc source M18.
-# Fingers are at most 20 um long so that no P diffusion lies 15 um from the ring.
+# Fingers are at most 21 um long so that no P diffusion lies 15 um from the ring.
 
 proc source_row {number devices} {
     set bottom $::channel_top($number)
@@ -407,8 +407,8 @@ set row5_right [source_row 5 {
 # Row 6: the two tail halves
 
 set row6_right [source_row 6 {
-    m3 20 4 tail
-    m4 20 4 tail
+    m3 20.8 5 tail
+    m4 20.8 5 tail
 }]
 
 # ---------------------------------------------------------------------------------------------

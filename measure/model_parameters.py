@@ -49,7 +49,12 @@ def parameters(thresholds, ota, step, vdda, temperature):
         raise codes.MeasureError(f"thresholds {result['threshold_low']:g} and {result['threshold_high']:g} FS "
                                  f"do not straddle zero")
 
-    result["cin"] = positive("cin", take(ota, "cin_pf", "the OTA runs") * 1e-12)
+    # Each hold's virtual ground carries the OTA's input and the drawn wiring besides the capacitors,
+    # which the feedback factor of its run over the drawn loads gives.
+    beta1 = positive("beta_int1", take(ota, "beta_int1", "the OTA runs"))
+    beta2 = positive("beta_int2", take(ota, "beta_int2", "the OTA runs"))
+    result["cin"] = positive("cin", result["ch1"] / beta1 - result["ch1"] - result["cs1"] - result["cd1"] - result["cd2"])
+    result["cin2"] = positive("cin2", result["ch2"] / beta2 - result["ch2"] - result["cs2"])
     gain = 10 ** (take(ota, "gain_db", "the OTA runs") / 20)
     result["gain"] = gain
     result["offset"] = take(ota, "vos_mv", "the OTA runs") * 1e-3

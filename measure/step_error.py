@@ -5,20 +5,25 @@ import re
 import numpy as np
 
 import codes
+import model_parameters
 
 SMALLEST_STEP = 1e-6
 
 
-def parse_hold(text):
+def parse_hold(text, betas=None):
+    """NAME:COLUMN:INV_BETA, where INV_BETA is a number or, with --beta-log, a figure of that log."""
     parts = text.split(":")
     if len(parts) != 3 or not re.fullmatch(r"\w+", parts[0]) or not parts[1].strip():
         raise codes.MeasureError(f"--hold {text}: expected NAME:COLUMN:INV_BETA")
     try:
         inverse_beta = float(parts[2])
     except ValueError:
-        inverse_beta = float("nan")
+        if betas is None or not re.fullmatch(r"\w+", parts[2]):
+            inverse_beta = float("nan")
+        else:
+            inverse_beta = model_parameters.take(betas, parts[2], "the --beta-log")
     if not np.isfinite(inverse_beta) or inverse_beta <= 0:
-        raise codes.MeasureError(f"--hold {text}: INV_BETA must be a positive number")
+        raise codes.MeasureError(f"--hold {text}: INV_BETA must be a positive number or a figure of --beta-log")
     return parts[0], codes.column_name(parts[1]), inverse_beta
 
 
@@ -61,9 +66,12 @@ def main(arguments):
                                                 "relative to $SIGNOFF_DIR; each figure is the worst of them")
     parser.add_argument("--hold", action="append", required=True, metavar="NAME:COLUMN:INV_BETA",
                         help="one hold: figure name, logic column high during the hold, 1/beta")
+    parser.add_argument("--beta-log", help="log whose figures may stand for INV_BETA (ota_ac prints "
+                                           "inverse_beta_int1 and inverse_beta_int2 over the drawn loads)")
     options = parser.parse_args(arguments)
 
-    holds = [parse_hold(text) for text in options.hold]
+    betas = model_parameters.figures([options.beta_log]) if options.beta_log else None
+    holds = [parse_hold(text, betas) for text in options.hold]
     names = [hold[0] for hold in holds]
     if len(set(names)) != len(names):
         raise codes.MeasureError(f"hold names repeat: {' '.join(names)}")

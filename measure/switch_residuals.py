@@ -14,10 +14,10 @@ LAST_RESET_PERIOD = 24.7551e-6
 STEP_PERIOD = 26.7081e-6
 READ_FROM = {"ch1_reset": LAST_RESET_PERIOD, "ch2_reset": LAST_RESET_PERIOD}
 
-# The shortest phase stays high for a quarter period less the delay taps, about 200 ns. The
-# trapezoidal rule can ring a coupled gate line for a few time points (tens of ns) across a
-# neighbour's edge, so only a fall after 100 ns high ends a phase.
-MINIMUM_HIGH = 100e-9
+# The shortest phase, p4 at ss, stays high for about 100 ns. The trapezoidal rule can ring a
+# coupled gate line for a few time points (tens of ns) across a neighbour's edge, so only a fall
+# after 60 ns high ends a phase.
+MINIMUM_HIGH = 60e-9
 HALF = 0.5
 ON = 0.95
 # Read before the edge injects any charge
@@ -54,7 +54,10 @@ def measure(path, name):
         raise codes.MeasureError(f"{path}: no {name}_residual_N or {name}_conductance_N columns")
     table = codes.read_table(path, ["time", f"{name}_gate"] + residuals + conductances)
     time = table["time"]
-    end = gate_end(time, table[f"{name}_gate"], READ_FROM.get(name, STEP_PERIOD)) - LEAD
+    try:
+        end = gate_end(time, table[f"{name}_gate"], READ_FROM.get(name, STEP_PERIOD)) - LEAD
+    except codes.MeasureError as error:
+        raise codes.MeasureError(f"{name}: {error}") from None
     at = lambda column: float(np.interp(end, time, table[column]))
     conductance = min(at(column) for column in conductances)
     if conductance <= 0:

@@ -41,6 +41,7 @@ module carvox_model (
   real ca2 = 800e-15;
   real cp = 150e-15;
   real cin = 0.3e-12;
+  real cin2 = 0.3e-12;
   real gain = 4000.0;
   real offset = 0.0;
   real settled1 = 1.0;
@@ -111,6 +112,7 @@ module carvox_model (
     else if (name == "ca2") ca2 = value;
     else if (name == "cp") cp = value;
     else if (name == "cin") cin = value;
+    else if (name == "cin2") cin2 = value;
     else if (name == "gain") gain = value;
     else if (name == "offset") offset = value;
     else if (name == "settled1") settled1 = value;
@@ -251,10 +253,10 @@ module carvox_model (
     if (reset) begin
       y2 = 0.0;
     end else begin
-      node = cs2 + cin;
+      node = cs2 + cin2;
       hold = ch2 * (1.0 + 1.0 / gain);
       error = offset + flicker_now + (thermal_on ? thermal2_sigma * normal(THERMAL) : 0.0);
-      settled_y2 = (hold * y2 * full_scale + cs2 * y1 * full_scale * (1.0 + cin / (cs2 * gain)) + cs2 * error)
+      settled_y2 = (hold * y2 * full_scale + cs2 * y1 * full_scale * (1.0 + cin2 / (cs2 * gain)) + cs2 * error)
                  / (hold + node / gain);
       y2 = settled_y2 / full_scale - (1.0 - settled2) * (settled_y2 / full_scale - y1);
     end

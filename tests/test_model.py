@@ -94,7 +94,6 @@ OTA_LOG = """gain_db             =  7.2e+01
 gain_db = 7.2000000000e+01
 beta_int1 = 0.5
 beta_int2 = 0.6
-cin_pf = 0.3
 ugf_int1_mhz = 3.8
 ugf_int2_mhz = 9.3
 noise_1meg_nv = 25.0
@@ -120,7 +119,9 @@ class ParameterTest(FolderCase, unittest.TestCase):
         gain = 10 ** (72 / 20)
         self.assertAlmostEqual(values["gain"], gain, places=2)
         self.assertAlmostEqual(values["offset"], -1.25e-3, places=12)
-        self.assertAlmostEqual(values["cin"], 0.3e-12, places=20)
+        # The virtual grounds' other capacitance from each hold's feedback factor and its capacitors
+        self.assertAlmostEqual(values["cin"], 2.66e-12 / 0.5 - 2.66e-12 - 9.96e-13 - 3.25e-13 - 3.26e-13, places=20)
+        self.assertAlmostEqual(values["cin2"], 9.96e-13 / 0.6 - 9.96e-13 - 3.28e-13, places=20)
         self.assertAlmostEqual(values["threshold_high"], 0.515)
         self.assertAlmostEqual(values["threshold_low"], -0.485)
         # Ca2 from the Ca2 path's measured gain, not from its capacitor (8.0e-13)
@@ -134,8 +135,8 @@ class ParameterTest(FolderCase, unittest.TestCase):
         self.assertAlmostEqual(values["temperature"], 85)
 
     def test_missing_figure(self):
-        arguments = self.arguments(ota=OTA_LOG.replace("cin_pf", "cinput"))
-        self.assertFails(run("model_parameters.py", *arguments, signoff_dir=self.folder), "cin_pf")
+        arguments = self.arguments(ota=OTA_LOG.replace("beta_int2", "beta_second"))
+        self.assertFails(run("model_parameters.py", *arguments, signoff_dir=self.folder), "beta_int2")
         self.assertFalse((self.folder / "model.params").exists())
 
     def test_effective_c2_missing(self):

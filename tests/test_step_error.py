@@ -121,6 +121,21 @@ class StepErrorTest(ScriptCase, unittest.TestCase):
                              "--hold", "one:hold:3"), "repeat")
         self.assertFails(run("step_error.py", self.path), "--hold")
 
+    def test_beta_from_log(self):
+        hold_table(self.path, [(100, 400, 0.4, 1e-3)])
+        log = self.path.parent / "ota_ac.log"
+        log.write_text("beta_int1 = 0.5\ninverse_beta_int1 = 2.0\n")
+        by_number = self.assertFigures(run("step_error.py", self.path, "--hold", "one:hold:2"))
+        by_log = self.assertFigures(run("step_error.py", self.path, "--hold", "one:hold:inverse_beta_int1",
+                                        "--beta-log", log))
+        self.assertAlmostEqual(by_log["error_one_pct"], by_number["error_one_pct"], places=9)
+        self.assertFails(run("step_error.py", self.path, "--hold", "one:hold:inverse_beta_int2",
+                             "--beta-log", log), "no figure inverse_beta_int2")
+        log.write_text("inverse_beta_int1 = -2.0\n")
+        self.assertFails(run("step_error.py", self.path, "--hold", "one:hold:inverse_beta_int1",
+                             "--beta-log", log), "--hold")
+        self.assertFails(run("step_error.py", self.path, "--hold", "one:hold:inverse_beta_int1"), "--hold")
+
     def test_missing_file_and_columns(self):
         self.assertFails(run("step_error.py", self.path, "--hold", "one:hold:2"), "no such file")
         hold_table(self.path, [(100, 400, 0.4, 1e-3)])

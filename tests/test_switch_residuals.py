@@ -32,6 +32,14 @@ class GateEndTest(unittest.TestCase):
         end = switch_residuals.gate_end(time, gate, 26.7081e-6)
         self.assertAlmostEqual(end * 1e6, 27.4421, places=4)
 
+    def test_short_phase(self):
+        # p4 at ss: high for 100 ns at the end of Q4
+        time = np.arange(26.60e-6, 27.60e-6, 1e-9)
+        gate = np.interp(time, [26.60e-6, 27.341e-6, 27.343e-6, 27.441e-6, 27.443e-6, 27.6e-6],
+                         [0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+        end = switch_residuals.gate_end(time, gate, 26.7081e-6)
+        self.assertAlmostEqual(end * 1e6, 27.4411, places=4)
+
     def test_no_fall_fails(self):
         time, gate = gate_record()
         with self.assertRaisesRegex(Exception, "no fall through half of VDDA"):

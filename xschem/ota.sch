@@ -27,18 +27,18 @@ C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {matched to M1} 400 50 0 0 0.2 0.2 {}
 T {tail and top sources, 0.0625 uA/um at L=16} 0 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M3 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M3 W=104 L=16 nf=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {tail half, 5 uA} -20 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 300 0 0 {name=M4 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
+T {tail half, 6.5 uA for the first hold's slew over the drawn loads} -20 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 300 0 0 {name=M4 W=104 L=16 nf=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 330 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 400 300 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 270 0 0 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 440 300 0 0 {name=l16 sig_type=std_logic lab=vdda}
-T {tail half, 5 uA} 400 350 0 0 0.2 0.2 {}
+T {tail half, 6.5 uA for the first hold's slew over the drawn loads} 400 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M5 W=80 L=16 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 330 0 0 {name=l17 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 820 300 0 0 {name=l18 sig_type=std_logic lab=vbp}
