@@ -16,7 +16,7 @@ DRAWN := ota bootstrap comparator int1_bank int2_bank adder
 LAYOUT := $(DRAWN:%=$(BUILD)/layout/%.gds)
 BANKS := int1_bank int2_bank adder
 
-.PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum sim test unit signoff crossings clean
+.PHONY: all netlist rtl model model-sweep model-spectrum layout picture plots plot-loop-gain plot-sweep plot-spectrum plot-loop-nodes sim test unit signoff crossings clean
 
 all: netlist rtl layout model
 
@@ -97,6 +97,17 @@ doc/ota_loop_gain.png: $(LOOP_RUN)/loop_int1.txt doc/plot_loop_gain.py doc/plott
 plot-sweep:
 	@test -n "$(SWEEPS)" || { echo "no $(MODEL_RUNS)/sweep_*.csv; make model-sweep writes them"; exit 1; }
 	$(PYTHON) doc/plot_sweep.py $(SWEEPS) --out doc/model_sndr_sweep.png
+
+# The loop's inner nodes over one modulator_dc_negative run at LOOP_CORNER, for the design notes
+LOOP_CORNER ?= tt
+LOOP_NODES := $(PLOTS)/loop_$(LOOP_CORNER)/spec/modulator_dc_negative/$(LOOP_CORNER)
+
+plot-loop-nodes: $(NETLISTS) $(LAYOUT) $(CONTROLLER)
+	@mkdir -p $(PLOTS)
+	rm -f $(LOOP_NODES)/loop.txt
+	-signoff sim signoff/carvox.toml modulator_dc_negative --corner $(LOOP_CORNER) -j 1 --out $(PLOTS)/loop_$(LOOP_CORNER) > $(PLOTS)/loop_$(LOOP_CORNER).log 2>&1
+	@test -s $(LOOP_NODES)/loop.txt || { tail -20 $(PLOTS)/loop_$(LOOP_CORNER).log; echo "modulator_dc_negative left no loop.txt (see $(PLOTS)/loop_$(LOOP_CORNER).log)"; exit 1; }
+	$(PYTHON) doc/plot_loop_nodes.py $(LOOP_NODES) --title "-0.5 FS at $(LOOP_CORNER)" --out doc/loop_nodes_$(LOOP_CORNER).png
 
 plot-spectrum:
 	@test -s $(MODEL_RUNS)/codes_tone_$(SPECTRUM_CORNER).txt || { echo "no $(MODEL_RUNS)/codes_tone_$(SPECTRUM_CORNER).txt; make model-spectrum writes it"; exit 1; }

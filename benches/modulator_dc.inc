@@ -14,3 +14,4 @@ xcore vinp vinn ibias core_q1 core_q2 core_q3 core_q4 core_pol1 core_pol2 core_r
 .save v(xcore.cclk) v(xcore.sump) v(xcore.sumn) v(xcore.vthp) v(xcore.vthn)
 .save v(xcore.xfirst.holdp_l) v(xcore.xfirst.holdp_r) v(xcore.xfirst.holdn_l) v(xcore.xfirst.holdn_r)
 .save v(xcore.xsecond.holdp_l) v(xcore.xsecond.holdp_r) v(xcore.xsecond.holdn_l) v(xcore.xsecond.holdn_r)
+.save v(xcore.vgp) v(xcore.vgn) v(xcore.vop) v(xcore.von) v(xcore.vcm) v(xcore.cmc)

@@ -27,6 +27,12 @@ let sum = v(xcore.sump) - v(xcore.sumn)
 let threshold = v(xcore.vthp) - v(xcore.vthn)
 let integrator1 = v(xcore.xfirst.holdp_r) - v(xcore.xfirst.holdp_l) - v(xcore.xfirst.holdn_r) + v(xcore.xfirst.holdn_l)
 let integrator2 = v(xcore.xsecond.holdp_r) - v(xcore.xsecond.holdp_l) - v(xcore.xsecond.holdn_r) + v(xcore.xsecond.holdn_l)
-wrdata loop.txt v(vdda) strobe sum threshold integrator1 integrator2
+* Common modes of the OTA's inputs and outputs and of the summing node
+let input_cm = (v(xcore.vgp) + v(xcore.vgn))/2
+let output_cm = (v(xcore.vop) + v(xcore.von))/2
+let sum_cm = (v(xcore.sump) + v(xcore.sumn))/2
+let vcm = v(xcore.vcm)
+let cmc = v(xcore.cmc)
+wrdata loop.txt v(vdda) strobe sum threshold integrator1 integrator2 input_cm output_cm sum_cm vcm cmc
 .endc
 .end
