@@ -1,8 +1,9 @@
 # Second integrator's capacitor bank with its switches, drawn with the kit's Magic device generators (make layout)
 
-# The switches sit in two rows below the array, NMOS then PMOS, with channels of metal3 tracks
-# between the rows and above every array row. Each net climbs a metal4 riser on the right, where
-# every track of that net ends, so no general router is needed.
+# The switches stand in two short rows at the array's lower edge, side p left of the centre line
+# and side n its mirror on the right, with the Q4 shorts on the line. Each plate leaves its unit
+# on a stub into the gap beside it and runs out of the array on a local track, down the array's
+# own side to the switches. The phase lines run only below and above the switch rows.
 
 set cell int2_bank
 set out build/layout
@@ -14,11 +15,9 @@ snap internal
 box values 0 0 0 0
 
 source layout/array_common.tcl
+source layout/array_routing.tcl
 
 array set device {}
-
-# Pins: channel, side (low from the row below, high from the row above), net, x, y where the drop starts
-set pins {}
 
 # ---------------------------------------------------------------------------------------------
 # Switches: name, type, width, length, drain, gate, source. The Q4 short of the OTA inputs (M25) is
@@ -83,224 +82,302 @@ array set plates {
 set top_nets {topp topn holdp_l holdn_l vgp vgn}
 
 # ---------------------------------------------------------------------------------------------
-# Tracks. Channel 0 lies below the NMOS row, channel 1 between the switch rows, channel 2 above the
-# PMOS row, and channel 3 + k above array row k. A switch's source drops to the channel below its
-# row, and its drain and gate climb to the channel above. Pins from the row below a channel land on
-# its low tracks and pins from the row above on its high tracks, so no two drops can meet.
+# Array: one row a line from the bottom, dummies (d) in a ring. The two Cs2 units are a mirror pair
+# about the centre, which is a dummy, and each side's three Ch2 units mirror the other side's.
 
-array set tracks {}
-want 0 high vssa
-foreach {name type w l drain gate source} $nmos { want 0 high $source }
-foreach {name type w l drain gate source} $nmos { want 1 low $drain; want 1 low $gate }
-want 1 high vdda
-foreach {name type w l drain gate source} $pmos { want 1 high $source }
-foreach {name type w l drain gate source} $pmos { want 2 low $drain; want 2 low $gate }
-
-set rows [llength $array]
-for {set k 0} {$k < $rows} {incr k} {
-    set channel [expr {3 + $k}]
-    set nets {}
-    foreach unit [lindex $array $k] {
-        foreach net $plates($unit) {
-            if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-        }
-    }
-    set order {vssa}
-    set shield 0
-    foreach net $top_nets {
-        if {[lsearch -exact $nets $net] >= 0} { lappend order $net shield[incr shield] }
-    }
-    foreach net $nets {
-        if {[lsearch -exact $order $net] < 0} { lappend order $net }
-    }
-    set tracks($channel,low) $order
-    set tracks($channel,high) {}
+set array {
+    {d d    d   d    d}
+    {d ch2p ch2n ch2p d}
+    {d cs2p d    cs2n d}
+    {d ch2n ch2p ch2n d}
+    {d d    d   d    d}
 }
-set channels [expr {3 + $rows}]
-
-# Top-plate tracks in the switch channels get their shields too.
-set shield 100
-for {set channel 0} {$channel < 3} {incr channel} {
-    foreach side {low high} {
-        set order {}
-        foreach net $tracks($channel,$side) {
-            if {[lsearch -exact $top_nets $net] >= 0} {
-                lappend order shield[incr shield] $net shield[incr shield]
-            } else {
-                lappend order $net
-            }
-        }
-        set tracks($channel,$side) $order
-    }
+# Unit nets: top plate, bottom plate
+array set plates {
+    d    {vssa vssa}
+    cs2p {topp botp}
+    cs2n {topn botn}
+    ch2p {holdp_l holdp_r}
+    ch2n {holdn_l holdn_r}
 }
-
-set pitch 1.2
-
-set margin 1.6
-set gap 1.6
-
-# A switch row: the gate leaves from a metal1 strap left of the source, so that the source, drain
-# and gate drops of a minimum-length device keep their spacing on metal2.
-proc switch_row {row kind devices net} {
-    set bottom $::channel_top($row)
-    set y [expr {$bottom + 0.41 + $::margin}]
-    set x [expr {$::margin + 0.41 + 0.6}]
-    set top $y
-    foreach {name type w l drain gate source} $devices {
-        lassign [place $name sky130_fd_pr__$type $x $y w $w l $l nf 1 m 1 guard 0 \
-                     topc 1 botc 1 full_metal 1 viasrc 0 viadrn 0 viagate 0] x1 y1 x2 y2
-        set top [expr {max($top, $y2)}]
-        set x [expr {$x2 + $::gap}]
-
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set yc [expr {($y1 + $y2) / 2.0}]
-        set half [expr {($l + 0.29) / 2.0}]
-        set offset [expr {min(0.25, $w / 4.0)}]
-        li_to_m2 [expr {$xc - $half}] [expr {$yc - $offset}]
-        pin $row high $source [expr {$xc - $half}] [expr {$yc - $offset}]
-        li_to_m2 [expr {$xc + $half}] [expr {$yc + $offset}]
-        pin [expr {$row + 1}] low $drain [expr {$xc + $half}] [expr {$yc + $offset}]
-        set yg [expr {$y2 - 0.165}]
-        set xg [expr {$xc - $half - 0.55}]
-        square mcon $xc $yg 0.085
-        rect metal1 [expr {$xg - 0.16}] [expr {$yg - 0.145}] [expr {$xc + 0.2}] [expr {$yg + 0.145}]
-        m1_to_m2 $xg $yg
-        pin [expr {$row + 1}] low $gate $xg $yg
-    }
-    set top [expr {$top + $::margin + 0.41}]
-    set right [expr {$x - $::gap + $::margin + 0.41}]
-    if {$kind eq "n"} {
-        rect nwell -0.4 [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
-    }
-    ring $kind 0.0 $bottom $right $top
-    set xt [expr {1.5}]
-    set yt [expr {$bottom + 0.205}]
-    li_to_m2 $xt $yt
-    pin $row high $net $xt $yt
-    set ::channel_bottom([expr {$row + 1}]) $top
-    set ::channel_top([expr {$row + 1}]) [expr {$top + [channel_height [expr {$row + 1}]]}]
-    return $right
-}
-
-set channel_bottom(0) [expr {-[channel_height 0]}]
-set channel_top(0) 0.0
-set nmos_right [switch_row 0 p $nmos vssa]
-set pmos_right [switch_row 1 n $pmos vdda]
+mirror_pairs {topp topn botp botn holdp_l holdn_l holdp_r holdn_r vgp vgn vop von}
 
 # ---------------------------------------------------------------------------------------------
-# Capacitor array. The unit's top plate is metal4 over the MIM, and its bottom plate comes up to a
-# metal4 strip on the right; both leave upwards on metal4 to the channel above the row.
+# Switch slots from the left, each with the net of its left contact. Side n mirrors side p, and
+# every PMOS stands over the NMOS of its transmission gate, so their drops share the same tracks.
 
-set unit 12.72
+set slot_pitch 2.4
+set nmos_slots {
+    m5 vcm  m11 vcm  m3 vcmi  m10 vcmi  m1 vop  m8 vop  m4 vgp  m7 vgp  m25 vgp
+    m26 vop
+    m25b vgp  m19 holdn_l  m16 topn  m20 holdn_r  m13 botn  m22 holdn_l  m15 topn  m23 holdn_r  m17 botn
+}
+set pmos_slots {m6 0 vcm  m12 1 vcm  m2 4 vop  m9 5 vop  m27 9 vop  m21 13 holdn_r  m14 14 botn  m24 17 holdn_r  m18 18 botn}
+
+# Channel heights of the contacts' nets between the rows, from the bottom. Each side's plates come
+# in from its own edge, the outermost lowest, so no plate track crosses another plate's descent.
+# The inputs' tracks lie 2 um from the DC tracks below them, and the Q4 shorts' jumpers above.
+array set level {
+    holdp_l 0 holdn_l 0 topp 1 topn 1 holdp_r 2 holdn_r 2 botp 3 botn 3 vop 4 von 4
+    vcm 5 vcmi 6 vgp 7 vgn 7
+}
+set jumper(vgp) 8
+set jumper(vgn) 9
+
+# ---------------------------------------------------------------------------------------------
+# Heights, from the phase channel below the NMOS row up to the array
+
+set margin 1.6
+set phase_nmos {vssa p4 p12e rst2 p12t p3}
+set phase_pmos {vdda p4_b rst2_b p12t_b p3_b p12e_b}
+
+set y 1.0
+foreach net $phase_nmos { set bus($net) $y; set y [expr {$y + 1.0}] }
+set nmos_bottom $y
+set nmos_edge [expr {$nmos_bottom + 0.41 + $margin}]
+set nmos_top [expr {$nmos_edge + 2.88 + $margin + 0.41}]
+set nmos_jog [expr {$nmos_top + 0.6}]
+set channel_base [expr {$nmos_top + 1.7}]
+foreach net [array names level] {
+    set k $level($net)
+    set track($net) [expr {$channel_base + 1.2 * $k + ($k >= 7 ? 1.6 : 0.0)}]
+}
+foreach net {vgp vgn} { set jump($net) [expr {$channel_base + 1.2 * 6 + 2.0 * ($jumper($net) - 6)}] }
+set pmos_bottom [expr {$jump(vgn) + 2.0}]
+set pmos_jog [expr {$pmos_bottom - 0.6}]
+set pmos_edge [expr {$pmos_bottom + 0.41 + $margin + 5.0}]
+set pmos_top [expr {$pmos_edge + $margin + 0.41}]
+set y [expr {$pmos_top + 1.0}]
+foreach net $phase_pmos { set bus($net) $y; set y [expr {$y + 1.0}] }
+
 set unit_width 14.58
 set unit_height 13.12
 set unit_pitch [expr {$unit_width + 1.5}]
+set row_gap 6.0
+set row_pitch [expr {$unit_height + $row_gap}]
+set array_bottom [expr {$y + 2.0}]
+set columns [llength [lindex $array 0]]
+set rows [llength $array]
+set array_width [expr {($columns - 1) * $unit_pitch + $unit_width}]
+set centre [expr {$array_width / 2.0}]
+
+proc slot_x {index} { expr {$::centre + ($index - 9) * $::slot_pitch} }
+
+# ---------------------------------------------------------------------------------------------
+# Switch rows
+
+proc other_contact {name net} {
+    foreach {type w l drain gate source} $::switch_table($name) break
+    if {$net eq $drain} { return $source }
+    if {$net eq $source} { return $drain }
+    error "$name has no contact on $net"
+}
+
+foreach {name type w l drain gate source} [concat $nmos $pmos] {
+    set switch_table($name) [list $type $w $l $drain $gate $source]
+}
+
+set index 0
+foreach {name left} $nmos_slots {
+    lassign $switch_table($name) type w l
+    place_switch $name $type $w $l [slot_x $index] $nmos_edge $left [other_contact $name $left] \
+        [lindex $switch_table($name) 4]
+    incr index
+}
+foreach {name index left} $pmos_slots {
+    lassign $switch_table($name) type w l
+    place_switch $name $type $w $l [slot_x $index] $pmos_edge $left [other_contact $name $left] \
+        [lindex $switch_table($name) 4]
+}
+
+set row_left [expr {[slot_x 0] - 1.6}]
+set row_right [expr {[slot_x 18] + 1.6}]
+ring p $row_left $nmos_bottom $row_right $nmos_top
+rect nwell [expr {$row_left - 0.4}] [expr {$pmos_bottom - 0.4}] [expr {$row_right + 0.4}] [expr {$pmos_top + 0.4}]
+ring n $row_left $pmos_bottom $row_right $pmos_top
+
+# Ring taps
+set x [expr {$row_left + 1.0}]
+li_to_m2 $x [expr {$nmos_bottom + 0.205}]
+drop_to phase_vssa vssa $x [expr {$nmos_bottom + 0.205}] $bus(vssa)
+li_to_m2 $x [expr {$pmos_top - 0.205}]
+drop_to phase_vdda vdda $x [expr {$pmos_top - 0.205}] $bus(vdda)
+
+# Gates to their phase lines
+foreach {name left} $nmos_slots {
+    lassign $contact($name,gate) net x y
+    drop_to phase_$net $net $x $y $bus($net)
+}
+foreach {name index left} $pmos_slots {
+    lassign $contact($name,gate) net x y
+    drop_to phase_$net $net $x $y $bus($net)
+}
+foreach net [concat $phase_nmos $phase_pmos] {
+    foreach x [list $row_left $row_right] { junction phase_$net $net metal3 $bus($net) $x }
+}
+
+# Contacts to the channel between the rows. An NMOS via stands 0.1 um outside its contact, so the
+# neighbouring contact's drop clears it. The centre switches jog out to 0.9 um off the line,
+# because their two vias would otherwise meet on it.
+proc contact_drop {name side kind} {
+    lassign $::contact($name,$side) net x y
+    set shift [expr {$kind eq "n" ? ($side eq "left" ? -0.1 : 0.1) : 0.0}]
+    if {$name in {m26 m27}} {
+        set xj [expr {$::centre + ($side eq "left" ? -0.9 : 0.9)}]
+        set yj [expr {$kind eq "n" ? $::nmos_jog : $::pmos_jog}]
+        rect metal2 [expr {$x - 0.13}] [expr {min($y, $yj) - 0.13}] [expr {$x + 0.13}] [expr {max($y, $yj) + 0.13}]
+        rect metal2 [expr {min($x, $xj) - 0.13}] [expr {$yj - 0.13}] [expr {max($x, $xj) + 0.13}] [expr {$yj + 0.13}]
+        set x $xj
+        set y $yj
+        set shift 0.0
+    }
+    set targets [list $::track($net)]
+    if {$name in {m25 m25b}} {
+        set targets [list $::jump($net)]
+        if {($name eq "m25" && $net eq "vgp") || ($name eq "m25b" && $net eq "vgn")} {
+            lappend targets $::track($net)
+        }
+    }
+    foreach ty $targets {
+        set key [expr {$ty == $::track($net) ? "a_$net" : "j_$net"}]
+        rect metal2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+        m2_to_m3 [expr {$x + $shift}] $ty
+        junction $key $net metal3 $ty [expr {$x + $shift}]
+    }
+}
+foreach {name left} $nmos_slots { contact_drop $name left n; contact_drop $name right n }
+foreach {name index left} $pmos_slots { contact_drop $name left p; contact_drop $name right p }
+
+# The DC nets reach across both sides
+foreach net {vcm vcmi} {
+    foreach x [list $row_left $row_right] { junction a_$net $net metal3 $track($net) $x }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Capacitor array. Bottom plates leave on a metal3 stub down into the gap below the unit, and top
+# plates on a metal4 stub up into the gap above, each to a metal2 track of its own in that gap.
+# Side p's stubs stand left of the unit's centre and side n's right of it.
+
+proc unit_x {column} { expr {$::unit_pitch * $column} }
+proc unit_y {row} { expr {$::array_bottom + $::row_pitch * $row} }
+proc gap_y {below level} { expr {[unit_y $below] + $::unit_height + 1.5 + 1.0 * $level} }
+
+# Track levels in each gap (numbered by the row below it), by net
+array set gap_level {
+    0,holdp_r 0  0,holdn_r 1
+    1,botp 0  1,botn 0  1,holdp_l 1  1,holdn_l 2
+    2,topp 0  2,topn 0  2,holdp_r 1  2,holdn_r 2  2,vssa 3
+    3,holdp_l 0  3,holdn_l 1
+}
+
+# Plate descents beside the array, outermost first, and the dummies' vssa outside them
+set descents {holdp_l topp holdp_r botp}
+set index 0
+foreach net $descents {
+    set descent($net) [expr {-6.5 + 1.5 * $index}]
+    set descent([other_side $net]) [expr {$array_width + 6.5 - 1.5 * $index}]
+    incr index
+}
+set vssa_descent -8.0
+
+set side_p {topp botp holdp_l holdp_r}
 set placement [open $out/${cell}_units.txt w]
 for {set k 0} {$k < $rows} {incr k} {
-    set y [expr {$channel_top([expr {2 + $k}]) + 1.0}]
-    set x [expr {$margin + 0.41}]
-    set channel_bottom([expr {3 + $k}]) [expr {$y + $unit_height + 1.0}]
-    set channel_top([expr {3 + $k}]) [expr {$channel_bottom([expr {3 + $k}]) + [channel_height [expr {3 + $k}]]}]
     set index 0
     foreach name [lindex $array $k] {
-        lassign [place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x $y w $unit l $unit m 1] x1 y1 x2 y2
+        set x1 [unit_x $index]
+        set y1 [unit_y $k]
+        place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x1 $y1 w 12.72 l 12.72 m 1
         puts $placement "$name [expr {$x1 + $unit_width / 2.0}] [expr {$y1 + $unit_height / 2.0}]"
         lassign $plates($name) top bottom
-        set xt [expr {$x1 + 6.56}]
-        set xb [expr {$x1 + 14.32}]
-        set yt [expr {$y1 + 6.56}]
-        set yb [expr {$y1 + 12.8}]
-        set channel [expr {3 + $k}]
-        rect metal4 [expr {$xt - 0.3}] $yt [expr {$xt + 0.3}] [expr {[track_y $channel low $top] + 0.22}]
-        rect metal4 [expr {$xb - 0.24}] $yb [expr {$xb + 0.24}] [expr {[track_y $channel low $bottom] + 0.22}]
-        lappend pins [list $channel low $top $xt 0 stub]
-        lappend pins [list $channel low $bottom $xb 0 stub]
-        set x [expr {$x + $unit_pitch}]
+        if {$name eq "d"} {
+            rect metal4 [expr {$x1 + 12.6}] [expr {$y1 + 5.5}] [expr {$x1 + 14.2}] [expr {$y1 + 7.5}]
+            incr index
+            continue
+        }
+        set p [expr {$top in $side_p}]
+
+        # Bottom plate down
+        set xs [expr {$x1 + ($p ? 2.79 : 11.79)}]
+        set gy [gap_y [expr {$k - 1}] $gap_level([expr {$k - 1}],$bottom)]
+        rect metal3 [expr {$xs - 0.2}] [expr {$gy - 0.2}] [expr {$xs + 0.2}] [expr {$y1 + 0.2}]
+        m2_to_m3 $xs $gy
+        junction g[expr {$k - 1}]_$bottom $bottom metal2 $gy $xs
+
+        # Top plate up
+        set xs [expr {$x1 + ($p ? 5.29 : 9.29)}]
+        set gy [gap_y $k $gap_level($k,$top)]
+        rect metal4 [expr {$xs - 0.2}] [expr {$y1 + 12.5}] [expr {$xs + 0.2}] [expr {$gy + 0.2}]
+        m3_to_m4 $xs $gy
+        rect metal3 [expr {$xs - 0.22}] [expr {$gy - 0.2}] [expr {$xs + 0.8}] [expr {$gy + 0.2}]
+        m2_to_m3 [expr {$xs + 0.6}] $gy
+        junction g${k}_$top $top metal2 $gy [expr {$xs + 0.6}]
         incr index
     }
-    set array_right [expr {$x - 1.5}]
 }
 close $placement
 
-# ---------------------------------------------------------------------------------------------
-# Tracks and risers
-
-set right [expr {max($nmos_right, $pmos_right, $array_right)}]
-set nets {}
-foreach entry $pins { lappend nets [lindex $entry 2] }
-set nets [lsort -unique $nets]
-set order {vssa topp topn vcm holdp_l holdn_l vcmi vgp vgn vdda}
-foreach net $nets {
-    if {[lsearch -exact $order $net] < 0} { lappend order $net }
-}
-set nets $order
-set index 0
-foreach net $nets {
-    set riser_x($net) [expr {$right + 3.0 + 2.0 * $index}]
-    incr index
-}
-
-array set reach {}
-array set riser_span {}
-foreach entry $pins {
-    lassign $entry channel side net x y kind
-    set ty [track_y $channel $side $net]
-    if {$kind eq "stub"} {
-        m3_to_m4 $x $ty
-    } else {
-        rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-        m2_to_m3 $x $ty
-    }
-    set key $channel,$side,$net
-    if {![info exists reach($key)]} { set reach($key) $x }
-    set reach($key) [expr {min($reach($key), $x)}]
-}
-
-# Shields run the full width on vssa
-for {set channel 0} {$channel < $channels} {incr channel} {
-    foreach side {low high} {
-        foreach entry $tracks($channel,$side) {
-            if {[string match shield* $entry]} { set reach($channel,$side,$entry) [expr {$margin + 0.41}] }
+# Dummy ring: neighbours joined on metal4 across the gaps
+for {set k 0} {$k < $rows} {incr k} {
+    for {set i 0} {$i < $columns} {incr i} {
+        if {[lindex $array $k $i] ne "d"} continue
+        set x1 [unit_x $i]
+        set y1 [unit_y $k]
+        if {$i + 1 < $columns && [lindex $array $k [expr {$i + 1}]] eq "d"} {
+            rect metal4 [expr {$x1 + 14.2}] [expr {$y1 + 5.5}] [expr {$x1 + $unit_pitch + 0.6}] [expr {$y1 + 7.5}]
+        }
+        if {$k + 1 < $rows && [lindex $array [expr {$k + 1}] $i] eq "d"} {
+            rect metal4 [expr {$x1 + 5.56}] [expr {$y1 + 12.5}] [expr {$x1 + 7.56}] [expr {$y1 + $row_pitch + 0.6}]
         }
     }
 }
 
-foreach key [array names reach] {
-    lassign [split $key ,] channel side net
-    set ty [track_y $channel $side $net]
-    if {[string match shield* $net]} { set net vssa }
-    set xr $riser_x($net)
-    rect metal3 [expr {$reach($key) - 0.2}] [expr {$ty - 0.2}] [expr {$xr + 0.2}] [expr {$ty + 0.2}]
-    m3_to_m4 $xr $ty
-    if {![info exists riser_span($net)]} { set riser_span($net) [list $ty $ty] }
-    lassign $riser_span($net) low high
-    set riser_span($net) [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+# The centre dummy joins the left column through the gap above it
+set gy [gap_y 2 $gap_level(2,vssa)]
+set xs [expr {[unit_x 2] + 7.29}]
+rect metal4 [expr {$xs - 0.2}] [expr {[unit_y 2] + 12.5}] [expr {$xs + 0.2}] [expr {$gy + 0.2}]
+foreach xs [list $xs [expr {[unit_x 0] + 6.56}]] {
+    m3_to_m4 $xs $gy
+    m2_to_m3 $xs $gy
+    rect metal3 [expr {$xs - 0.3}] [expr {$gy - 0.22}] [expr {$xs + 0.3}] [expr {$gy + 0.22}]
+    junction g2_vssa vssa metal2 $gy $xs
 }
-foreach net $nets {
-    lassign $riser_span($net) low high
-    rect metal4 [expr {$riser_x($net) - 0.3}] [expr {$low - 0.3}] [expr {$riser_x($net) + 0.3}] [expr {$high + 0.3}]
+
+# Descents: each side's plate tracks leave the gaps at its own edge
+foreach key [array names track_net -glob g*] {
+    set net $track_net($key)
+    if {![info exists descent($net)]} continue
+    set x $descent($net)
+    m2_to_m3 $x $track_y($key)
+    junction $key $net metal2 $track_y($key) $x
+    if {![info exists descent_top($net)] || $track_y($key) > $descent_top($net)} { set descent_top($net) $track_y($key) }
 }
+foreach net [array names descent] {
+    set x $descent($net)
+    rect metal3 [expr {$x - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$descent_top($net) + 0.2}]
+    junction a_$net $net metal3 $track($net) $x
+}
+
+# The dummies' vssa down the far left to the NMOS ring's tap line
+set y [expr {[unit_y 0] + 6.5}]
+rect metal4 [expr {$vssa_descent - 0.3}] [expr {$y - 1.0}] [expr {[unit_x 0] + 1.0}] [expr {$y + 1.0}]
+m3_to_m4 $vssa_descent $y
+rect metal3 [expr {$vssa_descent - 0.2}] [expr {$bus(vssa) - 0.2}] [expr {$vssa_descent + 0.2}] $y
+junction phase_vssa vssa metal3 $bus(vssa) $vssa_descent
+
+draw_tracks
 
 # ---------------------------------------------------------------------------------------------
-# Labels on the risers: the ports, and the inner nets that the benches probe
+# Labels: the ports, and the inner nets that the benches probe
 
 set ports {vgp vgn vop von p12e p12e_b p12t p12t_b p3 p3_b p4 p4_b rst2 rst2_b vcm vcmi vdda vssa}
-foreach net $nets {
-    box values [um $riser_x($net)] [um [lindex $riser_span($net) 1]] \
-        [um $riser_x($net)] [um [lindex $riser_span($net) 1]]
-    label $net c metal4
-    if {[lsearch -exact $ports $net] >= 0} { port make }
-}
-
-# A port that the bank does not use (p12e_b) still gets its pin, on a short riser of its own.
-set x [expr {$right + 3.0 + 2.0 * [llength $nets]}]
-foreach net $ports {
-    if {[lsearch -exact $nets $net] >= 0} continue
-    rect metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 2.0
-    box values [um $x] [um 1.0] [um $x] [um 1.0]
-    label $net c metal4
-    port make
-    set x [expr {$x + 2.0}]
+set inner {topp topn botp botn holdp_l holdn_l holdp_r holdn_r}
+foreach net [concat $ports $inner] {
+    set key [expr {[info exists track_net(a_$net)] ? "a_$net" : "phase_$net"}]
+    set x [expr {[lindex [lsort -real $track_x($key)] 0] + 0.1}]
+    box values [um $x] [um $track_y($key)] [um $x] [um $track_y($key)]
+    label $net c metal3
+    if {$net in $ports} { port make }
 }
 
 select top cell

@@ -1,0 +1,62 @@
+# Edge switches and local tracks for the capacitor arrays (int2_bank, adder)
+
+# Net names of the other side
+proc other_side {net} {
+    if {[info exists ::mirror_of($net)]} { return $::mirror_of($net) }
+    return $net
+}
+
+proc mirror_pairs {pairs} {
+    foreach {p n} $pairs { set ::mirror_of($p) $n; set ::mirror_of($n) $p }
+}
+
+# Tracks: each key holds one net at one height, drawn from its leftmost to its rightmost junction
+proc junction {key net layer y x} {
+    if {[info exists ::track_net($key)] && $::track_net($key) ne $net} {
+        error "track $key holds $::track_net($key), not $net"
+    }
+    set ::track_net($key) $net
+    set ::track_layer($key) $layer
+    set ::track_y($key) $y
+    lappend ::track_x($key) $x
+}
+
+proc draw_tracks {} {
+    foreach key [array names ::track_net] {
+        set xs [lsort -real $::track_x($key)]
+        set half [expr {$::track_layer($key) eq "metal2" ? 0.15 : 0.2}]
+        rect $::track_layer($key) [expr {[lindex $xs 0] - 0.2}] [expr {$::track_y($key) - $half}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$::track_y($key) + $half}]
+    }
+}
+
+# A vertical metal2 drop from a device pad to a metal3 track
+proc drop_to {key net x y ty} {
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+    m2_to_m3 $x $ty
+    junction $key $net metal3 $ty $x
+}
+
+# A switch: placed by its gate side (bottom for NMOS, top for PMOS) and centred on x. The left and
+# right contacts take the nets given, the contacts drop to the channel named for each, and the gate
+# to the phase channel.
+proc place_switch {name type w l x edge left right gate} {
+    set probe [expr {$type eq "nfet_01v8_lvt" ? 0.73 : 1.29}]
+    set height [expr {$type eq "nfet_01v8_lvt" ? $w + 0.88 : $w + 1.0}]
+    set y [expr {$type eq "nfet_01v8_lvt" ? $edge : $edge - $height}]
+    lassign [place $name sky130_fd_pr__$type [expr {$x - $probe / 2.0}] $y w $w l $l nf 1 m 1 guard 0 \
+                 topc 1 botc 1 full_metal 1 viasrc 0 viadrn 0 viagate 0] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {abs($xc - $x) > 0.01} { error "$name is centred at $xc, not $x" }
+    set half [expr {($l + 0.29) / 2.0}]
+    set offset [expr {min(0.25, $w / 4.0)}]
+    set ::contact($name,left) [list $left [expr {$xc - $half}] [expr {$yc - $offset}]]
+    set ::contact($name,right) [list $right [expr {$xc + $half}] [expr {$yc + $offset}]]
+    li_to_m2 [expr {$xc - $half}] [expr {$yc - $offset}]
+    li_to_m2 [expr {$xc + $half}] [expr {$yc + $offset}]
+    set yg [expr {$type eq "nfet_01v8_lvt" ? $y1 + 0.165 : $y2 - 0.165}]
+    square mcon $xc $yg 0.085
+    m1_to_m2 $xc $yg
+    set ::contact($name,gate) [list $gate $xc $yg]
+}
