@@ -1,8 +1,9 @@
 # Feedforward adder's capacitor array with its switches, drawn with the kit's Magic device generators (make layout)
 
-# The switches sit in two rows below the array, NMOS then PMOS, with channels of metal3 tracks
-# between the rows and above every array row. Each net climbs a metal4 riser on the right, where
-# every track of that net ends, so no general router is needed.
+# The switches stand in two short rows at the array's lower edge, side p left of the centre line
+# and side n its mirror on the right. Each plate leaves its unit on a stub into the gap beside it
+# and runs out of the array on a local track, down the array's own side to the switches. The phase
+# lines run only below and above the switch rows.
 
 set cell adder
 set out build/layout
@@ -14,11 +15,9 @@ snap internal
 box values 0 0 0 0
 
 source layout/array_common.tcl
+source layout/array_routing.tcl
 
 array set device {}
-
-# Pins: channel, side (low from the row below, high from the row above), net, x, y where the drop starts
-set pins {}
 
 # ---------------------------------------------------------------------------------------------
 # Switches: name, type, width, length, drain, gate, source. Side p fills the left half of each row
@@ -85,229 +84,319 @@ array set plates {
     sp {sump secondp}
     sn {sumn secondn}
 }
-# The summing nodes float while the comparators decide. In the switch channels, where phase lines
-# run, their tracks have vssa shields on either side. The array channels carry no phase line, and
-# there two empty track places on either side of a summing-node track stand in for the shields,
-# because shields at the track pitch put about 140 fF of Cp on each side.
-set top_nets {sump sumn}
+mirror_pairs {sump sumn inputp inputn firstp firstn secondp secondn vop von vinp vinn}
+set side_p {sump inputp firstp secondp}
 
 # ---------------------------------------------------------------------------------------------
-# Tracks. Channel 0 lies below the NMOS row, channel 1 between the switch rows, channel 2 above the
-# PMOS row, and channel 3 + k above array row k. A switch's source drops to the channel below its
-# row, and its drain and gate climb to the channel above. Pins from the row below a channel land on
-# its low tracks and pins from the row above on its high tracks, so no two drops can meet.
+# Switch slots from the left, each with the net of its left contact. Side n mirrors side p, and
+# every PMOS stands over the NMOS of its transmission gate, so their drops share the same tracks.
+# Ca1 of each side samples the other side's output, so vop and von cross the centre line.
 
-array set tracks {}
-want 0 high vssa
-foreach {name type w l drain gate source} $nmos { want 0 high $source }
-foreach {name type w l drain gate source} $nmos { want 1 low $drain; want 1 low $gate }
-want 1 high vdda
-foreach {name type w l drain gate source} $pmos { want 1 high $source }
-foreach {name type w l drain gate source} $pmos { want 2 low $drain; want 2 low $gate }
-
-set rows [llength $array]
-for {set k 0} {$k < $rows} {incr k} {
-    set channel [expr {3 + $k}]
-    set nets {}
-    foreach unit [lindex $array $k] {
-        foreach net $plates($unit) {
-            if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-        }
-    }
-    set order {vssa}
-    set gap 0
-    foreach net $top_nets {
-        if {[lsearch -exact $nets $net] >= 0} { lappend order gap[incr gap] $net gap[incr gap] shield[incr gap] }
-    }
-    foreach net $nets {
-        if {[lsearch -exact $order $net] < 0} { lappend order $net }
-    }
-    set tracks($channel,low) $order
-    set tracks($channel,high) {}
+set slot_pitch 2.4
+set nmos_slots {
+    m13 sump  m9 secondp  m1 inputp  m3 inputp  m7 firstp  m5 firstp  m11 secondp
+    m25 von  m19 vop  m21 vcm  m17 vcm  m15 vinp  m23 vcm  m27 vsum
 }
-set channels [expr {3 + $rows}]
-
-# Top-plate tracks in the switch channels get their shields too.
-set shield 100
-for {set channel 0} {$channel < 3} {incr channel} {
-    foreach side {low high} {
-        set order {}
-        foreach net $tracks($channel,$side) {
-            if {[lsearch -exact $top_nets $net] >= 0} {
-                lappend order shield[incr shield] $net shield[incr shield]
-            } else {
-                lappend order $net
-            }
-        }
-        set tracks($channel,$side) $order
-    }
+set pmos_slots {
+    m14 0 sump  m10 1 secondp  m2 2 inputp  m4 3 inputp  m8 4 firstp  m6 5 firstp  m12 6 secondp
+    m26 7 von  m20 8 vop  m22 9 vcm  m18 10 vcm  m16 11 vinp  m24 12 vcm  m28 13 vsum
 }
 
-set pitch 1.2
+# Channel heights of the contacts' nets between the rows, from the bottom. Each side's plates come
+# in from its own edge, the outermost lowest, so no plate track crosses another plate's descent.
+array set level {
+    sump 0 sumn 0 secondp 1 secondn 1 inputp 2 inputn 2 firstp 3 firstn 3
+    vinn 4 vinp 4 vsum 5 vop 6 vcm 7 von 8
+}
+set descents {sump secondp inputp firstp}
+
+# ---------------------------------------------------------------------------------------------
+# Heights, from the phase channel below the NMOS row up to the array
 
 set margin 1.6
-set gap 1.6
+set phase_nmos {vssa p12e p12t p3}
+set phase_pmos {vdda p12e_b p12t_b p3_b}
 
-# A switch row: the source and drain vias stand outside the device on metal1 tabs, because the
-# 0.5 um switches have no room for two of them on their diffusion. The gate leaves from a metal1
-# strap further left.
-proc switch_row {row kind devices net} {
-    set bottom $::channel_top($row)
-    set y [expr {$bottom + 0.41 + $::margin}]
-    set x [expr {$::margin + 0.41 + 0.6}]
-    set top $y
-    foreach {name type w l drain gate source} $devices {
-        lassign [place $name sky130_fd_pr__$type $x $y w $w l $l nf 1 m 1 guard 0 \
-                     topc 1 botc 1 full_metal 1 viasrc 0 viadrn 0 viagate 0] x1 y1 x2 y2
-        set top [expr {max($top, $y2)}]
-        set x [expr {$x2 + $::gap}]
+set y 1.0
+foreach net $phase_nmos { set bus($net) $y; set y [expr {$y + 1.0}] }
+set nmos_bottom $y
+set nmos_edge [expr {$nmos_bottom + 0.41 + $margin}]
+set nmos_top [expr {$nmos_edge + 1.88 + $margin + 0.41}]
+set channel_base [expr {$nmos_top + 1.7}]
+foreach net [array names level] { set track($net) [expr {$channel_base + 1.2 * $level($net)}] }
+set pmos_bottom [expr {$channel_base + 1.2 * 8 + 2.0}]
+set pmos_edge [expr {$pmos_bottom + 0.41 + $margin + 3.0}]
+set pmos_top [expr {$pmos_edge + $margin + 0.41}]
+set y [expr {$pmos_top + 1.0}]
+foreach net $phase_pmos { set bus($net) $y; set y [expr {$y + 1.0}] }
 
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set yc [expr {($y1 + $y2) / 2.0}]
-        set half [expr {($l + 0.29) / 2.0}]
-        set xs [expr {$xc - $half - 0.2}]
-        set xd [expr {$xc + $half + 0.2}]
-        square mcon [expr {$xc - $half}] $yc 0.085
-        rect metal1 [expr {$xs - 0.16}] [expr {$yc - 0.16}] [expr {$xc - $half + 0.115}] [expr {$yc + 0.16}]
-        m1_to_m2 $xs $yc
-        pin $row high $source $xs $yc
-        square mcon [expr {$xc + $half}] $yc 0.085
-        rect metal1 [expr {$xc + $half - 0.115}] [expr {$yc - 0.16}] [expr {$xd + 0.16}] [expr {$yc + 0.16}]
-        m1_to_m2 $xd $yc
-        pin [expr {$row + 1}] low $drain $xd $yc
-        set yg [expr {$y2 - 0.165}]
-        set xg [expr {$xc - $half - 0.75}]
-        square mcon $xc $yg 0.085
-        rect metal1 [expr {$xg - 0.16}] [expr {$yg - 0.145}] [expr {$xc + 0.2}] [expr {$yg + 0.145}]
-        m1_to_m2 $xg $yg
-        pin [expr {$row + 1}] low $gate $xg $yg
-    }
-    set top [expr {$top + $::margin + 0.41}]
-    set right [expr {$x - $::gap + $::margin + 0.41}]
-    if {$kind eq "n"} {
-        rect nwell -0.4 [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
-    }
-    ring $kind 0.0 $bottom $right $top
-    set xt [expr {1.5}]
-    set yt [expr {$bottom + 0.205}]
-    li_to_m2 $xt $yt
-    pin $row high $net $xt $yt
-    set ::channel_bottom([expr {$row + 1}]) $top
-    set ::channel_top([expr {$row + 1}]) [expr {$top + [channel_height [expr {$row + 1}]]}]
-    return $right
-}
+set unit_width [expr {3.932 + 1.86}]
+set unit_height [expr {3.932 + 0.4}]
+set unit_pitch [expr {$unit_width + 1.5}]
+set array_bottom [expr {$y + 2.0}]
+set columns [llength [lindex $array 0]]
+set rows [llength $array]
+set array_width [expr {($columns - 1) * $unit_pitch + $unit_width}]
+set centre [expr {$array_width / 2.0}]
 
-set channel_bottom(0) [expr {-[channel_height 0]}]
-set channel_top(0) 0.0
-set nmos_right [switch_row 0 p $nmos vssa]
-set pmos_right [switch_row 1 n $pmos vdda]
+proc slot_x {index} { expr {$::centre + ($index - 6.5) * $::slot_pitch} }
 
 # ---------------------------------------------------------------------------------------------
-# Capacitor array. The unit's top plate is metal4 over the MIM, and its bottom plate comes up to a
-# metal4 strip on the right; both leave upwards on metal4 to the channel above the row.
+# Switch rows
 
-set unit 3.932
-set unit_width [expr {$unit + 1.86}]
-set unit_height [expr {$unit + 0.4}]
-set unit_pitch [expr {$unit_width + 1.5}]
-set placement [open $out/${cell}_units.txt w]
+proc other_contact {name net} {
+    foreach {type w l drain gate source} $::switch_table($name) break
+    if {$net eq $drain} { return $source }
+    if {$net eq $source} { return $drain }
+    error "$name has no contact on $net"
+}
+
+foreach {name type w l drain gate source} [concat $nmos $pmos] {
+    set switch_table($name) [list $type $w $l $drain $gate $source]
+}
+
+set index 0
+foreach {name left} $nmos_slots {
+    lassign $switch_table($name) type w l
+    place_switch $name $type $w $l [slot_x $index] $nmos_edge $left [other_contact $name $left] \
+        [lindex $switch_table($name) 4]
+    incr index
+}
+foreach {name index left} $pmos_slots {
+    lassign $switch_table($name) type w l
+    place_switch $name $type $w $l [slot_x $index] $pmos_edge $left [other_contact $name $left] \
+        [lindex $switch_table($name) 4]
+}
+
+set row_left [expr {[slot_x 0] - 1.6}]
+set row_right [expr {[slot_x 13] + 1.6}]
+ring p $row_left $nmos_bottom $row_right $nmos_top
+rect nwell [expr {$row_left - 0.4}] [expr {$pmos_bottom - 0.4}] [expr {$row_right + 0.4}] [expr {$pmos_top + 0.4}]
+ring n $row_left $pmos_bottom $row_right $pmos_top
+
+# Ring taps
+set x [expr {$row_left + 1.0}]
+li_to_m2 $x [expr {$nmos_bottom + 0.205}]
+drop_to phase_vssa vssa $x [expr {$nmos_bottom + 0.205}] $bus(vssa)
+li_to_m2 $x [expr {$pmos_top - 0.205}]
+drop_to phase_vdda vdda $x [expr {$pmos_top - 0.205}] $bus(vdda)
+
+# Gates to their phase lines
+foreach {name left} $nmos_slots {
+    lassign $contact($name,gate) net x y
+    drop_to phase_$net $net $x $y $bus($net)
+}
+foreach {name index left} $pmos_slots {
+    lassign $contact($name,gate) net x y
+    drop_to phase_$net $net $x $y $bus($net)
+}
+foreach net [concat $phase_nmos $phase_pmos] {
+    foreach x [list $row_left $row_right] { junction phase_$net $net metal3 $bus($net) $x }
+}
+
+# Contacts to the channel between the rows. An NMOS via stands 0.1 um outside its contact, so the
+# neighbouring contact's drop clears it.
+proc contact_drop {name side kind} {
+    lassign $::contact($name,$side) net x y
+    set shift [expr {$kind eq "n" && ![info exists ::tabbed($name)] ? ($side eq "left" ? -0.1 : 0.1) : 0.0}]
+    set ty $::track($net)
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+    m2_to_m3 [expr {$x + $shift}] $ty
+    junction a_$net $net metal3 $ty [expr {$x + $shift}]
+}
+foreach {name left} $nmos_slots { contact_drop $name left n; contact_drop $name right n }
+foreach {name index left} $pmos_slots { contact_drop $name left p; contact_drop $name right p }
+
+# The DC nets reach across both sides
+foreach net {vcm vsum} {
+    foreach x [list $row_left $row_right] { junction a_$net $net metal3 $track($net) $x }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Capacitor array. Bottom plates leave on a metal3 stub down into the gap below the unit, and top
+# plates on a metal4 stub up into the gap above, each to a metal2 track of its own in that gap.
+# Tracks of side p leave the array on the left and side n's on the right, and a gap holds as many
+# track heights as its overlapping tracks need.
+
+proc unit_x {column} { expr {$::unit_pitch * $column} }
+
+# Stubs by gap (numbered by the row below it): net, x of the via, and the plate's own x
+array set stubs {}
 for {set k 0} {$k < $rows} {incr k} {
-    set y [expr {$channel_top([expr {2 + $k}]) + 1.0}]
-    set x [expr {$margin + 0.41}]
-    set channel_bottom([expr {3 + $k}]) [expr {$y + $unit_height + 1.0}]
-    set channel_top([expr {3 + $k}]) [expr {$channel_bottom([expr {3 + $k}]) + [channel_height [expr {3 + $k}]]}]
     set index 0
     foreach name [lindex $array $k] {
-        lassign [place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x $y w $unit l $unit m 1] x1 y1 x2 y2
-        puts $placement "$name [expr {$x1 + $unit_width / 2.0}] [expr {$y1 + $unit_height / 2.0}]"
+        set x1 [unit_x $index]
         lassign $plates($name) top bottom
-        set xt [expr {$x1 + $unit_height / 2.0}]
-        set xb [expr {$x1 + $unit + 1.6}]
-        set yt [expr {$y1 + $unit_height / 2.0}]
-        set yb [expr {$y1 + $unit + 0.08}]
-        set channel [expr {3 + $k}]
-        rect metal4 [expr {$xt - 0.2}] $yt [expr {$xt + 0.2}] [expr {[track_y $channel low $top] + 0.22}]
-        rect metal4 [expr {$xb - 0.24}] $yb [expr {$xb + 0.24}] [expr {[track_y $channel low $bottom] + 0.22}]
-        lappend pins [list $channel low $top $xt 0 stub]
-        lappend pins [list $channel low $bottom $xb 0 stub]
-        set x [expr {$x + $unit_pitch}]
+        if {$name ne "d"} {
+            set p [expr {$top in $side_p}]
+            lappend stubs([expr {$k - 1}]) [list $bottom bottom [expr {$x1 + 4.8}] $index]
+            lappend stubs($k) [list $top top [expr {$x1 + ($p ? 1.0 : 2.6)}] $index]
+        }
         incr index
     }
-    set array_right [expr {$x - 1.5}]
+}
+
+# Dummies with no dummy beside them join the left column through the gap above them.
+proc dummy {k i} {
+    if {$k < 0 || $i < 0 || $k >= $::rows || $i >= $::columns} { return 0 }
+    expr {[lindex $::array $k $i] eq "d"}
+}
+for {set k 1} {$k < $rows - 1} {incr k} {
+    for {set i 1} {$i < $columns - 1} {incr i} {
+        if {![dummy $k $i]} continue
+        if {[dummy [expr {$k - 1}] $i] || [dummy [expr {$k + 1}] $i] || [dummy $k [expr {$i - 1}]] || [dummy $k [expr {$i + 1}]]} continue
+        lappend stubs($k) [list vssa top [expr {[unit_x $i] + 2.0}] $i]
+        lappend stubs($k) [list vssa bridge [expr {[unit_x 0] + 2.2}] 0]
+    }
+}
+
+# Track heights. Top-plate tracks take the lowest heights and bottom-plate tracks the highest,
+# one height apart, so no stub crosses a track of the other kind. Ca1's tracks lie lowest of the
+# bottom plates, because they are the OTA's load in the first hold, and Ca2's many stubs then cross
+# no other net. Side p's tracks reach the left edge and side n's the right edge.
+array set gap_level {}
+set gap_levels 1
+set order {sump sumn vssa - firstp firstn inputp inputn secondp secondn}
+for {set g 0} {$g < $rows - 1} {incr g} {
+    if {![info exists stubs($g)]} continue
+    array unset span
+    foreach stub $stubs($g) {
+        lassign $stub net kind x
+        if {![info exists span($net)]} { set span($net) [list $x $x] }
+        lassign $span($net) low high
+        set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x + 0.6)}]]
+    }
+    set taken {}
+    set floor 0
+    foreach net $order {
+        if {$net eq "-"} {
+            foreach entry $taken { set floor [expr {max($floor, [lindex $entry 0] + 2)}] }
+            continue
+        }
+        if {![info exists span($net)]} continue
+        lassign $span($net) low high
+        if {$net in $side_p} { set low -10.0 } elseif {$net ne "vssa"} { set high [expr {$array_width + 10.0}] }
+        set chosen $floor
+        while {1} {
+            set free 1
+            foreach entry $taken {
+                lassign $entry other_level other_low other_high
+                if {$other_level == $chosen && $low < $other_high + 1.0 && $other_low < $high + 1.0} { set free 0 }
+            }
+            if {$free} break
+            incr chosen
+        }
+        lappend taken [list $chosen $low $high]
+        set gap_level($g,$net) $chosen
+        set gap_levels [expr {max($gap_levels, $chosen + 1)}]
+    }
+}
+set row_gap [expr {3.0 + ($gap_levels - 1) * 1.0}]
+set row_pitch [expr {$unit_height + $row_gap}]
+proc unit_y {row} { expr {$::array_bottom + $::row_pitch * $row} }
+proc gap_y {below level} { expr {[unit_y $below] + $::unit_height + 1.5 + 1.0 * $level} }
+
+set placement [open $out/${cell}_units.txt w]
+for {set k 0} {$k < $rows} {incr k} {
+    set index 0
+    foreach name [lindex $array $k] {
+        set x1 [unit_x $index]
+        set y1 [unit_y $k]
+        place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x1 $y1 w 3.932 l 3.932 m 1
+        puts $placement "$name [expr {$x1 + $unit_width / 2.0}] [expr {$y1 + $unit_height / 2.0}]"
+        if {$name eq "d"} {
+            rect metal4 [expr {$x1 + 3.8}] [expr {$y1 + 1.2}] [expr {$x1 + 5.4}] [expr {$y1 + 3.2}]
+        }
+        incr index
+    }
 }
 close $placement
 
-# ---------------------------------------------------------------------------------------------
-# Tracks and risers
-
-set right [expr {max($nmos_right, $pmos_right, $array_right)}]
-set nets {}
-foreach entry $pins { lappend nets [lindex $entry 2] }
-set nets [lsort -unique $nets]
-set order {vssa sump sumn vsum vcm vdda}
-foreach net $nets {
-    if {[lsearch -exact $order $net] < 0} { lappend order $net }
-}
-set nets $order
-# The summing-node risers stand 4 um from their neighbours, against 2 um for the others.
-set x [expr {$right + 3.0}]
-foreach net $nets {
-    if {[lsearch -exact $top_nets $net] >= 0} { set x [expr {$x + 2.0}] }
-    set riser_x($net) $x
-    set x [expr {$x + ([lsearch -exact $top_nets $net] >= 0 ? 4.0 : 2.0)}]
-}
-
-array set reach {}
-array set riser_span {}
-foreach entry $pins {
-    lassign $entry channel side net x y kind
-    set ty [track_y $channel $side $net]
-    if {$kind eq "stub"} {
-        m3_to_m4 $x $ty
-    } else {
-        rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-        m2_to_m3 $x $ty
-    }
-    set key $channel,$side,$net
-    if {![info exists reach($key)]} { set reach($key) $x }
-    set reach($key) [expr {min($reach($key), $x)}]
-}
-
-# Shields run the full width on vssa
-for {set channel 0} {$channel < $channels} {incr channel} {
-    foreach side {low high} {
-        foreach entry $tracks($channel,$side) {
-            if {[string match shield* $entry]} { set reach($channel,$side,$entry) [expr {$margin + 0.41}] }
+for {set g 0} {$g < $rows - 1} {incr g} {
+    if {![info exists stubs($g)]} continue
+    foreach stub $stubs($g) {
+        lassign $stub net kind xs
+        set gy [gap_y $g $gap_level($g,$net)]
+        switch $kind {
+            bottom {
+                rect metal3 [expr {$xs - 0.2}] [expr {$gy - 0.2}] [expr {$xs + 0.2}] [expr {[unit_y [expr {$g + 1}]] + 0.2}]
+                m2_to_m3 $xs $gy
+                junction g${g}_$net $net metal2 $gy $xs
+            }
+            top {
+                rect metal4 [expr {$xs - 0.2}] [expr {[unit_y $g] + 3.7}] [expr {$xs + 0.2}] [expr {$gy + 0.2}]
+                m3_to_m4 $xs $gy
+                rect metal3 [expr {$xs - 0.22}] [expr {$gy - 0.2}] [expr {$xs + 0.8}] [expr {$gy + 0.2}]
+                m2_to_m3 [expr {$xs + 0.6}] $gy
+                junction g${g}_$net $net metal2 $gy [expr {$xs + 0.6}]
+            }
+            bridge {
+                m3_to_m4 $xs $gy
+                m2_to_m3 $xs $gy
+                rect metal3 [expr {$xs - 0.3}] [expr {$gy - 0.22}] [expr {$xs + 0.3}] [expr {$gy + 0.22}]
+                junction g${g}_$net $net metal2 $gy $xs
+            }
         }
     }
 }
 
-foreach key [array names reach] {
-    lassign [split $key ,] channel side net
-    set ty [track_y $channel $side $net]
-    if {[string match shield* $net]} { set net vssa }
-    set xr $riser_x($net)
-    set half [expr {[lsearch -exact $top_nets $net] >= 0 ? 0.15 : 0.2}]
-    rect metal3 [expr {$reach($key) - 0.2}] [expr {$ty - $half}] [expr {$xr + 0.2}] [expr {$ty + $half}]
-    m3_to_m4 $xr $ty
-    if {![info exists riser_span($net)]} { set riser_span($net) [list $ty $ty] }
-    lassign $riser_span($net) low high
-    set riser_span($net) [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+# Dummy ring: neighbours joined on metal4 across the gaps
+for {set k 0} {$k < $rows} {incr k} {
+    for {set i 0} {$i < $columns} {incr i} {
+        if {![dummy $k $i]} continue
+        set x1 [unit_x $i]
+        set y1 [unit_y $k]
+        if {[dummy $k [expr {$i + 1}]]} {
+            rect metal4 [expr {$x1 + 5.4}] [expr {$y1 + 1.2}] [expr {$x1 + $unit_pitch + 0.6}] [expr {$y1 + 3.2}]
+        }
+        if {[dummy [expr {$k + 1}] $i]} {
+            rect metal4 [expr {$x1 + 1.2}] [expr {$y1 + 3.7}] [expr {$x1 + 3.2}] [expr {$y1 + $row_pitch + 0.6}]
+        }
+    }
 }
-foreach net $nets {
-    lassign $riser_span($net) low high
-    rect metal4 [expr {$riser_x($net) - 0.3}] [expr {$low - 0.3}] [expr {$riser_x($net) + 0.3}] [expr {$high + 0.3}]
+
+# Descents: each side's plate tracks leave the gaps at its own edge
+set index 0
+foreach net $descents {
+    set descent($net) [expr {-6.5 + 1.5 * $index}]
+    set descent([other_side $net]) [expr {$array_width + 6.5 - 1.5 * $index}]
+    incr index
 }
+set vssa_descent -8.0
+foreach key [array names track_net -glob g*] {
+    set net $track_net($key)
+    if {![info exists descent($net)]} continue
+    set x $descent($net)
+    m2_to_m3 $x $track_y($key)
+    junction $key $net metal2 $track_y($key) $x
+    if {![info exists descent_top($net)] || $track_y($key) > $descent_top($net)} { set descent_top($net) $track_y($key) }
+}
+foreach net [array names descent] {
+    set x $descent($net)
+    rect metal3 [expr {$x - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$descent_top($net) + 0.2}]
+    junction a_$net $net metal3 $track($net) $x
+}
+
+# The dummies' vssa down the far left to the NMOS ring's tap line
+set y [expr {[unit_y 0] + 2.2}]
+rect metal4 [expr {$vssa_descent - 0.3}] [expr {$y - 1.0}] [expr {[unit_x 0] + 1.0}] [expr {$y + 1.0}]
+m3_to_m4 $vssa_descent $y
+rect metal3 [expr {$vssa_descent - 0.2}] [expr {$bus(vssa) - 0.2}] [expr {$vssa_descent + 0.2}] $y
+junction phase_vssa vssa metal3 $bus(vssa) $vssa_descent
+
+draw_tracks
 
 # ---------------------------------------------------------------------------------------------
-# Labels on the risers: the ports, and the inner nets that the benches probe
+# Labels: the ports, and the inner nets that the benches probe
 
 set ports {vinp vinn vop von sump sumn p12e p12e_b p12t p12t_b p3 p3_b vcm vsum vdda vssa}
-foreach net $nets {
-    box values [um $riser_x($net)] [um [lindex $riser_span($net) 1]] \
-        [um $riser_x($net)] [um [lindex $riser_span($net) 1]]
-    label $net c metal4
-    if {[lsearch -exact $ports $net] >= 0} { port make }
+set inner {inputp inputn firstp firstn secondp secondn}
+foreach net [concat $ports $inner] {
+    set key [expr {[info exists track_net(a_$net)] ? "a_$net" : "phase_$net"}]
+    set x [expr {[lindex [lsort -real $track_x($key)] 0] + 0.1}]
+    box values [um $x] [um $track_y($key)] [um $x] [um $track_y($key)]
+    label $net c metal3
+    if {$net in $ports} { port make }
 }
 
 select top cell

@@ -25,8 +25,9 @@ proc draw_tracks {} {
     foreach key [array names ::track_net] {
         set xs [lsort -real $::track_x($key)]
         set half [expr {$::track_layer($key) eq "metal2" ? 0.15 : 0.2}]
-        rect $::track_layer($key) [expr {[lindex $xs 0] - 0.2}] [expr {$::track_y($key) - $half}] \
-            [expr {[lindex $xs end] + 0.2}] [expr {$::track_y($key) + $half}]
+        set low [expr {[lindex $xs 0] - 0.2}]
+        set high [expr {max([lindex $xs end] + 0.2, $low + 0.7)}]
+        rect $::track_layer($key) $low [expr {$::track_y($key) - $half}] $high [expr {$::track_y($key) + $half}]
     }
 }
 
@@ -50,11 +51,24 @@ proc place_switch {name type w l x edge left right gate} {
     set yc [expr {($y1 + $y2) / 2.0}]
     if {abs($xc - $x) > 0.01} { error "$name is centred at $xc, not $x" }
     set half [expr {($l + 0.29) / 2.0}]
-    set offset [expr {min(0.25, $w / 4.0)}]
-    set ::contact($name,left) [list $left [expr {$xc - $half}] [expr {$yc - $offset}]]
-    set ::contact($name,right) [list $right [expr {$xc + $half}] [expr {$yc + $offset}]]
-    li_to_m2 [expr {$xc - $half}] [expr {$yc - $offset}]
-    li_to_m2 [expr {$xc + $half}] [expr {$yc + $offset}]
+    if {$w < 1.0} {
+        # Too short for two vias side by side: each contact leaves on a metal1 tab outward.
+        foreach side {left right} sign {-1 1} net [list $left $right] {
+            set xd [expr {$xc + $sign * $half}]
+            set xs [expr {$xd + $sign * 0.2}]
+            square mcon $xd $yc 0.085
+            rect metal1 [expr {$xd - $sign * 0.115}] [expr {$yc - 0.16}] [expr {$xs + $sign * 0.16}] [expr {$yc + 0.16}]
+            m1_to_m2 $xs $yc
+            set ::contact($name,$side) [list $net $xs $yc]
+        }
+        set ::tabbed($name) 1
+    } else {
+        set offset [expr {min(0.25, $w / 4.0)}]
+        set ::contact($name,left) [list $left [expr {$xc - $half}] [expr {$yc - $offset}]]
+        set ::contact($name,right) [list $right [expr {$xc + $half}] [expr {$yc + $offset}]]
+        li_to_m2 [expr {$xc - $half}] [expr {$yc - $offset}]
+        li_to_m2 [expr {$xc + $half}] [expr {$yc + $offset}]
+    }
     set yg [expr {$type eq "nfet_01v8_lvt" ? $y1 + 0.165 : $y2 - 0.165}]
     square mcon $xc $yg 0.085
     m1_to_m2 $xc $yg
