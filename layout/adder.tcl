@@ -256,7 +256,7 @@ for {set k 1} {$k < $rows - 1} {incr k} {
 # no other net. Side p's tracks reach the left edge and side n's the right edge.
 array set gap_level {}
 set gap_levels 1
-set order {sump sumn vssa - firstp firstn inputp inputn secondp secondn}
+set order {sump sumn vssa - - firstp firstn - inputp inputn secondp secondn}
 for {set g 0} {$g < $rows - 1} {incr g} {
     if {![info exists stubs($g)]} continue
     array unset span
@@ -383,6 +383,38 @@ rect metal4 [expr {$vssa_descent - 0.3}] [expr {$y - 1.0}] [expr {[unit_x 0] + 1
 m3_to_m4 $vssa_descent $y
 rect metal3 [expr {$vssa_descent - 0.2}] [expr {$bus(vssa) - 0.2}] [expr {$vssa_descent + 0.2}] $y
 junction phase_vssa vssa metal3 $bus(vssa) $vssa_descent
+
+# Summing-node ballast: a metal2 plate on each summing node between vssa plates on metal1 and
+# metal3, beside the array. It holds the node's own capacitance where the threshold taps were set
+# (about 147 fF a side), since the local tracks carry about 30 fF less than the full-width ones did,
+# and its lengths take up the difference between the two sides' tracks.
+proc ballast {net inner outer row length} {
+    set sign [expr {$outer > $inner ? 1 : -1}]
+    set y1 [expr {[unit_y $row] + 2.2 - $length / 2.0}]
+    set y2 [expr {$y1 + $length}]
+    rect metal2 $inner $y1 $outer $y2
+    rect metal1 [expr {$inner - $sign * 0.5}] [expr {$y1 - 0.5}] [expr {$outer + $sign * 1.5}] [expr {$y2 + 0.5}]
+    rect metal3 [expr {$inner - $sign * 0.5}] [expr {$y1 - 0.5}] [expr {$outer + $sign * 1.5}] [expr {$y2 + 0.5}]
+    set xv [expr {$outer + $sign * 0.9}]
+    foreach y [list [expr {$y1 + 1.0}] [expr {$y2 - 1.0}]] {
+        m1_to_m2 $xv $y
+        m2_to_m3 $xv $y
+    }
+
+    # Its vssa to the dummy column, and the plate to the summing node's descent
+    set yd [expr {[unit_y $row] + 2.2}]
+    set xc [expr {$outer + $sign * 0.9}]
+    m3_to_m4 $xc $yd
+    set xu [expr {[unit_x [expr {$sign > 0 ? $::columns - 1 : 0}]] + 2.2}]
+    rect metal4 [expr {$xc + $sign * 0.3}] [expr {$yd - 1.0}] $xu [expr {$yd + 1.0}]
+    set ys [expr {$y1 + 4.0}]
+    set xd $::descent($net)
+    rect metal2 $inner [expr {$ys - 0.2}] $xd [expr {$ys + 0.2}]
+    m2_to_m3 $xd $ys
+    if {$ys > $::descent_top($net)} { error "the ballast of $net lies above its descent" }
+}
+ballast sump -10.0 -14.0 5 25.9
+ballast sumn [expr {$array_width + 10.0}] [expr {$array_width + 14.0}] 5 28.7
 
 draw_tracks
 
