@@ -256,7 +256,7 @@ for {set k 1} {$k < $rows - 1} {incr k} {
 # no other net. Side p's tracks reach the left edge and side n's the right edge.
 array set gap_level {}
 set gap_levels 1
-set order {sump sumn vssa - - firstp firstn - inputp inputn secondp secondn}
+set order {sump sumn vssa - firstp firstn - inputp inputn secondp secondn}
 for {set g 0} {$g < $rows - 1} {incr g} {
     if {![info exists stubs($g)]} continue
     array unset span
