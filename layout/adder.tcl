@@ -236,15 +236,28 @@ for {set k 0} {$k < $rows} {incr k} {
     }
 }
 
-# Dummies with no dummy beside them join the left column through the gap above them.
+# Dummies join their neighbours across the gaps. A group of them that reaches no dummy of the ring
+# joins the left column through the gap above one of its units.
 proc dummy {k i} {
     if {$k < 0 || $i < 0 || $k >= $::rows || $i >= $::columns} { return 0 }
     expr {[lindex $::array $k $i] eq "d"}
 }
+proc join_group {k i} {
+    set queue [list [list $k $i]]
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        lassign $cell k i
+        if {![dummy $k $i] || [info exists ::joined($k,$i)]} continue
+        set ::joined($k,$i) 1
+        lappend queue [list [expr {$k - 1}] $i] [list [expr {$k + 1}] $i] [list $k [expr {$i - 1}]] [list $k [expr {$i + 1}]]
+    }
+}
+array set joined {}
+join_group 0 0
 for {set k 1} {$k < $rows - 1} {incr k} {
     for {set i 1} {$i < $columns - 1} {incr i} {
-        if {![dummy $k $i]} continue
-        if {[dummy [expr {$k - 1}] $i] || [dummy [expr {$k + 1}] $i] || [dummy $k [expr {$i - 1}]] || [dummy $k [expr {$i + 1}]]} continue
+        if {![dummy $k $i] || [info exists joined($k,$i)]} continue
+        join_group $k $i
         lappend stubs($k) [list vssa top [expr {[unit_x $i] + 2.0}] $i]
         lappend stubs($k) [list vssa bridge [expr {[unit_x 0] + 2.2}] 0]
     }
