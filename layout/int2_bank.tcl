@@ -116,7 +116,8 @@ set pmos_slots {m6 0 vcm  m12 1 vcm  m2 4 vop  m9 5 vop  m27 9 vop  m21 13 holdn
 
 # Channel heights of the contacts' nets between the rows, from the bottom. Each side's plates come
 # in from its own edge, the outermost lowest, so no plate track crosses another plate's descent.
-# The inputs' tracks lie 2 um from the DC tracks below them, and the Q4 shorts' jumpers above.
+# The inputs' tracks lie 2.8 um above the DC tracks, and the Q4 shorts' jumpers cross the centre
+# line above them, vgp's 1.2 um up and vgn's 2 um higher.
 array set level {
     holdp_l 0 holdn_l 0 topp 1 topn 1 holdp_r 2 holdn_r 2 botp 3 botn 3 vop 4 von 4
     vcm 5 vcmi 6 vgp 7 vgn 7
