@@ -52,19 +52,18 @@ def plot(loop, record, path, title):
     first.set_title(title)
     first.legend(loc="upper right", fontsize=7, ncol=2)
 
-    microseconds = 1e6 * time
-    second.plot(microseconds, loop["integrator1"], linewidth=0.6, label="first integrator (Ch1)")
-    second.plot(microseconds, loop["integrator2"], linewidth=0.6, label="second integrator (Ch2)")
-    second.set_xlabel("time (us)")
-    second.set_ylabel("state (V, differential)")
+    for name, label in (("integrator1", "first integrator (Ch1)"), ("integrator2", "second integrator (Ch2)")):
+        second.plot(period, np.interp(at, time, loop[name]), ".-", markersize=3, linewidth=0.6, label=label)
+    second.set_xlabel("period")
+    second.set_ylabel("state at strobe (V, differential)")
     second.legend(loc="upper right", fontsize=7)
 
     for name, label in (("input_cm", "OTA input CM"), ("output_cm", "OTA output CM"), ("sum_cm", "summing node CM"),
                         ("vcm", "VCM"), ("cmc", "CMFB control")):
-        third.plot(microseconds, loop[name], linewidth=0.6, label=label)
-    third.set_xlabel("time (us)")
-    third.set_ylabel("level (V)")
-    third.legend(loc="upper right", fontsize=7, ncol=2)
+        third.plot(period, np.interp(at, time, loop[name]), ".-", markersize=2, linewidth=0.6, label=label)
+    third.set_xlabel("period")
+    third.set_ylabel("level at strobe (V)")
+    third.legend(loc="lower right", fontsize=7, ncol=3)
     save(figure, path)
 
 

@@ -140,8 +140,11 @@ set gap 0.6
 set row0_bottom 0.0
 set x [expr {$margin + 0.41}]
 set y [expr {$row0_bottom + 0.41 + $margin}]
+# The degeneration resistors are shorter than the bias units, since they carry 11.5 uA to the
+# replica's 2 uA through five units.
 proc unit {name x y} {
-    return [place $name sky130_fd_pr__res_high_po_1p41 $x $y w 1.41 l 68.5 m 1 nx 1 guard 0]
+    set l [expr {$name in {r1 r2} ? 59.6 : 68.5}]
+    return [place $name sky130_fd_pr__res_high_po_1p41 $x [expr {$y + 68.5 - $l}] w 1.41 l $l m 1 nx 1 guard 0]
 }
 proc unit_pins {name bottom top} {
     lassign $::device($name) x1 y1 x2 y2
@@ -263,7 +266,7 @@ set sinks {
 }
 set row1_height 0
 foreach {name source drain gate} $sinks {
-    set w [expr {$name eq "m16" ? 2.5 : 5}]
+    set w [expr {$name eq "m16" ? 2.5 : ([string match {m1[12]?} $name] ? 5.75 : 5)}]
     lassign [mos $name nfet_01v8 $x $y $w 4 1] x1 y1 x2 y2
     set row1_height [expr {max($row1_height, $y2 - $y1)}]
     set x [expr {$x2 + $gap}]

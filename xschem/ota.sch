@@ -75,27 +75,27 @@ C {lab_pin.sym} 1240 600 0 0 {name=l38 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1280 630 0 0 {name=l39 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1280 600 0 0 {name=l40 sig_type=std_logic lab=vssa}
 T {sinks under CMFB control} 0 840 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M11 W=25 L=4 nf=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M11 W=28.75 L=4 nf=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l41 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 900 0 0 {name=l42 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 930 0 0 {name=l43 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 20 900 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {10 uA, five fingers to match the bias replica} -20 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=R1 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
+T {11.5 uA, the top source and half the tail, five fingers of 5.75 um at the replica's density} -20 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 900 0 0 {name=R1 model=res_high_po W=1.41 L=59.6 mult=1 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l45 sig_type=std_logic lab=degp}
 C {lab_pin.sym} 420 930 0 0 {name=l46 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 400 900 0 0 {name=l47 sig_type=std_logic lab=vssa}
-T {16 k, gm R near 2 against flicker noise and offset. 1.41 um is a width the kit draws} 400 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=M12 W=25 L=4 nf=5 model=nfet_01v8 spiceprefix=X}
+T {14 k, gm R near 2 against flicker noise and offset, 59.6 um so that its drop at 11.5 uA is the replica chain's at 2 uA. 1.41 um is a width the kit draws} 400 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=M12 W=28.75 L=4 nf=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 870 0 0 {name=l48 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 820 900 0 0 {name=l49 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 860 930 0 0 {name=l50 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 860 900 0 0 {name=l51 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1260 900 0 0 {name=R2 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1260 900 0 0 {name=R2 model=res_high_po W=1.41 L=59.6 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1260 870 0 0 {name=l52 sig_type=std_logic lab=degn}
 C {lab_pin.sym} 1260 930 0 0 {name=l53 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1240 900 0 0 {name=l54 sig_type=std_logic lab=vssa}
-T {master diode, one fifth of a sink} 0 1140 0 0 0.4 0.4 {}
+T {master diode, 2 uA against a sink's 11.5 uA} 0 1140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M13 W=5 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l55 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 1200 0 0 {name=l56 sig_type=std_logic lab=ibias}
@@ -106,7 +106,7 @@ C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=R3 model=res_high_po W=1.41 
 C {lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 420 1230 0 0 {name=l60 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 400 1200 0 0 {name=l61 sig_type=std_logic lab=vssa}
-T {five units of R1, 1.41 x 68.5} 400 1250 0 0 0.2 0.2 {}
+T {five 1.41 x 68.5 units} 400 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R4 model=res_high_po W=1.41 L=68.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 840 1170 0 0 {name=l62 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 840 1230 0 0 {name=l63 sig_type=std_logic lab=bias2}
