@@ -1,8 +1,9 @@
 # First integrator's capacitor bank with its switches, drawn with the kit's Magic device generators (make layout)
 
-# The switches sit in two rows below the array, NMOS then PMOS, with channels of metal3 tracks
-# between the rows and above every array row. Each net climbs a metal4 riser on the right, where
-# every track of that net ends, so no general router is needed.
+# Each plate net runs on a strap in the gap beside the row that holds its units, and the switches of
+# side p stand in a column at the array's left edge. Side n is drawn by the same code turned through
+# 180 degrees about the array's centre, so every switch, bus and strap of side n has the same
+# neighbours as its side p partner. The tabs from the units to the straps follow the array table.
 
 set cell int1_bank
 set out build/layout
@@ -17,47 +18,29 @@ source layout/array_common.tcl
 
 array set device {}
 
-# Pins: channel, side (low from the row below, high from the row above), net, x, y where the drop starts
-set pins {}
-
 # ---------------------------------------------------------------------------------------------
-# Switches: name, type, width, length, drain, gate, source
+# Switches of side p with their side n partners: name, partner, type, width, length, drain, gate,
+# source. The NMOS stack from the top of the column down, the PMOS above them from the bottom up.
 
 set nmos {
-    m1  nfet_01v8_lvt 2 0.15 topp    p34e vcmi
-    m2  nfet_01v8_lvt 4 0.15 topp    p12  vgp
-    m3  nfet_01v8_lvt 2 0.15 csp     p12  vcm
-    m5  nfet_01v8_lvt 4 0.15 holdp_l p12  vgp
-    m6  nfet_01v8_lvt 4 0.15 holdp_r p12  vop
-    m8  nfet_01v8_lvt 1 0.15 holdp_l rst1 vcmi
-    m9  nfet_01v8_lvt 1 0.15 holdp_r rst1 vcm
-    m13 nfet_01v8_lvt 1 0.15 dac1p   p34  vcm
-    m17 nfet_01v8_lvt 1 0.15 dac2p   p34  vcm
-    m35 nfet_01v8_lvt 1 0.15 dac2n   p34  vcm
-    m31 nfet_01v8_lvt 1 0.15 dac1n   p34  vcm
-    m27 nfet_01v8_lvt 1 0.15 holdn_r rst1 vcm
-    m26 nfet_01v8_lvt 1 0.15 holdn_l rst1 vcmi
-    m24 nfet_01v8_lvt 4 0.15 holdn_r p12  von
-    m23 nfet_01v8_lvt 4 0.15 holdn_l p12  vgn
-    m21 nfet_01v8_lvt 2 0.15 csn     p12  vcm
-    m20 nfet_01v8_lvt 4 0.15 topn    p12  vgn
-    m19 nfet_01v8_lvt 2 0.15 topn    p34e vcmi
-    m12 nfet_01v8     1 0.15 dac1p   d1n  vssa
-    m16 nfet_01v8     1 0.15 dac2p   d2n  vssa
-    m34 nfet_01v8     1 0.15 dac2n   d2p  vssa
-    m30 nfet_01v8     1 0.15 dac1n   d1p  vssa
+    m2  m20 nfet_01v8_lvt 4 0.15 topp    p12    vgp
+    m5  m23 nfet_01v8_lvt 4 0.15 holdp_l p12    vgp
+    m1  m19 nfet_01v8_lvt 2 0.15 topp    p34e   vcmi
+    m8  m26 nfet_01v8_lvt 1 0.15 holdp_l rst1   vcmi
+    m6  m24 nfet_01v8_lvt 4 0.15 holdp_r p12    vop
+    m9  m27 nfet_01v8_lvt 1 0.15 holdp_r rst1   vcm
+    m3  m21 nfet_01v8_lvt 2 0.15 csp     p12    vcm
+    m13 m31 nfet_01v8_lvt 1 0.15 dac1p   p34    vcm
+    m12 m30 nfet_01v8     1 0.15 dac1p   d1n    vssa
+    m17 m35 nfet_01v8_lvt 1 0.15 dac2p   p34    vcm
+    m16 m34 nfet_01v8     1 0.15 dac2p   d2n    vssa
 }
 set pmos {
-    m4  pfet_01v8_lvt 4 0.35 csp     p12_b  vcm
-    m7  pfet_01v8_lvt 8 0.35 holdp_r p12_b  vop
-    m10 pfet_01v8_lvt 2 0.35 holdp_r rst1_b vcm
-    m28 pfet_01v8_lvt 2 0.35 holdn_r rst1_b vcm
-    m25 pfet_01v8_lvt 8 0.35 holdn_r p12_b  von
-    m22 pfet_01v8_lvt 4 0.35 csn     p12_b  vcm
-    m11 pfet_01v8     2 0.15 dac1p   d1p_b  vdda
-    m15 pfet_01v8     2 0.15 dac2p   d2p_b  vdda
-    m33 pfet_01v8     2 0.15 dac2n   d2n_b  vdda
-    m29 pfet_01v8     2 0.15 dac1n   d1n_b  vdda
+    m7  m25 pfet_01v8_lvt 8 0.35 holdp_r p12_b  vop
+    m10 m28 pfet_01v8_lvt 2 0.35 holdp_r rst1_b vcm
+    m4  m22 pfet_01v8_lvt 4 0.35 csp     p12_b  vcm
+    m11 m29 pfet_01v8     2 0.15 dac1p   d1p_b  vdda
+    m15 m33 pfet_01v8     2 0.15 dac2p   d2p_b  vdda
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -84,231 +67,482 @@ array set plates {
     cd1n {topn dac1n}
     cd2n {topn dac2n}
 }
-# Top plates and the OTA inputs: their tracks have shields on either side, and their risers stand only
-# beside each other and beside quiet nets. In int2_bank a vgp track beside p4 put 7.5 fF from the Q4
-# short's gate on one input alone, which read as 1.1 % FS of offset at -0.5 FS.
-set top_nets {topp topn holdp_l holdn_l vgp vgn}
+
+set partner_nets {
+    topp topn holdp_l holdn_l holdp_r holdn_r csp csn dac1p dac1n dac2p dac2n vgp vgn vop von
+    d1n d1p d1p_b d1n_b d2n d2p d2p_b d2n_b
+}
+array set partner {}
+foreach {p_net n_net} $partner_nets {
+    set partner($p_net) $n_net
+    set partner($n_net) $p_net
+}
 
 # ---------------------------------------------------------------------------------------------
-# Tracks. Channel 0 lies below the NMOS row, channel 1 between the switch rows, channel 2 above the
-# PMOS row, and channel 3 + k above array row k. A switch's source drops to the channel below its
-# row, and its drain and gate climb to the channel above. Pins from the row below a channel land on
-# its low tracks and pins from the row above on its high tracks, so no two drops can meet.
-
-array set tracks {}
-want 0 high vssa
-foreach {name type w l drain gate source} $nmos { want 0 high $source }
-foreach {name type w l drain gate source} $nmos { want 1 low $drain; want 1 low $gate }
-want 1 high vdda
-foreach {name type w l drain gate source} $pmos { want 1 high $source }
-foreach {name type w l drain gate source} $pmos { want 2 low $drain; want 2 low $gate }
-
-set rows [llength $array]
-for {set k 0} {$k < $rows} {incr k} {
-    set channel [expr {3 + $k}]
-    set nets {}
-    foreach unit [lindex $array $k] {
-        foreach net $plates($unit) {
-            if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-        }
-    }
-    set order {vssa}
-    set shield 0
-    foreach net $top_nets {
-        if {[lsearch -exact $nets $net] >= 0} { lappend order $net shield[incr shield] }
-    }
-    foreach net $nets {
-        if {[lsearch -exact $order $net] < 0} { lappend order $net }
-    }
-    set tracks($channel,low) $order
-    set tracks($channel,high) {}
-}
-set channels [expr {3 + $rows}]
-
-# Top-plate tracks in the switch channels get their shields too.
-set shield 100
-for {set channel 0} {$channel < 3} {incr channel} {
-    foreach side {low high} {
-        set order {}
-        foreach net $tracks($channel,$side) {
-            if {[lsearch -exact $top_nets $net] >= 0} {
-                lappend order shield[incr shield] $net shield[incr shield]
-            } else {
-                lappend order $net
-            }
-        }
-        set tracks($channel,$side) $order
-    }
-}
-
-set pitch 1.2
-
-set margin 1.6
-set gap 1.6
-
-# A switch row: the gate leaves from a metal1 strap left of the source, so that the source, drain
-# and gate drops of a minimum-length device keep their spacing on metal2.
-proc switch_row {row kind devices net} {
-    set bottom $::channel_top($row)
-    set y [expr {$bottom + 0.41 + $::margin}]
-    set x [expr {$::margin + 0.41 + 0.6}]
-    set top $y
-    foreach {name type w l drain gate source} $devices {
-        lassign [place $name sky130_fd_pr__$type $x $y w $w l $l nf 1 m 1 guard 0 \
-                     topc 1 botc 1 full_metal 1 viasrc 0 viadrn 0 viagate 0] x1 y1 x2 y2
-        set top [expr {max($top, $y2)}]
-        set x [expr {$x2 + $::gap}]
-
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set yc [expr {($y1 + $y2) / 2.0}]
-        set half [expr {($l + 0.29) / 2.0}]
-        set offset [expr {min(0.25, $w / 4.0)}]
-        li_to_m2 [expr {$xc - $half}] [expr {$yc - $offset}]
-        pin $row high $source [expr {$xc - $half}] [expr {$yc - $offset}]
-        li_to_m2 [expr {$xc + $half}] [expr {$yc + $offset}]
-        pin [expr {$row + 1}] low $drain [expr {$xc + $half}] [expr {$yc + $offset}]
-        set yg [expr {$y2 - 0.165}]
-        set xg [expr {$xc - $half - 0.55}]
-        square mcon $xc $yg 0.085
-        rect metal1 [expr {$xg - 0.16}] [expr {$yg - 0.145}] [expr {$xc + 0.2}] [expr {$yg + 0.145}]
-        m1_to_m2 $xg $yg
-        pin [expr {$row + 1}] low $gate $xg $yg
-    }
-    set top [expr {$top + $::margin + 0.41}]
-    set right [expr {$x - $::gap + $::margin + 0.41}]
-    if {$kind eq "n"} {
-        rect nwell -0.4 [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
-    }
-    ring $kind 0.0 $bottom $right $top
-    set xt [expr {1.5}]
-    set yt [expr {$bottom + 0.205}]
-    li_to_m2 $xt $yt
-    pin $row high $net $xt $yt
-    set ::channel_bottom([expr {$row + 1}]) $top
-    set ::channel_top([expr {$row + 1}]) [expr {$top + [channel_height [expr {$row + 1}]]}]
-    return $right
-}
-
-set channel_bottom(0) [expr {-[channel_height 0]}]
-set channel_top(0) 0.0
-set nmos_right [switch_row 0 p $nmos vssa]
-set pmos_right [switch_row 1 n $pmos vdda]
-
-# ---------------------------------------------------------------------------------------------
-# Capacitor array. The unit's top plate is metal4 over the MIM, and its bottom plate comes up to a
-# metal4 strip on the right; both leave upwards on metal4 to the channel above the row.
+# Geometry. The unit is the kit's 12.72 um MIM square: its metal3 bottom plate fills the cell, the
+# metal4 top plate sits 0.395 um inside it, and the bottom plate comes up to a metal4 strip on the
+# right. The outer gaps hold a row's hold straps, the inner gaps the bundles and the bands.
 
 set unit 12.72
 set unit_width 14.58
 set unit_height 13.12
-set unit_pitch [expr {$unit_width + 1.5}]
-set placement [open $out/${cell}_units.txt w]
+set unit_pitch 16.08
+set outer_gap 13.5
+set inner_gap 16.0
+set rows [llength $array]
+set columns [llength [lindex $array 0]]
+
+set y 0.0
 for {set k 0} {$k < $rows} {incr k} {
-    set y [expr {$channel_top([expr {2 + $k}]) + 1.0}]
-    set x [expr {$margin + 0.41}]
-    set channel_bottom([expr {3 + $k}]) [expr {$y + $unit_height + 1.0}]
-    set channel_top([expr {3 + $k}]) [expr {$channel_bottom([expr {3 + $k}]) + [channel_height [expr {3 + $k}]]}]
-    set index 0
-    foreach name [lindex $array $k] {
-        lassign [place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x $y w $unit l $unit m 1] x1 y1 x2 y2
-        puts $placement "$name [expr {$x1 + $unit_width / 2.0}] [expr {$y1 + $unit_height / 2.0}]"
-        lassign $plates($name) top bottom
-        set xt [expr {$x1 + 6.56}]
-        set xb [expr {$x1 + 14.32}]
-        set yt [expr {$y1 + 6.56}]
-        set yb [expr {$y1 + 12.8}]
-        set channel [expr {3 + $k}]
-        rect metal4 [expr {$xt - 0.3}] $yt [expr {$xt + 0.3}] [expr {[track_y $channel low $top] + 0.22}]
-        rect metal4 [expr {$xb - 0.24}] $yb [expr {$xb + 0.24}] [expr {[track_y $channel low $bottom] + 0.22}]
-        lappend pins [list $channel low $top $xt 0 stub]
-        lappend pins [list $channel low $bottom $xb 0 stub]
-        set x [expr {$x + $unit_pitch}]
-        incr index
-    }
-    set array_right [expr {$x - 1.5}]
+    set row_bottom($k) $y
+    set row_top($k) [expr {$y + $unit_height}]
+    set y [expr {$row_top($k) + ($k == 0 || $k == $rows - 2 ? $outer_gap : $inner_gap)}]
 }
-close $placement
+set width [expr {$columns * $unit_pitch - 1.5}]
+set height $row_top([expr {$rows - 1}])
 
-# ---------------------------------------------------------------------------------------------
-# Tracks and risers
+proc column_x {column} { return [expr {$column * $::unit_pitch}] }
 
-set right [expr {max($nmos_right, $pmos_right, $array_right)}]
-set nets {}
-foreach entry $pins { lappend nets [lindex $entry 2] }
-set nets [lsort -unique $nets]
-set order {vssa topp topn vcm holdp_l holdn_l vcmi vgp vgn vdda}
-foreach net $nets {
-    if {[lsearch -exact $order $net] < 0} { lappend order $net }
+# Side n is side p turned about the centre. Every drawing call below goes through these.
+set turned 0
+proc tx {x} { return [expr {$::turned ? $::width - $x : $x}] }
+proc ty {y} { return [expr {$::turned ? $::height - $y : $y}] }
+proc side_net {net} {
+    if {$::turned && [info exists ::partner($net)]} { return $::partner($net) }
+    return $net
 }
-set nets $order
-set index 0
-foreach net $nets {
-    set riser_x($net) [expr {$right + 3.0 + 2.0 * $index}]
-    incr index
+proc trect {layer x1 y1 x2 y2} { rect $layer [tx $x1] [ty $y1] [tx $x2] [ty $y2] }
+proc tvia {kind x y} { $kind [tx $x] [ty $y] }
+
+# A device turned through 180 degrees is the same device, so it is placed unturned with its centre
+# on the turned centre. Magic refuses a cell on an exact copy of itself, so the turned one is first
+# placed well away to learn its size.
+proc tplace {name type x y args} {
+    if {!$::turned} { return [place $name $type $x $y {*}$args] }
+    lassign [place $name $type [expr {$x + 1000.0}] $y {*}$args] x1 y1 x2 y2
+    select cell $name
+    delete
+    select clear
+    set x1 [expr {$x1 - 1000.0}]
+    set x2 [expr {$x2 - 1000.0}]
+    set dx [expr {[tx [expr {($x1 + $x2) / 2.0}]] - ($x1 + $x2) / 2.0}]
+    set dy [expr {[ty [expr {($y1 + $y2) / 2.0}]] - ($y1 + $y2) / 2.0}]
+    place $name $type [expr {$x + $dx}] [expr {$y + $dy}] {*}$args
+    return [list $x1 $y1 $x2 $y2]
 }
 
-array set reach {}
-array set riser_span {}
-foreach entry $pins {
-    lassign $entry channel side net x y kind
-    set ty [track_y $channel $side $net]
-    if {$kind eq "stub"} {
-        m3_to_m4 $x $ty
-    } else {
-        rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-        m2_to_m3 $x $ty
-    }
-    set key $channel,$side,$net
-    if {![info exists reach($key)]} { set reach($key) $x }
-    set reach($key) [expr {min($reach($key), $x)}]
-}
-
-# Shields run the full width on vssa
-for {set channel 0} {$channel < $channels} {incr channel} {
-    foreach side {low high} {
-        foreach entry $tracks($channel,$side) {
-            if {[string match shield* $entry]} { set reach($channel,$side,$entry) [expr {$margin + 0.41}] }
+proc via_stack {x y from to} {
+    set layers {metal1 metal2 metal3 metal4}
+    for {set k [lsearch $layers $from]} {$k < [lsearch $layers $to]} {incr k} {
+        switch [lindex $layers $k] {
+            metal1 { m1_to_m2 $x $y }
+            metal2 { m2_to_m3 $x $y; square metal3 $x $y 0.25 }
+            metal3 { m3_to_m4 $x $y }
         }
     }
 }
 
-foreach key [array names reach] {
-    lassign [split $key ,] channel side net
-    set ty [track_y $channel $side $net]
-    if {[string match shield* $net]} { set net vssa }
-    set xr $riser_x($net)
-    rect metal3 [expr {$reach($key) - 0.2}] [expr {$ty - 0.2}] [expr {$xr + 0.2}] [expr {$ty + 0.2}]
-    m3_to_m4 $xr $ty
-    if {![info exists riser_span($net)]} { set riser_span($net) [list $ty $ty] }
-    lassign $riser_span($net) low high
-    set riser_span($net) [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+# ---------------------------------------------------------------------------------------------
+# Straps of side p: net, layer, width, y. Side n has the turned copy of each. The virtual-ground
+# straps keep at least 2 um to anything that is not DC, and the vssa lines between them run the
+# full width.
+
+set strap_template [list \
+    holdp_l metal4 0.3 [expr {$row_top(3) + 3.0}] \
+    holdp_r metal3 0.6 [expr {$row_top(3) + 8.5}] \
+    holdp_r metal3 0.6 [expr {$row_bottom(1) - 11.0}] \
+    topp    metal3 0.8 [expr {$row_top(1) + 5.0}] \
+    holdp_l metal4 0.3 [expr {$row_top(1) + 5.0}] \
+    dac1p   metal1 0.3 [expr {$row_bottom(2) - 2.0}] \
+    dac2p   metal1 0.3 [expr {$row_bottom(2) - 4.0}] \
+    csp     metal1 0.3 [expr {$row_bottom(2) - 6.0}] \
+]
+set shield_template [list \
+    {metal3 metal4} 0.5 [expr {$row_top(3) + 6.0}] \
+    metal3 0.4 [expr {$row_top(1) + 1.6}] \
+    metal3 0.4 [expr {$row_top(1) + 9.0}] \
+    metal1 0.3 [expr {$row_bottom(2) - 3.0}] \
+    metal1 0.3 [expr {$row_bottom(2) - 5.0}] \
+]
+
+# Straps in physical coordinates, both sides: key net,layer,y
+array set strap {}
+foreach turned_side {0 1} {
+    set turned $turned_side
+    foreach {net layer strap_width y} $strap_template {
+        set strap([side_net $net],$layer,[ty $y]) [list $strap_width {}]
+    }
 }
-foreach net $nets {
-    lassign $riser_span($net) low high
-    rect metal4 [expr {$riser_x($net) - 0.3}] [expr {$low - 0.3}] [expr {$riser_x($net) + 0.3}] [expr {$high + 0.3}]
+set turned 0
+
+proc gap_of {y} {
+    for {set k 0} {$k < $::rows - 1} {incr k} {
+        if {$y > $::row_top($k) && $y < $::row_bottom([expr {$k + 1}])} { return $k }
+    }
+    return -1
+}
+
+# The strap of a net in the gap on one side of a row, nearest the row first
+proc find_strap {net row direction layers} {
+    set gap [expr {$direction eq "up" ? $row : $row - 1}]
+    set best {}
+    foreach key [array names ::strap $net,*] {
+        lassign [split $key ,] name layer y
+        if {[lsearch $layers $layer] < 0 || [gap_of $y] != $gap} continue
+        set distance [expr {abs($y - ($direction eq "up" ? $::row_top($row) : $::row_bottom($row)))}]
+        if {$best eq "" || $distance < [lindex $best 0]} { set best [list $distance $layer $y] }
+    }
+    return [lrange $best 1 2]
+}
+
+proc reach {net layer y x} {
+    set key $net,$layer,$y
+    lassign $::strap($key) strap_width xs
+    set ::strap($key) [list $strap_width [concat $xs $x]]
 }
 
 # ---------------------------------------------------------------------------------------------
-# Labels on the risers: the ports, and the inner nets that the benches probe
+# Units and dummies. The dummies' plates are joined to each other along the outer rows, and the
+# outer columns and the centre dummy reach vssa on metal2. No metal3 but a unit's own may come
+# within 1.2 um of its bottom plate (capm.2b), so the columns between units stay empty.
+
+set placement [open $out/${cell}_units.txt w]
+for {set k 0} {$k < $rows} {incr k} {
+    for {set c 0} {$c < $columns} {incr c} {
+        set name [lindex $array $k $c]
+        set x [column_x $c]
+        set y $row_bottom($k)
+        place c${k}_$c sky130_fd_pr__cap_mim_m3_1 $x $y w $unit l $unit m 1
+        puts $placement "$name [expr {$x + $unit_width / 2.0}] [expr {$y + $unit_height / 2.0}]"
+        if {$name ne "d"} continue
+        rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + 14.3}] [expr {$y + 12.725}]
+        if {$c < $columns - 1 && [lindex $array $k [expr {$c + 1}]] eq "d"} {
+            rect metal3 [expr {$x + 14.0}] [expr {$y + 1.0}] [expr {$x + 16.6}] [expr {$y + 12.12}]
+            rect metal4 [expr {$x + 14.0}] [expr {$y + 1.0}] [expr {$x + 16.6}] [expr {$y + 12.12}]
+        }
+    }
+}
+close $placement
+
+set trunk_nets {vssa vcmi vcm vdda p12 p12_b p34e p34 rst1 rst1_b}
+set index 0
+foreach net $trunk_nets {
+    set trunk_y($net) [expr {-2.0 - $index * 1.0}]
+    incr index
+}
+
+# Shields, both sides, full width. Every shield crosses a metal2 link under each outer dummy
+# column, which is tied to the dummies beside their bottom-plate strips (no via2 may stand under a
+# MIM cap) and to the vssa trunk.
+set links [list 13.6 [expr {[column_x [expr {$columns - 1}]] + 13.6}]]
+foreach xl $links {
+    rect metal2 [expr {$xl - 0.2}] [expr {$trunk_y(vssa) - 0.16}] [expr {$xl + 0.2}] [expr {$row_top([expr {$rows - 1}]) - 1.0}]
+    m1_to_m2 $xl $trunk_y(vssa)
+    for {set k 0} {$k < $rows} {incr k} {
+        m2_to_m3 $xl [expr {($row_bottom($k) + $row_top($k)) / 2.0}]
+    }
+}
+foreach turned_side {0 1} {
+    set turned $turned_side
+    foreach {layers shield_width y} $shield_template {
+        foreach layer $layers {
+            trect $layer 0 [expr {$y - $shield_width / 2.0}] $width [expr {$y + $shield_width / 2.0}]
+        }
+        foreach xl $links {
+            if {[lsearch $layers metal1] >= 0} { m1_to_m2 $xl [ty $y] } else { m2_to_m3 $xl [ty $y] }
+            if {[lsearch $layers metal4] >= 0} { m3_to_m4 [expr {$xl - 1.0}] [ty $y] }
+        }
+    }
+}
+set turned 0
+
+# The centre dummy, down to the shield of side p's band
+set xd [expr {[column_x 5] + 13.6}]
+set yd [expr {$row_bottom(2) + 0.4}]
+m2_to_m3 $xd $yd
+rect metal2 [expr {$xd - 0.15}] [expr {$row_bottom(2) - 3.0}] [expr {$xd + 0.15}] $yd
+m1_to_m2 $xd [expr {$row_bottom(2) - 3.0}]
+
+# ---------------------------------------------------------------------------------------------
+# Tabs from the units to their straps. A top plate leaves on metal4 at the unit's middle, and drops
+# to metal3 just before a bundle, whose metal4 is the other virtual-ground net of the same side. A
+# bottom plate leaves on metal3 at its right, drops to metal2 at once and passes under everything
+# on its way. Where it passes under a virtual-ground strap, a vssa finger on metal3 comes between.
+
+proc top_tab {x row direction net layer ys} {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set edge [expr {$direction eq "up" ? $::row_top($row) - 0.395 : $::row_bottom($row) + 0.395}]
+    if {$layer eq "metal4"} {
+        rect metal4 [expr {$x - 0.25}] $edge [expr {$x + 0.25}] $ys
+    } else {
+        set yv [expr {$ys - $sign * 0.67}]
+        rect metal4 [expr {$x - 0.25}] $edge [expr {$x + 0.25}] $yv
+        m3_to_m4 $x $yv
+        rect metal3 [expr {$x - 0.22}] $yv [expr {$x + 0.22}] $ys
+    }
+    reach $net $layer $ys $x
+}
+
+proc bottom_tab {x row direction net layer ys} {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set edge [expr {$direction eq "up" ? $::row_top($row) : $::row_bottom($row)}]
+    rect metal3 [expr {$x - 0.2}] [expr {$edge - $sign * 0.2}] [expr {$x + 0.2}] [expr {$edge + $sign * 0.5}]
+    set yv [expr {$edge + $sign * 0.3}]
+    m2_to_m3 $x $yv
+    rect metal2 [expr {$x - 0.15}] $yv [expr {$x + 0.15}] $ys
+    if {$layer eq "metal3"} { m2_to_m3 $x $ys } else { m1_to_m2 $x $ys }
+    reach $net $layer $ys $x
+
+    # Fingers under the virtual-ground straps that stand alone (outside the bundles)
+    foreach key [array names ::strap] {
+        lassign [split $key ,] other other_layer yo
+        if {$other_layer ne "metal4" || [lsearch {holdp_l holdn_l} $other] < 0} continue
+        if {[info exists ::strap($other,metal3,$yo)] || [info exists ::strap(topp,metal3,$yo)] \
+                || [info exists ::strap(topn,metal3,$yo)]} continue
+        if {($yo - $yv) * ($yo - $ys) >= 0} continue
+        set shield [expr {$yo + $sign * 3.0}]
+        rect metal3 [expr {$x - 0.45}] [expr {$yo - $sign * 0.4}] [expr {$x + 0.45}] $shield
+    }
+}
+
+set orphans {}
+for {set k 1} {$k < $rows - 1} {incr k} {
+    for {set c 1} {$c < $columns - 1} {incr c} {
+        set name [lindex $array $k $c]
+        if {$name eq "d"} continue
+        lassign $plates($name) top bottom
+        set x [column_x $c]
+
+        # The two CD units of side n above and below the centre dummy: cd2n reaches its partner
+        # over the dummy on metal5, and its bottom plate passes under the dummy on metal2.
+        if {$name eq "cd2n"} {
+            set xt [expr {$x + 6.56}]
+            set y1 [expr {($row_bottom($k) + $row_top($k)) / 2.0 - 2.0}]
+            set far [expr {$k + 2}]
+            set y2 [expr {($row_bottom($far) + $row_top($far)) / 2.0 + 2.0}]
+            rect metal5 [expr {$xt - 1.0}] $y1 [expr {$xt + 1.0}] $y2
+            foreach row [list $k [expr {$k + 2}]] {
+                set yc [expr {($row_bottom($row) + $row_top($row)) / 2.0}]
+                rect metal4 [expr {$xt - 0.6}] [expr {$yc - 2.0}] [expr {$xt + 0.6}] [expr {$yc + 2.0}]
+                square via4 $xt [expr {$yc - 1.0}] 0.59
+                square via4 $xt [expr {$yc + 1.0}] 0.59
+            }
+            lassign [find_strap dac2n [expr {$k + 1}] up metal1] layer ys
+            set xb [expr {$x + 8.6}]
+            rect metal3 [expr {$xb - 0.2}] [expr {$row_top($k) - 0.2}] [expr {$xb + 0.2}] [expr {$row_top($k) + 0.5}]
+            m2_to_m3 $xb [expr {$row_top($k) + 0.3}]
+            rect metal2 [expr {$xb - 0.15}] [expr {$row_top($k) + 0.3}] [expr {$xb + 0.15}] $ys
+            m1_to_m2 $xb $ys
+            reach dac2n metal1 $ys $xb
+            continue
+        }
+
+        set found 0
+        foreach direction {up down} {
+            lassign [find_strap $top $k $direction {metal4 metal3}] layer ys
+            if {$layer ne ""} {
+                top_tab [expr {$x + 6.56}] $k $direction $top $layer $ys
+                set found 1
+                break
+            }
+        }
+        if {!$found} { lappend orphans "$name at row $k, column $c (top plate $top)" }
+
+        set found 0
+        foreach direction {down up} {
+            lassign [find_strap $bottom $k $direction {metal3 metal1}] layer ys
+            if {$layer ne ""} {
+                bottom_tab [expr {$x + 10.6}] $k $direction $bottom $layer $ys
+                set found 1
+                break
+            }
+        }
+        if {!$found} { lappend orphans "$name at row $k, column $c (bottom plate $bottom)" }
+    }
+}
+# A unit whose nets have no strap beside its row is left open, so that LVS reports it.
+foreach orphan $orphans { puts "int1_bank: no strap for $orphan" }
+
+# ---------------------------------------------------------------------------------------------
+# Switch column of side p, left of the array, and its turned copy on the right. Plate nets come in
+# from the array on buses between the column and the array, nearest the array the virtual ground
+# (holdp_l, then topp). Port, supply and phase nets have buses on the far side of the column. Every
+# terminal reaches its bus on metal1 and climbs there.
+
+set plate_bus {holdp_l {metal4 -2.5} topp {metal3 -5.0} holdp_r {metal3 -10.0}
+               csp {metal3 -12.0} dac1p {metal3 -13.5} dac2p {metal3 -15.0}}
+set port_bus {vgp -28.0 vcmi -30.5 vcm -31.7 vssa -32.9 vdda -34.1 vop -35.3 p12 -36.5 p12_b -37.7
+              p34e -38.9 p34 -40.1 rst1 -41.3 rst1_b -42.5 d1n -43.7 d1p_b -44.9 d2n -46.1 d2p_b -47.3}
+set column_x -21.5
+set ring_left -25.0
+set ring_right -18.0
+
+proc span {net y} {
+    if {![info exists ::bus_span($net)]} { set ::bus_span($net) [list $y $y] }
+    lassign $::bus_span($net) low high
+    set ::bus_span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+proc switch_device {name partner type w l drain gate source y} {
+    set instance [expr {$::turned ? $partner : $name}]
+    lassign [tplace $instance sky130_fd_pr__$type [expr {$::column_x - 0.5}] $y \
+                 w $w l $l nf 1 m 1 guard 0 topc 1 botc 1 full_metal 1 viasrc 0 viadrn 0 viagate 0] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set half [expr {($l + 0.29) / 2.0}]
+    set yg [expr {$y2 - 0.165}]
+
+    # Source and gate to the far side
+    set xs [expr {$xc - $half}]
+    tvia square_mcon $xs $yc
+    trect metal1 [dict get $::port_bus $source] [expr {$yc - 0.15}] [expr {$xs + 0.15}] [expr {$yc + 0.15}]
+    tvia m1_to_m2 [dict get $::port_bus $source] $yc
+    span $source $yc
+    tvia square_mcon $xc $yg
+    trect metal1 [dict get $::port_bus $gate] [expr {$yg - 0.145}] [expr {$xc + 0.2}] [expr {$yg + 0.145}]
+    tvia m1_to_m2 [dict get $::port_bus $gate] $yg
+    span $gate $yg
+
+    # Drain to its plate bus
+    set xd [expr {$xc + $half}]
+    lassign [dict get $::plate_bus $drain] layer xb
+    tvia square_mcon $xd $yc
+    trect metal1 [expr {$xd - 0.15}] [expr {$yc - 0.15}] $xb [expr {$yc + 0.15}]
+    via_stack [tx $xb] [ty $yc] metal1 $layer
+    span $drain $yc
+    return [expr {$y2 - $y1}]
+}
+
+proc square_mcon {x y} { square mcon $x $y 0.085 }
+
+foreach turned_side {0 1} {
+    set turned $turned_side
+    array unset bus_span
+
+    # NMOS from the top down, then their tap ring
+    set cursor [expr {$row_top(1) + 7.5}]
+    set top_n $cursor
+    foreach {name mate type w l drain gate source} $nmos {
+        set y [expr {$cursor - $w - 0.88}]
+        switch_device $name $mate $type $w $l $drain $gate $source $y
+        set cursor [expr {$y - 1.2}]
+    }
+    set bottom_n [expr {$cursor + 1.2}]
+    set ring_n [list $ring_left [expr {$bottom_n - 1.6 - 0.41}] $ring_right [expr {$top_n + 1.6 + 0.41}]]
+
+    # PMOS from the bottom up, in their well
+    set cursor [expr {$row_bottom(2) + 3.0}]
+    set bottom_p $cursor
+    foreach {name mate type w l drain gate source} $pmos {
+        set height_p [switch_device $name $mate $type $w $l $drain $gate $source $cursor]
+        set cursor [expr {$cursor + $height_p + 1.2}]
+    }
+    set top_p [expr {$cursor - 1.2}]
+    set ring_p [list $ring_left [expr {$bottom_p - 1.6 - 0.41}] $ring_right [expr {$top_p + 1.6 + 0.41}]]
+
+    foreach {kind box net} [list p $ring_n vssa n $ring_p vdda] {
+        lassign $box x1 y1 x2 y2
+        set xa [tx $x1]; set xb [tx $x2]; set ya [ty $y1]; set yb [ty $y2]
+        if {$kind eq "n"} {
+            rect nwell [expr {min($xa, $xb) - 0.4}] [expr {min($ya, $yb) - 0.4}] \
+                [expr {max($xa, $xb) + 0.4}] [expr {max($ya, $yb) + 0.4}]
+        }
+        ring $kind [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+        set yt [expr {$y1 + 0.205}]
+        tvia square_mcon [expr {$x1 + 0.205}] $yt
+        trect metal1 [dict get $port_bus $net] [expr {$yt - 0.15}] [expr {$x1 + 0.36}] [expr {$yt + 0.15}]
+        tvia m1_to_m2 [dict get $port_bus $net] $yt
+        span $net $yt
+    }
+
+    # Plate buses with the straps that come in from the array
+    foreach key [array names strap] {
+        lassign [split $key ,] net layer y
+        set logical_net [side_net $net]
+        if {![dict exists $plate_bus $logical_net]} continue
+        lassign $strap($key) strap_width reached
+        if {$reached eq ""} continue
+        lassign [dict get $plate_bus $logical_net] bus_layer xb
+        set far [expr {$turned ? [tx [tcl::mathfunc::min {*}$reached]] : [tcl::mathfunc::max {*}$reached]}]
+        set far [expr {$far + 0.5}]
+        set yl [ty $y]
+        trect $layer $xb [expr {$yl - $strap_width / 2.0}] $far [expr {$yl + $strap_width / 2.0}]
+        if {$layer ne $bus_layer} { via_stack [tx $xb] $y $layer $bus_layer }
+        span $logical_net $yl
+    }
+    foreach net [dict keys $plate_bus] {
+        lassign [dict get $plate_bus $net] layer xb
+        lassign $bus_span($net) low high
+        trect $layer [expr {$xb - 0.25}] [expr {$low - 0.3}] [expr {$xb + 0.25}] [expr {$high + 0.3}]
+        set plate_span([side_net $net]) [list [ty $low] [ty $high]]
+    }
+
+    # vssa beside topp, tied to the full-width shield above the bundle
+    lassign $bus_span(topp) low high
+    set top_shield [expr {$row_top(1) + 9.0}]
+    trect metal3 -7.75 [expr {$low - 1.5}] -7.25 [expr {$top_shield + 0.2}]
+    trect metal3 -7.75 [expr {$top_shield - 0.2}] 0.2 [expr {$top_shield + 0.2}]
+
+    # Far-side buses; the shared ones continue to the trunk below the array
+    foreach net [dict keys $port_bus] {
+        if {![info exists bus_span($net)]} continue
+        set xb [dict get $port_bus $net]
+        lassign $bus_span($net) low high
+        set ya [expr {min([ty [expr {$low - 0.3}]], [ty [expr {$high + 0.3}]])}]
+        set yb [expr {max([ty [expr {$low - 0.3}]], [ty [expr {$high + 0.3}]])}]
+        if {[info exists trunk_y($net)]} {
+            set ya [expr {min($ya, $trunk_y($net) - 0.16)}]
+            m1_to_m2 [tx $xb] $trunk_y($net)
+            set trunk_end($net,$turned) [tx $xb]
+        }
+        rect metal2 [expr {[tx $xb] - 0.2}] $ya [expr {[tx $xb] + 0.2}] $yb
+        set port_spot([side_net $net]) [list [tx $xb] [expr {($ya + $yb) / 2.0}]]
+    }
+}
+set turned 0
+
+# Trunk below the array
+foreach net $trunk_nets {
+    if {![info exists trunk_end($net,0)]} continue
+    set y $trunk_y($net)
+    set x1 $trunk_end($net,0)
+    set x2 [expr {$net eq "vssa" ? max($trunk_end($net,1), [column_x $columns]) : $trunk_end($net,1)}]
+    rect metal1 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Labels: the ports, and the inner nets that the benches probe
 
 set ports {csp csn vgp vgn vop von p12 p12_b p34e p34e_b p34 p34_b d1p d1p_b d1n d1n_b d2p d2p_b d2n d2n_b
     rst1 rst1_b vcm vcmi vdda vssa}
-foreach net $nets {
-    box values [um $riser_x($net)] [um [lindex $riser_span($net) 1]] \
-        [um $riser_x($net)] [um [lindex $riser_span($net) 1]]
-    label $net c metal4
-    if {[lsearch -exact $ports $net] >= 0} { port make }
-}
-
-# A port that the bank does not use (p34e_b, p34_b) still gets its pin, on a short riser of its own.
-set x [expr {$right + 3.0 + 2.0 * [llength $nets]}]
-foreach net $ports {
-    if {[lsearch -exact $nets $net] >= 0} continue
-    rect metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 2.0
-    box values [um $x] [um 1.0] [um $x] [um 1.0]
-    label $net c metal4
+foreach {net spot} [array get port_spot] {
+    lassign $spot x y
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c metal2
     port make
-    set x [expr {$x + 2.0}]
+}
+foreach turned_side {0 1} {
+    set turned $turned_side
+    foreach net [dict keys $plate_bus] {
+        lassign [dict get $plate_bus $net] layer xb
+        set name [side_net $net]
+        lassign $plate_span($name) low high
+        box values [um [tx $xb]] [um $low] [um [tx $xb]] [um $low]
+        label $name c $layer
+        if {[lsearch -exact $ports $name] >= 0} { port make }
+    }
+}
+set turned 0
+
+# A port that the bank does not use (p34e_b, p34_b) still gets its pin, on a short stub of its own.
+set x [expr {[dict get $port_bus d2p_b] - 2.0}]
+foreach net $ports {
+    if {[info exists port_spot($net)] || [lsearch {csp csn} $net] >= 0} continue
+    rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 2.0
+    box values [um $x] [um 1.0] [um $x] [um 1.0]
+    label $net c metal2
+    port make
+    set x [expr {$x - 1.2}]
 }
 
 select top cell
