@@ -86,9 +86,11 @@ foreach {p_net n_net} $partner_nets {
 set unit 12.72
 set unit_width 14.58
 set unit_height 13.12
-set unit_pitch 16.08
-set outer_gap 13.5
-set inner_gap 16.0
+set column_gap 3.5
+set unit_pitch [expr {$unit_width + $column_gap}]
+set outer_gap 11.0
+set inner_gap 17.0
+set gap_shield 11.0
 set rows [llength $array]
 set columns [llength [lindex $array 0]]
 
@@ -98,7 +100,7 @@ for {set k 0} {$k < $rows} {incr k} {
     set row_top($k) [expr {$y + $unit_height}]
     set y [expr {$row_top($k) + ($k == 0 || $k == $rows - 2 ? $outer_gap : $inner_gap)}]
 }
-set width [expr {$columns * $unit_pitch - 1.5}]
+set width [expr {$columns * $unit_pitch - $column_gap}]
 set height $row_top([expr {$rows - 1}])
 
 proc column_x {column} { return [expr {$column * $::unit_pitch}] }
@@ -148,19 +150,19 @@ proc via_stack {x y from to} {
 # full width.
 
 set strap_template [list \
-    holdp_l metal4 0.3 [expr {$row_top(3) + 3.0}] \
-    holdp_r metal3 0.6 [expr {$row_top(3) + 8.5}] \
-    holdp_r metal3 0.6 [expr {$row_bottom(1) - 11.0}] \
-    topp    metal3 0.8 [expr {$row_top(1) + 5.0}] \
-    holdp_l metal4 0.3 [expr {$row_top(1) + 5.0}] \
+    holdp_l metal4 0.3 [expr {$row_top(3) + 4.5}] \
+    holdp_r metal3 0.8 [expr {$row_top(3) + 4.5}] \
+    holdp_r metal3 0.6 [expr {$row_bottom(1) - 8.5}] \
+    topp    metal3 0.8 [expr {$row_top(1) + 6.0}] \
+    holdp_l metal4 0.3 [expr {$row_top(1) + 6.0}] \
     dac1p   metal1 0.3 [expr {$row_bottom(2) - 2.0}] \
     dac2p   metal1 0.3 [expr {$row_bottom(2) - 4.0}] \
     csp     metal1 0.3 [expr {$row_bottom(2) - 6.0}] \
 ]
 set shield_template [list \
-    {metal3 metal4} 0.5 [expr {$row_top(3) + 6.0}] \
+    metal3 0.4 [expr {$row_top(3) + 1.6}] \
     metal3 0.4 [expr {$row_top(1) + 1.6}] \
-    metal3 0.4 [expr {$row_top(1) + 9.0}] \
+    metal3 0.4 [expr {$row_top(1) + $gap_shield}] \
     metal1 0.3 [expr {$row_bottom(2) - 3.0}] \
     metal1 0.3 [expr {$row_bottom(2) - 5.0}] \
 ]
@@ -217,8 +219,8 @@ for {set k 0} {$k < $rows} {incr k} {
         if {$name ne "d"} continue
         rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + 14.3}] [expr {$y + 12.725}]
         if {$c < $columns - 1 && [lindex $array $k [expr {$c + 1}]] eq "d"} {
-            rect metal3 [expr {$x + 14.0}] [expr {$y + 1.0}] [expr {$x + 16.6}] [expr {$y + 12.12}]
-            rect metal4 [expr {$x + 14.0}] [expr {$y + 1.0}] [expr {$x + 16.6}] [expr {$y + 12.12}]
+            rect metal3 [expr {$x + 14.0}] [expr {$y + 1.0}] [expr {$x + $unit_pitch + 0.5}] [expr {$y + 12.12}]
+            rect metal4 [expr {$x + 14.0}] [expr {$y + 1.0}] [expr {$x + $unit_pitch + 0.5}] [expr {$y + 12.12}]
         }
     }
 }
@@ -267,7 +269,7 @@ m1_to_m2 $xd [expr {$row_bottom(2) - 3.0}]
 # Tabs from the units to their straps. A top plate leaves on metal4 at the unit's middle, and drops
 # to metal3 just before a bundle, whose metal4 is the other virtual-ground net of the same side. A
 # bottom plate leaves on metal3 at its right, drops to metal2 at once and passes under everything
-# on its way. Where it passes under a virtual-ground strap, a vssa finger on metal3 comes between.
+# on its way, under the straps of its own side's hold capacitor or under vssa.
 
 proc top_tab {x row direction net layer ys} {
     set sign [expr {$direction eq "up" ? 1 : -1}]
@@ -292,17 +294,6 @@ proc bottom_tab {x row direction net layer ys} {
     rect metal2 [expr {$x - 0.15}] $yv [expr {$x + 0.15}] $ys
     if {$layer eq "metal3"} { m2_to_m3 $x $ys } else { m1_to_m2 $x $ys }
     reach $net $layer $ys $x
-
-    # Fingers under the virtual-ground straps that stand alone (outside the bundles)
-    foreach key [array names ::strap] {
-        lassign [split $key ,] other other_layer yo
-        if {$other_layer ne "metal4" || [lsearch {holdp_l holdn_l} $other] < 0} continue
-        if {[info exists ::strap($other,metal3,$yo)] || [info exists ::strap(topp,metal3,$yo)] \
-                || [info exists ::strap(topn,metal3,$yo)]} continue
-        if {($yo - $yv) * ($yo - $ys) >= 0} continue
-        set shield [expr {$yo + $sign * 3.0}]
-        rect metal3 [expr {$x - 0.45}] [expr {$yo - $sign * 0.4}] [expr {$x + 0.45}] $shield
-    }
 }
 
 set orphans {}
@@ -479,7 +470,7 @@ foreach turned_side {0 1} {
 
     # vssa beside topp, tied to the full-width shield above the bundle
     lassign $bus_span(topp) low high
-    set top_shield [expr {$row_top(1) + 9.0}]
+    set top_shield [expr {$row_top(1) + $gap_shield}]
     trect metal3 -7.75 [expr {$low - 1.5}] -7.25 [expr {$top_shield + 0.2}]
     trect metal3 -7.75 [expr {$top_shield - 0.2}] 0.2 [expr {$top_shield + 0.2}]
 
@@ -491,7 +482,8 @@ foreach turned_side {0 1} {
         set ya [expr {min([ty [expr {$low - 0.3}]], [ty [expr {$high + 0.3}]])}]
         set yb [expr {max([ty [expr {$low - 0.3}]], [ty [expr {$high + 0.3}]])}]
         if {[info exists trunk_y($net)]} {
-            set ya [expr {min($ya, $trunk_y($net) - 0.16)}]
+            set ya [expr {$trunk_y([lindex $trunk_nets end]) - 0.3}]
+            set yb [expr {$height - $ya}]
             m1_to_m2 [tx $xb] $trunk_y($net)
             set trunk_end($net,$turned) [tx $xb]
         }
