@@ -135,7 +135,9 @@ proc tplace {name type x y args} {
 
 proc via_stack {x y from to} {
     set layers {metal1 metal2 metal3 metal4}
-    for {set k [lsearch $layers $from]} {$k < [lsearch $layers $to]} {incr k} {
+    set low [expr {min([lsearch $layers $from], [lsearch $layers $to])}]
+    set high [expr {max([lsearch $layers $from], [lsearch $layers $to])}]
+    for {set k $low} {$k < $high} {incr k} {
         switch [lindex $layers $k] {
             metal1 { m1_to_m2 $x $y }
             metal2 { m2_to_m3 $x $y; square metal3 $x $y 0.25 }
@@ -153,7 +155,7 @@ set strap_template [list \
     holdp_l metal4 0.3 [expr {$row_top(3) + 4.5}] \
     holdp_r metal3 0.8 [expr {$row_top(3) + 4.5}] \
     holdp_r metal3 0.6 [expr {$row_bottom(1) - 8.5}] \
-    topp    metal3 0.8 [expr {$row_top(1) + 6.0}] \
+    topp    metal4 0.3 [expr {$row_top(1) + 6.7}] \
     holdp_l metal4 0.3 [expr {$row_top(1) + 6.0}] \
     dac1p   metal1 0.3 [expr {$row_bottom(2) - 2.0}] \
     dac2p   metal1 0.3 [expr {$row_bottom(2) - 4.0}] \
@@ -266,22 +268,30 @@ rect metal2 [expr {$xd - 0.15}] [expr {$row_bottom(2) - 3.0}] [expr {$xd + 0.15}
 m1_to_m2 $xd [expr {$row_bottom(2) - 3.0}]
 
 # ---------------------------------------------------------------------------------------------
-# Tabs from the units to their straps. A top plate leaves on metal4 at the unit's middle, and drops
-# to metal3 just before a bundle, whose metal4 is the other virtual-ground net of the same side. A
+# Tabs from the units to their straps. A top plate leaves on metal4 at the unit's middle and passes
+# under the other strap of a bundle on metal3 if it must. A
 # bottom plate leaves on metal3 at its right, drops to metal2 at once and passes under everything
 # on its way, under the straps of its own side's hold capacitor or under vssa.
 
 proc top_tab {x row direction net layer ys} {
     set sign [expr {$direction eq "up" ? 1 : -1}]
     set edge [expr {$direction eq "up" ? $::row_top($row) - 0.395 : $::row_bottom($row) + 0.395}]
-    if {$layer eq "metal4"} {
-        rect metal4 [expr {$x - 0.25}] $edge [expr {$x + 0.25}] $ys
-    } else {
-        set yv [expr {$ys - $sign * 0.67}]
-        rect metal4 [expr {$x - 0.25}] $edge [expr {$x + 0.25}] $yv
-        m3_to_m4 $x $yv
-        rect metal3 [expr {$x - 0.22}] $yv [expr {$x + 0.22}] $ys
+    set start $edge
+
+    # A strap of the bundle that lies between hops over on metal3.
+    foreach key [array names ::strap] {
+        lassign [split $key ,] other other_layer yo
+        if {$other_layer ne "metal4" || $other eq $net} continue
+        if {($yo - $edge) * ($yo - $ys) >= 0} continue
+        set y1 [expr {$yo - $sign * 0.67}]
+        set y2 [expr {$yo + $sign * 0.67}]
+        rect metal4 [expr {$x - 0.25}] $start [expr {$x + 0.25}] $y1
+        m3_to_m4 $x $y1
+        rect metal3 [expr {$x - 0.22}] $y1 [expr {$x + 0.22}] $y2
+        m3_to_m4 $x $y2
+        set start $y2
     }
+    rect metal4 [expr {$x - 0.25}] $start [expr {$x + 0.25}] $ys
     reach $net $layer $ys $x
 }
 
@@ -457,8 +467,15 @@ foreach turned_side {0 1} {
         set far [expr {$turned ? [tx [tcl::mathfunc::min {*}$reached]] : [tcl::mathfunc::max {*}$reached]}]
         set far [expr {$far + 0.5}]
         set yl [ty $y]
-        trect $layer $xb [expr {$yl - $strap_width / 2.0}] $far [expr {$yl + $strap_width / 2.0}]
-        if {$layer ne $bus_layer} { via_stack [tx $xb] $y $layer $bus_layer }
+        if {$layer eq "metal4" && $bus_layer eq "metal3"} {
+            # The bundle's topp strap passes the holdp_l bus on metal3.
+            trect metal4 -0.8 [expr {$yl - $strap_width / 2.0}] $far [expr {$yl + $strap_width / 2.0}]
+            tvia m3_to_m4 -0.8 $yl
+            trect metal3 $xb [expr {$yl - 0.2}] -0.8 [expr {$yl + 0.2}]
+        } else {
+            trect $layer $xb [expr {$yl - $strap_width / 2.0}] $far [expr {$yl + $strap_width / 2.0}]
+            if {$layer ne $bus_layer} { via_stack [tx $xb] $y $layer $bus_layer }
+        }
         span $logical_net $yl
     }
     foreach net [dict keys $plate_bus] {
