@@ -314,20 +314,19 @@ for {set k 1} {$k < $rows - 1} {incr k} {
         lassign $plates($name) top bottom
         set x [column_x $c]
 
-        # The two CD units of side n above and below the centre dummy: cd2n reaches its partner
+        # The CD units of side n lie above and below the centre dummy. cd2n reaches the topn strap
         # over the dummy on metal5, and its bottom plate passes under the dummy on metal2.
         if {$name eq "cd2n"} {
             set xt [expr {$x + 6.56}]
-            set y1 [expr {($row_bottom($k) + $row_top($k)) / 2.0 - 2.0}]
-            set far [expr {$k + 2}]
-            set y2 [expr {($row_bottom($far) + $row_top($far)) / 2.0 + 2.0}]
-            rect metal5 [expr {$xt - 1.0}] $y1 [expr {$xt + 1.0}] $y2
-            foreach row [list $k [expr {$k + 2}]] {
-                set yc [expr {($row_bottom($row) + $row_top($row)) / 2.0}]
-                rect metal4 [expr {$xt - 0.6}] [expr {$yc - 2.0}] [expr {$xt + 0.6}] [expr {$yc + 2.0}]
-                square via4 $xt [expr {$yc - 1.0}] 0.59
-                square via4 $xt [expr {$yc + 1.0}] 0.59
-            }
+            set yu [expr {($row_bottom($k) + $row_top($k)) / 2.0 + 1.0}]
+            lassign [find_strap topn [expr {$k + 1}] up metal4] layer ys
+            set yp [expr {$ys - 1.3}]
+            rect metal5 [expr {$xt - 0.8}] [expr {$yu - 0.8}] [expr {$xt + 0.8}] [expr {$yp + 0.8}]
+            rect metal4 [expr {$xt - 0.7}] [expr {$yu - 0.7}] [expr {$xt + 0.7}] [expr {$yu + 0.7}]
+            rect metal4 [expr {$xt - 0.7}] [expr {$yp - 0.7}] [expr {$xt + 0.7}] $ys
+            square via4 $xt $yu 0.59
+            square via4 $xt $yp 0.59
+            reach topn metal4 $ys $xt
             lassign [find_strap dac2n [expr {$k + 1}] up metal1] layer ys
             set xb [expr {$x + 8.6}]
             rect metal3 [expr {$xb - 0.2}] [expr {$row_top($k) - 0.2}] [expr {$xb + 0.2}] [expr {$row_top($k) + 0.5}]
