@@ -89,8 +89,8 @@ set unit_height 13.12
 set column_gap 3.5
 set unit_pitch [expr {$unit_width + $column_gap}]
 set outer_gap 11.0
-set inner_gap 17.0
-set gap_shield 11.0
+set inner_gap 14.0
+set gap_shield 8.5
 set rows [llength $array]
 set columns [llength [lindex $array 0]]
 
@@ -155,18 +155,18 @@ set strap_template [list \
     holdp_l metal4 0.3 [expr {$row_top(3) + 4.5}] \
     holdp_r metal3 0.8 [expr {$row_top(3) + 4.5}] \
     holdp_r metal3 0.6 [expr {$row_bottom(1) - 8.5}] \
-    topp    metal4 0.3 [expr {$row_top(1) + 6.7}] \
-    holdp_l metal4 0.3 [expr {$row_top(1) + 6.0}] \
-    dac1p   metal1 0.3 [expr {$row_bottom(2) - 2.0}] \
-    dac2p   metal1 0.3 [expr {$row_bottom(2) - 4.0}] \
-    csp     metal1 0.3 [expr {$row_bottom(2) - 6.0}] \
+    topp    metal4 0.3 [expr {$row_top(1) + 5.7}] \
+    holdp_l metal4 0.3 [expr {$row_top(1) + 5.0}] \
+    dac1p   metal1 0.3 [expr {$row_bottom(2) - 1.5}] \
+    dac2p   metal1 0.3 [expr {$row_bottom(2) - 3.5}] \
+    csp     metal1 0.3 [expr {$row_bottom(2) - 5.5}] \
 ]
 set shield_template [list \
     metal3 0.4 [expr {$row_top(3) + 1.6}] \
     metal3 0.4 [expr {$row_top(1) + 1.6}] \
     metal3 0.4 [expr {$row_top(1) + $gap_shield}] \
-    metal1 0.3 [expr {$row_bottom(2) - 3.0}] \
-    metal1 0.3 [expr {$row_bottom(2) - 5.0}] \
+    metal1 0.3 [expr {$row_bottom(2) - 2.5}] \
+    metal1 0.3 [expr {$row_bottom(2) - 4.5}] \
 ]
 
 # Straps in physical coordinates, both sides: key net,layer,y
@@ -264,8 +264,8 @@ set turned 0
 set xd [expr {[column_x 5] + 13.6}]
 set yd [expr {$row_bottom(2) + 0.4}]
 m2_to_m3 $xd $yd
-rect metal2 [expr {$xd - 0.15}] [expr {$row_bottom(2) - 3.0}] [expr {$xd + 0.15}] $yd
-m1_to_m2 $xd [expr {$row_bottom(2) - 3.0}]
+rect metal2 [expr {$xd - 0.15}] [expr {$row_bottom(2) - 2.5}] [expr {$xd + 0.15}] $yd
+m1_to_m2 $xd [expr {$row_bottom(2) - 2.5}]
 
 # ---------------------------------------------------------------------------------------------
 # Tabs from the units to their straps. A top plate leaves on metal4 at the unit's middle and passes
