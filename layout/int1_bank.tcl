@@ -490,7 +490,9 @@ foreach turned_side {0 1} {
     trect metal3 -7.75 [expr {$low - 1.5}] -7.25 [expr {$top_shield + 0.2}]
     trect metal3 -7.75 [expr {$top_shield - 0.2}] 0.2 [expr {$top_shield + 0.2}]
 
-    # Far-side buses; the shared ones continue to the trunk below the array
+    # Far-side buses. The shared ones run from the trunk below the array past the whole column, so
+    # that a side's port buses have the same neighbours over their length on both sides.
+    set block_top [expr {max([ty [lindex $ring_p 3]], [ty [lindex $ring_n 1]]) + 0.5}]
     foreach net [dict keys $port_bus] {
         if {![info exists bus_span($net)]} continue
         set xb [dict get $port_bus $net]
@@ -499,7 +501,7 @@ foreach turned_side {0 1} {
         set yb [expr {max([ty [expr {$low - 0.3}]], [ty [expr {$high + 0.3}]])}]
         if {[info exists trunk_y($net)]} {
             set ya [expr {$trunk_y([lindex $trunk_nets end]) - 0.3}]
-            set yb [expr {$height - $ya}]
+            set yb $block_top
             m1_to_m2 [tx $xb] $trunk_y($net)
             set trunk_end($net,$turned) [tx $xb]
         }
