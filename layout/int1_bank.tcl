@@ -163,6 +163,7 @@ set strap_template [list \
 ]
 set shield_template [list \
     metal3 0.4 [expr {$row_top(3) + 1.6}] \
+    metal3 0.4 [expr {$row_top(3) + 6.5}] \
     metal3 0.4 [expr {$row_top(1) + 1.6}] \
     metal3 0.4 [expr {$row_top(1) + $gap_shield}] \
     metal1 0.3 [expr {$row_bottom(2) - 2.5}] \
