@@ -82,6 +82,9 @@ foreach {p_net n_net} $partner_nets {
 # Geometry. The unit is the kit's 12.72 um MIM square: its metal3 bottom plate fills the cell, the
 # metal4 top plate sits 0.395 um inside it, and the bottom plate comes up to a metal4 strip on the
 # right. The outer gaps hold a row's hold straps, the inner gaps the bundles and the bands.
+# The columns stand 3.5 um apart, not the generator's 1.5 um. At 1.5 um neighbouring units couple
+# 0.56 fF bottom plate to bottom plate and strip to top plate, and the CD units of the two sides
+# have different neighbours, so that alone broke the 0.5 fF p/n coupling row.
 
 set unit 12.72
 set unit_width 14.58
@@ -147,9 +150,10 @@ proc via_stack {x y from to} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Straps of side p: net, layer, width, y. Side n has the turned copy of each. The virtual-ground
-# straps keep at least 2 um to anything that is not DC, and the vssa lines between them run the
-# full width.
+# Straps of side p: net, layer, width, y. Side n has the turned copy of each. In the inner gap a
+# side's two virtual-ground nets run side by side on metal4, because Magic gives a narrow strap
+# about 75 aF/um to the substrate even over a metal3 strap, and the pair shares its inner edges.
+# The vssa lines keep the straps 2 um from anything that is not DC and run the full width.
 
 set strap_template [list \
     holdp_l metal4 0.3 [expr {$row_top(3) + 4.5}] \
@@ -249,13 +253,10 @@ foreach xl $links {
 }
 foreach turned_side {0 1} {
     set turned $turned_side
-    foreach {layers shield_width y} $shield_template {
-        foreach layer $layers {
-            trect $layer 0 [expr {$y - $shield_width / 2.0}] $width [expr {$y + $shield_width / 2.0}]
-        }
+    foreach {layer shield_width y} $shield_template {
+        trect $layer 0 [expr {$y - $shield_width / 2.0}] $width [expr {$y + $shield_width / 2.0}]
         foreach xl $links {
-            if {[lsearch $layers metal1] >= 0} { m1_to_m2 $xl [ty $y] } else { m2_to_m3 $xl [ty $y] }
-            if {[lsearch $layers metal4] >= 0} { m3_to_m4 [expr {$xl - 1.0}] [ty $y] }
+            if {$layer eq "metal1"} { m1_to_m2 $xl [ty $y] } else { m2_to_m3 $xl [ty $y] }
         }
     }
 }
@@ -270,16 +271,15 @@ m1_to_m2 $xd [expr {$row_bottom(2) - 2.5}]
 
 # ---------------------------------------------------------------------------------------------
 # Tabs from the units to their straps. A top plate leaves on metal4 at the unit's middle and passes
-# under the other strap of a bundle on metal3 if it must. A
-# bottom plate leaves on metal3 at its right, drops to metal2 at once and passes under everything
-# on its way, under the straps of its own side's hold capacitor or under vssa.
+# under the other strap of a bundle on metal3 if it must. A bottom plate leaves on metal3 at its
+# right, drops to metal2 at once and passes under everything on its way.
 
 proc top_tab {x row direction net layer ys} {
     set sign [expr {$direction eq "up" ? 1 : -1}]
     set edge [expr {$direction eq "up" ? $::row_top($row) - 0.395 : $::row_bottom($row) + 0.395}]
     set start $edge
 
-    # A strap of the bundle that lies between hops over on metal3.
+    # Under a strap of another net on metal3
     foreach key [array names ::strap] {
         lassign [split $key ,] other other_layer yo
         if {$other_layer ne "metal4" || $other eq $net} continue
