@@ -315,19 +315,29 @@ for {set k 1} {$k < $rows - 1} {incr k} {
         lassign $plates($name) top bottom
         set x [column_x $c]
 
-        # The CD units of side n lie above and below the centre dummy. cd2n reaches the topn strap
-        # over the dummy on metal5, and its bottom plate passes under the dummy on metal2.
+        # The CD units of side n lie above and below the centre dummy. cd2n's top plate reaches
+        # the cs1n unit up and to the right on metal5, over the hold unit of side n beside it, and
+        # its bottom plate passes under the dummy on metal2.
         if {$name eq "cd2n"} {
+            set beside [lindex $plates([lindex $array $k [expr {$c + 1}]]) 0]
+            set above [lindex $plates([lindex $array [expr {$k + 1}] [expr {$c + 2}]]) 0]
+            if {$beside ne "holdn_l" || $above ne "topn"} {
+                error "cd2n at row $k, column $c has no route to topn (beside $beside, above $above)"
+            }
             set xt [expr {$x + 6.56}]
-            set yu [expr {($row_bottom($k) + $row_top($k)) / 2.0 + 1.0}]
-            lassign [find_strap topn [expr {$k + 1}] up metal4] layer ys
-            set yp [expr {$ys - 1.3}]
-            rect metal5 [expr {$xt - 0.8}] [expr {$yu - 0.8}] [expr {$xt + 0.8}] [expr {$yp + 0.8}]
-            rect metal4 [expr {$xt - 0.7}] [expr {$yu - 0.7}] [expr {$xt + 0.7}] [expr {$yu + 0.7}]
-            rect metal4 [expr {$xt - 0.7}] [expr {$yp - 0.7}] [expr {$xt + 0.7}] $ys
-            square via4 $xt $yu 0.59
-            square via4 $xt $yp 0.59
-            reach topn metal4 $ys $xt
+            set xn [expr {[column_x [expr {$c + 1}]] + 12.0}]
+            set xm [expr {[column_x [expr {$c + 2}]] + 6.56}]
+            set yu [expr {($row_bottom($k) + $row_top($k)) / 2.0 + 2.5}]
+            set yg [expr {($row_top($k) + $row_bottom([expr {$k + 1}])) / 2.0 + 1.0}]
+            set ym [expr {($row_bottom([expr {$k + 1}]) + $row_top([expr {$k + 1}])) / 2.0}]
+            rect metal5 [expr {$xt - 0.8}] [expr {$yu - 0.8}] [expr {$xn + 0.8}] [expr {$yu + 0.8}]
+            rect metal5 [expr {$xn - 0.8}] [expr {$yu - 0.8}] [expr {$xn + 0.8}] [expr {$yg + 0.8}]
+            rect metal5 [expr {$xn - 0.8}] [expr {$yg - 0.8}] [expr {$xm + 0.8}] [expr {$yg + 0.8}]
+            rect metal5 [expr {$xm - 0.8}] [expr {$yg - 0.8}] [expr {$xm + 0.8}] [expr {$ym + 0.8}]
+            foreach {xv yv} [list $xt $yu $xm $ym] {
+                rect metal4 [expr {$xv - 0.7}] [expr {$yv - 0.7}] [expr {$xv + 0.7}] [expr {$yv + 0.7}]
+                square via4 $xv $yv 0.59
+            }
             lassign [find_strap dac2n [expr {$k + 1}] up metal1] layer ys
             set xb [expr {$x + 8.6}]
             rect metal3 [expr {$xb - 0.2}] [expr {$row_top($k) - 0.2}] [expr {$xb + 0.2}] [expr {$row_top($k) + 0.5}]
