@@ -30,9 +30,9 @@ set nmos {
     m6  m24 nfet_01v8_lvt 4 0.15 holdp_r p12    vop
     m9  m27 nfet_01v8_lvt 1 0.15 holdp_r rst1   vcm
     m3  m21 nfet_01v8_lvt 2 0.15 csp     p12    vcm
-    m13 m31 nfet_01v8_lvt 1 0.15 dac1p   p34    vcm
+    m13 m31 nfet_01v8_lvt 1.5 0.15 dac1p   p34    vcm
     m12 m30 nfet_01v8     1 0.15 dac1p   d1n    vssa
-    m17 m35 nfet_01v8_lvt 1 0.15 dac2p   p34    vcm
+    m17 m35 nfet_01v8_lvt 1.5 0.15 dac2p   p34    vcm
     m16 m34 nfet_01v8     1 0.15 dac2p   d2n    vssa
 }
 set pmos {

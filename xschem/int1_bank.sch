@@ -137,12 +137,12 @@ C {devices/lab_pin.sym} 220 950 0 1 {name=l57 lab=dac1p}
 C {devices/lab_pin.sym} 180 980 0 0 {name=l58 lab=d1n}
 C {devices/lab_pin.sym} 220 1010 0 1 {name=l59 lab=vssa}
 C {devices/lab_pin.sym} 220 980 0 1 {name=l60 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 980 0 0 {name=M13 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 980 0 0 {name=M13 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 950 0 1 {name=l61 lab=dac1p}
 C {devices/lab_pin.sym} 740 980 0 0 {name=l62 lab=p34}
 C {devices/lab_pin.sym} 780 1010 0 1 {name=l63 lab=vcm}
 C {devices/lab_pin.sym} 780 980 0 1 {name=l64 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 2 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 960 0 0 0.2 0.2 {}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 1.5 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 980 0 0 {name=C13 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 950 0 0 {name=l69 lab=topp}
 C {devices/lab_pin.sym} 1880 1010 0 0 {name=l70 lab=dac2p}
@@ -158,12 +158,12 @@ C {devices/lab_pin.sym} 220 1210 0 1 {name=l77 lab=dac2p}
 C {devices/lab_pin.sym} 180 1240 0 0 {name=l78 lab=d2n}
 C {devices/lab_pin.sym} 220 1270 0 1 {name=l79 lab=vssa}
 C {devices/lab_pin.sym} 220 1240 0 1 {name=l80 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1240 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1240 0 0 {name=M17 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1210 0 1 {name=l81 lab=dac2p}
 C {devices/lab_pin.sym} 740 1240 0 0 {name=l82 lab=p34}
 C {devices/lab_pin.sym} 780 1270 0 1 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 780 1240 0 1 {name=l84 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 2 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 1220 0 0 0.2 0.2 {}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 1.5 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 1220 0 0 0.2 0.2 {}
 T {Side n} 100 1460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1500 0 0 {name=C14 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1500 0 0 {name=C15 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -271,12 +271,12 @@ C {devices/lab_pin.sym} 220 2250 0 1 {name=l151 lab=dac1n}
 C {devices/lab_pin.sym} 180 2280 0 0 {name=l152 lab=d1p}
 C {devices/lab_pin.sym} 220 2310 0 1 {name=l153 lab=vssa}
 C {devices/lab_pin.sym} 220 2280 0 1 {name=l154 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 2280 0 0 {name=M31 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 2280 0 0 {name=M31 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 2250 0 1 {name=l155 lab=dac1n}
 C {devices/lab_pin.sym} 740 2280 0 0 {name=l156 lab=p34}
 C {devices/lab_pin.sym} 780 2310 0 1 {name=l157 lab=vcm}
 C {devices/lab_pin.sym} 780 2280 0 1 {name=l158 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 2 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 2260 0 0 0.2 0.2 {}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 1.5 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2280 0 0 {name=C26 W=12.72 L=12.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 2250 0 0 {name=l163 lab=topn}
 C {devices/lab_pin.sym} 1880 2310 0 0 {name=l164 lab=dac2n}
@@ -292,9 +292,9 @@ C {devices/lab_pin.sym} 220 2510 0 1 {name=l171 lab=dac2n}
 C {devices/lab_pin.sym} 180 2540 0 0 {name=l172 lab=d2p}
 C {devices/lab_pin.sym} 220 2570 0 1 {name=l173 lab=vssa}
 C {devices/lab_pin.sym} 220 2540 0 1 {name=l174 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 2540 0 0 {name=M35 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 2540 0 0 {name=M35 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 2510 0 1 {name=l175 lab=dac2n}
 C {devices/lab_pin.sym} 740 2540 0 0 {name=l176 lab=p34}
 C {devices/lab_pin.sym} 780 2570 0 1 {name=l177 lab=vcm}
 C {devices/lab_pin.sym} 780 2540 0 1 {name=l178 lab=vssa}
-T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 2 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 2520 0 0 0.2 0.2 {}
+T {parked at VCM while Cs1 samples, so no net charge. NMOS alone, since an LVT PMOS with its source on VDDA leaks 0.4 uA into VCM at ff, 85 C. 1.5 um, as a plate that starts at VDDA sees only 0.8 V of gate drive at ss} 820 2520 0 0 0.2 0.2 {}
