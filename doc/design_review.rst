@@ -426,3 +426,45 @@ so their rows name the test that will cover them and say so.
      - Switch channels after 48 periods of steady operation, and give the source the input needs in
        the datasheet.
      - Not built yet. A channel-switch run at every corner and the datasheet's input section.
+   * - DR36
+     - The first drawing of the banks and the adder put about 264 fF a side on the OTA's virtual
+       ground and 594 fF on its output in the first hold, against 25 and 178 fF in the schematic's
+       estimate, and ``ota_step_int1`` read 0.846 % at tt against 0.2 %.
+     - high
+     - A wiring budget of 90 fF on the virtual ground and 350 fF on the output a side, summed over
+       the three cells. The banks and the adder are redrawn with their switches at the array's edge
+       and every plate on a short stub. The OTA's tail is 13 uA, with the sinks sized to keep the
+       output common mode on VCM.
+     - The ``wiring`` bench and its rows ``wiring_virtual_ground`` and ``wiring_output`` (74.7 and
+       218.6 fF, extracted cells), ``ota_step_int1`` and the 0.1 % row ``ota_step_int1_margin``
+       at every corner, and ``tests/test_wiring.py``.
+   * - DR37
+     - The first drawing coupled phase and DAC lines into one side of a pair: p12_b reached holdp_r
+       with 14.5 fF and holdn_r with 1.1 fF, and dac1n reached holdn_r with 21.3 fF where dac1p
+       reached holdp_r with 0.8 fF.
+     - medium
+     - Every p and n pair is drawn as a mirror with the same neighbours.
+     - The row ``wiring_coupling``, at most 0.5 fF between the two sides' couplings from any phase
+       line, or between mirrored DAC lines, to a pair of plate nets (0.28 fF, extracted cells).
+   * - DR38
+     - The switches bench read ``switch_dac_park_residual`` at 437.6 mV at ss, at a fall of p34e
+       that was the trapezoidal rule's ringing 10 ns after its rise. Read at the real end, the
+       trapezoidal rule gave 0.012 mV where second-order Gear and the trapezoidal rule at a tenth
+       of the tolerance agree on 1.0 to 1.1 mV.
+     - medium
+     - A gate's end is the first fall through half of VDDA after 60 ns high. The project
+       integrates with second-order Gear, and the park switches are 1.5 um wide.
+     - ``tests/test_switch_residuals.py`` (a record with the ringing, a short phase, a missing
+       fall) and the switches bench at every corner; its ss run shows no point-to-point alternation
+       over 10 mV on a gate line.
+   * - DR39
+     - ``ota_ac`` loaded the first hold with the first cut's lumped capacitors and ``step_error.py``
+       divided by a fixed 1/beta of 1.73 where the first drawing had 1.84, so ``ota_step_int1``
+       read about 6 % low and the OTA rows and the model's OTA figures rested on the wrong loads.
+     - medium
+     - The OTA benches close each stage around the drawn banks and adder in the quarter's switch
+       state (``benches/hold_loads.inc``), ``ota_ac`` prints both feedback factors, ``ota_step``
+       takes them from a small AC run over the same loads, and the sampler drives the drawn
+       int1_bank.
+     - ``ota_ac`` and ``ota_step`` at every corner, which print ``beta_int1`` and ``beta_int2``,
+       and ``tests/test_step_error.py`` (1/beta read from a log, a missing figure).

@@ -371,11 +371,10 @@ shrank by the same length, so the ladder's total and VSUM stay put. The model be
 both thresholds at ±0.505 FS (schematic banks).
 
 Both banks are drawn by their own scripts, `layout/int1_bank.tcl` and `layout/int2_bank.tcl`, in the
-manner of the OTA. The switches sit in two rows below the array, NMOS then PMOS, and the array sits
-above them with a channel of metal3 tracks above each row of units. A unit's top plate leaves
-upwards on metal4 from its centre and its bottom plate from the metal4 strip that the generator puts
-on its right edge. Every net ends on a metal4 riser right of the array, where its ports and the
-probed inner nets are labelled. The array maps, read from the bottom core row up, are below (d is a
+manner of the OTA. The switches stand in short columns at the array's edge beside the units they
+serve, side n turned 180 degrees from side p, and every top plate is strapped over its own units, so
+no plate net runs the array's width (see "Wiring budget" below for the first drawing and its cost).
+The array maps, read from the bottom core row up, are below (d is a
 dummy with both plates on vssa, and a ring of dummies surrounds each core).
 
 | bank | core rows | array |
@@ -493,25 +492,27 @@ pairs mirrored about the centre. Ca has three units a side, which no set of mirr
 the six Ca units take six of the eight cells round the centre, placed so that each side's three add
 up to the centre. The remaining two cells of that ring are a dummy pair.
 
-The summing-node tracks carry a vssa shield on either side in the switch channels, where phase
-lines run. The array channels carry only plate nets, so there each summing-node track has an empty
-track place on either side and a shield one place further out, and the tracks are 0.3 um wide. The
-sump and sumn risers stand 4 um from their neighbours, between the vssa riser and the quiet vsum and
-vcm risers. The extracted capacitors, from `signoff run signoff/adder.toml` (units and the
-capacitance that the extraction puts across their own plates), read as follows.
+The switches stand in two short rows under the array, side p left of the centre line and side n
+its mirror, and the phase lines run only below and above those rows. Each plate leaves its unit on a
+short stub into the gap beside it and runs on a track only as far as the array's own side needs. In
+every gap the summing-node tracks lie lowest and the bottom-plate tracks above them, so no stub
+crosses a track of the other kind, and Ca1's tracks are the lowest of the bottom plates. The
+extracted capacitors, from `signoff run signoff/adder.toml` (units and the capacitance that the
+extraction puts across their own plates), read as follows.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| c1 = Ca1/Ca | 2.6644 | 2.6647 | 2.6640 |
-| c2 = Ca2/Ca1 | 2.9898 | 2.9912 | 2.9881 |
+| c1 = Ca1/Ca | 2.6737 | 2.6728 | 2.6749 |
+| c2 = Ca2/Ca1 | 3.0039 | 3.0034 | 3.0046 |
 
-Magic puts 2.1 to 2.5 fF across the plates of every unit, about 7 % of its value, and 0.3 to 0.6 fF
-a unit from each side's bottom plates onto the other side's summing node. The summing node's own wiring
-comes to about 142 fF on sump and 153 fF on sumn, of which 110 to 117 fF goes to vssa (the
-extracted cell alone). Most of that is the metal3 tracks over the substrate, about 0.1 fF a micron
-of track, so it grows with the array's width.
+Magic puts 2.1 to 2.5 fF across the plates of every unit, about 7 % of its value. The short tracks
+took about 30 fF a side off the summing node's own capacitance, which sets the adder gain and with
+it the threshold taps. A shielded ballast plate a side (metal2 between vssa plates on metal1 and
+metal3, 25.9 and 28.7 um long) puts it back and evens the sides, so the extracted cell alone carries
+147.6 fF on sump and 146.4 fF on sumn against 142.1 and 152.7 fF before.
 
-**Shields at the track pitch raised Cp and bent the ratios.** The first drawing copied the banks'
+**Shields at the track pitch raised Cp and bent the ratios.** The first drawing (rows of switches
+below the array, shields in every channel) copied the banks'
 shields, at 0.8 um from each summing-node track in every channel. Extracted alone, it put 184 fF of
 wiring on sump, 138 fF of it to vssa, and c1 read 2.6755 and c2 2.9770 at tt (0.3 % high and
 0.8 % low), because the Ca1 units carried about 0.3 fF a unit more across their plates than the Ca2
@@ -552,6 +553,131 @@ offsets of its two plate stubs now follow from one `unit` value.
 **Minimum-width switches had no room for two vias.** Most adder switches are 0.5 um NMOS, where the
 source and drain vias of the banks' script sit 0.12 um apart on metal1. The adder's script takes
 each via out onto a metal1 tab beside the device and moves the gate strap further left.
+
+## Wiring budget
+
+The first drawing of the banks and the adder loaded the shared OTA with far more wiring than the
+schematic estimated. Every top-plate track ran the array's full width between vssa shields, and
+every switch sat in rows below the array, so in the first hold the virtual ground carried about
+264 fF a side and the output about 594 fF, against 25 and 178 fF in the estimate. The same drawing
+coupled clock and data lines into one side only: p12_b reached holdp_r with 14.5 fF and holdn_r with
+1.1 fF, and dac1n reached holdn_r with 21.3 fF where dac1p reached holdp_r with 0.8 fF. The OTA's
+first hold then slewed for most of its length, and `ota_step_int1` read 0.846 % at tt against 0.2 %.
+
+The `wiring` bench now reads the extracted netlists of int1_bank, int2_bank and the adder
+(`measure/wiring.py`). Per side it sums every extracted capacitor from a net that the first hold
+joins to the OTA's virtual ground or output to any other net, leaving out the capacitors' own devices
+and the capacitance across their plates, and it takes the largest p/n difference of coupling from
+any phase line, or between mirrored DAC lines, to a pair of plate nets. The extraction does not
+depend on the corner, so tt, ss and ff read alike.
+
+| figure (fF) | first drawing | redrawn | row |
+|---|---|---|---|
+| virtual ground, int1_bank (p / n) | 215.7 / 231.2 | 60.0 / 63.6 | |
+| virtual ground, int2_bank | 35.1 / 32.5 | 10.8 / 11.1 | |
+| virtual ground, worse side | 263.8 | 74.7 | at most 90 |
+| output, int1_bank | 264.9 / 252.6 | 105.6 / 104.5 | |
+| output, int2_bank | 143.8 / 86.8 | 35.2 / 34.6 | |
+| output, adder | 185.3 / 198.1 | 74.5 / 79.5 | |
+| output, worse side | 594.0 | 218.6 | at most 350 |
+| largest p/n coupling difference | 20.4 | 0.28 | at most 0.5 |
+
+In the redrawn cells the switches stand at the array's edge beside the units they serve and each
+plate leaves its unit on a short stub, as described under each cell above. In int1_bank side n is
+side p turned 180 degrees, so switches, buses and straps match exactly, and each side's two
+virtual-ground nets run side by side on metal4 so that they share their inner edges. p12_b now
+reaches holdp_r and holdn_r with 0.150 fF each, rst1 with 0.033 fF each, and p12 reaches p34e with
+0.47 fF against 14.6 fF. The largest remaining difference is dac1p to holdn_l against dac1n to
+holdp_l (0 against 0.28 fF), where cd2n's metal5 route crosses side p's bundle with no layer left
+for a shield.
+
+**Stacked metal does not shield in Magic's model.** A narrow metal4 strap over a metal3 strap still
+extracts about 72 aF per micron to the substrate, against 76 aF alone. Running each side's two
+virtual-ground nets side by side, so that they share their inner edges, took the virtual ground from
+72.7 / 79.7 to 61.1 / 68.5 fF.
+
+**Neighbouring units couple across the array.** At the old 1.5 um column gap two units couple
+0.56 fF, and because cd1p and cd2p sit in the middle row and cd1n and cd2n in the middle column,
+that alone put the p/n difference above 0.5 fF. int1_bank's columns are now 3.5 um apart.
+
+**Port buses of unequal reach.** Buses that reached the trunk at one end only let side n's p12 run
+beside von further than side p's ran beside vop (0.745 fF difference). The shared buses now run from
+the trunk past the whole switch column on both sides.
+
+**A device on its own copy.** Magic refuses to place a generated device exactly on a copy of itself,
+and the following `select cell` then returns the whole layout's box, so the turned side n landed off
+its place. The script places the turned copy far away first to learn its size, deletes it, and then
+places it at the turned centre. A layout procedure named `switch` also replaced Tcl's own `switch`,
+which the kit's generators use; it is `place_switch` now.
+
+**MIM clearances.** Metal3 via pads 1.0 um into a gap broke capm.11 and capm.2b (1.34 um from the
+capm and 1.2 um from the bottom plate), and a via2 under a MIM breaks capm.8. Tracks start 1.5 um
+into each gap, column gaps carry no metal3, and 0.8 um via4 squares, which wrote no cut to GDS, are
+1.18 um now.
+
+Two small couplings are left unshielded and are counted in the table. The vgp and vgn jumpers of
+int2_bank's Q4 shorts cross the vop, von and vgn drops (about 1.0 fF from vgp to vop and von), and in
+int1_bank's outer gaps the hold strap lies on the same capacitor's bottom-plate strap, which adds
+about 7 fF across Ch1 and puts a1 at 0.3736 against 0.375. No row covers a1, and the model takes the
+extracted Ch1 and Cs1.
+
+**The OTA's tail for the drawn loads.** With the wiring inside its budget the first hold still reads
+about 0.38 % with int1_bank alone redrawn (0.44 % with int2_bank and the adder alone), so the tail of
+the OTA is now 13 uA in place of 10 uA (M3 and M4 of 104 um in five fingers, the fingers at most
+21 um long for the latch-up rule), for about 3 uA more supply current. The sinks must then carry
+11.5 uA, a top source and half the tail, at the gate voltage that the CMFB's reference gives. With
+the sinks unchanged the output common mode sat 38 mV above VCM (`ota_ac` at tt). The sinks are now
+five fingers of 5.75 um, the replica's current density, and their degeneration resistors are
+59.6 um long, so that their drop at 11.5 uA equals the replica chain's at 2 uA, and the output
+common mode reads 1.4 mV below VCM. The shorter resistors are drawn with their tops level with the
+row's, because with their bottoms level their upper contacts missed the pins.
+
+| corner | error_int1_pct, first drawing, 10 uA | redrawn, 13 uA | error_int2_pct, redrawn |
+|---|---|---|---|
+| tt | 0.902 | 0.0030 | 0.0197 |
+| ss | not run | 0.0409 | 0.0168 |
+| ff | not run | 0.0103 | 0.0254 |
+
+The redrawn column comes from `ota_step` (`signoff sim`) with both feedback factors taken from the
+drawn loads (1/beta of 1.77, 1.75 and 1.80 for the first hold at tt, ss and ff). The first column is
+the same bench on the first drawing, where 1/beta was 1.84.
+
+**The OTA's own benches used the first cut's loads.** `ota_ac` loaded the first hold with lumped
+capacitors (1.654 pF for Cs1 and both CD, 10 fF on the virtual ground and 173 fF on the output), and
+`step_error.py` divided by a fixed 1/beta of 1.73. Each stage of `ota_ac` is now closed around the
+drawn banks and adder themselves, held in the quarter's switch state by static gates
+(`benches/hold_loads.inc`), and it prints both feedback factors. `ota_step` takes its 1/beta from a
+small AC run over the same loads (`benches/ota_beta.sp`), and the model takes the OTA's input and
+wiring capacitance of each hold from those factors and the extracted capacitors. A virtual ground
+held at VCMI through 1 Tohm sat at 78 mV, because the drawn switches leak far more than that
+resistor carries, so a 1 TH inductor holds it at DC now. The sampler bench drives the drawn
+int1_bank itself.
+
+**The trapezoidal rule read a ringing gate line as a phase edge.** At ss the switches bench read
+`switch_dac_park_residual` at 437.6 mV and `switch_cs1_top_residual` at 8.7 mV, 1 ns before the first
+fall of p34e through 0.95 VDDA after the read window. That fall came 10 ns after p34e rose: with
+ngspice stepping about 10 ns, p34e, p12 and d1n_b alternated from one time point to the next, the
+trapezoidal rule's numerical ringing on lines that the first drawing coupled (p34e to p12 14.6 fF).
+`measure/switch_residuals.py` now takes a gate's end as the first fall through half of VDDA after
+it has been high for 60 ns, and the last fall through 95 % before that (p4 stays high only about
+100 ns at ss). With the right instant the trapezoidal rule read the park residual at 0.012 mV, but
+second-order Gear and the trapezoidal rule at a tenth of the tolerance agreed on 1.0 to 1.1 mV, so
+the ringing had also moved the plates. The project's options now use second-order Gear, which shows
+no point-to-point alternation over 10 mV on any gate line of the ss run (against up to 109 mV with
+the trapezoidal rule), for about the same run time (`ota_step` at tt, 7 minutes either way, 0.147
+against 0.138 % before the redraw). The park switches, whose gate drive is only 0.8 V at ss when a
+plate starts at VDDA, are now 1.5 um wide in place of 1 um.
+
+| switches at ss (mV) | first drawing, trapezoidal | 13 uA tail, trapezoidal | 13 uA tail, Gear | redrawn, Gear | row |
+|---|---|---|---|---|---|
+| cs1_short_residual | 0.286 | 0.041 | 0.029 | 0.059 | at most 0.26 |
+| cs1_top_residual | 8.7 | 0.00038 | 0.020 | 0.000023 | at most 0.26 |
+| dac_park_residual | 437.6 | 0.012 | 1.109 | 0.000045 | at most 0.81 |
+| sum_reset_residual | 0.951 | 0.337 | 0.302 | 0.225 | at most 0.4 |
+
+The first column was read at the old instant. The middle columns are the first drawing with the
+13 uA tail (`signoff sim switches --corner ss`, the gate lines written out), and the last one the
+redrawn cells with 1.5 um park switches.
 
 ## Sampler and comparator
 
