@@ -6,7 +6,9 @@ difference-equation runs of the loop. Every finding below was worked as a concre
 the plan was changed where it held. No limit of the specification was eased. The right-hand column
 names the test or run that covers each case, or says plainly that it is not built yet. Rows marked
 R1 to R4 come from a second reading of the plan, made after the first cut was drawn, and DR14 to DR19
-from a third, made after the first cut had been simulated as a whole loop. Figures quoted in the last
+from a third, made after the first cut had been simulated as a whole loop. DR20 to DR35 come from a
+fourth reading, before the banks and the adder were drawn, and DR36 to DR39 from a fifth, made on the
+first extraction of all six drawn cells. Figures quoted in the last
 column name their run; the README's results table holds the current figure of every row.
 
 .. list-table::
