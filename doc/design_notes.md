@@ -679,6 +679,26 @@ The first column was read at the old instant. The middle columns are the first d
 13 uA tail (`signoff sim switches --corner ss`, the gate lines written out), and the last one the
 redrawn cells with 1.5 um park switches.
 
+**Loop check after the redraw.** `make plot-loop-nodes` runs `modulator_dc_negative` (-0.5 FS, 160
+periods) with the summing node, both hold capacitors and the common modes written out, and plots
+them at each strobe against the decision (`doc/loop_nodes_tt.png`, `doc/loop_nodes_ss.png`). At tt
+every decision lies on the side of the threshold (37.6 mV at the node) that its sum gives, the
+weighted mean reads -0.50000 (0.0013 % FS), and from period 20 on VCM stays within 0.897 to 0.905 V,
+the OTA output common mode 0.7 to 12 mV under it, the input common mode at 0.53 to 0.59 V against
+VCMI's 0.54 V, and the summing node's at 1.12 V, VSUM's level. At -0.5 FS the input sits midway
+between two levels, so the sum walks slowly through a limit cycle: from period 20 to 90 the zero
+decisions climb towards the upper threshold until one +1 decision (sum 40 mV) resets the walk, and
+the first integrator then reaches 0.44 V, which `integrator1_peak_negative` reads as 0.366 FS
+against 0.217 FS in a run before the redraw whose walk held no +1 decision. At ss the mean reads
+-0.49952 (0.049 % FS) with every decision after start-up on its sum's side, VCM at 0.809 to 0.823 V
+and the output common mode 9 to 23 mV under it.
+
+The release of reset disturbs every common mode at both corners. In the first periods after it the
+OTA's input and output common modes fall to 0.14 to 0.29 V, VCM itself dips to 0.64 V at ss (0.73 V
+at tt) and the summing node's common mode to 0.69 V, and they return over about ten periods, as the
+CMFB refreshes once a period in Q4. At ss one decision there reads 0 on a sum of about -80 mV, which
+is the listed start-up decision error; at tt the same dip passes with every decision right.
+
 ## Sampler and comparator
 
 **The sampler's THD read -87 dBc at ff when the sample was taken after p34 fell.** The main switch's
