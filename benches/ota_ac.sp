@@ -60,8 +60,17 @@ x4 g4p g4n o4p o4n c4 c4 vcm lo hi hi lo vddol 0 stage
 vin din 0 dc 0 ac 1
 ein4p e4p vcmi din 0 0.5
 ein4n e4n vcmi din 0 -0.5
-rin4p e4p g4p 200 noisy=0
-rin4n e4n g4n 200 noisy=0
+rin4p e4p a4p 200 noisy=0
+rin4n e4n a4n 200 noisy=0
+* Under mismatch the OTA's own offset times its gain drives an open loop to a rail, so a servo
+* through 1 GH holds the outputs together at DC and the input arrives through 1 F, as at the swing
+* edges below.
+ca4p a4p g4p 1
+ca4n a4n g4n 1
+es4p s4p vcmi value={0.5*(v(o4p) - v(o4n))}
+es4n s4n vcmi value={-0.5*(v(o4p) - v(o4n))}
+ls4p s4p g4p 1e9
+ls4n s4n g4n 1e9
 cl4p o4p 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
 cl4n o4n 0 {0.05*2.67p + 0.05*0.33p + 0.05*0.267p + 10f + 0.33p + 0.267p}
 

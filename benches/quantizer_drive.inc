@@ -59,8 +59,10 @@ bvop vop_src 0 v = v(vdda_ideal)*(0.5 + full_scale/2*v(level)*v(ca2)/c2*v(hold))
 bvon von_src 0 v = v(vdda_ideal)*(0.5 - full_scale/2*v(level)*v(ca2)/c2*v(hold))
 rvop vop_src vop {closed_loop_output}
 rvon von_src von {closed_loop_output}
-rvgp vgp vcmi {closed_loop_output}
-rvgn vgn vcmi {closed_loop_output}
+* The OTA's loop holds its inputs at VCMI. Through 15 k they let Ch2 charge through 30 k in series,
+* and at ss the node was still 4 mV short of its step at the strobe (3 mV read as kick).
+rvgp vgp vcmi 100
+rvgn vgn vcmi 100
 
 * Loads of the blocks left out: CMFB switch gates on p4, controller inputs
 cp4 p4 0 3f
