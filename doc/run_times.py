@@ -10,6 +10,7 @@ holds the sign-off's end. Planted faults rerun their rows in faults/NAME/run and
 """
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -20,7 +21,12 @@ class TimesError(Exception):
 
 def span(folder):
     """First and last modification time of the files below a folder."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # A link is timed by itself, not by its target, because a run links the controller's .vvp,
+    # which was built long before the run started.
+    times = []
+    for parent, _, names in os.walk(folder):
+        for name in names:
+            times.append(os.lstat(os.path.join(parent, name)).st_mtime)
     if not times:
         raise TimesError(f"{folder}: no files")
     return min(times), max(times)

@@ -43,6 +43,22 @@ class RunTimesTest(FolderCase, unittest.TestCase):
         self.assertIn("| model | 1 | 300 | 300 |", result.stdout)
         self.assertIn("| all | 4 | 1640 | 1000 from the first start to the last end |", result.stdout)
 
+    def test_link_counts_from_its_own_time(self):
+        self.tree()
+        target = self.folder / "rtl" / "carvox_ctrl.vvp"
+        touch(target, 100)
+        link = self.folder / "spec" / "modulator_cpu" / "tt" / "carvox_ctrl.vvp"
+        touch(link.parent / "run.sp", 1500)
+        touch(link.parent / "run.log", 1559)
+        link.symlink_to(target)
+        os.utime(link, (1530, 1530), follow_symlinks=False)
+        linked_folder = self.folder / "spec" / "modulator_cpu" / "tt" / "rtl"
+        linked_folder.symlink_to(target.parent, target_is_directory=True)
+        os.utime(linked_folder, (1530, 1530), follow_symlinks=False)
+        result = run("run_times.py", self.folder, folder=DOC)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| modulator_cpu tt | 500 | 559 | 59 |", result.stdout)
+
     def test_missing_folder_fails(self):
         result = run("run_times.py", self.folder / "nothing", folder=DOC)
         self.assertNotEqual(result.returncode, 0)
