@@ -74,7 +74,7 @@ model_parameters() {
   done
 
   python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
-    --directions out > "$SIGNOFF_DIR/thresholds.txt"
+    --directions search > "$SIGNOFF_DIR/thresholds.txt"
   python3 measure/step_error.py "$SIGNOFF_DIR/step.txt" "$SIGNOFF_DIR/step_negative.txt" --hold int1:p12t:1.73 --hold int2:p3:1.61 \
     > "$SIGNOFF_DIR/step_error.txt"
   python3 measure/model_parameters.py --vdda "$SIGNOFF_VDD" --temperature "$SIGNOFF_TEMP" \

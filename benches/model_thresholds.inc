@@ -8,29 +8,45 @@
 .param tramp = 2u
 .param tfirst = 2.05u
 
-* Sweep schedule
-* One period a level, outward, first about the high threshold and then the low one: 0.20 to 0.40 FS
-* in steps of 0.05, 0.42 to 0.58 FS in steps of 0.01, and 0.60 to 0.80 FS in steps of 0.05, so
-* that a threshold far from its design value is still found.
+* Threshold searches
+* From period 8, six periods a threshold, the high one first: a binary search on the 0.01 FS grid
+* that starts at 0.50 FS and moves by 0.16, 0.08, 0.04, 0.02 and 0.01 FS, away from a decision
+* beyond the threshold and towards one short of it. Its last two levels on either side are adjacent
+* grid points for any threshold from 0.19 to 0.81 FS. Each search keeps its offset from 0.50 FS on a
+* capacitor, which a gated current moves between 0.85 and 0.89 of the period, while the comparators
+* hold the decision that the strobe at the start of Q4 latched. The new level is then steady from
+* 0.9 of the period, as the input path's Ca samples it in Q1 and Q2.
 .param first_sweep = 8
-.param levels = 27
+.param levels = 6
+.param first_move = 0.16
+.param move_start = 0.85
+.param move_width = 0.04
+.param state_farad = 1n
 
 bperiod period 0 v = floor((time - tfirst + 0.1*tperiod) / tperiod)
-bsweep sweep 0 v = floor((v(period) - first_sweep) / levels)
-bstep step 0 v = v(period) - first_sweep - levels*v(sweep)
-bmagnitude magnitude 0 v = v(step) < 5 ? 0.2 + 0.05*v(step) :
-+ (v(step) < 22 ? 0.42 + 0.01*(v(step) - 5) : 0.6 + 0.05*(v(step) - 22))
+* The solver gives the period count only to within its tolerance, so every count is rounded.
+bsweep sweep 0 v = floor((v(period) - first_sweep + 0.5) / levels)
+bstep step 0 v = floor(v(period) - first_sweep - levels*v(sweep) + 0.5)
+bmove move 0 v = v(step) < levels - 1.5 ? first_move / pow(2, v(step)) : 0
+vwindow window 0 pulse(0 1 {tfirst + move_start*tperiod - tperiod} 1n 1n {move_width*tperiod - 1n} {tperiod})
+bbeyond_high beyond_high 0 v = v(cmphi) > 0.5*v(vdda_ideal) ? 1 : 0
+bbeyond_low beyond_low 0 v = v(cmplo) > 0.5*v(vdda_ideal) ? 0 : 1
+bsearch_high 0 offset_high i = abs(v(sweep)) < 0.5 ? v(window)*v(move)*(1 - 2*v(beyond_high))*state_farad/(move_width*tperiod) : 0
+bsearch_low 0 offset_low i = abs(v(sweep) - 1) < 0.5 ? v(window)*v(move)*(1 - 2*v(beyond_low))*state_farad/(move_width*tperiod) : 0
+chigh_state offset_high 0 {state_farad}
+clow_state offset_low 0 {state_farad}
+bmagnitude magnitude 0 v = 0.5 + 0.01*floor(100*(v(sweep) < 0.5 ? v(offset_high) : v(offset_low)) + 0.5)
 
 * Ca2 path gain
-* Eight periods through the Ca2 path at +-0.2, +-0.4, +-0.6 and +-0.8 FS follow the sweeps. Their
+* Eight periods through the Ca2 path at +-0.2, +-0.4, +-0.6 and +-0.8 FS follow the searches. Their
 * sums against the input path's give the model its effective c2 (path flag 3, which trips nothing).
 .param gain_start = {first_sweep + 2*levels}
 .param gain_periods = 8
-bgain gain 0 v = (v(period) >= gain_start && v(period) < gain_start + gain_periods) ? 1 : 0
-bgainstep gainstep 0 v = max(v(period) - gain_start, 0)
+bgain gain 0 v = (v(period) > gain_start - 0.5 && v(period) < gain_start + gain_periods - 0.5) ? 1 : 0
+bgainstep gainstep 0 v = max(floor(v(period) - gain_start + 0.5), 0)
 blevel level 0 v = v(gain) > 0.5 ?
 + (0.2 + 0.2*floor(v(gainstep)/2)) * (1 - 2*(v(gainstep) - 2*floor(v(gainstep)/2))) :
-+ ((v(sweep) < 0 || v(sweep) > 1) ? 0 : (1 - 2*v(sweep)) * v(magnitude))
++ ((v(sweep) < -0.5 || v(sweep) > 1.5) ? 0 : (1 - 2*v(sweep)) * v(magnitude))
 bpath path 0 v = 3*v(gain)
 bca2 ca2 0 v = v(gain)
 
@@ -68,7 +84,7 @@ let ga = ca / csum
 print cp ga
 set adder_gain = "$&ga"
 
-* Sweeps
+* Searches
 * The OTA outputs are driven stiffly here, so that the Ca2 path's gain is read on a settled y2. The
 * model takes the OTA's settling from the step bench.
 alter rsump = 1e15
@@ -76,7 +92,7 @@ alter rsumn = 1e15
 alter rvop = 1k
 alter rvon = 1k
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 71u 0 5n
+tran 1n 29.6u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time

@@ -106,6 +106,37 @@ def trip(sweep, rows):
     return sign, direction, 0.5 * (levels[index] + levels[index + 1])
 
 
+def bracket(sweep, rows):
+    """Sign, and the midpoint between the largest level short of the threshold and the smallest beyond it."""
+    levels = np.array([row["level"] for row in rows])
+    sign = np.sign(levels.mean())
+    if sign == 0 or np.any(np.sign(levels) != sign):
+        raise codes.MeasureError(f"sweep {sweep}: levels of both signs, cannot tell the threshold")
+    beyond = np.array([row["high"] if sign > 0 else not row["low"] for row in rows])
+    magnitudes = np.abs(levels)
+    if beyond.all() or not beyond.any():
+        raise codes.MeasureError(f"sweep {sweep}: every level from {magnitudes.min():.4f} to "
+                                 f"{magnitudes.max():.4f} FS gives the same decision")
+    short, past = magnitudes[~beyond].max(), magnitudes[beyond].min()
+    if short > past:
+        raise codes.MeasureError(f"sweep {sweep}: {short:.4f} FS is short of the threshold but "
+                                 f"{past:.4f} FS is beyond it")
+    return sign, sign * 0.5 * (short + past)
+
+
+def search(sweep, rows):
+    """Threshold of a binary search, halfway between the closest levels on either side of it."""
+    sign, level = bracket(sweep, rows)
+    return sign, "search", level
+
+
+def refined(sweep, rows):
+    """Threshold of a coarse then a fine pass from one side, halfway between the closest levels around it."""
+    sign, level = bracket(sweep, rows)
+    direction = "out" if abs(rows[-1]["level"]) > abs(rows[0]["level"]) else "in"
+    return sign, direction, level
+
+
 def main(arguments):
     parser = codes.Parser(description=__doc__)
     parser.add_argument("--file", default="quantizer.txt", help="sweep table, relative to $SIGNOFF_DIR")
@@ -115,8 +146,10 @@ def main(arguments):
                         help="the thresholds that the record sweeps")
     parser.add_argument("--paths", choices=("input", "ca2", "both"), default="both",
                         help="the paths that the record sweeps")
-    parser.add_argument("--directions", choices=("out", "in", "both"), default="both",
-                        help="the directions in which the record sweeps")
+    parser.add_argument("--directions", choices=("out", "in", "both", "search"), default="both",
+                        help="the directions in which the record sweeps, or a binary search in each sweep")
+    parser.add_argument("--refined", action="store_true",
+                        help="each sweep is a coarse and then a fine pass from its side, not a row of even steps")
     parser.add_argument("--kick-window", type=float, default=50e-9,
                         help="time after the strobe in which the kick is taken, in s")
     parser.add_argument("--drive-c2", type=float, default=8.0,
@@ -128,6 +161,7 @@ def main(arguments):
     thresholds = ("high", "low") if options.thresholds == "both" else (options.thresholds,)
     swept_paths = tuple(PATHS.values()) if options.paths == "both" else (options.paths,)
     directions = ("out", "in") if options.directions == "both" else (options.directions,)
+    find = search if options.directions == "search" else (refined if options.refined else trip)
     table = codes.read_table(options.file, COLUMNS)
     rows, supply = periods(table, options.kick_window)
     gain = table["ga"][-1]
@@ -146,7 +180,7 @@ def main(arguments):
         paths = {row["path"] for row in members}
         if len(paths) != 1 or paths.pop() not in PATHS:
             raise codes.MeasureError(f"sweep {sweep}: path flag is not one of {sorted(PATHS)} throughout")
-        sign, direction, level = trip(sweep, members)
+        sign, direction, level = find(sweep, members)
         key = ("high" if sign > 0 else "low", PATHS[members[0]["path"]], direction)
         if key[0] not in thresholds or key[1] not in swept_paths or key[2] not in directions:
             raise codes.MeasureError(f"sweep {sweep}: a sweep of the {key[0]} threshold through the "

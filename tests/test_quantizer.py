@@ -25,7 +25,7 @@ def sweep_levels(sign, direction):
 
 
 def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0,
-                double_strobes=(), signs=(1, -1), order=ORDER, ca2_gain=1.0, gain_levels=()):
+                double_strobes=(), signs=(1, -1), order=ORDER, ca2_gain=1.0, gain_levels=(), searches=None):
     """A sweep record whose comparators trip at the given levels, one row every 2 ns.
 
     trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
@@ -33,12 +33,13 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
     starts 100 ns after each strobe. chatter flips the decision of one period. Two kick-only periods
     at +-1.5 FS follow the sweeps, and then a gain-only period at each of gain_levels. The node
     follows the Ca2 path ca2_gain times as strongly as the input path. The periods in double_strobes get a second strobe early in the
-    period, as the phase driver gives under reset.
+    period, as the phase driver gives under reset. searches maps a sweep's key to its own levels, in place of the grid.
     """
     periods = [(0.0, -1, 0, None)] * startup
     order = [key for key in order if key[0] in signs]
     for sweep, (sign, path, direction) in enumerate(order):
-        for level in sweep_levels(sign, direction):
+        levels = searches[(sign, path, direction)] if searches else sweep_levels(sign, direction)
+        for level in levels:
             periods.append((level, sweep, path, (sign, path, direction)))
     periods += [(1.5, len(order), 2, None), (-1.5, len(order), 2, None)]
     periods += [(level, len(order) + 1, 3, None) for level in gain_levels]
@@ -232,6 +233,106 @@ class InputPathTest(RecordCase, unittest.TestCase):
         # A whole bench record holds sweeps that the model's options leave out
         write_table(self.file, nominal_trips())
         self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "leave out")
+
+
+def search_levels(trip, moves=(0.16, 0.08, 0.04, 0.02, 0.01)):
+    """The levels of the model's binary search for a threshold at trip, from 0.50 FS."""
+    sign, magnitude = np.sign(trip), 0.5
+    levels = [sign * magnitude]
+    for move in moves:
+        magnitude += -move if magnitude > abs(trip) else move
+        levels.append(sign * round(magnitude, 2))
+    return levels
+
+
+class SearchTest(RecordCase, unittest.TestCase):
+    """The model's record: a binary search for each threshold through the input path."""
+
+    ORDER = [(1, 0, "search"), (-1, 0, "search")]
+    OPTIONS = ("--settle", "0", "--paths", "input", "--directions", "search")
+
+    def write(self, high, low, **changes):
+        trips = {(1, 0, "search"): high, (-1, 0, "search"): low}
+        searches = {key: search_levels(trip) for key, trip in trips.items()}
+        write_table(self.file, trips, order=self.ORDER, searches=searches, **changes)
+
+    def test_trips(self):
+        for high, low, found_high, found_low in ((0.513, -0.487, 0.515, -0.485), (0.4999, -0.5001, 0.495, -0.505),
+                                                 (0.196, -0.8, 0.195, -0.805)):
+            with self.subTest(high=high, low=low):
+                self.write(high, low)
+                values = self.assertFigures(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder))
+                self.assertAlmostEqual(values["trip_high_input_search_fs"], found_high, places=9)
+                self.assertAlmostEqual(values["threshold_high_fs"], found_high, places=9)
+                self.assertAlmostEqual(values["threshold_low_fs"], found_low, places=9)
+                self.assertNotIn("hysteresis_mv", values)
+
+    def test_gain_periods(self):
+        levels = (0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8)
+        self.write(0.513, -0.487, ca2_gain=1.006, gain_levels=levels)
+        values = self.assertFigures(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder))
+        self.assertAlmostEqual(values["c2_effective"], 8.048, places=6)
+
+    def test_threshold_out_of_reach(self):
+        self.write(0.83, -0.5)
+        self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "same decision")
+
+    def test_decisions_disagree(self):
+        # The third level (0.42 FS) is read beyond a threshold that 0.45 FS is short of.
+        self.write(0.45, -0.5, chatter=5)
+        self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "short of the threshold")
+
+    def test_sweep_record_is_no_search(self):
+        write_table(self.file, nominal_trips())
+        self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "second")
+
+
+def refined_levels(trip, direction, periods=19):
+    """The levels of a bench sweep in its coarse and fine passes, settling periods first."""
+    sign, inward = np.sign(trip), direction == "in"
+    position, passes = 0, 0
+    levels = []
+    for step in range(periods):
+        magnitude = (0.55 - 0.0025 * position) if inward else (0.45 + 0.0025 * position)
+        levels.append(sign * round(magnitude, 4))
+        if step < 2 or step == periods - 1:
+            continue
+        change = (magnitude > abs(trip)) != inward
+        if change and passes < 2:
+            passes += 1
+        position += {0: 4, 1: -4 if change else 1}.get(passes, 0)
+    return levels
+
+
+class RefinedTest(RecordCase, unittest.TestCase):
+    """The bench's record: each sweep a coarse and then a fine pass from its own side."""
+
+    def write(self, trips, **changes):
+        searches = {key: refined_levels(trip, key[2]) for key, trip in trips.items()}
+        write_table(self.file, trips, searches=searches, **changes)
+
+    def test_nominal(self):
+        self.write(nominal_trips())
+        values = self.assertFigures(run("quantizer.py", "--refined", signoff_dir=self.folder))
+        self.assertAlmostEqual(values["trip_high_input_out_fs"], 0.50375, places=6)
+        self.assertAlmostEqual(values["trip_high_input_in_fs"], 0.49625, places=6)
+        self.assertAlmostEqual(values["trip_low_ca2_out_fs"], -0.50375, places=6)
+        self.assertAlmostEqual(values["hysteresis_mv"], 0.0075 * TO_NODE_MV, places=5)
+        self.assertAlmostEqual(values["path_gap_mv"], 0.0, places=6)
+
+    def test_trips_across_the_range(self):
+        for trip in (0.4501, 0.4549, 0.5, 0.5001, 0.5474, 0.5499):
+            with self.subTest(trip=trip):
+                trips = nominal_trips() | {(1, 0, "out"): trip, (1, 0, "in"): trip}
+                self.write(trips)
+                values = self.assertFigures(run("quantizer.py", "--refined", signoff_dir=self.folder))
+                expected = 0.45 + 0.0025 * np.floor((trip - 0.45) / 0.0025 + 1e-9) + 0.00125
+                self.assertAlmostEqual(values["trip_high_input_out_fs"], expected, places=6)
+                self.assertAlmostEqual(values["trip_high_input_in_fs"], expected, places=6)
+
+    def test_refined_record_is_no_grid_sweep(self):
+        self.write(nominal_trips())
+        self.assertFails(run("quantizer.py", signoff_dir=self.folder), "decisions change")
 
 
 class BadInputTest(RecordCase, unittest.TestCase):
