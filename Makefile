@@ -148,25 +148,30 @@ sim: netlist layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# The drawn cells' own configurations are short and run on one core each beside the modulator's,
-# whose output is shown as it comes; theirs follows in order once every run has ended.
+# The drawn cells' own configurations are short, so they run one after another on one processor
+# beside the modulator's, which takes the others. Its output is shown as it comes, and theirs
+# follows in order once both have ended.
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
+PROCESSORS := $(shell nproc)
 
 signoff: netlist layout model
 	@mkdir -p $(SIGNOFF_LOGS)
-	@failed=0; pids=""; configs=""; \
+	@configs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/carvox.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
-	  pids="$$pids $$!"; configs="$$configs $$config"; \
+	  configs="$$configs $$config"; \
 	done; \
+	( failed=0; \
+	  for config in $$configs; do \
+	    signoff run $$config -j 1 > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || failed=1; \
+	  done; \
+	  exit $$failed ) & \
+	cells=$$!; \
+	failed=0; \
 	echo "== signoff run signoff/carvox.toml"; \
-	signoff run signoff/carvox.toml || failed=1; \
-	set -- $$configs; \
-	for pid in $$pids; do \
-	  config=$$1; shift; \
-	  wait $$pid || failed=1; \
+	signoff run signoff/carvox.toml -j $$(( $(PROCESSORS) > 2 ? $(PROCESSORS) - 1 : 1 )) || failed=1; \
+	wait $$cells || failed=1; \
+	for config in $$configs; do \
 	  echo "== signoff run $$config"; \
 	  cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
 	done; \
