@@ -7,16 +7,23 @@
 .param tfirst = 2.05u
 
 * Sweep schedule
-* Four sweeps of 41 levels about one threshold, two settling periods each, from period 8 on: the
-* input path outward and inward, then the Ca2 path outward and inward. A level holds from 0.9 of
-* the period before, after that period's decision and kick, so Ca samples it whole in Q1 and Q2.
-* Twelve periods at +-1.5 FS through the Ca2 path then take the kick where both preamplifiers are
-* far from balance. Each threshold is a deck of its own, so that the two halve the longest run.
+* Four sweeps about one threshold, 19 periods each, from period 8: the input path outward and inward,
+* then the Ca2 path outward and inward. Each holds its first level (0.45 FS outward, 0.55 FS inward)
+* for two settling periods, and then moves 0.01 FS a period until the decision changes. It goes back
+* to the level before the change and moves on from there in steps of 0.0025 FS until the decision
+* changes again, and stays there. The last level short of the change and the first beyond it are
+* then 0.0025 FS apart, and each was reached from the sweep's own side, as in a sweep of 0.0025 FS
+* steps. A level holds from 0.9 of the period before, after that period's decision and kick, so Ca
+* samples it whole in Q1 and Q2. Twelve periods at +-1.5 FS through the Ca2 path then take the kick
+* where both preamplifiers are far from balance. Each threshold is a deck of its own, so that the
+* two halve the longest run.
 .param first_sweep = 8
-.param sweep_periods = 43
-.param levels = 41
+.param sweep_periods = 19
+.param settle_periods = 2
 .param level_start = 0.45
-.param level_step = 0.0025
+.param level_end = 0.55
+.param fine_step = 0.0025
+.param coarse_steps = 4
 .param sweeps = 4
 .param kick_start = {first_sweep + sweeps*sweep_periods}
 .param kick_periods = 6
@@ -24,15 +31,45 @@
 
 * Level of each period in FS, the sweep it belongs to, and which path carries it (0 input, 1 Ca2,
 * 2 Ca2 for the kick alone)
+* The solver gives the period count only to within its tolerance, so every count is rounded.
 bperiod period 0 v = floor((time - tfirst + 0.1*tperiod) / tperiod)
 * The sweep index counts 0 to 3 for the high threshold and 4 to 7 for the low one.
-bsweep sweep 0 v = floor((v(period) - first_sweep) / sweep_periods) + sweeps*first_threshold
-bstep step 0 v = max(v(period) - first_sweep - sweep_periods*(v(sweep) - sweeps*first_threshold) - 2, 0)
-bkick kick 0 v = (v(period) >= kick_start && v(period) < kick_start + 2*kick_periods) ? 1 : 0
-blevel level 0 v = v(kick) > 0.5 ? kick_level*(v(period) < kick_start + kick_periods ? 1 : -1) :
-+ ((v(sweep) < sweeps*first_threshold || v(sweep) > sweeps*first_threshold + 3) ? 0 :
-+ (1 - 2*(v(sweep) > 3.5)) * (level_start + level_step*(floor(v(sweep)/2) == v(sweep)/2 ? v(step) : levels - 1 - v(step))))
-bpath path 0 v = v(kick) > 0.5 ? 2 : ((v(sweep) - 4*floor(v(sweep)/4)) > 1.5 ? 1 : 0)
+bsweep sweep 0 v = floor((v(period) - first_sweep + 0.5) / sweep_periods) + sweeps*first_threshold
+bstep step 0 v = floor(v(period) - first_sweep - sweep_periods*(v(sweep) - sweeps*first_threshold) + 0.5)
+binward inward 0 v = v(sweep) - 2*floor(v(sweep)/2 + 0.25)
+bswept swept 0 v = (v(period) > first_sweep - 0.5 && v(period) < kick_start - 0.5) ? 1 : 0
+bkick kick 0 v = (v(period) > kick_start - 0.5 && v(period) < kick_start + 2*kick_periods - 0.5) ? 1 : 0
+
+* Sweep state
+* Two capacitors hold the sweep's position, in fine steps from its first level, and its pass (0 coarse,
+* 1 fine, 2 done). Gated currents move them while the comparators hold the decision that the strobe
+* at the start of Q4 latched: the pass between 0.80 and 0.84 of the period, and the position after
+* it, between 0.85 and 0.89, from the new pass. A change of decision ends a pass, so a fine pass that
+* has just begun goes back one coarse step. The last period of each sweep clears both for the next.
+.param state_farad = 1n
+.param move_width = 0.04
+.param clear_tau = 5n
+vpass_window pass_window 0 pulse(0 1 {tfirst - 0.2*tperiod} 1n 1n {move_width*tperiod - 1n} {tperiod})
+vmove_window move_window 0 pulse(0 1 {tfirst - 0.15*tperiod} 1n 1n {move_width*tperiod - 1n} {tperiod})
+bbeyond beyond 0 v = first_threshold < 0.5 ? (v(cmphi) > 0.5*v(vdda_ideal) ? 1 : 0) :
++ (v(cmplo) > 0.5*v(vdda_ideal) ? 0 : 1)
+bchange change 0 v = abs(v(beyond) - v(inward)) > 0.5 ? 1 : 0
+bmoving moving 0 v = (v(swept) > 0.5 && v(step) > settle_periods - 0.5 && v(step) < sweep_periods - 1.5) ? 1 : 0
+bclearing clearing 0 v = (v(swept) > 0.5 && v(step) > sweep_periods - 1.5) ? 1 : 0
+bpass pass 0 v = floor(v(pass_state) + 0.5)
+bposition position 0 v = floor(v(position_state) + 0.5)
+bpass_rate 0 pass_state i = state_farad*(v(pass_window)*v(moving)*v(change)*(v(pass_state) < 1.75 ? 1 : 0)/(move_width*tperiod)
++ - v(move_window)*v(clearing)*v(pass_state)/clear_tau)
+bposition_rate 0 position_state i = state_farad*(v(move_window)*v(moving)/(move_width*tperiod)
++ * (v(pass) < 0.5 ? coarse_steps : (v(pass) < 1.5 ? (v(change) > 0.5 ? -coarse_steps : 1) : 0))
++ - v(move_window)*v(clearing)*v(position_state)/clear_tau)
+cpass_state pass_state 0 {state_farad}
+cposition_state position_state 0 {state_farad}
+bmagnitude magnitude 0 v = v(inward) > 0.5 ? level_end - fine_step*v(position) : level_start + fine_step*v(position)
+
+blevel level 0 v = v(kick) > 0.5 ? kick_level*(v(period) < kick_start + kick_periods - 0.5 ? 1 : -1) :
++ (v(swept) < 0.5 ? 0 : (1 - 2*first_threshold) * v(magnitude))
+bpath path 0 v = v(kick) > 0.5 ? 2 : ((v(sweep) - 4*floor(v(sweep)/4 + 0.125)) > 1.5 ? 1 : 0)
 bca2 ca2 0 v = v(path) > 0.5 ? 1 : 0
 
 * Phases, references, Q4 shorts, adder and both comparators
@@ -67,7 +104,7 @@ set adder_gain = "$&ga"
 alter rsump = 1e15
 alter rsumn = 1e15
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 191u 0 5n
+tran 1n 96.5u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time

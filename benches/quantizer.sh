@@ -20,4 +20,4 @@ deck "$name" "$(head -1 "benches/$name.sp")" "benches/$name.sp"
 python3 measure/bank_capacitors.py --netlist "$SIGNOFF_NETLIST" --deck "$SIGNOFF_DIR/$name.sp" --bank adder
 simulate "$name"
 grep -E '^(cp_ff|ga|c1_ratio|c2_ratio) = [-+0-9.e]+$' "$SIGNOFF_DIR/$name.log"
-python3 measure/quantizer.py --thresholds "$threshold"
+python3 measure/quantizer.py --thresholds "$threshold" --refined
