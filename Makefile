@@ -148,29 +148,24 @@ sim: netlist layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# The drawn cells' own configurations are short, so they run one after another on one processor
-# beside the modulator's, which takes the others. Its output is shown as it comes, and theirs
-# follows in order once both have ended.
+# The drawn cells' own configurations are short, so they run first, side by side on one processor
+# each and never more at once than the machine has, and the modulator's then takes every processor.
+# Run beside it on a processor of their own they would have left that processor idle for most of the
+# modulator's run. Their output follows the modulator's once both have ended.
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
 PROCESSORS := $(shell nproc)
 
 signoff: netlist layout model
 	@mkdir -p $(SIGNOFF_LOGS)
-	@configs=""; \
+	@failed=0; configs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/carvox.toml) continue;; esac; \
 	  configs="$$configs $$config"; \
 	done; \
-	( failed=0; \
-	  for config in $$configs; do \
-	    signoff run $$config -j 1 > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || failed=1; \
-	  done; \
-	  exit $$failed ) & \
-	cells=$$!; \
-	failed=0; \
+	printf '%s\n' $$configs | xargs -P $(PROCESSORS) -I CONFIG sh -c \
+	  'signoff run CONFIG -j 1 > $(SIGNOFF_LOGS)/$$(basename CONFIG .toml).log 2>&1' || failed=1; \
 	echo "== signoff run signoff/carvox.toml"; \
-	signoff run signoff/carvox.toml -j $$(( $(PROCESSORS) > 2 ? $(PROCESSORS) - 1 : 1 )) || failed=1; \
-	wait $$cells || failed=1; \
+	signoff run signoff/carvox.toml -j $(PROCESSORS) || failed=1; \
 	for config in $$configs; do \
 	  echo "== signoff run $$config"; \
 	  cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \

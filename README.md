@@ -265,7 +265,7 @@ the datasheet).
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the main job: every cell netlisted and drawn, then the -6 dBFS tone through the whole modulator at tt, ending with its tracking error and power |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml`, `signoff/int2_bank.toml` and `signoff/adder.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which run beside the modulator's on one core each |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml`, `signoff/int2_bank.toml` and `signoff/adder.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which run first, side by side on one processor each, before the modulator's takes every processor |
 | `make crossings` | each block's shortest bench at the five corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design
