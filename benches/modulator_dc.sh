@@ -59,6 +59,11 @@ python3 measure/cpu_time.py --log "$SIGNOFF_DIR/modulator_dc.log" --periods 160
 # The model on the same input, with the block figures of this corner and sample, from the
 # transistors' integrator states at the strobe before the window. Its noise is off, as the
 # transistors' is in a transient run.
+# No row compares the model with the transistors at supplies apart, so those runs leave out its
+# block simulations, about a third of a run.
+if [ "${SIGNOFF_VCCD:-$SIGNOFF_VDD}" != "$SIGNOFF_VDD" ]; then
+  exit 0
+fi
 model_build
 model_parameters "$SIGNOFF_DIR/model.params"
 start=$(python3 measure/model_gap.py --start-state --codes "$SIGNOFF_DIR/codes.txt" --loop "$SIGNOFF_DIR/loop.txt")
