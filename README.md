@@ -193,29 +193,73 @@ with KLU, and the sine run at signoff's ceiling of 30 minutes.
 
 ### Where the CI time goes
 
-The last complete clean-clone run took 2266 s (commit b68e517), against the 30 minutes that CI aims
-at, and this release adds five extractions and five rows that run the long benches again
-(`sndr_hot_low_supply` and its stretch row at ff with VDDA at 1.62 V, and four rows with the supplies
-apart). It does not yet meet that aim, and `ci_time` is listed in `signoff/pending`. Run alone at tt
-with the OTA extracted (`signoff sim`, commit 95fd68d), one `modulator_dc` run took 486 s: 273 s for
-the 160-period transient, and for the model's block simulations after it 116 s of threshold sweep,
-64 s of `ota_step`, 11 s of `ota_ac` and 1 s of `ota_offset`. The `model` bench took 197 s, almost all
-of it the same block simulations, so the fourteen such runs of the sign-off spend about 2700 s of CPU
-on block simulations. Eight copies of a short deck run side by side took 1.25 times as long as one
-alone, so the machine's eight processors are real. Since then `ota_step` holds two modulators (both
-signs of DR25), and a period of the whole loop costs about 2.45 s with five cells extracted against
-1.6 to 1.8 s before.
+A clean-clone `signoff run signoff/carvox.toml` of the drawn design took 4446 s for its spec stage,
+with about 30,000 s of run time summed over its runs on eight processors, and 1310 s for its faults.
+About half of the sum was the model's block simulations, which every `modulator_dc` run (13 of
+them) and every `model` run (4) repeats at its own corner and sample: a 70-period threshold sweep
+(274 s in that run) and an `ota_step` of two modulators after a 24-period reset (316 s). The sine
+run, the longest at 1522 s, started 1825 s into the stage, and the runs at supplies apart started
+last and held the end alone.
 
-Three changes to the schedule were tried. The drawn cells' own configurations run beside the
-modulator's, each on one core, which keeps their DRC, LVS and short rows off the end of the run (15 s
-to 150 s each when run alone). Running each bench's four block simulations side by side, and
-`modulator_dc`'s beside its transient, took `modulator_dc` at tt from 486 s to 301 s when run alone
-with the same figures, but in the full sign-off it held every bench at once, with about 25 processes
-on eight processors, and the model bench passed its 20-minute time-out, so it was undone. A larger
-time step before the measured periods of `ota_step` made it three times faster but moved its figures
-by up to 0.03 % (0.035 to 0.046 % at tt), so it was not taken. `python3 doc/run_times.py
-build/signoff/carvox --summary` gives each bench's summed and longest wall time from a run's folder,
-and without `--summary` every run in the order it ended, whose last lines are the run's tail.
+The block simulations are now shorter, with the same figures:
+
+- `ota_step` takes both signs in one modulator, after a 16-period reset and with two periods of
+  reset between the signs. A reset of 8 periods is too short, because under reset the common modes
+  dip between periods 5 and 8 and settle only by period 13 at tt (first sign 2.33 % against
+  0.81 %). A 24-period reset gives the same figures as 16 within 0.1 % of their value. The whole
+  record keeps the 1 ns maximum step, since a larger step before the measured periods was tried
+  earlier and moved the figures by up to 0.03 %.
+- The model's thresholds come from a binary search on the 0.01 FS grid, six periods a threshold
+  from 0.50 FS, in place of a 27-level sweep each. Its bracket is the same pair of grid levels that
+  the sweep found.
+- `quantizer_high` and `quantizer_low` sweep each path and direction in a coarse pass of 0.01 FS
+  and then a fine pass of 0.0025 FS from the level before the change, 19 periods a sweep in place of
+  43.
+- `modulator_dc` at supplies apart leaves out the model's block simulations, since no row reads the
+  model there.
+
+Each pair below is one `signoff sim signoff/carvox.toml BENCH --corner C` run of the old and of the
+new bench, with all six drawn cells extracted, on a machine that other simulations shared, so the
+times are those of a busy machine.
+
+| bench | corner | figure | before | after | seconds before | seconds after |
+|---|---|---|---|---|---|---|
+| `ota_step` | tt | error_int1_pct, +FS then -FS / reversed | 0.8093 / 0.8461 | 0.8198 / 0.8390 | 290 | 146 |
+| | | error_int2_pct, +FS then -FS / reversed | 0.0084 / 0.0205 | 0.0200 / 0.0205 | | |
+| `ota_step` | ss | error_int1_pct | 1.2006 / 1.2409 | 1.1983 / 1.2374 | 478 | 123 |
+| | | error_int2_pct | 0.0290 / 0.0202 | 0.0300 / 0.0205 | | |
+| `ota_step` | ff | error_int1_pct | 0.5994 / 0.6440 | 0.6079 / 0.6490 | 435 | 117 |
+| | | error_int2_pct | 0.0043 / 0.0229 | 0.0067 / 0.0231 | | |
+| model thresholds (deck alone) | tt | threshold_high_fs, threshold_low_fs | 0.505, -0.495 | 0.505, -0.495 | 334 | 142 |
+| | | c2_effective | 8.0248 | 8.0259 | | |
+| `quantizer_high` | tt | threshold error, path gap, hysteresis | 3.25 %, 0.977 mV, 0 | 3.25 %, 0.977 mV, 0 | 561 | 295 |
+| | | kick_mv, kick_cm_mv | 1.374, 0.064 | 1.369, 0.065 | | |
+| `model`, block simulations | tt, 1.62 V | as above | | | 614 | 246 |
+
+The figure that a row judges is the larger of the two signs, and it moves by at most 1 % of its
+value. The second integrator's error at the first sign is a few thousandths of a percent and
+follows the start state (0.0153 % after a 24-period reset, 0.0200 % after 16), so it is not resolved
+better than about 0.01 %. The Ca2 path's gain in the quantizer benches is printed but judged by no
+row, and it now comes from fewer levels.
+
+Runs start in the order of the rows that first need them, the specification's rows first, so the
+first thirty runs and the late start of the sine run are fixed by `signoff/carvox.limits.toml`. The
+project's rows are ordered so that its long runs (overload, supplies apart, quantizer, SNDR at 1.62
+V, start-up, switches) come before the many short comparator and offset samples. `make signoff`
+runs the drawn cells' own configurations first, no more at once than there are processors, and
+then the modulator's on every processor. Run beside it on one processor each, they had put 14
+simulations on eight processors for their first minutes, and one processor set aside for them
+would have stood idle for most of the run.
+
+From these times, a model of the stage (each run's time from the last clean-clone run, with the
+block simulations, `ota_step` and the quantizer runs scaled by the ratios above, and the runs handed
+to eight processors in signoff's order) gives about 21,000 s summed and a spec stage of about
+2700 s, where the sine run from about 1160 s to 2680 s is the longest path. The 13 transistor
+records of `modulator_dc` (about 570 s each), the sine run and the block simulations that remain
+(about 250 s a run, against 90 s aimed at) are what stand between that and 15,000 s. `python3
+doc/run_times.py build/signoff/carvox --summary` gives each bench's summed and longest wall time
+from a run's folder, and without `--summary` every run in the order it ended, whose last lines are
+the run's tail.
 
 ## Tools
 
