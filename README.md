@@ -234,13 +234,17 @@ times are those of a busy machine.
 | | | c2_effective | 8.0248 | 8.0259 | | |
 | `quantizer_high` | tt | threshold error, path gap, hysteresis | 3.25 %, 0.977 mV, 0 | 3.25 %, 0.977 mV, 0 | 561 | 295 |
 | | | kick_mv, kick_cm_mv | 1.374, 0.064 | 1.369, 0.065 | | |
-| `model`, block simulations | tt, 1.62 V | as above | | | 614 | 246 |
+| `model` | tt | sndr_db, full_swing_sndr_db | 85.84, 89.77 | 85.63, 88.97 | 539 | 248 |
+| `model` | tt, 1.62 V | sndr_db, full_swing_sndr_db | 85.05, 88.79 | 85.05, 88.79 | 614 | 246 |
 
-The figure that a row judges is the larger of the two signs, and it moves by at most 1 % of its
-value. The second integrator's error at the first sign is a few thousandths of a percent and
+The `model` times are those of its block simulations alone, which are nearly the whole run. The
+figure that a row judges in `ota_step` is the larger of the two signs, and it moves by at most 1 %
+of its value. The second integrator's error at the first sign is a few thousandths of a percent and
 follows the start state (0.0153 % after a 24-period reset, 0.0200 % after 16), so it is not resolved
 better than about 0.01 %. The Ca2 path's gain in the quantizer benches is printed but judged by no
-row, and it now comes from fewer levels.
+row, and it now comes from fewer levels. The model's SNDR follows its noise from fixed seeds, so a
+change of 0.01 % in c2 or in the settled fraction moves it by a few tenths of a dB (85.84 to 85.63
+dB at tt, the same 85.05 dB at 1.62 V).
 
 Runs start in the order of the rows that first need them, the specification's rows first, so the
 first thirty runs and the late start of the sine run are fixed by `signoff/carvox.limits.toml`. The
