@@ -243,8 +243,8 @@ of its value. The second integrator's error at the first sign is a few thousandt
 follows the start state (0.0153 % after a 24-period reset, 0.0200 % after 16), so it is not resolved
 better than about 0.01 %. The Ca2 path's gain in the quantizer benches is printed but judged by no
 row, and it now comes from fewer levels. The model's SNDR follows its noise from fixed seeds, so a
-change of 0.01 % in c2 or in the settled fraction moves it by a few tenths of a dB (85.84 to 85.63
-dB at tt, the same 85.05 dB at 1.62 V).
+change of 0.01 % in c2 or in the settled fraction moves it by up to 0.8 dB (at tt), and at 1.62 V
+not at all.
 
 Runs start in the order of the rows that first need them, the specification's rows first, so the
 first thirty runs and the late start of the sine run are fixed by `signoff/carvox.limits.toml`. The
