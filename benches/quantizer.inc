@@ -7,18 +7,19 @@
 .param tfirst = 2.05u
 
 * Sweep schedule
-* Four sweeps about one threshold, 19 periods each, from period 8: the input path outward and inward,
+* Four sweeps about one threshold, 20 periods each, from period 8: the input path outward and inward,
 * then the Ca2 path outward and inward. Each holds its first level (0.45 FS outward, 0.55 FS inward)
-* for two settling periods, and then moves 0.01 FS a period until the decision changes. It goes back
-* to the level before the change and moves on from there in steps of 0.0025 FS until the decision
-* changes again, and stays there. The last level short of the change and the first beyond it are
-* then 0.0025 FS apart, and each was reached from the sweep's own side, as in a sweep of 0.0025 FS
-* steps. A level holds from 0.9 of the period before, after that period's decision and kick, so Ca
-* samples it whole in Q1 and Q2. Twelve periods at +-1.5 FS through the Ca2 path then take the kick
-* where both preamplifiers are far from balance. Each threshold is a deck of its own, so that the
-* two halve the longest run.
+* for two settling periods, and then moves 0.01 FS a period in a coarse pass until the decision
+* changes. It then steps back 0.0125 FS for one run-up period and goes on in a fine pass of
+* 0.0025 FS a period until the decision changes again, where it stays. A fine level is thus always
+* reached from the level 0.0025 FS before it, as in a sweep of even steps, which matters because a
+* level within a few microvolts of the trip can decide either way after a level beyond it. The
+* threshold is read from the fine pass alone. A level holds from 0.9 of the period before, after
+* that period's decision and kick, so Ca samples it whole in Q1 and Q2. Twelve periods at +-1.5 FS
+* through the Ca2 path then take the kick where both preamplifiers are far from balance. Each
+* threshold is a deck of its own, so that the two halve the longest run.
 .param first_sweep = 8
-.param sweep_periods = 19
+.param sweep_periods = 20
 .param settle_periods = 2
 .param level_start = 0.45
 .param level_end = 0.55
@@ -41,27 +42,33 @@ bswept swept 0 v = (v(period) > first_sweep - 0.5 && v(period) < kick_start - 0.
 bkick kick 0 v = (v(period) > kick_start - 0.5 && v(period) < kick_start + 2*kick_periods - 0.5) ? 1 : 0
 
 * Sweep state
-* Two capacitors hold the sweep's position, in fine steps from its first level, and its pass (0 coarse,
-* 1 fine, 2 done). Gated currents move them while the comparators hold the decision that the strobe
-* at the start of Q4 latched: the pass between 0.80 and 0.84 of the period, and the position after
-* it, between 0.85 and 0.89, from the new pass. A change of decision ends a pass, so a fine pass that
-* has just begun goes back one coarse step. The last period of each sweep clears both for the next.
+* Two capacitors hold the sweep's position, in fine steps from its first level, and its pass (0
+* coarse, 1 run-up, 2 fine, 3 done). Gated currents move them while the comparators hold the decision
+* that the strobe at the start of Q4 latched. The pass moves first, from run-up to fine between 0.80
+* and 0.82 of the period and on a change of decision between 0.82 and 0.84, each time up to the next
+* whole pass less 0.01, where its own gate closes. Its current would move it one and a half passes a
+* window, so that it stops well inside the window. The position then moves between 0.85 and 0.89 by
+* the new pass: 4 fine steps, back 5, 1, or none. The last period of each sweep clears both.
 .param state_farad = 1n
+.param pass_width = 0.02
 .param move_width = 0.04
 .param clear_tau = 5n
-vpass_window pass_window 0 pulse(0 1 {tfirst - 0.2*tperiod} 1n 1n {move_width*tperiod - 1n} {tperiod})
+vrunup_window runup_window 0 pulse(0 1 {tfirst - 0.2*tperiod} 1n 1n {pass_width*tperiod - 1n} {tperiod})
+vchange_window change_window 0 pulse(0 1 {tfirst - 0.18*tperiod} 1n 1n {pass_width*tperiod - 1n} {tperiod})
 vmove_window move_window 0 pulse(0 1 {tfirst - 0.15*tperiod} 1n 1n {move_width*tperiod - 1n} {tperiod})
 bbeyond beyond 0 v = first_threshold < 0.5 ? (v(cmphi) > 0.5*v(vdda_ideal) ? 1 : 0) :
 + (v(cmplo) > 0.5*v(vdda_ideal) ? 0 : 1)
 bchange change 0 v = abs(v(beyond) - v(inward)) > 0.5 ? 1 : 0
 bmoving moving 0 v = (v(swept) > 0.5 && v(step) > settle_periods - 0.5 && v(step) < sweep_periods - 1.5) ? 1 : 0
 bclearing clearing 0 v = (v(swept) > 0.5 && v(step) > sweep_periods - 1.5) ? 1 : 0
-bpass pass 0 v = floor(v(pass_state) + 0.5)
+bpass pass 0 v = floor(v(pass_state) + 0.01)
 bposition position 0 v = floor(v(position_state) + 0.5)
-bpass_rate 0 pass_state i = state_farad*(v(pass_window)*v(moving)*v(change)*(v(pass_state) < 1.75 ? 1 : 0)/(move_width*tperiod)
+bpass_rate 0 pass_state i = state_farad*(1.5*v(moving)/(pass_width*tperiod)
++ * (v(runup_window)*(abs(v(pass) - 1) < 0.5 ? 1 : 0)
++ + v(change_window)*v(change)*(abs(v(pass) - 1) > 0.5 && v(pass) < 2.5 ? 1 : 0))
 + - v(move_window)*v(clearing)*v(pass_state)/clear_tau)
 bposition_rate 0 position_state i = state_farad*(v(move_window)*v(moving)/(move_width*tperiod)
-+ * (v(pass) < 0.5 ? coarse_steps : (v(pass) < 1.5 ? (v(change) > 0.5 ? -coarse_steps : 1) : 0))
++ * (v(pass) < 0.5 ? coarse_steps : (v(pass) < 1.5 ? -coarse_steps - 1 : (v(pass) < 2.5 ? 1 : 0)))
 + - v(move_window)*v(clearing)*v(position_state)/clear_tau)
 cpass_state pass_state 0 {state_farad}
 cposition_state position_state 0 {state_farad}
@@ -103,12 +110,12 @@ set adder_gain = "$&ga"
 * Sweeps
 alter rsump = 1e15
 alter rsumn = 1e15
-save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 96.5u 0 5n
+save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(pass) v(cmphi) v(cmplo) v(sump) v(sumn)
+tran 1n 100.4u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time
 set wr_singlescale
 set wr_vecnames
-wrdata quantizer.txt v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(cmphi) v(cmplo) node node_cm ga
+wrdata quantizer.txt v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(pass) v(cmphi) v(cmplo) node node_cm ga
 .endc

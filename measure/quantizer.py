@@ -7,6 +7,7 @@ import codes
 COLUMNS = ("time", "vdda", "q1", "cclk", "level", "sweep", "path", "cmphi", "cmplo", "node", "node_cm", "ga")
 PATHS = {0: "input", 1: "ca2"}
 KICK_ONLY = 2
+FINE_PASS = 2
 GAIN_ONLY = 3
 BEFORE_STROBE = 2e-9
 BEFORE_PERIOD_END = 5e-9
@@ -52,6 +53,7 @@ def periods(table, kick_window):
 
         rows.append({
             "level": level,
+            "pass": np.interp(middle_q1, time, table["pass"]) if "pass" in table else None,
             "sum": np.interp(strobe - BEFORE_STROBE, time, table["node"]),
             "sweep": int(round(np.interp(middle_q1, time, table["sweep"]))),
             "path": int(round(np.interp(middle_q1, time, table["path"]))),
@@ -131,9 +133,12 @@ def search(sweep, rows):
 
 
 def refined(sweep, rows):
-    """Threshold of a coarse then a fine pass from one side, halfway between the closest levels around it."""
-    sign, level = bracket(sweep, rows)
+    """Threshold of a coarse and a fine pass from one side, from the fine pass alone."""
     direction = "out" if abs(rows[-1]["level"]) > abs(rows[0]["level"]) else "in"
+    fine = [row for row in rows if row["pass"] > FINE_PASS - 0.5]
+    if not fine:
+        raise codes.MeasureError(f"sweep {sweep}: no fine pass")
+    sign, level = bracket(sweep, fine)
     return sign, direction, level
 
 
@@ -162,7 +167,7 @@ def main(arguments):
     swept_paths = tuple(PATHS.values()) if options.paths == "both" else (options.paths,)
     directions = ("out", "in") if options.directions == "both" else (options.directions,)
     find = search if options.directions == "search" else (refined if options.refined else trip)
-    table = codes.read_table(options.file, COLUMNS)
+    table = codes.read_table(options.file, COLUMNS + ("pass",) if options.refined else COLUMNS)
     rows, supply = periods(table, options.kick_window)
     gain = table["ga"][-1]
     if not 0 < gain < 1:

@@ -25,7 +25,8 @@ def sweep_levels(sign, direction):
 
 
 def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, droop=0.0,
-                double_strobes=(), signs=(1, -1), order=ORDER, ca2_gain=1.0, gain_levels=(), searches=None):
+                double_strobes=(), signs=(1, -1), order=ORDER, ca2_gain=1.0, gain_levels=(), searches=None,
+                passes=None):
     """A sweep record whose comparators trip at the given levels, one row every 2 ns.
 
     trips maps (sign, path, direction) to the trip level in FS. kicks maps a period to its
@@ -33,14 +34,19 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
     starts 100 ns after each strobe. chatter flips the decision of one period. Two kick-only periods
     at +-1.5 FS follow the sweeps, and then a gain-only period at each of gain_levels. The node
     follows the Ca2 path ca2_gain times as strongly as the input path. The periods in double_strobes get a second strobe early in the
-    period, as the phase driver gives under reset. searches maps a sweep's key to its own levels, in place of the grid.
+    period, as the phase driver gives under reset. searches maps a sweep's key to its own levels, in place of the grid,
+    and passes to the pass of each of those levels, which then fills a pass column.
     """
     periods = [(0.0, -1, 0, None)] * startup
     order = [key for key in order if key[0] in signs]
+    pass_of = []
     for sweep, (sign, path, direction) in enumerate(order):
-        levels = searches[(sign, path, direction)] if searches else sweep_levels(sign, direction)
+        key = (sign, path, direction)
+        levels = searches[key] if searches else sweep_levels(sign, direction)
+        pass_of += [0] * (len(periods) - len(pass_of))
+        pass_of += list(passes[key]) if passes else [0] * len(levels)
         for level in levels:
-            periods.append((level, sweep, path, (sign, path, direction)))
+            periods.append((level, sweep, path, key))
     periods += [(1.5, len(order), 2, None), (-1.5, len(order), 2, None)]
     periods += [(level, len(order) + 1, 3, None) for level in gain_levels]
     periods += [(0.0, len(order), 0, None)] * 2
@@ -74,12 +80,13 @@ def write_table(file, trips, kicks=None, columns=None, chatter=None, startup=3, 
                 "node": GAIN * FULL_SCALE * level * (ca2_gain if flag in (1, 3) else 1.0) + kick,
                 "node_cm": 1.125 + 0.5 * kick,
                 "ga": GAIN,
+                "pass": pass_of[index] if index < len(pass_of) else 0,
             })
         previous = decision
 
     # Supply ramp over the first period
     ramp = [dict(rows[0], time=0.0, vdda=0.0, q1=0.0), dict(rows[0], time=0.9 * PERIOD, q1=0.0)]
-    names = columns or list(rows[0])
+    names = columns or [name for name in rows[0] if name != "pass" or passes]
     lines = [" ".join(names)]
     for row in ramp + rows:
         lines.append(" ".join(f"{row[name]:.9g}" for name in names))
@@ -287,29 +294,31 @@ class SearchTest(RecordCase, unittest.TestCase):
         self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "second")
 
 
-def refined_levels(trip, direction, periods=19):
-    """The levels of a bench sweep in its coarse and fine passes, settling periods first."""
+def refined_levels(trip, direction, periods=20):
+    """Levels and passes of a bench sweep: settling, coarse pass, run-up, fine pass, done."""
     sign, inward = np.sign(trip), direction == "in"
     position, passes = 0, 0
-    levels = []
+    levels, passes_of = [], []
     for step in range(periods):
         magnitude = (0.55 - 0.0025 * position) if inward else (0.45 + 0.0025 * position)
         levels.append(sign * round(magnitude, 4))
+        passes_of.append(passes)
         if step < 2 or step == periods - 1:
             continue
         change = (magnitude > abs(trip)) != inward
-        if change and passes < 2:
+        if passes == 1 or (change and passes in (0, 2)):
             passes += 1
-        position += {0: 4, 1: -4 if change else 1}.get(passes, 0)
-    return levels
+        position += {0: 4, 1: -5, 2: 1}.get(passes, 0)
+    return levels, passes_of
 
 
 class RefinedTest(RecordCase, unittest.TestCase):
     """The bench's record: each sweep a coarse and then a fine pass from its own side."""
 
     def write(self, trips, **changes):
-        searches = {key: refined_levels(trip, key[2]) for key, trip in trips.items()}
-        write_table(self.file, trips, searches=searches, **changes)
+        sweeps = {key: refined_levels(trip, key[2]) for key, trip in trips.items()}
+        write_table(self.file, trips, searches={key: sweep[0] for key, sweep in sweeps.items()},
+                    passes={key: sweep[1] for key, sweep in sweeps.items()}, **changes)
 
     def test_nominal(self):
         self.write(nominal_trips())
@@ -333,6 +342,16 @@ class RefinedTest(RecordCase, unittest.TestCase):
     def test_refined_record_is_no_grid_sweep(self):
         self.write(nominal_trips())
         self.assertFails(run("quantizer.py", signoff_dir=self.folder), "decisions change")
+
+    def test_coarse_pass_is_not_read(self):
+        # The coarse pass reads 0.49 FS (period 9) beyond a trip that the fine pass puts at 0.49875 FS.
+        self.write(nominal_trips() | {(1, 0, "out"): 0.4999}, chatter=9)
+        values = self.assertFigures(run("quantizer.py", "--refined", signoff_dir=self.folder))
+        self.assertAlmostEqual(values["trip_high_input_out_fs"], 0.49875, places=6)
+
+    def test_record_without_pass_column(self):
+        write_table(self.file, nominal_trips())
+        self.assertFails(run("quantizer.py", "--refined", signoff_dir=self.folder), "pass")
 
 
 class BadInputTest(RecordCase, unittest.TestCase):
