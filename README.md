@@ -212,9 +212,13 @@ The block simulations are now shorter, with the same figures:
 - The model's thresholds come from a binary search on the 0.01 FS grid, six periods a threshold
   from 0.50 FS, in place of a 27-level sweep each. Its bracket is the same pair of grid levels that
   the sweep found.
-- `quantizer_high` and `quantizer_low` sweep each path and direction in a coarse pass of 0.01 FS
-  and then a fine pass of 0.0025 FS from the level before the change, 19 periods a sweep in place of
-  43.
+- `quantizer_high` and `quantizer_low` sweep each path and direction in a coarse pass of 0.01 FS,
+  step back 0.0125 FS for one run-up period and then sweep on in a fine pass of 0.0025 FS, 20
+  periods a sweep in place of 43. The trip is read from the fine pass alone, where each level
+  follows the one 0.0025 FS before it as in the old sweep. A level within microvolts of the trip can
+  decide either way after a level beyond it (at tt the Ca2 path read 0.50 FS short of the low
+  threshold after 0.49 FS and beyond it after 0.51 FS), so a pass that went straight back to the last
+  level short of the change moved the path gap from 0.98 to 1.07 mV.
 - `modulator_dc` at supplies apart leaves out the model's block simulations, since no row reads the
   model there.
 
