@@ -7,19 +7,19 @@
 .param tfirst = 2.05u
 
 * Sweep schedule
-* Four sweeps about one threshold, 20 periods each, from period 8: the input path outward and inward,
+* Four sweeps about one threshold, 21 periods each, from period 8: the input path outward and inward,
 * then the Ca2 path outward and inward. Each holds its first level (0.45 FS outward, 0.55 FS inward)
 * for two settling periods, and then moves 0.01 FS a period in a coarse pass until the decision
-* changes. It then steps back 0.0125 FS for one run-up period and goes on in a fine pass of
-* 0.0025 FS a period until the decision changes again, where it stays. A fine level is thus always
-* reached from the level 0.0025 FS before it, as in a sweep of even steps, which matters because a
-* level within a few microvolts of the trip can decide either way after a level beyond it. The
-* threshold is read from the fine pass alone. A level holds from 0.9 of the period before, after
+* changes. It then steps back 0.015 FS for one run-up period and goes on in a fine pass of
+* 0.0025 FS a period, from 0.0125 FS before the change, until the decision changes again, where it
+* stays. A fine level is thus always reached from the level 0.0025 FS before it, as in a sweep of
+* even steps, which matters because a level within a few microvolts of the trip can decide either
+* way after a level beyond it. The threshold is read from the fine pass alone. A level holds from 0.9 of the period before, after
 * that period's decision and kick, so Ca samples it whole in Q1 and Q2. Twelve periods at +-1.5 FS
 * through the Ca2 path then take the kick where both preamplifiers are far from balance. Each
 * threshold is a deck of its own, so that the two halve the longest run.
 .param first_sweep = 8
-.param sweep_periods = 20
+.param sweep_periods = 21
 .param settle_periods = 2
 .param level_start = 0.45
 .param level_end = 0.55
@@ -48,7 +48,7 @@ bkick kick 0 v = (v(period) > kick_start - 0.5 && v(period) < kick_start + 2*kic
 * and 0.82 of the period and on a change of decision between 0.82 and 0.84, each time up to the next
 * whole pass less 0.01, where its own gate closes. Its current would move it one and a half passes a
 * window, so that it stops well inside the window. The position then moves between 0.85 and 0.89 by
-* the new pass: 4 fine steps, back 5, 1, or none. The last period of each sweep clears both.
+* the new pass: 4 fine steps, back 6, 1, or none. The last period of each sweep clears both.
 .param state_farad = 1n
 .param pass_width = 0.02
 .param move_width = 0.04
@@ -68,7 +68,7 @@ bpass_rate 0 pass_state i = state_farad*(1.5*v(moving)/(pass_width*tperiod)
 + + v(change_window)*v(change)*(abs(v(pass) - 1) > 0.5 && v(pass) < 2.5 ? 1 : 0))
 + - v(move_window)*v(clearing)*v(pass_state)/clear_tau)
 bposition_rate 0 position_state i = state_farad*(v(move_window)*v(moving)/(move_width*tperiod)
-+ * (v(pass) < 0.5 ? coarse_steps : (v(pass) < 1.5 ? -coarse_steps - 1 : (v(pass) < 2.5 ? 1 : 0)))
++ * (v(pass) < 0.5 ? coarse_steps : (v(pass) < 1.5 ? -coarse_steps - 2 : (v(pass) < 2.5 ? 1 : 0)))
 + - v(move_window)*v(clearing)*v(position_state)/clear_tau)
 cpass_state pass_state 0 {state_farad}
 cposition_state position_state 0 {state_farad}
@@ -111,7 +111,7 @@ set adder_gain = "$&ga"
 alter rsump = 1e15
 alter rsumn = 1e15
 save v(vdda) v(q1) v(cclk) v(level) v(sweep) v(path) v(pass) v(cmphi) v(cmplo) v(sump) v(sumn)
-tran 1n 100.4u 0 5n
+tran 1n 104.3u 0 5n
 let node = v(sump) - v(sumn)
 let node_cm = (v(sump) + v(sumn)) / 2
 let ga = $adder_gain + 0*time

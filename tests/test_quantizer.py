@@ -294,7 +294,7 @@ class SearchTest(RecordCase, unittest.TestCase):
         self.assertFails(run("quantizer.py", *self.OPTIONS, signoff_dir=self.folder), "second")
 
 
-def refined_levels(trip, direction, periods=20):
+def refined_levels(trip, direction, periods=21):
     """Levels and passes of a bench sweep: settling, coarse pass, run-up, fine pass, done."""
     sign, inward = np.sign(trip), direction == "in"
     position, passes = 0, 0
@@ -308,7 +308,7 @@ def refined_levels(trip, direction, periods=20):
         change = (magnitude > abs(trip)) != inward
         if passes == 1 or (change and passes in (0, 2)):
             passes += 1
-        position += {0: 4, 1: -5, 2: 1}.get(passes, 0)
+        position += {0: 4, 1: -6, 2: 1}.get(passes, 0)
     return levels, passes_of
 
 

@@ -213,7 +213,7 @@ The block simulations are now shorter, with the same figures:
   from 0.50 FS, in place of a 27-level sweep each. Its bracket is the same pair of grid levels that
   the sweep found.
 - `quantizer_high` and `quantizer_low` sweep each path and direction in a coarse pass of 0.01 FS,
-  step back 0.0125 FS for one run-up period and then sweep on in a fine pass of 0.0025 FS, 20
+  step back 0.015 FS for one run-up period and then sweep on in a fine pass of 0.0025 FS, 21
   periods a sweep in place of 43. The trip is read from the fine pass alone, where each level
   follows the one 0.0025 FS before it as in the old sweep. A level within microvolts of the trip can
   decide either way after a level beyond it (at tt the Ca2 path read 0.50 FS short of the low
