@@ -236,12 +236,17 @@ times are those of a busy machine.
 | | | error_int2_pct | 0.0043 / 0.0229 | 0.0067 / 0.0231 | | |
 | model thresholds (deck alone) | tt | threshold_high_fs, threshold_low_fs | 0.505, -0.495 | 0.505, -0.495 | 334 | 142 |
 | | | c2_effective | 8.0248 | 8.0259 | | |
-| `quantizer_high` | tt | threshold error, path gap, hysteresis | 3.25 %, 0.977 mV, 0 | 3.25 %, 0.977 mV, 0 | 561 | 295 |
-| | | kick_mv, kick_cm_mv | 1.374, 0.064 | 1.369, 0.065 | | |
+| `quantizer_high` | tt | threshold error, path gap, hysteresis | 3.25 %, 0.977 mV, 0 | 3.25 %, 0.977 mV, 0 | 561 | 260 |
+| | | kick_mv, kick_cm_mv | 1.374, 0.064 | 1.368, 0.063 | | |
+| `quantizer_low` | tt | threshold error, path gap, hysteresis | 2.75 %, 0.977 mV, 0 | 2.75 %, 0.977 mV, 0 | 465 | 265 |
+| | | kick_mv, kick_cm_mv | 1.374, 0.066 | 1.375, 0.064 | | |
+| `modulator_dc`, sample 1 | tt | model_gap_pct_fs, zero_share_gap_pct, integrator1_peak_gap_fs | 0.1202, 2.344, 0.0145 | 0.1202, 2.344, 0.0145 | 934 | 726 |
 | `model` | tt | sndr_db, full_swing_sndr_db | 85.84, 89.77 | 85.63, 88.97 | 539 | 248 |
 | `model` | tt, 1.62 V | sndr_db, full_swing_sndr_db | 85.05, 88.79 | 85.05, 88.79 | 614 | 246 |
 
-The `model` times are those of its block simulations alone, which are nearly the whole run. The
+The `model` times are those of its block simulations alone, which are nearly the whole run. In the
+`modulator_dc` pair the transient took 449 and 488 s and the block simulations 485 and 203 s, and
+every other figure of the run is the same as well. The
 figure that a row judges in `ota_step` is the larger of the two signs, and it moves by at most 1 %
 of its value. The second integrator's error at the first sign is a few thousandths of a percent and
 follows the start state (0.0153 % after a 24-period reset, 0.0200 % after 16), so it is not resolved
