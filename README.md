@@ -246,7 +246,7 @@ times are those of a busy machine.
 
 The `model` times are those of its block simulations alone, which are nearly the whole run. In the
 `modulator_dc` pair the transient took 449 and 488 s and the block simulations 485 and 203 s, and
-every other figure of the run is the same as well. The
+every figure that a row reads is the same as well. The
 figure that a row judges in `ota_step` is the larger of the two signs, and it moves by at most 1 %
 of its value. The second integrator's error at the first sign is a few thousandths of a percent and
 follows the start state (0.0153 % after a 24-period reset, 0.0200 % after 16), so it is not resolved
@@ -264,10 +264,13 @@ then the modulator's on every processor. Run beside it on one processor each, th
 simulations on eight processors for their first minutes, and one processor set aside for them
 would have stood idle for most of the run.
 
-From these times, a model of the stage (each run's time from the last clean-clone run, with the
-block simulations, `ota_step` and the quantizer runs scaled by the ratios above, and the runs handed
-to eight processors in signoff's order) gives about 21,000 s summed and a spec stage of about
-2700 s, where the sine run from about 1160 s to 2680 s is the longest path. The 13 transistor
+A model of the stage hands the runs to eight processors in signoff's order, with each run's time
+taken from the last clean-clone run where it was recorded and from single runs otherwise. With the
+old benches it gives 29,300 s summed and a 4310 s stage, against the 30,000 s and 4446 s measured.
+With the block simulations, `ota_step` and the quantizer runs scaled by the ratios above (0.42 for
+the block simulations, 0.52 for the quantizer) it gives about 21,000 s summed and a spec stage of
+about 2700 s, where the sine run from about 1180 s to 2700 s is the longest path. The faults, which
+rerun `ota_step` and `model` at every corner, should take about 700 s against 1310 s. The 13 transistor
 records of `modulator_dc` (about 570 s each), the sine run and the block simulations that remain
 (about 250 s a run, against 90 s aimed at) are what stand between that and 15,000 s. `python3
 doc/run_times.py build/signoff/carvox --summary` gives each bench's summed and longest wall time
