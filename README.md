@@ -265,7 +265,7 @@ simulations on eight processors for their first minutes, and one processor set a
 would have stood idle for most of the run.
 
 A model of the stage hands the runs to eight processors in signoff's order, with each run's time
-taken from the last clean-clone run where it was recorded and from single runs otherwise. With the
+taken from the last clean-clone run where it was recorded and estimated otherwise. With the
 old benches it gives 29,300 s summed and a 4310 s stage, against the 30,000 s and 4446 s measured.
 With the block simulations, `ota_step` and the quantizer runs scaled by the ratios above (0.42 for
 the block simulations, 0.52 for the quantizer) it gives about 21,000 s summed and a spec stage of
