@@ -240,6 +240,8 @@ times are those of a busy machine.
 | | | kick_mv, kick_cm_mv | 1.374, 0.064 | 1.368, 0.063 | | |
 | `quantizer_low` | tt | threshold error, path gap, hysteresis | 2.75 %, 0.977 mV, 0 | 2.75 %, 0.977 mV, 0 | 465 | 265 |
 | | | kick_mv, kick_cm_mv | 1.374, 0.066 | 1.375, 0.064 | | |
+| `quantizer_high` | ss | threshold error, path gap, hysteresis | 8.25 %, 3.42 mV, 0 | 8.25 %, 3.42 mV, 0 | 427 | 238 |
+| | | kick_mv, kick_cm_mv | 3.866, 0.164 | 3.828, 0.167 | | |
 | `modulator_dc`, sample 1 | tt | model_gap_pct_fs, zero_share_gap_pct, integrator1_peak_gap_fs | 0.1202, 2.344, 0.0145 | 0.1202, 2.344, 0.0145 | 934 | 726 |
 | `model` | tt | sndr_db, full_swing_sndr_db | 85.84, 89.77 | 85.63, 88.97 | 539 | 248 |
 | `model` | tt, 1.62 V | sndr_db, full_swing_sndr_db | 85.05, 88.79 | 85.05, 88.79 | 614 | 246 |
