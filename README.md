@@ -201,7 +201,7 @@ them) and every `model` run (4) repeats at its own corner and sample: a 70-perio
 run, the longest at 1522 s, started 1825 s into the stage, and the runs at supplies apart started
 last and held the end alone.
 
-The block simulations are now shorter, with the same figures:
+The block simulations are now shorter, and give the same figures within their resolution:
 
 - `ota_step` takes both signs in one modulator, after a 16-period reset and with two periods of
   reset between the signs. A reset of 8 periods is too short, because under reset the common modes
