@@ -159,25 +159,25 @@ sim: netlist layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# The drawn cells' own configurations are short and run on one core each beside the modulator's,
-# whose output is shown as it comes; theirs follows in order once every run has ended.
+# The drawn cells' own configurations are short, so they run first, side by side on one processor
+# each and never more at once than the machine has, and the modulator's then takes every processor.
+# Run beside it on a processor of their own they would have left that processor idle for most of the
+# modulator's run. Their output follows the modulator's once both have ended.
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
+PROCESSORS := $(shell nproc)
 
 signoff: netlist layout model
 	@mkdir -p $(SIGNOFF_LOGS)
-	@failed=0; pids=""; configs=""; \
+	@failed=0; configs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/carvox.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
-	  pids="$$pids $$!"; configs="$$configs $$config"; \
+	  configs="$$configs $$config"; \
 	done; \
+	printf '%s\n' $$configs | xargs -P $(PROCESSORS) -I CONFIG sh -c \
+	  'signoff run CONFIG -j 1 > $(SIGNOFF_LOGS)/$$(basename CONFIG .toml).log 2>&1' || failed=1; \
 	echo "== signoff run signoff/carvox.toml"; \
-	signoff run signoff/carvox.toml || failed=1; \
-	set -- $$configs; \
-	for pid in $$pids; do \
-	  config=$$1; shift; \
-	  wait $$pid || failed=1; \
+	signoff run signoff/carvox.toml -j $(PROCESSORS) || failed=1; \
+	for config in $$configs; do \
 	  echo "== signoff run $$config"; \
 	  cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
 	done; \

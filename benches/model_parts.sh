@@ -74,7 +74,7 @@ model_parameters() {
   done
 
   python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
-    --directions out > "$SIGNOFF_DIR/thresholds.txt"
+    --directions search > "$SIGNOFF_DIR/thresholds.txt"
   python3 measure/step_error.py "$SIGNOFF_DIR/step.txt" "$SIGNOFF_DIR/step_negative.txt" --beta-log "$SIGNOFF_DIR/model_ac.log" \
     --hold int1:p12t:inverse_beta_int1 --hold int2:p3:inverse_beta_int2 \
     > "$SIGNOFF_DIR/step_error.txt"
