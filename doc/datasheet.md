@@ -339,23 +339,38 @@ model-spectrum` on commit b68e517 (plotted by `make plots`).
 ![OTA layout](ota_layout.png)
 
 The OTA core with its mirror bias is drawn (`layout/ota.tcl`, `make layout`, picture by `make
-picture`). Its GDS from commit 157e238 measures 243 × 280 um. It has no DRC errors in the kit's
-KLayout deck and in Magic's rules, and it matches its schematic in LVS (`signoff/ota.toml`, CI run of
-commit 52f3269). The input pair is placed in a common-centroid ABBA order with dummies, and each row
-has its own guard ring.
+picture`), 69,548 um2 with the 13 uA tail (`signoff run signoff/ota.toml`). Its input pair is placed
+in a common-centroid ABBA order with dummies, and each row has its own guard ring.
 
-The bootstrapped switch and the comparator are drawn the same way (`layout/bootstrap.tcl`,
-`layout/comparator.tcl`), with areas of 3,322 and 30,236 um2, and each is DRC clean and matches its
-schematic (`signoff/bootstrap.toml` and `signoff/comparator.toml`, run outside CI). The comparator's
-four inputs sit in one common-centroid row with dummies, so the trip is refp - refn under a linear
-gradient.
+The bootstrapped switch, the comparator, both capacitor banks and the adder are drawn the same way,
+each by its own script in `layout/`, and every modulator bench simulates their capacitance
+extractions. Each cell's own configuration (`signoff/NAME.toml`) checks DRC in the kit's KLayout deck
+and in Magic's rules, LVS against its schematic, one row on the cell alone and one layout fault.
+
+| cell | area (um2) | row on the cell alone |
+|---|---|---|
+| ota | 69,548 | gain at the swing edges, extracted |
+| bootstrap | 3,322 | sampler THD |
+| comparator | 30,236 | offset sigma over 30 samples |
+| int1_bank | 37,681 | 2CD/Cs1 within 0.2 % of 2/3 |
+| int2_bank | 12,923 | Cs2/Ch2 |
+| adder | 22,498 | Ca1/Ca and Ca2/Ca1 |
+
+The banks and the adder stand their switches at the array's edge beside the units they serve, so
+the wiring on the OTA's virtual ground and output in the first hold stays within 90 and 350 fF a
+side (74.7 and 218.6 fF, `wiring` bench on the extractions), and every phase and DAC line couples
+to the two plates of a pair within 0.5 fF (0.28 fF). The CMFB, the references and the phase driver
+are still schematics, so no area is given for the whole modulator.
 
 ![Comparator layout](comparator_layout.png)
 
 ![Bootstrap layout](bootstrap_layout.png)
 
-The integrator banks, the adder, the CMFB, the references and the phase driver are schematics with
-estimated wire loads, so no area is given for the whole modulator.
+![First integrator bank](int1_bank_layout.png)
+
+![Second integrator bank](int2_bank_layout.png)
+
+![Adder](adder_layout.png)
 
 ## Changes from the published design
 
@@ -393,7 +408,7 @@ a fixed voltage above the input it carries. The `sampler_thd` row holds the samp
 
 The published modulator serves a 20 kHz audio band. Carvox serves voice and sensor signals in a
 4 kHz band, and 1.024 MHz is 128 times its Nyquist rate. The lower rate gives the first integrator
-450 ns and the second 225 ns to settle, so the one OTA works from a 10 uA tail, and the power row
+450 ns and the second 225 ns to settle, so the one OTA works from a 13 uA tail, and the power row
 (220 uW) is met with room. A power-of-two OSR also suits the sinc-cubed decimator that is to follow,
 and a 2.048 MHz clock gives the four quarters from its two edges.
 
