@@ -63,6 +63,26 @@ read 1.66 V with both its devices off). The quantizer deck sets it. The bench is
 `quantizer_high` and `quantizer_low`, one threshold each (192 periods), with its rows split the same
 way, so that neither run holds the sign-off's longest path.
 
+**The model's block simulations held half the sign-off.** Every `modulator_dc` and `model` run
+repeats them at its own corner and sample, and they came to about half of the 30,000 s summed over
+a clean-clone run. `ota_step` now takes both signs in one modulator after a 16-period reset, with
+two periods of reset between the signs. An 8-period reset was too short: under reset VCM falls to
+0.75 V and the output common mode to 0.49 V at period 7, both settle only by period 13, and the first
+sign read 2.33 % against 0.81 % (first drawing, tt). The model's thresholds come from a binary
+search on the 0.01 FS grid, and the quantizer benches sweep each path in a coarse and then a fine
+pass. The README's "Where the CI time goes" gives the figures before and after.
+
+**A period count read one low.** `floor()` of a period count that a B-source solves can land just
+under a whole number, which moved the threshold search's sweep index by a period and lost a level.
+Every count is now rounded as `floor(x + 0.5)`.
+
+**The fine pass needs a run-up.** At tt the Ca2 path decided 0.50 FS short of the low threshold
+after 0.49 FS and beyond it after 0.51 FS, with sums 9 uV apart, because each decision leaves the
+latch and the node a little history. A fine pass that went straight back to the last short level
+moved the path gap from 0.98 to 1.07 mV. It now starts 0.015 FS back with one run-up period, and the
+trip is read from the fine pass alone, where each level follows the one 0.0025 FS before it as in
+the old sweep.
+
 ## OTA and common-mode feedback
 
 **A standard PMOS input pair does not fit under VCMI at ss.** At -40 C it needs about 1.2 V of
