@@ -274,6 +274,18 @@ m1_to_m2 $xd [expr {$row_bottom(2) - 2.5}]
 # under the other strap of a bundle on metal3 if it must. A bottom plate leaves on metal3 at its
 # right, drops to metal2 at once and passes under everything on its way.
 
+# A unit's tab to the nearest strap of its net in the given directions; 0 where none is found
+proc attach {tab x row directions net layers} {
+    foreach direction $directions {
+        lassign [find_strap $net $row $direction $layers] layer ys
+        if {$layer ne ""} {
+            $tab $x $row $direction $net $layer $ys
+            return 1
+        }
+    }
+    return 0
+}
+
 proc top_tab {x row direction net layer ys} {
     set sign [expr {$direction eq "up" ? 1 : -1}]
     set edge [expr {$direction eq "up" ? $::row_top($row) - 0.395 : $::row_bottom($row) + 0.395}]
@@ -348,27 +360,12 @@ for {set k 1} {$k < $rows - 1} {incr k} {
             continue
         }
 
-        set found 0
-        foreach direction {up down} {
-            lassign [find_strap $top $k $direction {metal4 metal3}] layer ys
-            if {$layer ne ""} {
-                top_tab [expr {$x + 6.56}] $k $direction $top $layer $ys
-                set found 1
-                break
-            }
+        if {![attach top_tab [expr {$x + 6.56}] $k {up down} $top {metal4 metal3}]} {
+            lappend orphans "$name at row $k, column $c (top plate $top)"
         }
-        if {!$found} { lappend orphans "$name at row $k, column $c (top plate $top)" }
-
-        set found 0
-        foreach direction {down up} {
-            lassign [find_strap $bottom $k $direction {metal3 metal1}] layer ys
-            if {$layer ne ""} {
-                bottom_tab [expr {$x + 10.6}] $k $direction $bottom $layer $ys
-                set found 1
-                break
-            }
+        if {![attach bottom_tab [expr {$x + 10.6}] $k {down up} $bottom {metal3 metal1}]} {
+            lappend orphans "$name at row $k, column $c (bottom plate $bottom)"
         }
-        if {!$found} { lappend orphans "$name at row $k, column $c (bottom plate $bottom)" }
     }
 }
 # A unit whose nets have no strap beside its row is left open, so that LVS reports it.

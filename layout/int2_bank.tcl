@@ -81,25 +81,6 @@ array set plates {
 # on one input alone, whose edge at the end of Q4 read as 1.1 % FS of offset at -0.5 FS.
 set top_nets {topp topn holdp_l holdn_l vgp vgn}
 
-# ---------------------------------------------------------------------------------------------
-# Array: one row a line from the bottom, dummies (d) in a ring. The two Cs2 units are a mirror pair
-# about the centre, which is a dummy, and each side's three Ch2 units mirror the other side's.
-
-set array {
-    {d d    d   d    d}
-    {d ch2p ch2n ch2p d}
-    {d cs2p d    cs2n d}
-    {d ch2n ch2p ch2n d}
-    {d d    d   d    d}
-}
-# Unit nets: top plate, bottom plate
-array set plates {
-    d    {vssa vssa}
-    cs2p {topp botp}
-    cs2n {topn botn}
-    ch2p {holdp_l holdp_r}
-    ch2n {holdn_l holdn_r}
-}
 mirror_pairs {topp topn botp botn holdp_l holdn_l holdp_r holdn_r vgp vgn vop von}
 
 # ---------------------------------------------------------------------------------------------
@@ -156,66 +137,12 @@ set unit_height 13.12
 set unit_pitch [expr {$unit_width + 1.5}]
 set row_gap 6.0
 set row_pitch [expr {$unit_height + $row_gap}]
-set array_bottom [expr {$y + 2.0}]
-set columns [llength [lindex $array 0]]
-set rows [llength $array]
-set array_width [expr {($columns - 1) * $unit_pitch + $unit_width}]
-set centre [expr {$array_width / 2.0}]
-
-proc slot_x {index} { expr {$::centre + ($index - 9) * $::slot_pitch} }
 
 # ---------------------------------------------------------------------------------------------
-# Switch rows
+# Array place and switch rows
 
-proc other_contact {name net} {
-    foreach {type w l drain gate source} $::switch_table($name) break
-    if {$net eq $drain} { return $source }
-    if {$net eq $source} { return $drain }
-    error "$name has no contact on $net"
-}
-
-foreach {name type w l drain gate source} [concat $nmos $pmos] {
-    set switch_table($name) [list $type $w $l $drain $gate $source]
-}
-
-set index 0
-foreach {name left} $nmos_slots {
-    lassign $switch_table($name) type w l
-    place_switch $name $type $w $l [slot_x $index] $nmos_edge $left [other_contact $name $left] \
-        [lindex $switch_table($name) 4]
-    incr index
-}
-foreach {name index left} $pmos_slots {
-    lassign $switch_table($name) type w l
-    place_switch $name $type $w $l [slot_x $index] $pmos_edge $left [other_contact $name $left] \
-        [lindex $switch_table($name) 4]
-}
-
-set row_left [expr {[slot_x 0] - 1.6}]
-set row_right [expr {[slot_x 18] + 1.6}]
-ring p $row_left $nmos_bottom $row_right $nmos_top
-rect nwell [expr {$row_left - 0.4}] [expr {$pmos_bottom - 0.4}] [expr {$row_right + 0.4}] [expr {$pmos_top + 0.4}]
-ring n $row_left $pmos_bottom $row_right $pmos_top
-
-# Ring taps
-set x [expr {$row_left + 1.0}]
-li_to_m2 $x [expr {$nmos_bottom + 0.205}]
-drop_to phase_vssa vssa $x [expr {$nmos_bottom + 0.205}] $bus(vssa)
-li_to_m2 $x [expr {$pmos_top - 0.205}]
-drop_to phase_vdda vdda $x [expr {$pmos_top - 0.205}] $bus(vdda)
-
-# Gates to their phase lines
-foreach {name left} $nmos_slots {
-    lassign $contact($name,gate) net x y
-    drop_to phase_$net $net $x $y $bus($net)
-}
-foreach {name index left} $pmos_slots {
-    lassign $contact($name,gate) net x y
-    drop_to phase_$net $net $x $y $bus($net)
-}
-foreach net [concat $phase_nmos $phase_pmos] {
-    foreach x [list $row_left $row_right] { junction phase_$net $net metal3 $bus($net) $x }
-}
+set last_slot 18
+source layout/switch_rows.tcl
 
 # Contacts to the channel between the rows. An NMOS via stands 0.1 um outside its contact, so the
 # neighbouring contact's drop clears it. The centre switches jog out to 0.9 um off the line,
