@@ -54,7 +54,7 @@ $(CONTROLLER): rtl/carvox_ctrl.sv
 # Tcl error in batch mode, so the script's last line is looked for in the log.
 layout: $(LAYOUT)
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/array_common.tcl layout/array_routing.tcl layout/switch_rows.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/array_common.tcl layout/array_routing.tcl layout/switch_rows.tcl layout/descents.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*.log 2>&1

@@ -272,26 +272,8 @@ foreach xs [list $xs [expr {[unit_x 0] + 6.56}]] {
 }
 
 # Descents: each side's plate tracks leave the gaps at its own edge
-foreach key [array names track_net -glob g*] {
-    set net $track_net($key)
-    if {![info exists descent($net)]} continue
-    set x $descent($net)
-    m2_to_m3 $x $track_y($key)
-    junction $key $net metal2 $track_y($key) $x
-    if {![info exists descent_top($net)] || $track_y($key) > $descent_top($net)} { set descent_top($net) $track_y($key) }
-}
-foreach net [array names descent] {
-    set x $descent($net)
-    rect metal3 [expr {$x - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$descent_top($net) + 0.2}]
-    junction a_$net $net metal3 $track($net) $x
-}
-
-# The dummies' vssa down the far left to the NMOS ring's tap line
-set y [expr {[unit_y 0] + 6.5}]
-rect metal4 [expr {$vssa_descent - 0.3}] [expr {$y - 1.0}] [expr {[unit_x 0] + 1.0}] [expr {$y + 1.0}]
-m3_to_m4 $vssa_descent $y
-rect metal3 [expr {$vssa_descent - 0.2}] [expr {$bus(vssa) - 0.2}] [expr {$vssa_descent + 0.2}] $y
-junction phase_vssa vssa metal3 $bus(vssa) $vssa_descent
+set dummy_strap 6.5
+source layout/descents.tcl
 
 draw_tracks
 
