@@ -315,13 +315,7 @@ for {set k 0} {$k < $rows} {incr k} {
 }
 
 # Descents: each side's plate tracks leave the gaps at its own edge
-set index 0
-foreach net $descents {
-    set descent($net) [expr {-6.5 + 1.5 * $index}]
-    set descent([other_side $net]) [expr {$array_width + 6.5 - 1.5 * $index}]
-    incr index
-}
-set vssa_descent -8.0
+place_descents $descents
 set dummy_strap 2.2
 source layout/descents.tcl
 

@@ -74,3 +74,15 @@ proc place_switch {name type w l x edge left right gate} {
     m1_to_m2 $xc $yg
     set ::contact($name,gate) [list $gate $xc $yg]
 }
+
+# Descent lines beside the array, outermost first, side n's the mirror of side p's, and the
+# dummies' vssa outside them
+proc place_descents {nets} {
+    set index 0
+    foreach net $nets {
+        set ::descent($net) [expr {-6.5 + 1.5 * $index}]
+        set ::descent([other_side $net]) [expr {$::array_width + 6.5 - 1.5 * $index}]
+        incr index
+    }
+    set ::vssa_descent -8.0
+}

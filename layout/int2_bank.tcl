@@ -200,13 +200,7 @@ array set gap_level {
 
 # Plate descents beside the array, outermost first, and the dummies' vssa outside them
 set descents {holdp_l topp holdp_r botp}
-set index 0
-foreach net $descents {
-    set descent($net) [expr {-6.5 + 1.5 * $index}]
-    set descent([other_side $net]) [expr {$array_width + 6.5 - 1.5 * $index}]
-    incr index
-}
-set vssa_descent -8.0
+place_descents $descents
 
 set side_p {topp botp holdp_l holdp_r}
 set placement [open $out/${cell}_units.txt w]
