@@ -86,3 +86,13 @@ proc place_descents {nets} {
     }
     set ::vssa_descent -8.0
 }
+
+# One MIM unit of a side in the array's row k and column index, written to the unit list with its
+# centre; returns its lower-left corner
+proc place_unit {placement name k index side} {
+    set x1 [unit_x $index]
+    set y1 [unit_y $k]
+    place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x1 $y1 w $side l $side m 1
+    puts $placement "$name [expr {$x1 + $::unit_width / 2.0}] [expr {$y1 + $::unit_height / 2.0}]"
+    return [list $x1 $y1]
+}

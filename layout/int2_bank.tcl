@@ -207,10 +207,7 @@ set placement [open $out/${cell}_units.txt w]
 for {set k 0} {$k < $rows} {incr k} {
     set index 0
     foreach name [lindex $array $k] {
-        set x1 [unit_x $index]
-        set y1 [unit_y $k]
-        place c${k}_$index sky130_fd_pr__cap_mim_m3_1 $x1 $y1 w 12.72 l 12.72 m 1
-        puts $placement "$name [expr {$x1 + $unit_width / 2.0}] [expr {$y1 + $unit_height / 2.0}]"
+        lassign [place_unit $placement $name $k $index 12.72] x1 y1
         lassign $plates($name) top bottom
         if {$name eq "d"} {
             rect metal4 [expr {$x1 + 12.6}] [expr {$y1 + 5.5}] [expr {$x1 + 14.2}] [expr {$y1 + 7.5}]
