@@ -117,11 +117,7 @@ set margin 1.6
 set phase_nmos {vssa p12e p12t p3}
 set phase_pmos {vdda p12e_b p12t_b p3_b}
 
-set y 1.0
-foreach net $phase_nmos { set bus($net) $y; set y [expr {$y + 1.0}] }
-set nmos_bottom $y
-set nmos_edge [expr {$nmos_bottom + 0.41 + $margin}]
-set nmos_top [expr {$nmos_edge + 1.88 + $margin + 0.41}]
+nmos_row 1.88
 set channel_base [expr {$nmos_top + 1.7}]
 foreach net [array names level] { set track($net) [expr {$channel_base + 1.2 * $level($net)}] }
 set pmos_bottom [expr {$channel_base + 1.2 * 8 + 2.0}]

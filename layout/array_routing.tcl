@@ -96,3 +96,13 @@ proc place_unit {placement name k index side} {
     puts $placement "$name [expr {$x1 + $::unit_width / 2.0}] [expr {$y1 + $::unit_height / 2.0}]"
     return [list $x1 $y1]
 }
+
+# The NMOS phase buses from 1 um up at a 1 um pitch, and the NMOS row above them in its ring, for
+# devices of the given height
+proc nmos_row {height} {
+    set y 1.0
+    foreach net $::phase_nmos { set ::bus($net) $y; set y [expr {$y + 1.0}] }
+    set ::nmos_bottom $y
+    set ::nmos_edge [expr {$::nmos_bottom + 0.41 + $::margin}]
+    set ::nmos_top [expr {$::nmos_edge + $height + $::margin + 0.41}]
+}

@@ -113,11 +113,7 @@ set margin 1.6
 set phase_nmos {vssa p4 p12e rst2 p12t p3}
 set phase_pmos {vdda p4_b rst2_b p12t_b p3_b p12e_b}
 
-set y 1.0
-foreach net $phase_nmos { set bus($net) $y; set y [expr {$y + 1.0}] }
-set nmos_bottom $y
-set nmos_edge [expr {$nmos_bottom + 0.41 + $margin}]
-set nmos_top [expr {$nmos_edge + 2.88 + $margin + 0.41}]
+nmos_row 2.88
 set nmos_jog [expr {$nmos_top + 0.6}]
 set channel_base [expr {$nmos_top + 1.7}]
 foreach net [array names level] {
