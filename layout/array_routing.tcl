@@ -106,3 +106,14 @@ proc nmos_row {height} {
     set ::nmos_edge [expr {$::nmos_bottom + 0.41 + $::margin}]
     set ::nmos_top [expr {$::nmos_edge + $height + $::margin + 0.41}]
 }
+
+# Labels on metal3 at the left end of each net's track between the rows, or of its phase bus
+proc label_nets {ports inner} {
+    foreach net [concat $ports $inner] {
+        set key [expr {[info exists ::track_net(a_$net)] ? "a_$net" : "phase_$net"}]
+        set x [expr {[lindex [lsort -real $::track_x($key)] 0] + 0.1}]
+        box values [um $x] [um $::track_y($key)] [um $x] [um $::track_y($key)]
+        label $net c metal3
+        if {$net in $ports} { port make }
+    }
+}

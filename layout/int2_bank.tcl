@@ -269,13 +269,7 @@ draw_tracks
 
 set ports {vgp vgn vop von p12e p12e_b p12t p12t_b p3 p3_b p4 p4_b rst2 rst2_b vcm vcmi vdda vssa}
 set inner {topp topn botp botn holdp_l holdn_l holdp_r holdn_r}
-foreach net [concat $ports $inner] {
-    set key [expr {[info exists track_net(a_$net)] ? "a_$net" : "phase_$net"}]
-    set x [expr {[lindex [lsort -real $track_x($key)] 0] + 0.1}]
-    box values [um $x] [um $track_y($key)] [um $x] [um $track_y($key)]
-    label $net c metal3
-    if {$net in $ports} { port make }
-}
+label_nets $ports $inner
 
 select top cell
 gds write $out/$cell.gds
