@@ -719,6 +719,20 @@ at tt) and the summing node's common mode to 0.69 V, and they return over about 
 CMFB refreshes once a period in Q4. At ss one decision there reads 0 on a sum of about -80 mV, which
 is the listed start-up decision error; at tt the same dip passes with every decision right.
 
+**The 13 uA tail took back VCM's start from the upper rail.** In the clean-clone CI run after the
+redraw, `vcm_startup_upper_16` read 16.6, 42.6 and 5.9 mV at tt, ss and ff against 13 mV, where the
+10 uA OTA on the same banks reads 6.6 mV at tt and 9.5 mV at ss. A run with VCM, cmc and both OTA
+common modes written out at ss shows why. About eight periods after the supply ramp the loop starts,
+the OTA's common modes collapse to about 0.22 V and drag VCM to 0.59 V through the switched plates,
+and VCM follows the output common mode back. With the stronger sinks the output common mode stays
+pinned about one period longer (0.27 against 0.58 V at 15 us), and the 16th period falls on VCM's
+recovery. A VCM capacitor of 8 pF in place of 4 pF made it worse (23.4 mV at tt). The ladder of the
+references is now drawn 1.38 um wide at the same lengths, which halves every resistance, keeps
+every tap ratio and doubles its current to about 12 uA (about 11 uW more at 1.8 V), and the same
+bench then reads 1.8 mV at tt and 4.8 mV at ss (`signoff sim ota_startup_upper` on a scratch copy of
+the netlists). The 10 uA tail is no way back: with the redrawn cells it reads ota_step_int1 0.166,
+0.356 and 0.088 % at tt, ss and ff.
+
 ## Sampler and comparator
 
 **The sampler's THD read -87 dBc at ff when the sample was taken after p34 fell.** The main switch's
