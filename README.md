@@ -33,16 +33,17 @@ integrators.
 
 ## Results
 
-The design has changed since the last complete sign-off run, whose table follows below. Every bank
-capacitor is now built from one 333 fF unit, full scale is written once (2/3 of VDDA), Ca2 stays on
-the OTA output until five delay taps after the strobe, and the bootstrap, the comparator, both
-capacitor banks and the adder are drawn, so every modulator bench simulates six extractions. A full
-`.ci/run` of this design on a clean clone was started and had not finished when this release was
-committed. Its first attempt showed that running each bench's model block simulations side by side
-held every bench at once, and the model bench then passed its 20-minute time-out, so they run one
-after another again. The figures that single runs of the present design gave are in "Figures of the
-present design" below, each with its run. The open items, with the misses found so far on the drawn
-cells, are in `signoff/pending`.
+The design has changed since the last complete sign-off whose whole table follows below. The banks
+and the adder are redrawn within a wiring budget, the OTA's tail is 13 uA with its sinks sized to
+match, the OTA's benches load it with the drawn cells, the project integrates with second-order
+Gear, and the reference ladder draws about 12 uA. A clean-clone `.ci/run` of commit 65765d2 (before
+the ladder change) took 58 minutes 10 s on 8 processors, with a spec stage of 2745 s and a faults
+stage of 543 s. Its spec stage failed on the three wiring rows, which errored for lack of a
+`no_corners` reason (mended since), and on `vcm_startup_upper_16` (16.6, 42.6 and 5.9 mV at tt, ss and
+ff against 13 mV), which the ladder change mends (see the design notes, "Wiring budget"); every other
+miss was on `signoff/pending`. A second clean-clone run, of the present design, had not finished
+when this release was committed. Figures of the present design from single runs and from the first
+run are in "Figures of the present design" below, each with its run.
 
 ### Last complete sign-off (commit b68e517)
 
@@ -144,34 +145,27 @@ other gate) fails LVS as it should. The corner crossings are in `doc/crossings.m
 
 ### Figures of the present design
 
-Each figure below comes from `signoff sim` or `signoff run` on one bench or one drawn cell's
-configuration, with `--samples 0` unless a sample count is given. "Extracted" names the cells that
-the run simulated as capacitance extractions; the other cells were schematics.
+Each figure below comes from the clean-clone CI run of commit 65765d2 ("CI") or from `signoff sim` on
+one bench ("sim"), with all six drawn cells extracted.
 
-| figure | limit | tt | ss | ff | run and netlist |
+| figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| 2CD/Cs1 (full scale over VDDA) | within 0.2 % of 0.667 | 0.66665 | 0.66665 | 0.66665 | `signoff run signoff/int1_bank.toml`, int1_bank extracted |
-| Cs2/Ch2 (a2) | 1/3 | 0.33370 | 0.33366 | 0.33375 | `signoff run signoff/int2_bank.toml`, int2_bank extracted |
-| Ca1/Ca (c1) and Ca2/Ca1 (c2/c1) | within 0.5 % of 8/3 and 3 | 2.6644, 2.9898 | 2.6647, 2.9912 | 2.6640, 2.9881 | `signoff run signoff/adder.toml`, adder extracted |
-| sampler THD | at most -80 dBc | -126.7 | -135.5 | -128.4 | `signoff run signoff/bootstrap.toml`, bootstrap extracted |
-| bootstrap stress, on and off | at most 50 mV past VDDA | 23.0, 1.0 | 40.5, 1.3 | 2.5, 1.0 | same run |
-| comparator offset | sigma at most 2 mV | 1.54 (30 samples) | | | `signoff sim ... comparator --samples 30`, comparator extracted |
-| ota_step_int1 | at most 0.2 % | 0.846 | 0.762 | 0.644 | `signoff sim ... ota_step`, all six drawn cells extracted at tt and ff, all but the adder at ss (missed, listed) |
-| quantizer_threshold_high | at most 10 % | 3.25 | 8.25 | 4.75 | `signoff sim ... quantizer_high`, all six extracted, taps centred for the drawn adder |
-| quantizer_threshold_low | at most 10 % | | 5.75 | | `signoff sim ... quantizer_low`, same design |
-| quantizer_path_gap_high | at most 1 mV | 0.98 | 3.42 | 0.62 | same runs as the high threshold (missed at ss, listed) |
-| quantizer_kick_high, quantizer_kick_low | at most 1 mV | 1.37 | 3.87, 3.84 | 0.68 | same runs (missed at tt and ss, listed) |
-| main_function (DC -0.5 FS) | at most 1 % FS | 0.023 | | | `signoff sim ... modulator_dc_negative`, all six extracted, threshold taps before the adder's Cp |
-| SNDR at 85 C and 1.62 V | at least 78 dB, stretch 84 | | | 83.9 | `signoff sim ... model --at vdd=1.62`, model on block figures with the banks as schematics |
-| model SNDR | at least 78 dB | 86.0 | | | `signoff sim ... model`, all six extracted |
+| ota_step_int1 | at most 0.2 %, project row 0.1 % | 0.0047 | 0.043 | 0.0026 | CI |
+| wiring on the virtual ground, output, p/n coupling difference | at most 90 fF, 350 fF, 0.5 fF | 74.7, 218.6, 0.28 | same | same | sim (the extraction carries no corner) |
+| switch_dac_park_residual | at most 0.81 mV | 4.8e-6 | 4.5e-5 | 3.4e-6 | CI |
+| switch_sum_reset_residual | at most 0.4 mV | | 0.225 | | sim at ss |
+| quantizer_kick_high, quantizer_kick_low | at most 1 mV | 0.17 | 1.40, 1.43 | | CI at ss, sim at tt (missed at ss, listed) |
+| quantizer_path_gap_high, quantizer_path_gap_low | at most 1 mV | 0.58 | 2.69, 2.69 | | same (missed at ss, listed) |
+| ota_startup | at most 20 mV | 0.95 | 4.42 | 6.50 | CI |
+| vcm_startup_upper_16 | at most 13 mV | 1.8 | 4.8 | | sim, with the ladder change |
+| bootstrap_stress | at most 50 mV | 25.9 | 36.9 | 2.8 | CI |
+| model_agreement | at most 0.5 % FS | 0 | 0.024 | 0.024 | CI |
+| dc_accuracy_mismatch | at most 1 % FS | 0.0006 to 0.504 over 8 seeds | | | CI |
+| analog_power | at most 220 uW | 91.2 | | | CI, before the ladder's 11 uW |
+| ota_flicker | at most 3e-11 V2 | 8.9e-11 | | | sim (missed, listed) |
 
-The whole loop was also read as a designer would, from a 60-period run at tt with +0.25 FS and the
-OTA, bootstrap, comparator and both banks extracted (a scratch copy of the CPU deck). Every one of the
-50 decisions after period 12 agrees with the summing node 2 ns before its strobe (the smallest sum
-that gave +1 was 43.3 mV and the largest that gave 0 was 40.6 mV, against a 42.2 mV threshold), the
-first integrator peaks at 0.38 FS in the first periods after reset and stays near 0.16 FS after that,
-the second at 0.09 FS, and the OTA's input and output common modes settle to 0.53 and 0.915 V by
-period 18, with VCM at 0.903 V over a period.
+The loop read with its inner nodes saved after the redraw is in the design notes ("Wiring budget"),
+with `doc/loop_nodes_tt.png` and `doc/loop_nodes_ss.png`.
 
 The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
 eight simulations sharing the machine, as `cpu_time.py` printed it for each run (table by
@@ -193,13 +187,15 @@ with KLU, and the sine run at signoff's ceiling of 30 minutes.
 
 ### Where the CI time goes
 
-A clean-clone `signoff run signoff/carvox.toml` of the drawn design took 4446 s for its spec stage,
-with about 30,000 s of run time summed over its runs on eight processors, and 1310 s for its faults.
-About half of the sum was the model's block simulations, which every `modulator_dc` run (13 of
-them) and every `model` run (4) repeats at its own corner and sample: a 70-period threshold sweep
-(274 s in that run) and an `ota_step` of two modulators after a 24-period reset (316 s). The sine
-run, the longest at 1522 s, started 1825 s into the stage, and the runs at supplies apart started
-last and held the end alone.
+A clean-clone `signoff run signoff/carvox.toml` of commit 000921b took 4446 s for its spec stage,
+with about 30,000 s of run time summed over its runs on eight processors, and 1310 s for its faults,
+and `make test` took 5821 s. The clean-clone run of commit 65765d2, with the changes below, took
+2745 s for the spec stage, 543 s for the faults and 3490 s for the whole `.ci/run`, so CI is still past
+the 30 minutes it aims at. Its summed run time was not read before its folder was replaced. What
+remains is the 13 transistor records of `modulator_dc` (about 570 s each), the 415-period sine run
+(about 25 minutes, which the locked limits file starts as its eighteenth run) and block simulations
+of about 250 s a command bench against the 90 s aimed at. The sine run is also close to signoff's
+30-minute ceiling: `make sim` on a fresh clone, run beside a CI run, passed it.
 
 The block simulations are now shorter, and give the same figures within their resolution:
 
