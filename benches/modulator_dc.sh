@@ -21,6 +21,7 @@ deck=$SIGNOFF_DIR/modulator_dc.sp
   cat spice/carvox_analog.spice
   echo ".param trelease = 2u"
   inline benches/modulator.inc | sed -e "s|\$ROOT|$root|g"
+  cat benches/loop_tolerance.inc
   echo ".param input_fs = 0.25"
   cat benches/modulator_dc.inc
   sed -n '/^\.control/,/^\.endc/p' benches/modulator_dc_negative.sp

@@ -2,6 +2,7 @@ Carvox modulator, DC input at -0.5 FS
 .include ../spice/carvox_analog.spice
 .param trelease = 2u
 .include modulator.inc
+.include loop_tolerance.inc
 .param input_fs = -0.5
 .include modulator_dc.inc
 

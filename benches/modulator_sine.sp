@@ -2,6 +2,7 @@ Carvox modulator, -6 dBFS tone at 4 kHz
 .include ../spice/carvox_analog.spice
 .param trelease = 2u
 .include modulator.inc
+.include loop_tolerance.inc
 
 * 32 start-up periods, 127 to fill the sinc2 window, then one tone period of 256
 .param amplitude_fs = 0.501187

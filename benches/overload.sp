@@ -2,6 +2,7 @@ Carvox modulator, recovery from a 1.8 Vpp tone into the +0.25 FS DC case
 .include ../spice/carvox_analog.spice
 .param trelease = 2u
 .include modulator.inc
+.include loop_tolerance.inc
 
 * Input through 200 ohm a side, common mode at VDDA/2
 * After 32 start-up periods a 4 kHz tone of 0.9 V differential peak (1.8 Vpp, 0.85 FS at 1.62 V)

@@ -72,6 +72,31 @@ sign read 2.33 % against 0.81 % (first drawing, tt). The model's thresholds come
 search on the 0.01 FS grid, and the quantizer benches sweep each path in a coarse and then a fine
 pass. The README's "Where the CI time goes" gives the figures before and after.
 
+**The loop's charge tolerance held half its time points.** ngspice's counts over 20 periods at +0.25
+FS and tt (a copy of the clean-clone `modulator_dc` deck, `rusage all`): 12,818 time points, 2,657 of
+them rejected, 4.6 Newton iterations a point and 72 % of the CPU in device evaluation, with the
+project's `chgtol=1e-13`. Copies with one option changed, run side by side: `trtol=10` changed nothing
+(the same counts), `abstol=1e-9` nothing useful, `bypass=1` took a quarter off but moved the output
+common mode by up to 1.1 V and flipped 13 codes, and `chgtol` of 3e-13, 1e-12 and 1e-11 gave 9,215,
+6,170 and 4,454 points for 67, 46 and 45 s against 81 s. Against a run at reltol 1e-3 and chgtol 1e-14
+(which a run at reltol 2e-4 matches within 0.07 mV) the first integrator's state at the 19 strobes
+differs by at most 1.8 mV with the project's tolerance and 0.95 mV with 1e-12. Over the whole 160-period
+record at tt the row reads 0.0488 % FS with the project's tolerance, 0.0250 % FS with 1e-12 and
+0.0248 % FS with the tight one (1460 s of CPU against 480 s with 1e-12), with no decision error in
+any. The whole-loop runs at steady state (`modulator_dc`, `modulator_dc_negative`, `modulator_sine`,
+`overload`, `modulator_cpu`) therefore include `benches/loop_tolerance.inc`, which sets 1e-12. The
+start-up benches do not: `ota_startup` at ss read 9.20 mV with 1e-12, 6.29 mV with 1e-13 and 6.03 mV
+with the tight tolerance, since the common modes come up from the supply ramp through small currents.
+The block benches keep the project's tolerance too: the threshold search read the Ca2 path's gain
+8.099 against 8.128 at ff with 1e-12, and the switch residuals moved by up to 0.08 mV at ss.
+
+**The comparator's ramp was ten times finer than it needed to be for most of its length.** The
+offset bench climbed 0.1 mV a strobe over 17 mV, 170 strobes for each of 30 seeds. It now climbs 1 mV
+a strobe to find the trip, then 0.1 mV a strobe from 1.2 mV below it on the old ramp's levels, two
+runs of 38 us where there was one of 190 us. The 30 seeds' sigma read 1.530087 mV against 1.530086 mV
+at tt and the drawn comparator's offset 0.41678 against 0.41679 mV at ff; a signoff sim of the 30
+seeds took 141 s against 485 s.
+
 **A period count read one low.** `floor()` of a period count that a B-source solves can land just
 under a whole number, which moved the threshold search's sweep index by a period and lost a level.
 Every count is now rounded as `floor(x + 0.5)`.
