@@ -159,12 +159,16 @@ sim: netlist layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# The drawn cells' own configurations are short, so they run first, side by side on one processor
-# each and never more at once than the machine has, and the modulator's then takes every processor.
-# Run beside it on a processor of their own they would have left that processor idle for most of the
-# modulator's run. Their output follows the modulator's once both have ended.
+# The drawn cells' own configurations are short, so they run first, and the modulator's then takes
+# every processor. Each runs its three corners at once, and as many configurations run side by side
+# as leave no simulation without a processor; the bootstrap's, the longest (three sampler runs of
+# about 250 s), starts among the first. On one processor a corner at a time, it had held the other
+# seven idle for 776 s of the clean-clone run. Run beside the modulator's on processors of their own,
+# they would have left those idle for most of its run. Their output follows the modulator's.
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
 PROCESSORS := $(shell nproc)
+CELL_JOBS := $(shell n=$(PROCESSORS); echo $$(( n < 3 ? n : 3 )))
+CELL_CONFIGS_AT_ONCE := $(shell n=$(PROCESSORS); echo $$(( n / 3 > 1 ? n / 3 : 1 )))
 
 signoff: netlist layout model
 	@mkdir -p $(SIGNOFF_LOGS)
@@ -173,8 +177,8 @@ signoff: netlist layout model
 	  case $$config in *.limits.toml|signoff/carvox.toml) continue;; esac; \
 	  configs="$$configs $$config"; \
 	done; \
-	printf '%s\n' $$configs | xargs -P $(PROCESSORS) -I CONFIG sh -c \
-	  'signoff run CONFIG -j 1 > $(SIGNOFF_LOGS)/$$(basename CONFIG .toml).log 2>&1' || failed=1; \
+	printf '%s\n' $$configs | xargs -P $(CELL_CONFIGS_AT_ONCE) -I CONFIG sh -c \
+	  'signoff run CONFIG -j $(CELL_JOBS) > $(SIGNOFF_LOGS)/$$(basename CONFIG .toml).log 2>&1' || failed=1; \
 	echo "== signoff run signoff/carvox.toml"; \
 	signoff run signoff/carvox.toml -j $(PROCESSORS) || failed=1; \
 	for config in $$configs; do \

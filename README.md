@@ -33,169 +33,221 @@ integrators.
 
 ## Results
 
-The design has changed since the last complete sign-off whose whole table follows below. The banks
-and the adder are redrawn within a wiring budget, the OTA's tail is 13 uA with its sinks sized to
-match, the OTA's benches load it with the drawn cells, the project integrates with second-order
-Gear, and the reference ladder draws about 12 uA. A clean-clone `.ci/run` of commit 65765d2 (before
-the ladder change) took 58 minutes 10 s on 8 processors, with a spec stage of 2745 s and a faults
-stage of 543 s. Its spec stage failed on the three wiring rows, which errored for lack of a
-`no_corners` reason (mended since), and on `vcm_startup_upper_16` (16.6, 42.6 and 5.9 mV at tt, ss and
-ff against 13 mV), which the ladder change mends (see the design notes, "Wiring budget"); every other
-miss was on `signoff/pending`. A second clean-clone run, of the present design, had not finished
-when this release was committed. Figures of the present design from single runs and from the first
-run are in "Figures of the present design" below, each with its run.
+### Last complete sign-off (commit 4149756)
 
-### Last complete sign-off (commit b68e517)
+The figures below come from one run of `.ci/run` on a clean clone of commit 4149756, with an empty
+HOME, on a machine with 8 processors. It took 4149 s (69 minutes). `signoff run
+signoff/carvox.toml` passed 75 of its 82 spec items in 2572 s and its three faults in 689 s. Six of
+the seven that failed are on `signoff/pending` (the quantizer's path gap and kick at ss, the zero-code
+share in three mismatch samples and the OTA's flicker noise); the seventh was the pending row of
+`model_zero_codes`, which that run met at every corner (0, 0.78 and 4.69 points against 5), so the row
+came off the list, and with it nothing failed outside the list. Every drawn cell's own configuration
+ended SIGNOFF PASS. The commit after it changes only the list, the way `make signoff` runs the cells'
+configurations, and the documents. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
+resistance and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 
-The figures below come from one run of `.ci/run` on a clean clone of commit b68e517, with an empty
-HOME, on a machine with 8 processors: `signoff run signoff/carvox.toml` ended SIGNOFF OPEN, with 66
-of its 70 items passing and the four that fail listed in `signoff/pending`, and `signoff run
-signoff/ota.toml` ended SIGNOFF PASS. `make test` took 2266 s (38 minutes) of wall time, past the 30
-minutes that CI aims at, because `modulator_dc` now runs the model's block simulations at every
-corner and sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
-capacitance) and ff (1.98 V, 85 C, low resistance and capacitance). The table was written by
-`doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its netlist column says what each
-bench simulated: "model" for the real-number model, "OTA extracted, rest schematic" where the bench
-holds the OTA, which is then the capacitance extraction of `layout/ota.tcl`, and "schematic" where it
-does not (the controller's rows are RTL and its routed block). The status column is signoff's own
-wording; it reads "on the schematic" even where the OTA is extracted, and the netlist column says
-what was simulated. The model's rows take the block figures of their own corner, with the OTA
-extracted, and its noise figures are estimates from `.noise` and kT/C.
+The table was written by `doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its
+netlist column says what each bench simulated: "model" for the real-number model, "drawn cells
+extracted, rest schematic" where the bench holds all six drawn cells, whose capacitance extractions
+are then simulated with the other cells (cmfb, references, phase driver) as schematics, "extracted"
+with the cells' names where it holds only some of them, and "schematic" where it holds none (the
+controller's rows are RTL and its routed block). The status column is signoff's own wording, which reads "on the schematic" even where
+cells are extracted. The model's rows take the block figures of their own corner and sample from the
+drawn cells, and its noise figures are estimates from `.noise` and kT/C.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| sndr | at least 78 dB | 85.3 | 86.6 | 85.6 | model | met on the schematic |
-| sndr_stretch | at least 84 dB, stretch | 85.3 | 86.6 | 85.6 | model | met on the schematic (stretch) |
-| dc_accuracy | at most 1 % FS | 0.0475 | 0.0968 | 0.215 | OTA extracted, rest schematic | met on the schematic |
-| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.0968 to 0.312 |  |  | OTA extracted, rest schematic | met on the schematic |
-| model_agreement | at most 0.5 % FS | 0 | 0.024 | 0 | OTA extracted, rest schematic | met on the schematic |
-| main_function | at most 1 % FS | 0.119 | 0.218 | 0.454 | OTA extracted, rest schematic | met on the schematic |
-| main_function_typical | at most 1 % FS | 0.13 |  |  | OTA extracted, rest schematic | met on the schematic |
-| analog_power | at most 220 uW | 78.2 |  |  | OTA extracted, rest schematic | met on the schematic |
-| analog_power_stretch | at most 150 uW, stretch | 78.2 |  |  | OTA extracted, rest schematic | met on the schematic (stretch) |
-| ota_gain | at least 66 dB | 72.2 | 73.1 | 69.9 | OTA extracted, rest schematic | met on the schematic |
-| ota_pm_int1 | at least 60 deg | 84.2 | 84.9 | 83.4 | OTA extracted, rest schematic | met on the schematic |
-| ota_pm_int2 | at least 60 deg | 75.4 | 76.7 | 73.7 | OTA extracted, rest schematic | met on the schematic |
-| ota_cm_pm | at least 60 deg | 66.4 | 63.4 | 68.6 | OTA extracted, rest schematic | met on the schematic |
-| ota_step_int1 | at most 0.2 % | 0.0353 | 0.0925 | 0.0176 | OTA extracted, rest schematic | met on the schematic |
-| ota_step_int2 | at most 0.2 % | 0.0168 | 0.0127 | 0.0432 | OTA extracted, rest schematic | met on the schematic |
-| ota_startup | at most 20 mV | 2.92 | 2.23 | 1.33 | OTA extracted, rest schematic | met on the schematic |
-| sampler_thd | at most -80 dBc | -129 | -138 | -121 | schematic | met on the schematic |
+| sndr | at least 78 dB | 86 | 86.5 | 86 | model | met on the schematic |
+| sndr_stretch | at least 84 dB, stretch | 86 | 86.5 | 86 | model | met on the schematic (stretch) |
+| dc_accuracy | at most 1 % FS | 0.025 | 0.0233 | 0.0286 | drawn cells extracted, rest schematic | met on the schematic |
+| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.000698 to 0.504 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| model_agreement | at most 0.5 % FS | 0 | 0.0481 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| main_function | at most 1 % FS | 0.0259 | 0.0255 | 0.0332 | drawn cells extracted, rest schematic | met on the schematic |
+| main_function_typical | at most 1 % FS | 0.0587 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| analog_power | at most 220 uW | 101 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| analog_power_stretch | at most 150 uW, stretch | 101 |  |  | drawn cells extracted, rest schematic | met on the schematic (stretch) |
+| ota_gain | at least 66 dB | 72.8 | 73.7 | 70.6 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_pm_int1 | at least 60 deg | 84.2 | 87.9 | 82.2 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_pm_int2 | at least 60 deg | 78.2 | 89.1 | 75.2 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_cm_pm | at least 60 deg | 69.3 | 65.1 | 72.1 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_step_int1 | at most 0.2 % | 0.00446 | 0.0419 | 0.00228 | drawn cells extracted, rest schematic | met on the schematic |
+| ota_step_int2 | at most 0.2 % | 0.0203 | 0.0174 | 0.0263 | drawn cells extracted, rest schematic | met on the schematic |
+| ota_startup | at most 20 mV | 1.59 | 6.29 | 2.3 | drawn cells extracted, rest schematic | met on the schematic |
+| sampler_thd | at most -80 dBc | -129 | -128 | -130 | extracted bootstrap, int1_bank; rest schematic | met |
 | logic_bench | at most 0 | 0 |  |  | schematic | met |
 | logic_reset | at most 0 | 0 |  |  | schematic | met |
 | flow_setup_slack | at least 0 ns | 122 |  |  | schematic | met |
 | flow_hold_slack | at least 0 ns | 0.19 |  |  | schematic | met |
 | flow_drc | at most 0 | 0 |  |  | schematic | met |
 | flow_antenna | at most 0 | 0 |  |  | schematic | met |
-| overload_recovery | at most 1 % FS |  | 0.121 |  | OTA extracted, rest schematic | met on the schematic |
-| quantizer_threshold_high | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
-| quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
-| quantizer_path_gap_high | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
-| quantizer_path_gap_low | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
-| quantizer_kick_high | at most 1 mV | 0.583 | 0.671 | 0.439 | schematic | met on the schematic |
-| quantizer_kick_low | at most 1 mV | 0.579 | 0.67 | 0.439 | schematic | met on the schematic |
-| comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
-| cpu_per_period | at most 2 s, stretch | 2.29 | 1.9 | 1.85 | OTA extracted, rest schematic | missed on the schematic (stretch) |
-| decision_errors | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
-| decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
-| decision_errors_negative | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
-| decision_errors_startup | at most 0 | 0 | 1 | 0 | OTA extracted, rest schematic | missed on the schematic |
-| decision_errors_startup_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak | at most 0.45 FS | 0.302 | 0.317 | 0.313 | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.307 to 0.354 |  |  | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak_negative | at most 0.45 FS | 0.244 | 0.307 | 0.321 | OTA extracted, rest schematic | met on the schematic |
-| model_zero_codes | at most 5 points | 5.47 | 12.5 | 0 | OTA extracted, rest schematic | missed on the schematic |
-| model_zero_codes_mismatch | at most 5 points (every sample, 8 seeds) | 8 seeds at tt, 0 to 17.2 |  |  | OTA extracted, rest schematic | missed on the schematic |
-| model_integrator1_peak | at most 0.1 FS | 0.00338 | 1.71e-05 | 0.0133 | OTA extracted, rest schematic | met on the schematic |
-| model_integrator1_peak_mismatch | at most 0.1 FS (every sample, 8 seeds) | 8 seeds at tt, 0.00157 to 0.0853 |  |  | OTA extracted, rest schematic | met on the schematic |
+| overload_recovery | at most 1 % FS |  | 0.0248 |  | drawn cells extracted, rest schematic | met on the schematic |
+| dc_accuracy_vccd_low | at most 1 % FS |  |  | 0.0267 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_vccd_low | at most 0 |  |  | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| dc_accuracy_vccd_high | at most 1 % FS |  | 0.0246 |  | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_vccd_high | at most 0 |  | 0 |  | drawn cells extracted, rest schematic | met on the schematic |
+| quantizer_threshold_high | at most 10 % | 2.25 | 6.75 | 3.25 | drawn cells extracted, rest schematic | met on the schematic |
+| quantizer_threshold_low | at most 10 % | 0.75 | 5.75 | 1.25 | drawn cells extracted, rest schematic | met on the schematic |
+| quantizer_path_gap_high | at most 1 mV | 0.583 | 2.87 | 0 | drawn cells extracted, rest schematic | missed on the schematic |
+| quantizer_path_gap_low | at most 1 mV | 0.583 | 2.69 | 0 | drawn cells extracted, rest schematic | missed on the schematic |
+| quantizer_kick_high | at most 1 mV | 0.17 | 1.43 | 0.0525 | drawn cells extracted, rest schematic | missed on the schematic |
+| quantizer_kick_low | at most 1 mV | 0.17 | 1.42 | 0.0525 | drawn cells extracted, rest schematic | missed on the schematic |
+| sndr_hot_low_supply | at least 78 dB |  |  | 84.3 | model | met on the schematic |
+| sndr_hot_low_supply_stretch | at least 84 dB, stretch |  |  | 84.3 | model | met on the schematic (stretch) |
+| ota_startup_upper | at most 20 mV | 1.38 | 5.25 | 3.12 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_16 | at most 13 mV | 2.13 | 0.023 | 1.31 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_32 | at most 13 mV | 3.37 | 3.61 | 2.48 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_16 | at most 13 mV | 1.8 | 4.76 | 2.77 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_32 | at most 13 mV | 3.2 | 3.44 | 2.1 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs1_short_ron | at most 65 kohm | 1.17 | 6.76 | 0.69 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs1_short_residual | at most 0.26 mV | 0.0329 | 0.0602 | 0.0255 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs1_top_residual | at most 0.26 mV | 4.52e-06 | 2.09e-05 | 8.86e-06 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_dac_park_residual | at most 0.81 mV | 9.67e-06 | 9.99e-06 | 1.13e-05 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs2_bottom_residual | at most 0.26 mV | 0.000121 | 0.000972 | 3.56e-05 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs2_top_residual | at most 0.26 mV | 0.000457 | 0.00231 | 0.000161 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_q4_input_residual | at most 0.75 mV | 1.49e-06 | 1.15e-06 | 1.51e-06 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_q4_output_residual | at most 40 mV | 1.69e-05 | 2.61e-05 | 1.99e-05 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_sum_reset_residual | at most 0.4 mV | 0.00641 | 0.222 | 0.00143 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_adder_input_residual | at most 5.2 mV | 0.000162 | 0.00137 | 0.000117 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_adder_first_residual | at most 1.9 mV | 0.000504 | 0.007 | 0.000331 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_adder_second_residual | at most 0.66 mV | 0.00174 | 0.145 | 0.0039 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cmfb_charge_residual | at most 1 mV | 0.000307 | 0.0118 | 0.00231 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cmfb_share_residual | at most 1 mV | 0.000887 | 0.038 | 0.000856 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_ch1_reset_residual | at most 3 mV | 0.00266 | 0.00218 | 0.00099 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_ch2_reset_residual | at most 3 mV | 0.0049 | 0.0236 | 0.0128 | drawn cells extracted, rest schematic | met on the schematic |
+| cpu_per_period | at most 2 s, stretch | 2.68 | 3.75 | 4.01 | drawn cells extracted, rest schematic | missed on the schematic (stretch) |
+| full_scale_extracted | at least 0.66533 and at most 0.668 VDDA | 0.667 | 0.667 | 0.667 | model | met on the schematic |
+| ota_step_int1_margin | at most 0.1 % | 0.00446 | 0.0419 | 0.00228 | drawn cells extracted, rest schematic | met on the schematic |
+| wiring_virtual_ground | at most 90 fF | 74.7 | 74.7 | 74.7 | extracted adder, int1_bank, int2_bank; rest schematic | met |
+| wiring_output | at most 350 fF | 219 | 219 | 219 | extracted adder, int1_bank, int2_bank; rest schematic | met |
+| wiring_coupling | at most 0.5 fF | 0.279 | 0.279 | 0.279 | extracted adder, int1_bank, int2_bank; rest schematic | met |
+| comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.53 (tt, sigma of 30 samples) |  |  | extracted comparator; rest schematic | met on the schematic |
+| decision_errors | at most 0 | 0 | 0 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_negative | at most 0 | 0 | 0 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_startup | at most 0 | 0 | 0 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_startup_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| integrator1_peak | at most 0.45 FS | 0.302 | 0.347 | 0.369 | drawn cells extracted, rest schematic | met on the schematic |
+| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.305 to 0.363 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| integrator1_peak_negative | at most 0.45 FS | 0.36 | 0.217 | 0.202 | drawn cells extracted, rest schematic | met on the schematic |
+| model_zero_codes | at most 5 points | 0 | 0.781 | 4.69 | drawn cells extracted, rest schematic | met on the schematic |
+| model_zero_codes_mismatch | at most 5 points (every sample, 8 seeds) | 8 seeds at tt, 0 to 12.5 |  |  | drawn cells extracted, rest schematic | missed on the schematic |
+| model_integrator1_peak | at most 0.1 FS | 0.000507 | 0.001 | 0.0798 | drawn cells extracted, rest schematic | met on the schematic |
+| model_integrator1_peak_mismatch | at most 0.1 FS (every sample, 8 seeds) | 8 seeds at tt, 0.000557 to 0.0543 |  |  | drawn cells extracted, rest schematic | met on the schematic |
 | model_ota_thermal_noise | at most 1 dB | 0.0148 | 0.0148 | 0.0148 | model | met on the schematic |
-| model_swing_first | at most 0.3 V | 0.245 | 0.227 | 0.253 | model | met on the schematic |
-| model_swing_second | at most 0.3 V | 0.191 | 0.257 | 0.14 | model | met on the schematic |
-| ota_pm_int2_released | at least 60 deg | 71.2 | 72.9 | 69.1 | OTA extracted, rest schematic | met on the schematic |
-| ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.46 (tt, sigma of 30 samples) |  |  | OTA extracted, rest schematic | met on the schematic |
-| ota_gain_swing | at least 66 dB | 70 | 67.2 | 68.8 | OTA extracted, rest schematic | met on the schematic |
-| ota_flicker | at most 3e-11 V2 | 9.55e-11 | 8.14e-11 | 1.11e-10 | OTA extracted, rest schematic | missed on the schematic |
-| ota_startup_upper | at most 20 mV | 2.89 | 1.55 | 1.35 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_16 | at most 13 mV | 1.35 | 1.43 | 0.902 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_32 | at most 13 mV | 2.14 | 2.23 | 0.124 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_upper_16 | at most 13 mV | 2.74 | 6.41 | 1.36 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_upper_32 | at most 13 mV | 1.96 | 1.83 | 0.266 | OTA extracted, rest schematic | met on the schematic |
-| bootstrap_stress | at most 50 mV | 23.2 | 20.9 | 15.5 | schematic | met on the schematic |
-| switch_cs1_short_ron | at most 65 kohm | 1.16 | 6.68 | 0.689 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs1_short_residual | at most 0.26 mV | 0.134 | 0.0719 | 0.17 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs1_top_residual | at most 0.26 mV | 0.00746 | 0.000882 | 0.0123 | OTA extracted, rest schematic | met on the schematic |
-| switch_dac_park_residual | at most 0.81 mV | 0.00721 | 0.00084 | 0.012 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs2_bottom_residual | at most 0.26 mV | 0.0138 | 0.0254 | 0.0042 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs2_top_residual | at most 0.26 mV | 0.00317 | 0.0108 | 0.00219 | OTA extracted, rest schematic | met on the schematic |
-| switch_q4_input_residual | at most 0.75 mV | 0.00309 | 0.000702 | 0.00306 | OTA extracted, rest schematic | met on the schematic |
-| switch_q4_output_residual | at most 40 mV | 0.535 | 0.0117 | 0.779 | OTA extracted, rest schematic | met on the schematic |
-| switch_sum_reset_residual | at most 0.4 mV | 0.0289 | 0.369 | 0.00609 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_input_residual | at most 5.2 mV | 4.72e-05 | 0.0111 | 0.000346 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_first_residual | at most 1.9 mV | 0.000699 | 0.0492 | 0.00113 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_second_residual | at most 0.66 mV | 0.00778 | 0.124 | 0.0061 | OTA extracted, rest schematic | met on the schematic |
-| switch_cmfb_charge_residual | at most 1 mV | 0.00109 | 0.0807 | 0.00027 | OTA extracted, rest schematic | met on the schematic |
-| switch_cmfb_share_residual | at most 1 mV | 0.314 | 0.043 | 0.419 | OTA extracted, rest schematic | met on the schematic |
-| switch_ch1_reset_residual | at most 3 mV | 0.00387 | 0.0911 | 0.0102 | OTA extracted, rest schematic | met on the schematic |
-| switch_ch2_reset_residual | at most 3 mV | 0.00906 | 0.0247 | 0.0226 | OTA extracted, rest schematic | met on the schematic |
-
-The drawn OTA alone (`signoff/ota.toml`, same run): DRC clean in the kit's KLayout deck and in Magic's
-rules, LVS matched, and the gain of the extracted OTA with its outputs at VCM +- 0.30 V reads
-70.0 dB at tt, 67.2 dB at ss, 68.8 dB at ff (row `ota_gain_swing_drawn`, at least 66 dB). The layout fault (an input-pair unit on the
-other gate) fails LVS as it should. The corner crossings are in `doc/crossings.md`.
-
-### Figures of the present design
-
-Each figure below comes from the clean-clone CI run of commit 65765d2 ("CI") or from `signoff sim` on
-one bench ("sim"), with all six drawn cells extracted.
-
-| figure | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| ota_step_int1 | at most 0.2 %, project row 0.1 % | 0.0047 | 0.043 | 0.0026 | CI |
-| wiring on the virtual ground, output, p/n coupling difference | at most 90 fF, 350 fF, 0.5 fF | 74.7, 218.6, 0.28 | same | same | sim (the extraction carries no corner) |
-| switch_dac_park_residual | at most 0.81 mV | 4.8e-6 | 4.5e-5 | 3.4e-6 | CI |
-| switch_sum_reset_residual | at most 0.4 mV | | 0.225 | | sim at ss |
-| quantizer_kick_high, quantizer_kick_low | at most 1 mV | 0.17 | 1.40, 1.43 | | CI at ss, sim at tt (missed at ss, listed) |
-| quantizer_path_gap_high, quantizer_path_gap_low | at most 1 mV | 0.58 | 2.69, 2.69 | | same (missed at ss, listed) |
-| ota_startup | at most 20 mV | 0.95 | 4.42 | 6.50 | CI |
-| vcm_startup_upper_16 | at most 13 mV | 1.8 | 4.8 | | sim, with the ladder change |
-| bootstrap_stress | at most 50 mV | 25.9 | 36.9 | 2.8 | CI |
-| model_agreement | at most 0.5 % FS | 0 | 0.024 | 0.024 | CI |
-| dc_accuracy_mismatch | at most 1 % FS | 0.0006 to 0.504 over 8 seeds | | | CI |
-| analog_power | at most 220 uW | 91.2 | | | CI, before the ladder's 11 uW |
-| ota_flicker | at most 3e-11 V2 | 8.9e-11 | | | sim (missed, listed) |
-
-The loop read with its inner nodes saved after the redraw is in the design notes ("Wiring budget"),
-with `doc/loop_nodes_tt.png` and `doc/loop_nodes_ss.png`.
+| model_swing_first | at most 0.3 V | 0.257 | 0.232 | 0.279 | model | met on the schematic |
+| model_swing_second | at most 0.3 V | 0.193 | 0.264 | 0.163 | model | met on the schematic |
+| ota_pm_int2_released | at least 60 deg | 69.2 | 74.2 | 65.9 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.11 (tt, sigma of 30 samples) |  |  | extracted ota; rest schematic | met on the schematic |
+| ota_gain_swing | at least 66 dB | 70.7 | 67.8 | 69.5 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_flicker | at most 3e-11 V2 | 8.91e-11 | 7.34e-11 | 1.07e-10 | extracted adder, int1_bank, int2_bank, ota; rest schematic | missed on the schematic |
+| bootstrap_stress | at most 50 mV | 25.9 | 36.9 | 2.76 | extracted bootstrap, int1_bank; rest schematic | met |
+| bootstrap_stress_off | at most 50 mV | 1.35 | 1.25 | 0.664 | extracted bootstrap, int1_bank; rest schematic | met |
 
 The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
 eight simulations sharing the machine, as `cpu_time.py` printed it for each run (table by
-`doc/results_table.py --cpu` from the same folder):
+`doc/results_table.py --cpu` from the same folder). The steady whole-loop runs integrate at chgtol
+1e-12 (design notes, "Simulation cost").
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| `modulator_cpu`, 20 periods | 2.29 s | 1.90 s | 1.85 s |
-| `modulator_dc`, 160 periods | 1.97 s | 1.83 s | 1.79 s |
-| `modulator_dc`, 8 mismatch seeds at tt | 1.82 to 2.13 s | | |
-| `modulator_dc_negative`, 160 periods | 1.85 s | 1.62 s | 1.71 s |
-| `modulator_sine`, 415 periods | 1.87 s |  |  |
-| `overload`, 256 periods |  | 1.62 s |  |
+| `modulator_cpu`, 20 periods | 2.68 s | 3.75 s | 4.01 s |
+| `modulator_dc`, 160 periods | 3.16 s | 2.30 s | 2.75 s |
+| `modulator_dc`, 8 mismatch seeds at tt | 2.39 to 2.91 s | | |
+| `modulator_dc_negative`, 160 periods | 3.41 s | 2.51 s | 3.24 s |
+| `modulator_sine`, 415 periods | 2.94 s |  |  |
+| `overload`, 256 periods |  | 2.51 s |  |
 
 The `cpu_per_period` row (at most 2 s) is a stretch row and gates nothing, because the figure depends on
-the machine's load: run alone, `modulator_cpu` at tt read 1.56 s a period with KLU (`signoff sim`,
-commit 547f99c). The long benches set `minutes` at about twice their time in the first sign-off run
-with KLU, and the sine run at signoff's ceiling of 30 minutes.
+the machine and its load. The loop read with its inner nodes saved after the redraw is in the design
+notes ("Wiring budget"), with `doc/loop_nodes_tt.png` and `doc/loop_nodes_ss.png`. The corner
+crossings are in `doc/crossings.md`.
+
+### Rows that the redraw and the CPU cut moved
+
+Before: the clean-clone run of commit 000921b; after: the run of commit 4149756 above.
+
+| row | limit | before, tt / ss / ff | after, tt / ss / ff |
+|---|---|---|---|
+| ota_step_int1 | at most 0.2 %, project row 0.1 % | 0.846 / 1.24 / 0.644 | 0.0045 / 0.042 / 0.0023 |
+| wiring on the virtual ground, output, p/n coupling difference | at most 90 fF, 350 fF, 0.5 fF | 263.8, 594.0, 20.4 (no row then) | 74.7, 218.6, 0.28 at every corner |
+| switch_dac_park_residual | at most 0.81 mV | 437.6 mV at ss | 9.7e-6 / 1.0e-5 / 1.1e-5 mV |
+| ota_startup | at most 20 mV | 17.2 mV worst | 1.59 / 6.29 / 2.30 mV |
+| bootstrap_stress | at most 50 mV | 40.5 mV at ss | 25.9 / 36.9 / 2.8 mV |
+| model_agreement | at most 0.5 % FS | 0.168 worst | 0 / 0.048 / 0 |
+| dc_accuracy_mismatch | at most 1 % FS | 0.433 worst seed | 0.504 worst seed (sample 7) |
+| analog_power | at most 220 uW | 86.9 | 101.5 (13 uA tail, ladder at half its resistance) |
+| quantizer_kick_high / low | at most 1 mV | 3.87 / 3.84 at ss | 1.43 / 1.42 at ss (listed) |
+| quantizer_path_gap_high / low | at most 1 mV | 3.42 at ss | 2.87 / 2.69 at ss (listed) |
 
 ### Where the CI time goes
 
-A clean-clone `signoff run signoff/carvox.toml` of commit 000921b took 4446 s for its spec stage,
-with about 30,000 s of run time summed over its runs on eight processors, and 1310 s for its faults,
-and `make test` took 5821 s. The clean-clone run of commit 65765d2, with the changes below, took
-2745 s for the spec stage, 543 s for the faults and 3490 s for the whole `.ci/run`, so CI is still past
-the 30 minutes it aims at. Its summed run time was not read before its folder was replaced. What
-remains is the 13 transistor records of `modulator_dc` (about 570 s each), the 415-period sine run
-(about 25 minutes, which the locked limits file starts as its eighteenth run) and block simulations
-of about 250 s a command bench against the 90 s aimed at. The sine run is also close to signoff's
-30-minute ceiling: `make sim` on a fresh clone, run beside a CI run, passed it.
+CI is not yet inside the 30 minutes it aims at, nor the summed run time inside half of the
+30,000 s that commit 000921b took; both stay on `signoff/pending` as `ci_time`.
+
+| clean-clone `.ci/run` | whole run | cells' configurations | spec stage | faults | runs summed |
+|---|---|---|---|---|---|
+| commit 000921b | 5821 s | | 4446 s | 1310 s | about 30,000 s |
+| commit 65765d2 | 3490 s | | 2745 s | 543 s | not read |
+| commit 28136e5, beside a second sign-off | 5358 s | | 3859 s | 719 s | 29,197 s (sine run timed out) |
+| commit 4149756 | 4149 s | about 800 s | 2572 s | 689 s | 21,367 s |
+
+Each bench's share of the last run, as `python3 doc/run_times.py build/signoff/carvox --summary`
+printed it from that run's folder (wall time of each run on eight busy processors):
+
+| bench | runs | summed wall (s) | longest run (s) |
+|---|---|---|---|
+| modulator_dc | 13 | 9765 | 860 |
+| modulator_dc_negative | 3 | 1476 | 549 |
+| model | 4 | 1384 | 357 |
+| quantizer_low | 3 | 1225 | 441 |
+| modulator_sine | 1 | 1224 | 1224 |
+| quantizer_high | 3 | 1222 | 428 |
+| sampler | 3 | 753 | 257 |
+| fault ca2_with_ca_units | 1 | 688 | 688 |
+| comparator | 30 | 665 | 30 |
+| overload | 1 | 644 | 644 |
+| ota_startup | 3 | 502 | 180 |
+| ota_startup_upper | 3 | 459 | 169 |
+| ota_step | 3 | 438 | 164 |
+| fault ch2_gate_on_p12t | 1 | 255 | 255 |
+| switches | 3 | 219 | 81 |
+| modulator_cpu | 3 | 215 | 82 |
+| ota_ac | 3 | 119 | 45 |
+| flow | 1 | 96 | 96 |
+| ota_offset | 30 | 14 | 1 |
+| fault dwa_pointer_on_full_scale | 1 | 2 | 2 |
+| logic | 1 | 1 | 1 |
+| wiring | 3 | 1 | 0 |
+| all | 117 | 21367 | 3254 from the first start to the last end |
+
+Its critical path: the modulator's spec stage starts `model` and `modulator_dc` at tt, ss, ff and
+its 8 mismatch samples, then `modulator_dc_negative`; the sine run, eighteenth in the locked limits
+file's order, started at 1142 s and ended at 2366 s, and the stage ended at 2572 s. The faults stage
+follows it, and its longest fault (`ca2_with_ca_units`, which `sndr` catches through the model's
+block simulations) took 688 s. Before all of it the drawn cells' own configurations ran one corner at
+a time, and the bootstrap's took 776 s while seven processors stood idle; `make signoff` now runs
+their three corners at once (not yet measured in a clean-clone run). What remains is the 13
+`modulator_dc` runs (a 160-period transient of about 400 s and block simulations of about 330 s each
+on a busy machine) and the sine run. On two processors these runs would take about three hours.
+
+Two cuts came after the block simulations below (design notes, "Simulation cost"). The steady
+whole-loop runs integrate at chgtol 1e-12, which halves their time points and lands nearer a run at
+a tighter tolerance than the project's own setting; and the comparator's offset bench finds the trip
+in a 1 mV and then a 0.1 mV ramp. Each pair is a `signoff sim` of the bench, or a copy of its deck,
+before and after, on a machine that other simulations shared:
+
+| bench | corner | figure | before | after | tight tolerance | seconds before | seconds after |
+|---|---|---|---|---|---|---|---|
+| `modulator_dc` transient (deck copy) | tt | error_pct_fs | 0.0488 | 0.0250 | 0.0248 | 830 (CI) | 480 |
+| `modulator_dc_negative` | ss | error_pct_fs, integrator1_peak_fs | 0.0014, 0.2174 | 0.0255, 0.2168 | | 879 (CI) | 500 |
+| `overload` | ss | error_pct_fs | 0.0007 | 0.0248 | | 1430 (CI) | 720 |
+| `modulator_sine` | tt | error_pct_fs, analog power | timed out | 0.0587 %, 101.5 uW | | over 1800 (CI) | 1232 |
+| `comparator`, 30 seeds | tt | sigma of offset_signed_mv | 1.530086 | 1.530087 | | 485 | 141 |
+| `comparator` (its own configuration) | ff | offset_mv, drawn | 0.41679 | 0.41678 | | 155 | 25 |
+
+A weighted mean of 128 codes moves in steps of about 0.024 % FS when one code changes, and the DC
+figures above moved by one such step, in either direction. The tight tolerance (reltol 1e-3, chgtol
+1e-14) took 1460 s of CPU for the record that took 480 s.
 
 The block simulations are now shorter, and give the same figures within their resolution:
 
@@ -257,23 +309,13 @@ Runs start in the order of the rows that first need them, the specification's ro
 first thirty runs and the late start of the sine run are fixed by `signoff/carvox.limits.toml`. The
 project's rows are ordered so that its long runs (overload, supplies apart, quantizer, SNDR at 1.62
 V, start-up, switches) come before the many short comparator and offset samples. `make signoff`
-runs the drawn cells' own configurations first, no more at once than there are processors, and
-then the modulator's on every processor. Run beside it on one processor each, they had put 14
-simulations on eight processors for their first minutes, and one processor set aside for them
-would have stood idle for most of the run.
+runs the drawn cells' own configurations first, three corners at once and no more simulations at
+once than there are processors, and then the modulator's on every processor. Run beside it on
+processors of their own, they would have left those idle for most of its run.
 
-A model of the stage hands the runs to eight processors in signoff's order, with each run's time
-taken from the last clean-clone run where it was recorded and estimated otherwise. With the
-old benches it gives 29,300 s summed and a 4310 s stage, against the 30,000 s and 4446 s measured.
-With the block simulations, `ota_step` and the quantizer runs scaled by the ratios above (0.42 for
-the block simulations, 0.52 for the quantizer) it gives about 21,000 s summed and a spec stage of
-about 2700 s, where the sine run from about 1180 s to 2700 s is the longest path. The faults, which
-rerun `ota_step` and `model` at every corner, should take about 700 s against 1310 s. The 13 transistor
-records of `modulator_dc` (about 570 s each), the sine run and the block simulations that remain
-(about 250 s a run, against 90 s aimed at) are what stand between that and 15,000 s. `python3
-doc/run_times.py build/signoff/carvox --summary` gives each bench's summed and longest wall time
-from a run's folder, and without `--summary` every run in the order it ended, whose last lines are
-the run's tail.
+`python3 doc/run_times.py build/signoff/carvox --summary` gives each bench's summed and longest wall
+time from a run's folder, and without `--summary` every run in the order it ended, whose last lines
+are the run's tail.
 
 ## Tools
 

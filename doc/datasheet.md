@@ -186,11 +186,13 @@ commit b68e517 it gave, for a -6 dBFS tone and 65,536 samples:
 The flicker part reads about 1 dB under its formula because the lowest bins of a 64 ms record hold
 few cycles of 1/f noise. The OTA's flicker noise is the `ota_flicker` row's `.noise` estimate, which
 is about three times its budget, and SNDR still meets the specification's 78 dB at every corner with
-over 7 dB to spare. The 84 dB stretch is met at the three corners but not in the worst case, 85 C
-with VDDA at 1.62 V, where the signal power is lowest and kT/C noise highest. The model bench at ff
-with VDDA at 1.62 V (`signoff sim signoff/carvox.toml model --corner ff --at vdd=1.62`, parameters
-from the extracted OTA and the schematic blocks at that supply) read 83.9 dB there, rows
-`sndr_hot_low_supply` (at least 78 dB) and `sndr_hot_low_supply_stretch` (84 dB).
+over 7 dB to spare. The worst case is 85 C with VDDA at 1.62 V, where the signal power is lowest and
+kT/C noise highest (rows `sndr_hot_low_supply`, at least 78 dB, and `sndr_hot_low_supply_stretch`,
+84 dB). The model bench there (`signoff sim signoff/carvox.toml model --corner ff --at vdd=1.62`)
+read 83.9 dB with parameters from the extracted OTA and the schematic blocks, short of the stretch,
+and 84.3 dB in the clean-clone run of commit 4149756 with parameters from all six drawn cells'
+extractions, 0.3 dB above it. The SNDR in the table above is from the commit b68e517 run; that of
+4149756 reads 86.0, 86.5 and 86.0 dB at tt, ss and ff.
 
 kT/C noise alone is 2.4 times the quantization noise. The specification expects a first sampling
 capacitor of 1 pF per side to keep kT/C noise well below quantization noise at 85 C, and in Carvox it
@@ -212,95 +214,106 @@ VDDA and scale its result.
 
 Every row of the specification, and each of the project's own rows, is held by `signoff run
 signoff/carvox.toml` at the three corners. The netlist column says where each figure comes from:
-"model" for the real-number model, "schematic", or "OTA extracted, rest schematic" where the bench
-holds the OTA, whose capacitance extraction from its drawn layout is then simulated with the other
-cells as schematics. The status column is signoff's own wording, which reads "on the schematic" even
-where the OTA is extracted.
+"model" for the real-number model, "drawn cells extracted, rest schematic" where the bench holds all
+six drawn cells, whose capacitance extractions are then simulated with cmfb, the references and the
+phase driver as schematics, "extracted" with the cells' names where it holds only some, and
+"schematic" where it holds none. The status column is signoff's own wording, which reads "on the
+schematic" even where cells are extracted.
 
 <!-- results table: start. Written from the CI run by
      python3 doc/results_table.py signoff/carvox.toml build/signoff/carvox/spec -->
 
-The design has changed since that run: the capacitor units, Ca2 held past the strobe, and six drawn
-cells whose extractions every modulator bench now simulates. The README gives the figures that single
-runs of the present design have made ("Figures of the present design"), and the misses found so far
-on the drawn cells are listed in `signoff/pending`. The table below comes from the CI run of commit b68e517 (`.ci/run` on a clean clone, 8
-processors), which ended SIGNOFF OPEN with the four missed rows listed in `signoff/pending`.
+The table below comes from the CI run of commit 4149756 (`.ci/run` on a clean clone, 8 processors).
+Every row missed there is listed in `signoff/pending` with its cause and attempts, apart from
+`model_zero_codes`, whose pending row that run found met at every corner and which came off the list.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| sndr | at least 78 dB | 85.3 | 86.6 | 85.6 | model | met on the schematic |
-| sndr_stretch | at least 84 dB, stretch | 85.3 | 86.6 | 85.6 | model | met on the schematic (stretch) |
-| dc_accuracy | at most 1 % FS | 0.0475 | 0.0968 | 0.215 | OTA extracted, rest schematic | met on the schematic |
-| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.0968 to 0.312 |  |  | OTA extracted, rest schematic | met on the schematic |
-| model_agreement | at most 0.5 % FS | 0 | 0.024 | 0 | OTA extracted, rest schematic | met on the schematic |
-| main_function | at most 1 % FS | 0.119 | 0.218 | 0.454 | OTA extracted, rest schematic | met on the schematic |
-| main_function_typical | at most 1 % FS | 0.13 |  |  | OTA extracted, rest schematic | met on the schematic |
-| analog_power | at most 220 uW | 78.2 |  |  | OTA extracted, rest schematic | met on the schematic |
-| analog_power_stretch | at most 150 uW, stretch | 78.2 |  |  | OTA extracted, rest schematic | met on the schematic (stretch) |
-| ota_gain | at least 66 dB | 72.2 | 73.1 | 69.9 | OTA extracted, rest schematic | met on the schematic |
-| ota_pm_int1 | at least 60 deg | 84.2 | 84.9 | 83.4 | OTA extracted, rest schematic | met on the schematic |
-| ota_pm_int2 | at least 60 deg | 75.4 | 76.7 | 73.7 | OTA extracted, rest schematic | met on the schematic |
-| ota_cm_pm | at least 60 deg | 66.4 | 63.4 | 68.6 | OTA extracted, rest schematic | met on the schematic |
-| ota_step_int1 | at most 0.2 % | 0.0353 | 0.0925 | 0.0176 | OTA extracted, rest schematic | met on the schematic |
-| ota_step_int2 | at most 0.2 % | 0.0168 | 0.0127 | 0.0432 | OTA extracted, rest schematic | met on the schematic |
-| ota_startup | at most 20 mV | 2.92 | 2.23 | 1.33 | OTA extracted, rest schematic | met on the schematic |
-| sampler_thd | at most -80 dBc | -129 | -138 | -121 | schematic | met on the schematic |
+| sndr | at least 78 dB | 86 | 86.5 | 86 | model | met on the schematic |
+| sndr_stretch | at least 84 dB, stretch | 86 | 86.5 | 86 | model | met on the schematic (stretch) |
+| dc_accuracy | at most 1 % FS | 0.025 | 0.0233 | 0.0286 | drawn cells extracted, rest schematic | met on the schematic |
+| dc_accuracy_mismatch | at most 1 % FS (every sample, 8 seeds) | 8 seeds at tt, 0.000698 to 0.504 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| model_agreement | at most 0.5 % FS | 0 | 0.0481 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| main_function | at most 1 % FS | 0.0259 | 0.0255 | 0.0332 | drawn cells extracted, rest schematic | met on the schematic |
+| main_function_typical | at most 1 % FS | 0.0587 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| analog_power | at most 220 uW | 101 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| analog_power_stretch | at most 150 uW, stretch | 101 |  |  | drawn cells extracted, rest schematic | met on the schematic (stretch) |
+| ota_gain | at least 66 dB | 72.8 | 73.7 | 70.6 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_pm_int1 | at least 60 deg | 84.2 | 87.9 | 82.2 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_pm_int2 | at least 60 deg | 78.2 | 89.1 | 75.2 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_cm_pm | at least 60 deg | 69.3 | 65.1 | 72.1 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_step_int1 | at most 0.2 % | 0.00446 | 0.0419 | 0.00228 | drawn cells extracted, rest schematic | met on the schematic |
+| ota_step_int2 | at most 0.2 % | 0.0203 | 0.0174 | 0.0263 | drawn cells extracted, rest schematic | met on the schematic |
+| ota_startup | at most 20 mV | 1.59 | 6.29 | 2.3 | drawn cells extracted, rest schematic | met on the schematic |
+| sampler_thd | at most -80 dBc | -129 | -128 | -130 | extracted bootstrap, int1_bank; rest schematic | met |
 | logic_bench | at most 0 | 0 |  |  | schematic | met |
 | logic_reset | at most 0 | 0 |  |  | schematic | met |
 | flow_setup_slack | at least 0 ns | 122 |  |  | schematic | met |
 | flow_hold_slack | at least 0 ns | 0.19 |  |  | schematic | met |
 | flow_drc | at most 0 | 0 |  |  | schematic | met |
 | flow_antenna | at most 0 | 0 |  |  | schematic | met |
-| overload_recovery | at most 1 % FS |  | 0.121 |  | OTA extracted, rest schematic | met on the schematic |
-| quantizer_threshold_high | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
-| quantizer_threshold_low | at most 10 % | 1.75 | 0.25 | 4.25 | schematic | met on the schematic |
-| quantizer_path_gap_high | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
-| quantizer_path_gap_low | at most 1 mV | 0.207 | 0 | 0.445 | schematic | met on the schematic |
-| quantizer_kick_high | at most 1 mV | 0.583 | 0.671 | 0.439 | schematic | met on the schematic |
-| quantizer_kick_low | at most 1 mV | 0.579 | 0.67 | 0.439 | schematic | met on the schematic |
-| comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.68 (tt, sigma of 30 samples) |  |  | schematic | met on the schematic |
-| cpu_per_period | at most 2 s, stretch | 2.29 | 1.9 | 1.85 | OTA extracted, rest schematic | missed on the schematic (stretch) |
-| decision_errors | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
-| decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
-| decision_errors_negative | at most 0 | 0 | 0 | 0 | OTA extracted, rest schematic | met on the schematic |
-| decision_errors_startup | at most 0 | 0 | 1 | 0 | OTA extracted, rest schematic | missed on the schematic |
-| decision_errors_startup_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak | at most 0.45 FS | 0.302 | 0.317 | 0.313 | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.307 to 0.354 |  |  | OTA extracted, rest schematic | met on the schematic |
-| integrator1_peak_negative | at most 0.45 FS | 0.244 | 0.307 | 0.321 | OTA extracted, rest schematic | met on the schematic |
-| model_zero_codes | at most 5 points | 5.47 | 12.5 | 0 | OTA extracted, rest schematic | missed on the schematic |
-| model_zero_codes_mismatch | at most 5 points (every sample, 8 seeds) | 8 seeds at tt, 0 to 17.2 |  |  | OTA extracted, rest schematic | missed on the schematic |
-| model_integrator1_peak | at most 0.1 FS | 0.00338 | 1.71e-05 | 0.0133 | OTA extracted, rest schematic | met on the schematic |
-| model_integrator1_peak_mismatch | at most 0.1 FS (every sample, 8 seeds) | 8 seeds at tt, 0.00157 to 0.0853 |  |  | OTA extracted, rest schematic | met on the schematic |
+| overload_recovery | at most 1 % FS |  | 0.0248 |  | drawn cells extracted, rest schematic | met on the schematic |
+| dc_accuracy_vccd_low | at most 1 % FS |  |  | 0.0267 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_vccd_low | at most 0 |  |  | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| dc_accuracy_vccd_high | at most 1 % FS |  | 0.0246 |  | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_vccd_high | at most 0 |  | 0 |  | drawn cells extracted, rest schematic | met on the schematic |
+| quantizer_threshold_high | at most 10 % | 2.25 | 6.75 | 3.25 | drawn cells extracted, rest schematic | met on the schematic |
+| quantizer_threshold_low | at most 10 % | 0.75 | 5.75 | 1.25 | drawn cells extracted, rest schematic | met on the schematic |
+| quantizer_path_gap_high | at most 1 mV | 0.583 | 2.87 | 0 | drawn cells extracted, rest schematic | missed on the schematic |
+| quantizer_path_gap_low | at most 1 mV | 0.583 | 2.69 | 0 | drawn cells extracted, rest schematic | missed on the schematic |
+| quantizer_kick_high | at most 1 mV | 0.17 | 1.43 | 0.0525 | drawn cells extracted, rest schematic | missed on the schematic |
+| quantizer_kick_low | at most 1 mV | 0.17 | 1.42 | 0.0525 | drawn cells extracted, rest schematic | missed on the schematic |
+| sndr_hot_low_supply | at least 78 dB |  |  | 84.3 | model | met on the schematic |
+| sndr_hot_low_supply_stretch | at least 84 dB, stretch |  |  | 84.3 | model | met on the schematic (stretch) |
+| ota_startup_upper | at most 20 mV | 1.38 | 5.25 | 3.12 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_16 | at most 13 mV | 2.13 | 0.023 | 1.31 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_32 | at most 13 mV | 3.37 | 3.61 | 2.48 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_16 | at most 13 mV | 1.8 | 4.76 | 2.77 | drawn cells extracted, rest schematic | met on the schematic |
+| vcm_startup_upper_32 | at most 13 mV | 3.2 | 3.44 | 2.1 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs1_short_ron | at most 65 kohm | 1.17 | 6.76 | 0.69 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs1_short_residual | at most 0.26 mV | 0.0329 | 0.0602 | 0.0255 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs1_top_residual | at most 0.26 mV | 4.52e-06 | 2.09e-05 | 8.86e-06 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_dac_park_residual | at most 0.81 mV | 9.67e-06 | 9.99e-06 | 1.13e-05 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs2_bottom_residual | at most 0.26 mV | 0.000121 | 0.000972 | 3.56e-05 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cs2_top_residual | at most 0.26 mV | 0.000457 | 0.00231 | 0.000161 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_q4_input_residual | at most 0.75 mV | 1.49e-06 | 1.15e-06 | 1.51e-06 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_q4_output_residual | at most 40 mV | 1.69e-05 | 2.61e-05 | 1.99e-05 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_sum_reset_residual | at most 0.4 mV | 0.00641 | 0.222 | 0.00143 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_adder_input_residual | at most 5.2 mV | 0.000162 | 0.00137 | 0.000117 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_adder_first_residual | at most 1.9 mV | 0.000504 | 0.007 | 0.000331 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_adder_second_residual | at most 0.66 mV | 0.00174 | 0.145 | 0.0039 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cmfb_charge_residual | at most 1 mV | 0.000307 | 0.0118 | 0.00231 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_cmfb_share_residual | at most 1 mV | 0.000887 | 0.038 | 0.000856 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_ch1_reset_residual | at most 3 mV | 0.00266 | 0.00218 | 0.00099 | drawn cells extracted, rest schematic | met on the schematic |
+| switch_ch2_reset_residual | at most 3 mV | 0.0049 | 0.0236 | 0.0128 | drawn cells extracted, rest schematic | met on the schematic |
+| cpu_per_period | at most 2 s, stretch | 2.68 | 3.75 | 4.01 | drawn cells extracted, rest schematic | missed on the schematic (stretch) |
+| full_scale_extracted | at least 0.66533 and at most 0.668 VDDA | 0.667 | 0.667 | 0.667 | model | met on the schematic |
+| ota_step_int1_margin | at most 0.1 % | 0.00446 | 0.0419 | 0.00228 | drawn cells extracted, rest schematic | met on the schematic |
+| wiring_virtual_ground | at most 90 fF | 74.7 | 74.7 | 74.7 | extracted adder, int1_bank, int2_bank; rest schematic | met |
+| wiring_output | at most 350 fF | 219 | 219 | 219 | extracted adder, int1_bank, int2_bank; rest schematic | met |
+| wiring_coupling | at most 0.5 fF | 0.279 | 0.279 | 0.279 | extracted adder, int1_bank, int2_bank; rest schematic | met |
+| comparator_offset | at most 2 mV (sigma, 30 seeds) | 1.53 (tt, sigma of 30 samples) |  |  | extracted comparator; rest schematic | met on the schematic |
+| decision_errors | at most 0 | 0 | 0 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_negative | at most 0 | 0 | 0 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_startup | at most 0 | 0 | 0 | 0 | drawn cells extracted, rest schematic | met on the schematic |
+| decision_errors_startup_mismatch | at most 0 (every sample, 8 seeds) | 8 seeds at tt, 0 to 0 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| integrator1_peak | at most 0.45 FS | 0.302 | 0.347 | 0.369 | drawn cells extracted, rest schematic | met on the schematic |
+| integrator1_peak_mismatch | at most 0.45 FS (every sample, 8 seeds) | 8 seeds at tt, 0.305 to 0.363 |  |  | drawn cells extracted, rest schematic | met on the schematic |
+| integrator1_peak_negative | at most 0.45 FS | 0.36 | 0.217 | 0.202 | drawn cells extracted, rest schematic | met on the schematic |
+| model_zero_codes | at most 5 points | 0 | 0.781 | 4.69 | drawn cells extracted, rest schematic | met on the schematic |
+| model_zero_codes_mismatch | at most 5 points (every sample, 8 seeds) | 8 seeds at tt, 0 to 12.5 |  |  | drawn cells extracted, rest schematic | missed on the schematic |
+| model_integrator1_peak | at most 0.1 FS | 0.000507 | 0.001 | 0.0798 | drawn cells extracted, rest schematic | met on the schematic |
+| model_integrator1_peak_mismatch | at most 0.1 FS (every sample, 8 seeds) | 8 seeds at tt, 0.000557 to 0.0543 |  |  | drawn cells extracted, rest schematic | met on the schematic |
 | model_ota_thermal_noise | at most 1 dB | 0.0148 | 0.0148 | 0.0148 | model | met on the schematic |
-| model_swing_first | at most 0.3 V | 0.245 | 0.227 | 0.253 | model | met on the schematic |
-| model_swing_second | at most 0.3 V | 0.191 | 0.257 | 0.14 | model | met on the schematic |
-| ota_pm_int2_released | at least 60 deg | 71.2 | 72.9 | 69.1 | OTA extracted, rest schematic | met on the schematic |
-| ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.46 (tt, sigma of 30 samples) |  |  | OTA extracted, rest schematic | met on the schematic |
-| ota_gain_swing | at least 66 dB | 70 | 67.2 | 68.8 | OTA extracted, rest schematic | met on the schematic |
-| ota_flicker | at most 3e-11 V2 | 9.55e-11 | 8.14e-11 | 1.11e-10 | OTA extracted, rest schematic | missed on the schematic |
-| ota_startup_upper | at most 20 mV | 2.89 | 1.55 | 1.35 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_16 | at most 13 mV | 1.35 | 1.43 | 0.902 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_32 | at most 13 mV | 2.14 | 2.23 | 0.124 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_upper_16 | at most 13 mV | 2.74 | 6.41 | 1.36 | OTA extracted, rest schematic | met on the schematic |
-| vcm_startup_upper_32 | at most 13 mV | 1.96 | 1.83 | 0.266 | OTA extracted, rest schematic | met on the schematic |
-| bootstrap_stress | at most 50 mV | 23.2 | 20.9 | 15.5 | schematic | met on the schematic |
-| switch_cs1_short_ron | at most 65 kohm | 1.16 | 6.68 | 0.689 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs1_short_residual | at most 0.26 mV | 0.134 | 0.0719 | 0.17 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs1_top_residual | at most 0.26 mV | 0.00746 | 0.000882 | 0.0123 | OTA extracted, rest schematic | met on the schematic |
-| switch_dac_park_residual | at most 0.81 mV | 0.00721 | 0.00084 | 0.012 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs2_bottom_residual | at most 0.26 mV | 0.0138 | 0.0254 | 0.0042 | OTA extracted, rest schematic | met on the schematic |
-| switch_cs2_top_residual | at most 0.26 mV | 0.00317 | 0.0108 | 0.00219 | OTA extracted, rest schematic | met on the schematic |
-| switch_q4_input_residual | at most 0.75 mV | 0.00309 | 0.000702 | 0.00306 | OTA extracted, rest schematic | met on the schematic |
-| switch_q4_output_residual | at most 40 mV | 0.535 | 0.0117 | 0.779 | OTA extracted, rest schematic | met on the schematic |
-| switch_sum_reset_residual | at most 0.4 mV | 0.0289 | 0.369 | 0.00609 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_input_residual | at most 5.2 mV | 4.72e-05 | 0.0111 | 0.000346 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_first_residual | at most 1.9 mV | 0.000699 | 0.0492 | 0.00113 | OTA extracted, rest schematic | met on the schematic |
-| switch_adder_second_residual | at most 0.66 mV | 0.00778 | 0.124 | 0.0061 | OTA extracted, rest schematic | met on the schematic |
-| switch_cmfb_charge_residual | at most 1 mV | 0.00109 | 0.0807 | 0.00027 | OTA extracted, rest schematic | met on the schematic |
-| switch_cmfb_share_residual | at most 1 mV | 0.314 | 0.043 | 0.419 | OTA extracted, rest schematic | met on the schematic |
-| switch_ch1_reset_residual | at most 3 mV | 0.00387 | 0.0911 | 0.0102 | OTA extracted, rest schematic | met on the schematic |
-| switch_ch2_reset_residual | at most 3 mV | 0.00906 | 0.0247 | 0.0226 | OTA extracted, rest schematic | met on the schematic |
+| model_swing_first | at most 0.3 V | 0.257 | 0.232 | 0.279 | model | met on the schematic |
+| model_swing_second | at most 0.3 V | 0.193 | 0.264 | 0.163 | model | met on the schematic |
+| ota_pm_int2_released | at least 60 deg | 69.2 | 74.2 | 65.9 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_offset | at most 1.5 mV (sigma, 30 seeds) | 1.11 (tt, sigma of 30 samples) |  |  | extracted ota; rest schematic | met on the schematic |
+| ota_gain_swing | at least 66 dB | 70.7 | 67.8 | 69.5 | extracted adder, int1_bank, int2_bank, ota; rest schematic | met on the schematic |
+| ota_flicker | at most 3e-11 V2 | 8.91e-11 | 7.34e-11 | 1.07e-10 | extracted adder, int1_bank, int2_bank, ota; rest schematic | missed on the schematic |
+| bootstrap_stress | at most 50 mV | 25.9 | 36.9 | 2.76 | extracted bootstrap, int1_bank; rest schematic | met |
+| bootstrap_stress_off | at most 50 mV | 1.35 | 1.25 | 0.664 | extracted bootstrap, int1_bank; rest schematic | met |
 
 <!-- results table: end -->
 
