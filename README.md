@@ -190,6 +190,7 @@ CI is not yet inside the 30 minutes it aims at, nor the summed run time inside h
 | commit 65765d2 | 3490 s | | 2745 s | 543 s | not read |
 | commit 28136e5, beside a second sign-off | 5358 s | | 3859 s | 719 s | 29,197 s (sine run timed out) |
 | commit 4149756 | 4149 s | about 800 s | 2572 s | 689 s | 21,367 s |
+| commit 083ceb5 (the same design, cells' corners at once; `make sim` on another clone beside its faults stage) | 3623 s | about 300 s | 2594 s | 648 s | 21,542 s |
 
 Each bench's share of the last run, as `python3 doc/run_times.py build/signoff/carvox --summary`
 printed it from that run's folder (wall time of each run on eight busy processors):
@@ -226,7 +227,9 @@ file's order, started at 1142 s and ended at 2366 s, and the stage ended at 2572
 follows it, and its longest fault (`ca2_with_ca_units`, which `sndr` catches through the model's
 block simulations) took 688 s. Before all of it the drawn cells' own configurations ran one corner at
 a time, and the bootstrap's took 776 s while seven processors stood idle; `make signoff` now runs
-their three corners at once (not yet measured in a clean-clone run). What remains is the 13
+their three corners at once, and in the run of commit 083ceb5 the bootstrap's spec stage took 262 s,
+which ended that run SIGNOFF OPEN with only listed misses, every cell's configuration SIGNOFF PASS,
+in 3623 s. What remains is the 13
 `modulator_dc` runs (a 160-period transient of about 400 s and block simulations of about 330 s each
 on a busy machine) and the sine run. On two processors these runs would take about three hours.
 
