@@ -350,12 +350,13 @@ uses on a fresh machine and calls `make test`.
 
 The main job is `make sim`. On a fresh clone it netlists the leaf cells, compiles the controller,
 draws every drawn cell (the `layout` target) and then runs a -6 dBFS 4 kHz tone through the whole
-modulator at tt, which takes about 17 minutes of CPU. It ends by printing the tone's tracking error
-over one tone period and the analog power from VDDA and VCCD. A fresh clone of commit abb7bcd printed
-0.129 % FS and 79.4 uW (transistors, OTA extracted, rest schematic). It gives no in-band SNDR,
+modulator at tt. It ends by printing the tone's tracking error over one tone period and the analog
+power from VDDA and VCCD. A fresh clone of commit 083ceb5 took 1124 s (beside another clone's
+sign-off faults stage) and printed 0.0587 % FS and 101.5 uW (transistors, all six drawn cells
+extracted, rest schematic). It gives no in-band SNDR,
 because a 415-period record from reset is too short for one: the loop's wander after reset fills the
-lowest bins. SNDR comes from the model's 65,536 samples instead (the `model` bench, 85.3 dB at tt in
-the datasheet).
+lowest bins. SNDR comes from the model's 65,536 samples instead (the `model` bench, 86.0 dB at tt in
+the clean-clone run of commit 4149756).
 
 | target | what it does |
 |---|---|
