@@ -37,8 +37,9 @@ def hold_error(table, name, column, inverse_beta):
     high = float(np.median(level[level >= 0.5 * level.max()]))
 
     # Last hold in the record
-    # The hold ends where its gate starts to fall (90 % of the high level), so the switch's own
-    # turn-off charge is not read as a settling error.
+    # The hold ends where its gate has fallen to 90 % of its high level. On p12t that edge already
+    # couples into the virtual ground and moves it through zero, so the figure leaves out most of
+    # the static error 1/(A beta), which ota_ac's gain and feedback factor give.
     falls = codes.crossings(time, level, 0.9 * high, rising=False)
     if not falls.size:
         raise codes.MeasureError(f"hold {name}: column {column} has no falling edge")

@@ -143,6 +143,11 @@ drawn cells, and its noise figures are estimates from `.noise` and kT/C.
 | bootstrap_stress | at most 50 mV | 25.9 | 36.9 | 2.76 | extracted bootstrap, int1_bank; rest schematic | met |
 | bootstrap_stress_off | at most 50 mV | 1.35 | 1.25 | 0.664 | extracted bootstrap, int1_bank; rest schematic | met |
 
+`ota_step_int1` and `ota_step_int1_margin` are read where p12t's gate has fallen to 90 %, when its
+edge already moves the virtual ground, so they leave out most of the static error, which 1/(A beta)
+from `ota_ac`'s gain and feedback factor puts at about 0.04 % at tt (72.8 dB in the table above and
+1/beta of 1.77 for the first hold, design notes, "Wiring budget").
+
 The whole circuit costs this much CPU per sample period in ngspice 45 with KLU, in the same run, with
 eight simulations sharing the machine, as `cpu_time.py` printed it for each run (table by
 `doc/results_table.py --cpu` from the same folder). The steady whole-loop runs integrate at chgtol
@@ -168,7 +173,7 @@ Before: the clean-clone run of commit 000921b; after: the run of commit 4149756 
 
 | row | limit | before, tt / ss / ff | after, tt / ss / ff |
 |---|---|---|---|
-| ota_step_int1 | at most 0.2 %, project row 0.1 % | 0.846 / 1.24 / 0.644 | 0.0045 / 0.042 / 0.0023 |
+| ota_step_int1 | at most 0.2 %, project row 0.1 % | 0.846 / 1.24 / 0.644 | 0.0045 / 0.042 / 0.0023, read at p12t's 90 % point, so without most of the static error (note below the results table) |
 | wiring on the virtual ground, output, p/n coupling difference | at most 90 fF, 350 fF, 0.5 fF | 263.8, 594.0, 20.4 (no row then) | 74.7, 218.6, 0.28 at every corner |
 | switch_dac_park_residual | at most 0.81 mV | 437.6 mV at ss | 9.7e-6 / 1.0e-5 / 1.1e-5 mV |
 | ota_startup | at most 20 mV | 17.2 mV worst | 1.59 / 6.29 / 2.30 mV |

@@ -317,6 +317,11 @@ Every row missed there is listed in `signoff/pending` with its cause and attempt
 
 <!-- results table: end -->
 
+`ota_step_int1` and `ota_step_int1_margin` are read where p12t's gate has fallen to 90 %, when its
+edge already moves the virtual ground, so they leave out most of the static error, which 1/(A beta)
+from `ota_ac`'s gain and feedback factor puts at about 0.04 % at tt (72.8 dB in the table above and
+1/beta of 1.77 for the first hold, design notes, "Wiring budget").
+
 ### Loop gain of the OTA
 
 ![Loop gain of the shared OTA in each hold](ota_loop_gain.png)
@@ -446,6 +451,8 @@ These stand in `signoff/pending`, each with its best figure:
   capacitance (0.265 % against 0.2 %) and the OTA gain at the swing edge at ff, 85 C and 1.62 V
   (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic).
 - With VDDA at 1.98 V and VCCD at 1.62 V (ff), the modulator converts as before, but VDDA draws
-  58.5 uA against 49.6 uA with both supplies at 1.98 V, because VCCD-level phases leave about 0.36 V
-  of gate drive on PMOS devices whose sources sit on VDDA. The phase driver's first stage has no level
-  shifter yet.
+  about 9 uA more than with both supplies at 1.98 V, because VCCD-level phases leave about 0.36 V
+  of gate drive on PMOS devices whose sources sit on VDDA. The difference was read as 58.5 against
+  49.6 uA (`modulator_dc`, OTA extracted) on the design before the 13 uA tail and the redrawn banks
+  and adder, so those two currents are not the VDDA current of the design as it stands. The phase
+  driver's first stage has no level shifter yet.

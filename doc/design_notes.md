@@ -685,7 +685,10 @@ row's, because with their bottoms level their upper contacts missed the pins.
 
 The redrawn column comes from `ota_step` (`signoff sim`) with both feedback factors taken from the
 drawn loads (1/beta of 1.77, 1.75 and 1.80 for the first hold at tt, ss and ff). The first column is
-the same bench on the first drawing, where 1/beta was 1.84.
+the same bench on the first drawing, where 1/beta was 1.84. Both columns of error_int1_pct are
+read where p12t's gate has fallen to 90 %, when its edge already moves the virtual ground, so they
+leave out most of the static error, which 1/(A beta) from `ota_ac`'s 72.8 dB and the 1/beta of 1.77
+puts at about 0.04 % at tt.
 
 **The OTA's own benches used the first cut's loads.** `ota_ac` loaded the first hold with lumped
 capacitors (1.654 pF for Cs1 and both CD, 10 fF on the virtual ground and 173 fF on the output), and
