@@ -159,28 +159,31 @@ sim: netlist layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# The drawn cells' own configurations are short, so they run first, and the modulator's then takes
-# every processor. Each runs its three corners at once, and as many configurations run side by side
-# as leave no simulation without a processor; the bootstrap's, the longest (three sampler runs of
-# about 250 s), starts among the first. On one processor a corner at a time, it had held the other
-# seven idle for 776 s of the clean-clone run. Run beside the modulator's on processors of their own,
-# they would have left those idle for most of its run. Their output follows the modulator's.
+# The drawn cells' own configurations wait for the modulator's faults stage, which leaves most
+# processors idle for its few long runs. signoff makes the faults folder when that stage starts; should
+# it never appear, they run once the modulator's sign-off has ended. Each runs its three corners at
+# once, and as many run side by side as leave no simulation without a processor. Their output follows
+# the modulator's.
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
+MODULATOR_SIGNOFF := $(BUILD)/signoff/carvox
 PROCESSORS := $(shell nproc)
 CELL_JOBS := $(shell n=$(PROCESSORS); echo $$(( n < 3 ? n : 3 )))
 CELL_CONFIGS_AT_ONCE := $(shell n=$(PROCESSORS); echo $$(( n / 3 > 1 ? n / 3 : 1 )))
 
 signoff: netlist layout model
 	@mkdir -p $(SIGNOFF_LOGS)
+	rm -rf $(MODULATOR_SIGNOFF)
 	@failed=0; configs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/carvox.toml) continue;; esac; \
 	  configs="$$configs $$config"; \
 	done; \
+	echo "== signoff run signoff/carvox.toml"; \
+	signoff run signoff/carvox.toml -j $(PROCESSORS) & modulator=$$!; \
+	while kill -0 $$modulator 2> /dev/null && [ ! -d $(MODULATOR_SIGNOFF)/faults ]; do sleep 5; done; \
 	printf '%s\n' $$configs | xargs -P $(CELL_CONFIGS_AT_ONCE) -I CONFIG sh -c \
 	  'signoff run CONFIG -j $(CELL_JOBS) > $(SIGNOFF_LOGS)/$$(basename CONFIG .toml).log 2>&1' || failed=1; \
-	echo "== signoff run signoff/carvox.toml"; \
-	signoff run signoff/carvox.toml -j $(PROCESSORS) || failed=1; \
+	wait $$modulator || failed=1; \
 	for config in $$configs; do \
 	  echo "== signoff run $$config"; \
 	  cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
@@ -217,10 +220,20 @@ crossings: netlist layout
 	done; \
 	exit $$failed
 
-# The open items, figures not met yet and parts not built yet, with the reason for each
-test: netlist layout model unit signoff
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+# The measurement tests take about two minutes of one processor, so they run beside the sign-off and
+# their output follows it. Last come the open items, figures not met yet and parts not built yet, with
+# the reason for each.
+test: netlist layout model
+	@mkdir -p $(BUILD)
+	@status=0; \
+	$(MAKE) --no-print-directory unit > $(BUILD)/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	echo "== measurement tests"; \
+	cat $(BUILD)/unit.log; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

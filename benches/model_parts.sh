@@ -52,6 +52,23 @@ simulate() {
   fi
 }
 
+# Decks that do not depend on each other, side by side, so that a run on a quiet machine (the faults
+# stage) takes the longest deck's time and not the sum
+simulate_together() {
+  local name pid failed=0
+  local -a pids=()
+  for name in "$@"; do
+    simulate "$name" &
+    pids+=("$!")
+  done
+  for pid in "${pids[@]}"; do
+    wait "$pid" || failed=1
+  done
+  if [ "$failed" -ne 0 ]; then
+    exit 1
+  fi
+}
+
 # The blocks ahead of the OTA in carvox_analog, grounded, so that its mismatch draw is the modulator's
 ota_prefix="xphase $(printf '0 %.0s' $(seq 39))phase_driver
 xref 0 0 0 0 0 0 0 0 references
@@ -69,9 +86,7 @@ model_parameters() {
     exit 1
   fi
 
-  for name in model_thresholds model_ac model_offset model_step; do
-    simulate "$name"
-  done
+  simulate_together model_thresholds model_step model_ac model_offset
 
   python3 measure/quantizer.py --file "$SIGNOFF_DIR/quantizer.txt" --settle 0 --paths input \
     --directions search > "$SIGNOFF_DIR/thresholds.txt"

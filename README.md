@@ -347,7 +347,7 @@ The project needs these tools on the machine:
 ## Building and testing
 
 `make test` is the test command. It netlists every leaf cell, compiles the controller, builds the
-model, runs the measurement tests (`python3 -m unittest discover -s tests -p 'test_*.py'`) and then `signoff run` on
+model, runs the measurement tests (`python3 -m unittest discover -s tests -p 'test_*.py'`) beside `signoff run` on
 each configuration in `signoff/`, and last prints `signoff/pending`. While the specification is not
 fully built, the modulator's run ends in SIGNOFF OPEN: everything that fails is listed in
 `signoff/pending`, with the parts not built yet and the misses found outside the sign-off run. `.ci/run` installs what the build
@@ -374,7 +374,7 @@ the clean-clone run of commit 4149756).
 | `make plots` | the datasheet's plots: the OTA's loop gain from an `ota_ac` run at tt, and the model's SNDR sweep and tone spectrum from the runs of `make model-sweep` and `make model-spectrum` |
 | `make sim` | the main job: every cell netlisted and drawn, then the -6 dBFS tone through the whole modulator at tt, ending with its tracking error and power |
 | `make unit` | the measurement tests |
-| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml`, `signoff/int2_bank.toml` and `signoff/adder.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which run first, side by side on one processor each, before the modulator's takes every processor |
+| `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml`, `signoff/int2_bank.toml` and `signoff/adder.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which start when the modulator's reaches its faults stage and leaves most processors idle |
 | `make crossings` | each block's shortest bench at the five corner crossings of `doc/crossings.md`, outside the sign-off run |
 
 ## Design

@@ -97,6 +97,25 @@ runs of 38 us where there was one of 190 us. The 30 seeds' sigma read 1.530087 m
 at tt and the drawn comparator's offset 0.41678 against 0.41679 mV at ff; a signoff sim of the 30
 seeds took 141 s against 485 s.
 
+**The step deck keeps its 1 ns maximum step.** It holds 24,360 of the deck's time points, most of
+them in the 16 reset periods, so we tried larger steps with extra time points only from the start of
+the first record. Scratch copies of the clean-clone `ota_step` deck of commit 84f3e0f at tt, run
+five at a time, read the first and second holds' errors as below. A 0.5 ns maximum step is the
+reference.
+
+| time points | first hold | second hold | CPU |
+|---|---|---|---|
+| 0.5 ns maximum step | 0.00049 % | 0.0190 % | 281 s |
+| 1 ns maximum step, kept | 0.0045 % | 0.0203 % | 162 s (alone) |
+| 25 ns maximum step, a corner every 2 ns from the first record | 0.0021 % | 0.0197 % | 121 s |
+| 25 ns maximum step, a corner every 4 ns from the first record | 0.0080 % | 0.0229 % | 91 s |
+| 25 ns maximum step, no corners | 0.0007 % | 0.0242 % | 84 s |
+
+The first hold's figure scatters between 0.0005 and 0.008 % with the time points, because it is read
+on p12t's edge (the note below the README's results table), and the second hold's moves by up to
+0.005 %. A quarter off one block deck did not pay for moving both rows and the model's settling
+parameter, so the 1 ns step stays.
+
 **A period count read one low.** `floor()` of a period count that a B-source solves can land just
 under a whole number, which moved the threshold search's sweep index by a period and lost a level.
 Every count is now rounded as `floor(x + 0.5)`.
