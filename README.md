@@ -42,8 +42,9 @@ the seven that failed are on `signoff/pending` (the quantizer's path gap and kic
 share in three mismatch samples and the OTA's flicker noise); the seventh was the pending row of
 `model_zero_codes`, which that run met at every corner (0, 0.78 and 4.69 points against 5), so the row
 came off the list, and with it nothing failed outside the list. Every drawn cell's own configuration
-ended SIGNOFF PASS. The commit after it changes only the list, the way `make signoff` runs the cells'
-configurations, and the documents. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
+ended SIGNOFF PASS. The commits after it change only the list, the order in which `make test` and
+`make signoff` run their parts, the model's block decks, which now run side by side, and the
+documents. The clean-clone run of commit 39a581d gave the same figures ("Where the CI time goes"). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
 resistance and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 
 The table was written by `doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its
@@ -196,47 +197,56 @@ CI is not yet inside the 30 minutes it aims at, nor the summed run time inside h
 | commit 28136e5, beside a second sign-off | 5358 s | | 3859 s | 719 s | 29,197 s (sine run timed out) |
 | commit 4149756 | 4149 s | about 800 s | 2572 s | 689 s | 21,367 s |
 | commit 083ceb5 (the same design, cells' corners at once; `make sim` on another clone beside its faults stage) | 3623 s | about 300 s | 2594 s | 648 s | 21,542 s |
+| commit 84f3e0f (the same design, on a machine that ran each simulation two to three times as slowly) | 7672 s | about 490 s | 5648 s | 1213 s | 46,726 s |
+| commit 39a581d (the same design and machine; cells' configurations in the faults stage, measurement tests beside the sign-off, the model's block decks side by side) | 6714 s | in the faults stage | 5882 s | 792 s | 47,415 s |
 
 Each bench's share of the last run, as `python3 doc/run_times.py build/signoff/carvox --summary`
 printed it from that run's folder (wall time of each run on eight busy processors):
 
 | bench | runs | summed wall (s) | longest run (s) |
 |---|---|---|---|
-| modulator_dc | 13 | 9765 | 860 |
-| modulator_dc_negative | 3 | 1476 | 549 |
-| model | 4 | 1384 | 357 |
-| quantizer_low | 3 | 1225 | 441 |
-| modulator_sine | 1 | 1224 | 1224 |
-| quantizer_high | 3 | 1222 | 428 |
-| sampler | 3 | 753 | 257 |
-| fault ca2_with_ca_units | 1 | 688 | 688 |
-| comparator | 30 | 665 | 30 |
-| overload | 1 | 644 | 644 |
-| ota_startup | 3 | 502 | 180 |
-| ota_startup_upper | 3 | 459 | 169 |
-| ota_step | 3 | 438 | 164 |
-| fault ch2_gate_on_p12t | 1 | 255 | 255 |
-| switches | 3 | 219 | 81 |
-| modulator_cpu | 3 | 215 | 82 |
-| ota_ac | 3 | 119 | 45 |
-| flow | 1 | 96 | 96 |
-| ota_offset | 30 | 14 | 1 |
-| fault dwa_pointer_on_full_scale | 1 | 2 | 2 |
-| logic | 1 | 1 | 1 |
+| modulator_dc | 13 | 22335 | 2088 |
+| modulator_dc_negative | 3 | 3364 | 1174 |
+| quantizer_high | 3 | 3270 | 1121 |
+| quantizer_low | 3 | 3001 | 1044 |
+| modulator_sine | 1 | 2956 | 2956 |
+| model | 4 | 2428 | 665 |
+| overload | 1 | 1720 | 1720 |
+| ota_startup_upper | 3 | 1344 | 457 |
+| sampler | 3 | 1169 | 405 |
+| ota_startup | 3 | 1128 | 391 |
+| comparator | 30 | 1101 | 43 |
+| ota_step | 3 | 1004 | 395 |
+| fault ca2_with_ca_units | 1 | 792 | 792 |
+| fault ch2_gate_on_p12t | 1 | 619 | 619 |
+| switches | 3 | 424 | 172 |
+| modulator_cpu | 3 | 372 | 130 |
+| ota_ac | 3 | 198 | 81 |
+| flow | 1 | 158 | 158 |
+| ota_offset | 30 | 23 | 1 |
+| fault dwa_pointer_on_full_scale | 1 | 4 | 4 |
+| logic | 1 | 3 | 3 |
 | wiring | 3 | 1 | 0 |
-| all | 117 | 21367 | 3254 from the first start to the last end |
+| all | 117 | 47415 | 6666 from the first start to the last end |
 
-Its critical path: the modulator's spec stage starts `model` and `modulator_dc` at tt, ss, ff and
-its 8 mismatch samples, then `modulator_dc_negative`; the sine run, eighteenth in the locked limits
-file's order, started at 1142 s and ended at 2366 s, and the stage ended at 2572 s. The faults stage
-follows it, and its longest fault (`ca2_with_ca_units`, which `sndr` catches through the model's
-block simulations) took 688 s. Before all of it the drawn cells' own configurations ran one corner at
-a time, and the bootstrap's took 776 s while seven processors stood idle; `make signoff` now runs
-their three corners at once, and in the run of commit 083ceb5 the bootstrap's spec stage took 262 s,
-which ended that run SIGNOFF OPEN with only listed misses, every cell's configuration SIGNOFF PASS,
-in 3623 s. What remains is the 13
-`modulator_dc` runs (a 160-period transient of about 400 s and block simulations of about 330 s each
-on a busy machine) and the sine run. On two processors these runs would take about three hours.
+The last two runs on the same design differ only in where the machine's processors stood idle. In
+the run of commit 84f3e0f the measurement tests (153 s alone on a clone of that commit) and the drawn cells' configurations
+(about 490 s, most of it the bootstrap's three sampler runs) came before the modulator's sign-off,
+and its faults stage ran two to four simulations on eight processors for 1213 s, because its longest
+fault, `ca2_with_ca_units`, runs the `model` bench at three corners two at a time and each run took
+its four block decks one after another. In the run of commit 39a581d the tests ran beside the spec
+stage, the decks ran side by side (each `model` run of the spec stage took at most 665 s), the
+faults stage took 792 s and the six cells' configurations ran beside it, every one SIGNOFF PASS.
+Every figure of the results table above came out the same as in the run of commit 4149756, except
+the CPU time per period, which follows the machine, and `model_agreement` at tt (5.6e-15 against 0
+% FS).
+
+The spec stage packs its runs onto the processors. In the run of commit 39a581d the sine run,
+eighteenth in the locked limits file's order, started 2489 s into the stage and took 2956 s, and the
+last two `quantizer_low` runs, which found a free processor only at 4860 s, ended the stage at
+5882 s. On that machine a 160-period `modulator_dc` transient took 1023 to 1438 s, against about
+400 s in the run of commit 4149756. What remains is the 13 `modulator_dc` runs and the sine run,
+47,415 s of runs in all; on two processors these runs would take over six hours.
 
 Two cuts came after the block simulations below (design notes, "Simulation cost"). The steady
 whole-loop runs integrate at chgtol 1e-12, which halves their time points and lands nearer a run at

@@ -97,6 +97,14 @@ runs of 38 us where there was one of 190 us. The 30 seeds' sigma read 1.530087 m
 at tt and the drawn comparator's offset 0.41678 against 0.41679 mV at ff; a signoff sim of the 30
 seeds took 141 s against 485 s.
 
+**CI ran past its two hours on a slower machine.** The clean-clone run of commit 84f3e0f took
+7672 s, with every simulation two to three times as slow as before. Of that, about 640 s went on the
+measurement tests and the drawn cells' configurations before the modulator's sign-off, and 1213 s on
+a faults stage that kept two to four of eight processors busy, because the `model` bench ran its four
+block decks one after another. The decks now run side by side, the tests run beside the sign-off and
+the cells' configurations in the faults stage, and the next run on the same machine took 6714 s with
+the same figures (README, "Where the CI time goes").
+
 **The step deck keeps its 1 ns maximum step.** It holds 24,360 of the deck's time points, most of
 them in the 16 reset periods, so we tried larger steps with extra time points only from the start of
 the first record. Scratch copies of the clean-clone `ota_step` deck of commit 84f3e0f at tt, run
