@@ -366,8 +366,8 @@ uses on a fresh machine and calls `make test`.
 The main job is `make sim`. On a fresh clone it netlists the leaf cells, compiles the controller,
 draws every drawn cell (the `layout` target) and then runs a -6 dBFS 4 kHz tone through the whole
 modulator at tt. It ends by printing the tone's tracking error over one tone period and the analog
-power from VDDA and VCCD. A fresh clone of commit 083ceb5 took 1124 s (beside another clone's
-sign-off faults stage) and printed 0.0587 % FS and 101.5 uW (transistors, all six drawn cells
+power from VDDA and VCCD. A fresh clone of commit 39a581d took 2222 s on the slower machine of "Where the
+CI time goes" (1124 s for commit 083ceb5 before it) and printed 0.0587 % FS and 101.5 uW (transistors, all six drawn cells
 extracted, rest schematic). It gives no in-band SNDR,
 because a 415-period record from reset is too short for one: the loop's wander after reset fills the
 lowest bins. SNDR comes from the model's 65,536 samples instead (the `model` bench, 86.0 dB at tt in
