@@ -52,13 +52,67 @@ simulate() {
   fi
 }
 
+# A block deck that another run has already simulated at the same corner and sample: the model bench,
+# modulator_dc and ota_step write the same decks, which differ only in their title and comment lines
+# and in the paths of the kit header and the netlist. ngspice reads the same input and gives the same
+# output, so the first run to finish a deck keeps its log and the files that its wrdata lines write
+# under build/block_cache, in a folder named by a hash of the ngspice version, the names, sizes and
+# times of the kit's model files, the deck without its title and those two .include lines, and the
+# header and netlist without their comment lines. A later run copies them and prints which run it
+# took them from; a run that finds none simulates as before. make clean empties the folder.
+block_cache=$PWD/build/block_cache
+
+deck_key() {
+  local name=$1 kit=${PDK_ROOT:-}/${PDK:-sky130A}
+  if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$kit/libs.tech/combined" ] || [ ! -d "$kit/libs.ref/sky130_fd_pr/spice" ]; then
+    echo "model_parts.sh: PDK_ROOT and PDK do not name a kit with libs.tech/combined and libs.ref/sky130_fd_pr/spice" >&2
+    exit 2
+  fi
+  {
+    ngspice -v 2>&1 | grep -i ngspice
+    find "$kit/libs.tech/combined" "$kit/libs.ref/sky130_fd_pr/spice" -type f -printf '%p %s %T@\n' | LC_ALL=C sort
+    tail -n +2 "$SIGNOFF_DIR/$name.sp" | grep -v -x -F -e ".include $SIGNOFF_HEADER" -e ".include $SIGNOFF_NETLIST"
+    grep -v '^\*' "$SIGNOFF_HEADER"
+    grep -v '^\*' "$SIGNOFF_NETLIST"
+  } | sha256sum | cut -d ' ' -f 1
+}
+
+deck_outputs() {
+  sed -n -E 's/^[[:space:]]*(wrdata|write)[[:space:]]+([^[:space:]]+).*/\2/p' "$SIGNOFF_DIR/$1.sp"
+}
+
+simulate_shared() {
+  local name=$1 key entry output staging
+  key=$(deck_key "$name")
+  entry=$block_cache/$key
+  if [ -f "$entry/complete" ]; then
+    cp "$entry/log" "$SIGNOFF_DIR/$name.log"
+    for output in $(deck_outputs "$name"); do
+      cp "$entry/files/$output" "$SIGNOFF_DIR/$output"
+    done
+    echo "model_parts.sh: $name as simulated in $(cat "$entry/complete")" >&2
+    return
+  fi
+  simulate "$name"
+  mkdir -p "$block_cache"
+  staging=$(mktemp -d "$block_cache/.staging.XXXXXX")
+  mkdir "$staging/files"
+  cp "$SIGNOFF_DIR/$name.log" "$staging/log"
+  for output in $(deck_outputs "$name"); do
+    cp "$SIGNOFF_DIR/$output" "$staging/files/$output"
+  done
+  echo "$SIGNOFF_DIR/$name.sp" > "$staging/complete"
+  # Another run may have kept the same deck meanwhile; its copy is the same, so this one is dropped.
+  mv -T "$staging" "$entry" 2> /dev/null || rm -rf "$staging"
+}
+
 # Decks that do not depend on each other, side by side, so that a run on a quiet machine (the faults
 # stage) takes the longest deck's time and not the sum
 simulate_together() {
   local name pid failed=0
   local -a pids=()
   for name in "$@"; do
-    simulate "$name" &
+    simulate_shared "$name" &
     pids+=("$!")
   done
   for pid in "${pids[@]}"; do
