@@ -43,8 +43,10 @@ share in three mismatch samples and the OTA's flicker noise); the seventh was th
 `model_zero_codes`, which that run met at every corner (0, 0.78 and 4.69 points against 5), so the row
 came off the list, and with it nothing failed outside the list. Every drawn cell's own configuration
 ended SIGNOFF PASS. The commits after it change only the list, the order in which `make test` and
-`make signoff` run their parts, the model's block decks, which now run side by side, and the
-documents. The clean-clone run of commit 39a581d gave the same figures ("Where the CI time goes"). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
+`make signoff` run their parts, the model's block decks, which now run side by side and are
+simulated once where the `model` bench, `modulator_dc` and `ota_step` share them, and the
+documents. The clean-clone runs of commits 39a581d and 4c97c64 gave the same figures ("Where the CI
+time goes"). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
 resistance and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 
 The table was written by `doc/results_table.py` from that run's `build/signoff/carvox/spec`. Its
@@ -199,54 +201,61 @@ CI is not yet inside the 30 minutes it aims at, nor the summed run time inside h
 | commit 083ceb5 (the same design, cells' corners at once; `make sim` on another clone beside its faults stage) | 3623 s | about 300 s | 2594 s | 648 s | 21,542 s |
 | commit 84f3e0f (the same design, on a machine that ran each simulation two to three times as slowly) | 7672 s | about 490 s | 5648 s | 1213 s | 46,726 s |
 | commit 39a581d (the same design and machine; cells' configurations in the faults stage, measurement tests beside the sign-off, the model's block decks side by side) | 6714 s | in the faults stage | 5882 s | 792 s | 47,415 s |
+| commit 4c97c64 (the same design and machine; the model bench's block decks copied into `modulator_dc` and `ota_step` at tt, ss and ff) | 6341 s | in the faults stage | 5459 s | 838 s | 44,281 s |
 
 Each bench's share of the last run, as `python3 doc/run_times.py build/signoff/carvox --summary`
 printed it from that run's folder (wall time of each run on eight busy processors):
 
 | bench | runs | summed wall (s) | longest run (s) |
 |---|---|---|---|
-| modulator_dc | 13 | 22335 | 2088 |
-| modulator_dc_negative | 3 | 3364 | 1174 |
-| quantizer_high | 3 | 3270 | 1121 |
-| quantizer_low | 3 | 3001 | 1044 |
-| modulator_sine | 1 | 2956 | 2956 |
-| model | 4 | 2428 | 665 |
-| overload | 1 | 1720 | 1720 |
-| ota_startup_upper | 3 | 1344 | 457 |
-| sampler | 3 | 1169 | 405 |
-| ota_startup | 3 | 1128 | 391 |
-| comparator | 30 | 1101 | 43 |
-| ota_step | 3 | 1004 | 395 |
-| fault ca2_with_ca_units | 1 | 792 | 792 |
-| fault ch2_gate_on_p12t | 1 | 619 | 619 |
-| switches | 3 | 424 | 172 |
-| modulator_cpu | 3 | 372 | 130 |
-| ota_ac | 3 | 198 | 81 |
-| flow | 1 | 158 | 158 |
-| ota_offset | 30 | 23 | 1 |
+| modulator_dc | 13 | 20299 | 1841 |
+| modulator_dc_negative | 3 | 3908 | 1383 |
+| modulator_sine | 1 | 2941 | 2941 |
+| quantizer_low | 3 | 2846 | 977 |
+| quantizer_high | 3 | 2809 | 998 |
+| model | 4 | 2531 | 705 |
+| overload | 1 | 1539 | 1539 |
+| ota_startup | 3 | 1182 | 443 |
+| ota_startup_upper | 3 | 1161 | 391 |
+| sampler | 3 | 1134 | 389 |
+| comparator | 30 | 1089 | 44 |
+| fault ca2_with_ca_units | 1 | 837 | 837 |
+| fault ch2_gate_on_p12t | 1 | 656 | 656 |
+| switches | 3 | 454 | 178 |
+| modulator_cpu | 3 | 400 | 142 |
+| ota_ac | 3 | 296 | 107 |
+| flow | 1 | 155 | 155 |
+| ota_offset | 30 | 26 | 1 |
+| ota_step | 3 | 10 | 4 |
 | fault dwa_pointer_on_full_scale | 1 | 4 | 4 |
-| logic | 1 | 3 | 3 |
+| logic | 1 | 2 | 2 |
 | wiring | 3 | 1 | 0 |
-| all | 117 | 47415 | 6666 from the first start to the last end |
+| all | 117 | 44281 | 6286 from the first start to the last end |
 
-The last two runs on the same design differ only in where the machine's processors stood idle. In
-the run of commit 84f3e0f the measurement tests (153 s alone on a clone of that commit) and the drawn cells' configurations
-(about 490 s, most of it the bootstrap's three sampler runs) came before the modulator's sign-off,
-and its faults stage ran two to four simulations on eight processors for 1213 s, because its longest
-fault, `ca2_with_ca_units`, runs the `model` bench at three corners two at a time and each run took
-its four block decks one after another. In the run of commit 39a581d the tests ran beside the spec
-stage, the decks ran side by side (each `model` run of the spec stage took at most 665 s), the
-faults stage took 792 s and the six cells' configurations ran beside it, every one SIGNOFF PASS.
-Every figure of the results table above came out the same as in the run of commit 4149756, except
-the CPU time per period, which follows the machine, and `model_agreement` at tt (5.6e-15 against 0
-% FS).
+The last three runs are of the same design. In the run of commit 84f3e0f the measurement tests
+(153 s alone on a clone of that commit) and the drawn cells' configurations (about 490 s, most of it
+the bootstrap's three sampler runs) came before the modulator's sign-off, and its faults stage ran
+two to four simulations on eight processors for 1213 s, because its longest fault,
+`ca2_with_ca_units`, runs the `model` bench at three corners two at a time and each run took its four
+block decks one after another. In the run of commit 39a581d the tests ran beside the spec stage, the
+decks ran side by side and the cells' configurations ran in the faults stage. In the run of commit
+4c97c64 the `modulator_dc` runs at tt, ss and ff and the three `ota_step` runs copied the block decks
+that the `model` bench's runs had simulated at their corner (design notes, "Simulation cost"): each
+`ota_step` run took at most 4 s against 338 to 439 s, and those three `modulator_dc` runs 1195 to
+1412 s against 1810 to 2027 s in the last run of commit 37d288d. Its faults stage took 838 s with
+the six cells' configurations beside it, every one SIGNOFF PASS, and the 240 measurement tests
+passed. Every figure of the results table above came out the same as in the run of commit 4149756,
+except the CPU time per period, which follows the machine (6.55 / 6.06 / 6.96 s at tt / ss / ff in
+this run, 6.39 / 5.88 / 5.92 s in the run of commit 39a581d), and `model_agreement` at tt (5.55e-15
+against 0 % FS, as in the run of commit 39a581d).
 
-The spec stage packs its runs onto the processors. In the run of commit 39a581d the sine run,
-eighteenth in the locked limits file's order, started 2489 s into the stage and took 2956 s, and the
-last two `quantizer_low` runs, which found a free processor only at 4860 s, ended the stage at
-5882 s. On that machine a 160-period `modulator_dc` transient took 1023 to 1438 s, against about
-400 s in the run of commit 4149756. What remains is the 13 `modulator_dc` runs and the sine run,
-47,415 s of runs in all; on two processors these runs would take over six hours.
+The spec stage packs its runs onto the processors. In the run of commit 4c97c64 the sine run,
+eighteenth in the locked limits file's order, started 2387 s into the stage and took 2941 s, and the
+last two `quantizer_low` runs, which found a free processor at 4431 and 4470 s, ended the stage at
+5447 s. A 160-period `modulator_dc` transient took 1018 to 1396 s there, against about 400 s in the
+run of commit 4149756, and the eight mismatch samples spent another 495 to 606 s each on their own
+block decks. What remains is the 13 `modulator_dc` runs (20,299 s) and the sine run, 44,281 s of runs
+in all; on two processors these runs would take over six hours.
 
 Two cuts came after the block simulations below (design notes, "Simulation cost"). The steady
 whole-loop runs integrate at chgtol 1e-12, which halves their time points and lands nearer a run at
@@ -366,8 +375,8 @@ uses on a fresh machine and calls `make test`.
 The main job is `make sim`. On a fresh clone it netlists the leaf cells, compiles the controller,
 draws every drawn cell (the `layout` target) and then runs a -6 dBFS 4 kHz tone through the whole
 modulator at tt. It ends by printing the tone's tracking error over one tone period and the analog
-power from VDDA and VCCD. A fresh clone of commit 39a581d took 2222 s on the slower machine of "Where the
-CI time goes" (1124 s for commit 083ceb5 before it) and printed 0.0587 % FS and 101.5 uW (transistors, all six drawn cells
+power from VDDA and VCCD. A fresh clone of commit 4c97c64 took 2333 s on the slower machine of "Where the
+CI time goes", alone after its CI run (2222 s for commit 39a581d, 1124 s for commit 083ceb5 before it), and printed 0.0587 % FS and 101.5 uW (transistors, all six drawn cells
 extracted, rest schematic). It gives no in-band SNDR,
 because a 415-period record from reset is too short for one: the loop's wander after reset fills the
 lowest bins. SNDR comes from the model's 65,536 samples instead (the `model` bench, 86.0 dB at tt in
@@ -386,6 +395,7 @@ the clean-clone run of commit 4149756).
 | `make unit` | the measurement tests |
 | `make signoff` | `signoff run` on each configuration: `signoff/carvox.toml` (the whole modulator), and `signoff/ota.toml`, `signoff/bootstrap.toml`, `signoff/comparator.toml`, `signoff/int1_bank.toml`, `signoff/int2_bank.toml` and `signoff/adder.toml` (each drawn cell alone: DRC, LVS, one row, and a layout fault for the OTA, the comparator and int1_bank), which start when the modulator's reaches its faults stage and leaves most processors idle |
 | `make crossings` | each block's shortest bench at the five corner crossings of `doc/crossings.md`, outside the sign-off run |
+| `make clean` | removes `build`, with `build/block_cache`, where the `model` bench, `modulator_dc` and `ota_step` keep the block decks that they share at each corner and sample (design notes, "Simulation cost") |
 
 ## Design
 
@@ -431,7 +441,9 @@ comparators, which also reads every capacitor and Cp, `ota_ac` for the gain, noi
 each hold, `ota_offset` for the offset, and `ota_step` for the settling. ngspice draws mismatch in
 instance order, so the threshold and offset decks place the blocks in the order of `carvox_analog`
 and ground those that carry no signal there, and a sample then draws exactly the modulator's
-devices. The `model` bench prints SNDR for a -6 dBFS tone from 65,536 samples, each noise part with
+devices. Where the `model` bench, `modulator_dc` and `ota_step` write the same block deck at one
+corner and sample, the first run to finish it keeps its log and records in `build/block_cache`, under
+a hash of what ngspice reads, and the others copy them. The `model` bench prints SNDR for a -6 dBFS tone from 65,536 samples, each noise part with
 its formula, and the integrator swings for 1.8 Vpp with the thresholds pulled in by three sigma.
 `modulator_dc` runs the model beside the transistors on the same input, from the transistors'
 integrator states at the strobe before the window, and prints the gap between the two weighted

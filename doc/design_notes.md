@@ -124,6 +124,37 @@ on p12t's edge (the note below the README's results table), and the second hold'
 0.005 %. A quarter off one block deck did not pay for moving both rows and the model's settling
 parameter, so the 1 ns step stays.
 
+**Three benches simulated the same block decks.** At tt, ss and ff the `model` bench, `modulator_dc`
+and `ota_step` each simulated the model's block decks, and their decks differ only in the title, the
+comment lines and the paths of the kit header and the netlist. In the clean-clone run of commit
+37d288d the folders of `model` and `modulator_dc` at tt held the same parameters, threshold record
+and step records byte for byte, and the decks took about 700 s of each `modulator_dc` run at those
+corners after its loop (1810 to 2027 s in all) and most of each `ota_step` run (338 to 439 s). The first run
+to finish such a deck now keeps its log and records in `build/block_cache`, under a hash of what
+ngspice reads, and later runs copy them (`benches/model_parts.sh`). A `signoff sim` of `model` at tt
+and then of `ota_step` and of `modulator_dc` at tt (its nominal run alone) copied all four decks into
+`modulator_dc` and the step deck into `ota_step`, and printed the same figures as that CI run, but
+for `model_gap_pct_fs`, which read 0 against 5.6e-15 % FS. The `modulator_dc` run took 1266 s, of
+which 1256 s were its loop. In the clean-clone run of commit 4c97c64 every `ota_step` run took at most
+4 s, the spec stage 5459 s against 5882 s and the whole run 6341 s against 6714 s, with the same
+figures (README, "Where the CI time goes").
+
+**Where the loop's CPU goes.** A copy of the clean-clone `modulator_cpu` deck at tt (22 us, ngspice's
+`rusage all`, alone) took 6170 time points and 31,982 Newton iterations, 5.2 a point, in 78.5 s, of
+which 56.4 s were device loads and 12.3 s factoring, for 3006 equations. A `perf` profile of the
+transient, past the netlist's set-up, put 89 % of the time in ngspice itself and 8 % in the maths
+library's exp and log; the controller's cosimulation took under 0.2 %. A 10 us copy that wrote its
+time points had 263 a period after 4 us, 43 % of them between 725 and 825 ns of the period, where
+the decision corners of `benches/modulator.inc` are. Copies of the 22 us deck with one change, five
+at a time (CPU seconds): the deck as it is 134.5, trapezoidal integration 115.4, no decision corners
+119.6, a corner every 8 ns in place of 4 119.4, reltol 3e-3 130.7. Each gave the same codes as the
+deck as it is in the record's 10 valid periods, with the summing node at 0.76 of each period within
+0.67 mV (no corners), 0.044 mV (8 ns), 0.81 mV (trapezoidal) and 1.0 mV (reltol 3e-3) of it. None
+was run over the rows' 160-period records at the three corners, so none is kept yet; the decision
+corners are there because a looser step missed a decision at ff (above). With glibc's transparent
+huge pages for ngspice's heap the same copy took 130.0 s against 124.2 s beside it, so that was not
+kept either.
+
 **A period count read one low.** `floor()` of a period count that a B-source solves can land just
 under a whole number, which moved the threshold search's sweep index by a period and lost a level.
 Every count is now rounded as `floor(x + 0.5)`.
