@@ -96,7 +96,10 @@ The bench's time-out is 24 minutes now.
 high resistance and capacitance (1.62 %), where the schematic banks read 0.184, 0.032 and 0.265 %.
 The drawn int1_bank adds about 250 fF to each OTA output, and the first hold slews longer. A tail of
 13 uA in place of 10 uA brings ss back to 0.137 % on a scratch copy of the extracted netlist (design
-notes, Capacitor banks). The change is not made yet, and the row is listed in `signoff/pending`.
+notes, Capacitor banks). The 13 uA tail went into the design after these runs; the crossings have not
+been run on it, and the row is listed in `signoff/pending`. Like the row everywhere, these figures
+are read where p12t's gate has fallen to 90 %, when its edge already moves the virtual ground, so
+they leave out most of the static error (the note below the README's results table).
 
 `switch_cs1_top_residual`, `switch_dac_park_residual` and `switch_sum_reset_residual` miss at ss and
 at the passive crossings with the drawn banks (8.75 mV, 434 mV and 0.713 mV at ss), while tt and ff

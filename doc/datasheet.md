@@ -439,14 +439,15 @@ These stand in `signoff/pending`, each with its best figure:
   0.3 pF.
 - The model and the transistors, started from the same integrator states before the DC window,
   decide alike for tens of periods and then part where a sum lies within a few millivolts of a
-  threshold. With Ca2 held on the OTA output until after the strobe, their shares of zero codes
-  differ by 0.8 points at tt, 3.1 at ss and 3.9 at ff, but by 9.4 at ff with VCCD at 1.62 V,
-  against 5 (`model_zero_codes`,
-  `signoff sim` runs of `modulator_dc`, OTA extracted, rest schematic). The mismatch
-  samples have not been rerun since that change. Their weighted means agree within 0.024 % FS
-  everywhere (`model_agreement`, at most 0.5 %).
-- At ss one decision in the first periods after reset, while the common modes still settle,
-  disagrees with the sampled sum (`decision_errors_startup`). Its code is among those discarded.
+  threshold. Their shares of zero codes differ by 0, 0.78 and 4.69 points at tt, ss and ff
+  (`model_zero_codes`, at most 5, met), but by 6.25, 6.25 and 12.5 points in mismatch samples 2, 7
+  and 8 and 0 to 4.7 in the other five (`model_zero_codes_mismatch`), in the clean-clone runs of
+  commits 4149756 and 4c97c64 (drawn cells extracted, rest schematic). A code is 0.78 points. Their
+  weighted means agree within 0.0481 % FS at tt, ss and ff (`model_agreement`, at most 0.5 %).
+- At -0.5 FS and ss one decision just after reset, while the common modes still settle, reads 0 on
+  a sum of about -80 mV (`startup_decision_negative`, from the loop's inner nodes; no row counts the
+  start-up decisions of `modulator_dc_negative`). Its code is among those discarded. At +0.25 FS
+  `decision_errors_startup` reads 0 at every corner and mismatch sample.
 - At the corner crossings, the first hold's step error at ff devices with high resistance and
   capacitance (0.265 % against 0.2 %) and the OTA gain at the swing edge at ff, 85 C and 1.62 V
   (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic).
