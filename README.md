@@ -242,11 +242,11 @@ decks ran side by side and the cells' configurations ran in the faults stage. In
 4c97c64 the `modulator_dc` runs at tt, ss and ff and the three `ota_step` runs copied the block decks
 that the `model` bench's runs had simulated at their corner (design notes, "Simulation cost"): each
 `ota_step` run took at most 4 s against 338 to 439 s, and those three `modulator_dc` runs 1195 to
-1412 s against 1810 to 2027 s in the last run of commit 37d288d. Its faults stage took 838 s with
+1412 s against 1810 to 2027 s in the spec stage of a clean-clone run of commit 37d288d. The faults stage of commit 4c97c64 took 838 s with
 the six cells' configurations beside it, every one SIGNOFF PASS, and the 240 measurement tests
 passed. Every figure of the results table above came out the same as in the run of commit 4149756,
-except the CPU time per period, which follows the machine (6.55 / 6.06 / 6.96 s at tt / ss / ff in
-this run, 6.39 / 5.88 / 5.92 s in the run of commit 39a581d), and `model_agreement` at tt (5.55e-15
+except the CPU time per period, which follows the machine (6.55 / 6.06 / 6.96 s at tt / ss / ff in the
+run of commit 4c97c64, 6.39 / 5.88 / 5.92 s in that of commit 39a581d), and `model_agreement` at tt (5.55e-15
 against 0 % FS, as in the run of commit 39a581d).
 
 The spec stage packs its runs onto the processors. In the run of commit 4c97c64 the sine run,
