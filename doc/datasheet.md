@@ -450,7 +450,9 @@ These stand in `signoff/pending`, each with its best figure:
   `decision_errors_startup` reads 0 at every corner and mismatch sample.
 - At the corner crossings, the first hold's step error at ff devices with high resistance and
   capacitance (0.265 % against 0.2 %) and the OTA gain at the swing edge at ff, 85 C and 1.62 V
-  (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic).
+  (62.3 dB against 66 dB) miss (`make crossings`, commit 547f99c, OTA extracted, rest schematic). The
+  step error there is read on p12t's falling edge, as `ota_step_int1` is everywhere, so it leaves out
+  most of the static error.
 - With VDDA at 1.98 V and VCCD at 1.62 V (ff), the modulator converts as before, but VDDA draws
   about 9 uA more than with both supplies at 1.98 V, because VCCD-level phases leave about 0.36 V
   of gate drive on PMOS devices whose sources sit on VDDA. The difference was read as 58.5 against
